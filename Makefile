@@ -1,0 +1,36 @@
+PYTHON ?= .venv/bin/python
+CORNER ?= tt_025C_1v80
+CELLS ?= ulv_sdff_1 ulv_sdff_iso_1
+CI_CELLS ?= ulv_sdff_1
+
+.PHONY: setup study libs test sample signoff check
+
+setup: .venv/done
+
+.venv/done: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+# STUDY
+study: setup
+	$(PYTHON) -m ifclockstudy all --corner $(CORNER) --cells $(CELLS) --reports reports
+
+libs: study
+	mkdir -p libs/$(CORNER)
+	cp build/lib/$(CORNER)/*.lib libs/$(CORNER)/
+
+# TESTS
+test: setup
+	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
+	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
+
+sample: setup
+	$(PYTHON) -m ifclockstudy all --corner $(CORNER) --cells $(CI_CELLS) --constraints-from libs/$(CORNER)/ulv_sdff.lib
+
+signoff:
+	$(PYTHON) -m ifclockstudy pending
+	@start=$$(date +%s); signoff run signoff/ulv.toml; status=$$?; \
+	echo "stage signoff ulv: $$(( $$(date +%s) - start )) s"; exit $$status
+
+check: test sample signoff

@@ -1,0 +1,18 @@
+{# A straight ramp across the 20 to 80 percent thresholds, so the full swing takes slew/0.6. #}
+{% macro ramp(pin) %}
+.param {{ pin }}_v0=0 {{ pin }}_v1=0 {{ pin }}_t=1n {{ pin }}_s=10p
+V{{ pin }} {{ pin|lower }} 0 pwl(0 {{ '{' }}{{ pin }}_v0{{ '}' }} {{ '{' }}{{ pin }}_t-{{ pin }}_s/1.2{{ '}' }} {{ '{' }}{{ pin }}_v0{{ '}' }} {{ '{' }}{{ pin }}_t+{{ pin }}_s/1.2{{ '}' }} {{ '{' }}{{ pin }}_v1{{ '}' }})
+{% endmacro %}
+{% macro level(pin) %}
+.param {{ pin }}_v0=0
+V{{ pin }} {{ pin|lower }} 0 {{ '{' }}{{ pin }}_v0{{ '}' }}
+{% endmacro %}
+{% macro storage(nodes) %}
+{% for node in nodes %}
+.param ic_{{ node }}=0
+{% endfor %}
+{% if nodes %}
+.ic{% for node in nodes %} v(xdut.{{ node }})={{ '{' }}ic_{{ node }}{{ '}' }}{% endfor %}
+
+{% endif %}
+{% endmacro %}

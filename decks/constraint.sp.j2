@@ -1,0 +1,279 @@
+{% import "_ramp.sp.j2" as src %}
+{% include "_header.sp.j2" %}
+
+* SOURCES
+* Every source is a pwl that the control block rewrites with alter, so a step needs no reset.
+V{{ related }} {{ related|lower }} 0 pwl(0 0 1 0)
+{% for pin in pins %}
+V{{ pin }} {{ pin|lower }} 0 pwl(0 0 1 0)
+{% endfor %}
+{{ src.storage(storage_nodes) }}
+* LOAD
+Cload {{ output|lower }} 0 {{ load|spice }}
+
+.control
+set num_threads=1
+set numdgt=12
+{% for key in columns %}
+compose c_{{ key }} values {{ searches|map(attribute=key)|vector }}
+{% endfor %}
+let result = 0
+let k = 0
+while k < {{ searches|length }}
+
+  * SEARCH SET-UP
+  let rs = c_related_slew[k]
+  let cs = c_constrained_slew[k]
+  let sg = c_sign[k]
+  let qe = c_expect[k]
+  let settle = c_settle[k]
+  let window = c_window[k]
+  let push = c_push[k]
+  let xmin = c_xmin[k]
+  let late = c_late[k]
+  let clock0 = c_clock0[k]
+  let clock1 = c_clock1[k]
+{% for pin in pins %}
+  let {{ pin }}_v0 = c_{{ pin }}_v0[k]
+  let {{ pin }}_v1 = c_{{ pin }}_v1[k]
+{% endfor %}
+{% for node in storage_nodes %}
+  let value = c_ic_{{ node }}[k]
+  alterparam ic_{{ node }} = $&value
+{% endfor %}
+  reset
+  let seed = c_seed[k]
+  if c_chain[k] > 0
+    if k > 0
+      let seed = result
+    end
+  end
+  let w = c_width[k]
+  let x = c_long[k]
+  let phase = 0
+  let steps = 0
+  let failed = 0
+  let floor = 0
+  let haslo = 0
+  let hasflo = 0
+  let side = 0
+  let same = 0
+  let lo = 0
+  let hi = 0
+  let flo = 0
+  let fhi = 0
+  let tqref = 1
+
+  while phase < 4
+
+    * ONE CAPTURE
+    let lead = settle + rs / 1.2 + cs / 1.2
+    if sg * x > 0
+      let lead = lead + sg * x
+    end
+    let tcap = lead
+    let tend = lead + window
+    if sg = 0
+      let tend = tend + x + rs / 1.2
+      let pw = x
+      if late > 0
+        let tcap = lead + x
+      end
+    else
+      if sg * x < 0
+        let tend = tend + cs / 1.2 - sg * x
+      end
+      let pw = tend
+    end
+    let tdata = lead - sg * x
+    let ca = lead - rs / 1.2
+    let cb = lead + rs / 1.2
+    let cc = lead + pw - rs / 1.2
+    let cd = lead + pw + rs / 1.2
+    alter @v{{ related|lower }}[pwl] = [ 0 $&clock0 $&ca $&clock0 $&cb $&clock1 $&cc $&clock1 $&cd $&clock0 ]
+    let da = tdata - cs / 1.2
+    let db = tdata + cs / 1.2
+{% for pin in pins %}
+    alter @v{{ pin|lower }}[pwl] = [ 0 $&{{ pin }}_v0 $&da $&{{ pin }}_v0 $&db $&{{ pin }}_v1 ]
+{% endfor %}
+    let tstop = tend + {{ (2 * tmax)|spice }}
+    tran {{ tmax|spice }} $&tstop 0 {{ tmax|spice }}
+    let qend = v({{ output|lower }})[length(time) - 1]
+    let ok = 0
+    let hasf = 0
+    let f = 0
+    let tq = 0
+    let switched = 0
+    if qe > 0.5
+      if qend > {{ (0.95 * vdd)|spice }}
+        let switched = 1
+      end
+    else
+      if qend < {{ (0.05 * vdd)|spice }}
+        let switched = 1
+      end
+    end
+    if switched > 0
+      meas tran tcross when v({{ output|lower }})={{ (0.5 * vdd)|spice }} cross=LAST
+      let tq = tcross - tcap
+      let disturbed = 0
+      if qe > 0.5
+        meas tran tsettle when v({{ output|lower }})={{ (0.95 * vdd)|spice }} cross=LAST
+        meas tran extreme min v({{ output|lower }}) from=$&tsettle to=$&tend
+        if extreme < {{ (0.9 * vdd)|spice }}
+          let disturbed = 1
+        end
+      else
+        meas tran tsettle when v({{ output|lower }})={{ (0.05 * vdd)|spice }} cross=LAST
+        meas tran extreme max v({{ output|lower }}) from=$&tsettle to=$&tend
+        if extreme > {{ (0.1 * vdd)|spice }}
+          let disturbed = 1
+        end
+      end
+      if push > 0
+        if phase > 0
+          let f = tq / tqref - 1.1
+          let hasf = 1
+        end
+      end
+      if disturbed < 1
+        let ok = 1
+        if hasf > 0
+          if f > 0
+            let ok = 0
+          end
+        end
+      end
+    end
+
+    * NEXT POINT
+    if phase = 0
+      if ok < 1
+        let failed = 1
+        let phase = 4
+      else
+        let tqref = tq
+        let window = 2 * tq + rs
+        let phase = 1
+        let x = seed + w
+      end
+    else
+      let steps = steps + 1
+      if phase = 1
+        if ok > 0
+          let hi = x
+          let fhi = f
+          let phase = 2
+          if haslo > 0
+            let phase = 3
+          else
+            let x = seed - w
+          end
+        else
+          let lo = x
+          let flo = f
+          let hasflo = hasf
+          let haslo = 1
+          let x = x + w
+          let w = 2 * w
+        end
+      else
+        if phase = 2
+          if ok > 0
+            let hi = x
+            let fhi = f
+            let x = x - w
+            let w = 2 * w
+          else
+            let lo = x
+            let flo = f
+            let hasflo = hasf
+            let haslo = 1
+            let phase = 3
+          end
+        else
+          if ok > 0
+            let hi = x
+            let fhi = f
+            if side > 0
+              let same = same + 1
+            else
+              let same = 0
+            end
+            let side = 1
+          else
+            let lo = x
+            let flo = f
+            let hasflo = hasf
+            if side < 0
+              let same = same + 1
+            else
+              let same = 0
+            end
+            let side = -1
+          end
+        end
+      end
+
+      * FLOOR
+      * A pulse narrower than its own ramps cannot be drawn, so the search stops at that floor.
+      if phase < 3
+        if x < xmin
+          if floor > 0
+            let lo = xmin
+            let haslo = 1
+            let phase = 4
+          else
+            let x = xmin
+            let floor = 1
+          end
+        end
+      end
+
+      * SECANT OR BISECTION
+      if phase = 3
+        let span = hi - lo
+        if span <= {{ tolerance|spice }}
+          let phase = 4
+        else
+          let x = (hi + lo) / 2
+          if hasflo > 0
+            if same < 2
+              let x = hi - fhi * (hi - lo) / (fhi - flo)
+              if x < lo + 0.05 * span
+                let x = lo + 0.05 * span
+              end
+              if x > hi - 0.05 * span
+                let x = hi - 0.05 * span
+              end
+            end
+          end
+        end
+      end
+      if phase < 4
+        if steps >= {{ step_limit }}
+          let failed = 1
+          let phase = 4
+        end
+      end
+    end
+  end
+
+  * RESULT
+  let result = hi
+  let result_$&k = hi
+  let lower_$&k = lo
+  let steps_$&k = steps
+  let failed_$&k = failed
+  let floor_$&k = floor
+  let reference_$&k = tqref
+  print result_$&k
+  print lower_$&k
+  print steps_$&k
+  print failed_$&k
+  print floor_$&k
+  print reference_$&k
+  let k = k + 1
+end
+.endc
+.end

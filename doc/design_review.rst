@@ -1,0 +1,105 @@
+Design review
+=============
+
+We keep one row for each finding of the review of the plan, and one for each case of the second review that held for the plan. A row names the failing case, its severity, the fix we built or will build, and the test or run that covers it. Where the part is not built yet, the row says which part closes it, and signoff/pending lists that part.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1 Vmin at the grid floor
+     - A minimum-size pass-gate flip-flop stored correctly down to 0.25 V, so a grid ending at 0.40 V never simulated a failure and reported the floor as Vmin.
+     - high
+     - The supply grid runs to 0.15 V, Vmin is bisected only between a simulated pass and a simulated failure, and a cell that passes at the floor fails the stage.
+     - Open. The supply grid is in ifclockstudy/corners.py. The Vmin stage closes it (pending row study:parts:vmin).
+   * - 2 Mismatch samples that fail at 0.6 V
+     - At tt_mm and 0.6 V, 2 of 24 flip-flop samples never stored a 1, a buffer left its output at 0.35 V, and a 200 ns window read push-out as delay.
+     - high
+     - Each sample runs its function sequence first, failures are censored and named, the window is 30 times the nominal delay, and remcirc precedes each mc_source.
+     - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo).
+   * - 3 The 3 ps constraint bound at 0.6 V
+     - A 1 ns step put about 100 ps of noise on setup, and a 3 by 3 table missed its midpoints by 32 to 139 ps.
+     - high
+     - An absolute maximum step per deck kind and corner from a halving test, a curvature pre-scan, midpoint rounds that add rows and columns, and every table written judged at 3 ps.
+     - The time-step halving report at tt_025C_1v80, the constraint gate report at tt_025C_1v80, tests/test_tables.py and tests/test_gates.py. The 0.6 V runs close it (pending row ulv:liberty:tt_025C_0v60/present).
+   * - 4 CI over 60 minutes on 2 cores
+     - The plan's own figures gave about 135 core-minutes before signoff.
+     - high
+     - CI rebuilds a fixed sample (ulv_sdff_1 at tt_025C_1v80 so far) and reads the other committed Liberty, which signoff simulates afresh. Searches start from a seeded bracket, one capture edge per transient.
+     - The stage times that .ci/run prints. The timed 0.6 V corner in the budget report closes it (pending row ulv:liberty:tt_025C_0v60/present).
+   * - 5 Yosys could not map the flip-flop library
+     - dfflibmap left every $_DFF_P_ unmapped, since next_state is no single pin.
+     - high
+     - A techmap rule maps $_DFF_P_ to ulv_sdff with SE and SI low, and a library that maps to no cell of its own fails.
+     - Open. The mapping gate closes it (pending row study:parts:mapping).
+   * - 6 The slip-through detector was a hold test
+     - At 0.6 V hold grows from 7.6 ns to 143 ns with clock slew, so a fixed offset reports slip-through on a healthy cell.
+     - medium
+     - Slip-through is a race between two cells in a chain on one slow clock, with a planted case and a healthy case.
+     - Open. The failure detectors close it (pending row study:parts:vmin).
+   * - 7 Monte Carlo hand calculation four times short for nMOS
+     - The Pelgrom area term alone gives 13.4 mV for a 0.42/0.15 nfet_01v8, against about 55 mV with the model's geometry factors.
+     - medium
+     - Predict from the whole delvto expression per device type, and check the nMOS and pMOS edges separately.
+     - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo).
+   * - 8 Duty-cycle bound on the wrong quantity
+     - A bound of 2 ps or 5% on a figure derived from Liberty would fail a correct library.
+     - high
+     - Distortion is simulated directly at the sinks of a clock tree and checked by a second simulation.
+     - Open. The clock buffers and the distortion stage close it (pending rows study:parts:clkbuf and study:parts:dcd).
+   * - 9 Deck options short of signoff's accuracy
+     - Without trtol the kit's dfxtp_1 read 16.08 ps of Q rise transition at 0.5 fF against 14.75 ps.
+     - medium
+     - Every deck has trtol=0.15 and an absolute maximum step from the halving test.
+     - decks/_header.sp.j2, the time-step halving report, and signoff's arcs check on ulv at tt_025C_1v80. The kit reference library closes the rest (pending row study:parts:kitref).
+   * - 10 Sample counts too small for a 3-sigma quantile
+     - 0.27 of 200 samples lie beyond the 0.99865 quantile, and no failure in 200 bounds the rate only below 1.5%.
+     - medium
+     - Every quantile carries its interval and its marking, and no derate comes from 50 samples.
+     - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1 Seven points per axis at 0.6 V
+     - Midpoint misses of 30 to 140 ps on a 3 by 3 table need far more than 6 intervals to reach 3 ps, so a 7 by 7 cap leaves the 0.6 V constraints out for good.
+     - high
+     - Midpoint rounds add rows and columns up to 15 points per axis, a limit by count, and the gate still judges what is written.
+     - POINT_LIMIT in ifclockstudy/measure.py. The 0.6 V runs close it (pending row ulv:liberty:tt_025C_0v60/present).
+   * - 2 SE searched in one side state
+     - With SE rising, D=0 and SI=1 store 1 while D=1 and SI=0 store 0, and the two need different setup and hold.
+     - high
+     - Every constraint is searched in every side state under which the edge changes the next state, and the larger value is written. The gate's direct searches do the same.
+     - tests/test_cells.py and the constraint gate report at tt_025C_1v80.
+   * - 3 Setup of the clock gate and the latch
+     - A disabled clock gate can emit a runt pulse at an offset that stores the right value, and a latch has no closing-edge CLK-to-Q to push out.
+     - medium
+     - Disable setup also needs GCLK to stay within 10% of the swing from low. Latch setup is judged by the stored value and at most 10% push-out of D-to-Q.
+     - Open. The latch and clock gate close it (pending rows study:parts:dlat and study:parts:icg).
+   * - 4 A bound doubled after a miss
+     - A class of arcs missing 5% could be written with a 10% bound.
+     - high
+     - We never widen a bound. An entry that misses after points are added is left out of the Liberty and listed by name with its error.
+     - ifclockstudy/checks/gates.py holds one bound per gate, and tests/test_pending.py.
+   * - 5 2,000 samples for the 3-sigma quantile
+     - At p = 0.99865, 2,000 samples leave 2.7 expected above the quantile, and the largest sample is no valid upper end of a 95% interval.
+     - medium
+     - A derate is taken only from 4,000 samples or more (20 decks of 200), where n(1-p) is 5.4.
+     - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo).

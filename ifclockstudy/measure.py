@@ -1,0 +1,549 @@
+import itertools
+import math
+
+from . import cells, corners, runner
+from .tables import choose_points, interpolate1, interpolate2, midpoints
+from .spiceout import RunError
+
+# First guess of a flip-flop's CLK-to-Q at each supply. It sizes the pre-run's windows and
+# steps only; every figure written comes from the runs that follow.
+UNIT = {1.80: 150e-12, 0.60: 100e-9}
+
+SLEW_POINTS = 7
+LOAD_POINTS = 7
+LIGHT_LOAD = 0.5e-15
+WIDEN_LIMIT = 6
+TOLERANCE = 0.25e-12
+STEP_LIMIT = 24
+
+
+def unit(vdd):
+    for supply, value in UNIT.items():
+        if abs(supply - vdd) < 1e-6:
+            return value
+    raise KeyError(f"no first guess of CLK-to-Q at {vdd} V")
+
+
+def geometric(first, last, count):
+    ratio = (last / first) ** (1 / (count - 1))
+    return [first * ratio ** i for i in range(count)]
+
+
+def rounded(value, digits=3):
+    if value == 0:
+        return 0.0
+    return float(f"{value:.{digits}g}")
+
+
+def storage_nodes(cell):
+    return list(cell.master) + list(cell.slave)
+
+
+def base_context(cell, title):
+    return dict(title=title, cell=cell.name, netlist=str(cell.path), ports=cell.ports(),
+                storage_nodes=storage_nodes(cell))
+
+
+# DELAY EDGES
+
+def clock_edges(cell, vdd, state=None):
+    """The CLK-to-Q rise and fall edges, each with its side states."""
+    edges = []
+    for output, value in (("rise", 1), ("fall", 0)):
+        states = cell.side_states(value)
+        if state is not None:
+            states = [state[output]]
+        for number, levels in enumerate(states):
+            edges.append(dict(name=f"{output}{number}" if state is None else output, input="rise", output=output,
+                              value=value, levels={p: vdd * v for p, v in levels.items()}, side=levels,
+                              storage=cell.storage_levels(value, 1 - value, vdd)))
+    return edges
+
+
+def delay_run(stage, cell, corner, name, points, edges, tmax, lead):
+    static = [p for p in cell.inputs if p != cell.clock]
+    context = dict(base_context(cell, f"{stage} {cell.name} {name}"), related=cell.clock, static=static,
+                   output=cell.outputs[0], points=points, edges=edges, lead=lead, tmax=tmax,
+                   widen_limit=WIDEN_LIMIT)
+    expect = [f"{figure}_{edge['name']}_{k}" for k in range(len(points)) for edge in edges
+              for figure in ("unsettled", "delay", "transition", "energy")]
+    return runner.Run(stage, cell.name, corner.name, name, "delay.sp.j2", context, expect)
+
+
+def delay_results(figures, points, edges, source):
+    results = []
+    for k, point in enumerate(points):
+        for edge in edges:
+            key = f"{edge['name']}_{k}"
+            if figures[f"unsettled_{key}"] != 0:
+                raise RunError(f"{source}: output of edge {edge['name']} at point {k} did not settle")
+            results.append(dict(point=point, edge=edge, delay=figures[f"delay_{key}"],
+                                transition=figures[f"transition_{key}"], energy=figures[f"energy_{key}"]))
+    return results
+
+
+def window(slew, load, estimate):
+    return slew + 3 * estimate(load)
+
+
+# PRE-RUN
+
+def prerun(cell_names, corner, tmax):
+    """Light and heavy load delay and transition of the library's own outputs."""
+    vdd = corner.vdd
+    guess = unit(vdd)
+    seen = {}
+    for attempt in range(2):
+        runs = []
+        for name in cell_names:
+            cell = cells.get(name)
+            points = []
+            for load in (LIGHT_LOAD, cell.max_capacitance):
+                slew = guess / 5 if attempt == 0 else seen[(name, load)]["transition"]
+                points.append(dict(slew=slew, load=load, window=4 * guess))
+            lead = max(p["slew"] for p in points) / 1.2 + guess / 2
+            edges = clock_edges(cell, vdd, state=first_states(cell))
+            runs.append(delay_run("prerun", cell, corner, f"pass{attempt}", points, edges, tmax, lead))
+        seen = {}
+        for run, figures in zip(runs, runner.run_all(runs)):
+            for result in delay_results(figures, run.context["points"], run.context["edges"], str(run.folder)):
+                key = (run.cell, result["point"]["load"])
+                entry = seen.setdefault(key, dict(transition=0.0, delay=0.0))
+                entry["transition"] = max(entry["transition"], result["transition"])
+                entry["delay"] = max(entry["delay"], result["delay"])
+
+    light = min(v["transition"] for (_, load), v in seen.items() if load == LIGHT_LOAD)
+    heavy = max(v["transition"] for (_, load), v in seen.items() if load != LIGHT_LOAD)
+    slews = [rounded(s * 1e9) * 1e-9 for s in geometric(light, heavy, SLEW_POINTS)]
+    heaviest = max(cells.get(n).max_capacitance for n in cell_names)
+    loads = [rounded(c * 1e12) * 1e-12 for c in geometric(LIGHT_LOAD, heaviest, LOAD_POINTS)]
+    outputs = [dict(cell=c, load=l, **v) for (c, l), v in sorted(seen.items())]
+    return dict(corner=corner.name, slews=slews, loads=loads, outputs=outputs)
+
+
+def estimator(index, cell_name):
+    """Delay plus transition against load, from the pre-run, to size windows."""
+    rows = sorted((o["load"], o["delay"] + o["transition"]) for o in index["outputs"] if o["cell"] == cell_name)
+    if len(rows) != 2:
+        raise RunError(f"pre-run has no light and heavy load for {cell_name}")
+    (l0, e0), (l1, e1) = rows
+    return lambda load: e0 + (e1 - e0) * (load - l0) / (l1 - l0)
+
+
+# DELAY AND TRANSITION
+
+def delay_tables(cell, corner, index, tmax):
+    vdd = corner.vdd
+    slews, loads = index["slews"], index["loads"]
+    estimate = estimator(index, cell.name)
+    lead = max(slews) / 1.2 + unit(vdd) / 2
+
+    # side states
+    corners_ = [(slews[0], loads[0]), (slews[-1], loads[-1])]
+    points = [dict(slew=s, load=c, window=window(s, c, estimate)) for s, c in corners_]
+    edges = clock_edges(cell, vdd)
+    run = delay_run("sidestate", cell, corner, "scan", points, edges, tmax, lead)
+    (figures,) = runner.run_all([run])
+    totals = {}
+    for result in delay_results(figures, points, edges, str(run.folder)):
+        edge = result["edge"]
+        key = (edge["output"], edge["name"])
+        totals[key] = totals.get(key, 0.0) + result["delay"]
+    chosen = {}
+    scan = []
+    for edge in edges:
+        total = totals[(edge["output"], edge["name"])]
+        scan.append(dict(output=edge["output"], side=edge["side"], delay_sum=total))
+        best = chosen.get(edge["output"])
+        if best is None or total > totals[(edge["output"], best["name"])]:
+            chosen[edge["output"]] = edge
+    state = {output: edge["side"] for output, edge in chosen.items()}
+
+    # tables, one deck per slew row
+    edges = clock_edges(cell, vdd, state=state)
+    runs = []
+    for i, slew in enumerate(slews):
+        points = [dict(slew=slew, load=c, window=window(slew, c, estimate)) for c in loads]
+        runs.append(delay_run("delay", cell, corner, f"row{i}", points, edges, tmax, lead))
+    tables = {name: [[None] * len(loads) for _ in slews] for name in
+              ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")}
+    for i, (run, figures) in enumerate(zip(runs, runner.run_all(runs))):
+        for result in delay_results(figures, run.context["points"], edges, str(run.folder)):
+            j = loads.index(result["point"]["load"])
+            output = result["edge"]["output"]
+            tables[f"cell_{output}"][i][j] = result["delay"]
+            tables[f"{output}_transition"][i][j] = result["transition"]
+            tables[f"{output}_energy"][i][j] = internal_energy(result, vdd)
+    return dict(tables=tables, side_states=state, scan=scan, lead=lead)
+
+
+def internal_energy(result, vdd):
+    """Supply energy less leakage, and less the load's CV^2 where the supply charged it."""
+    energy = result["energy"]
+    if result["edge"]["output"] == "rise":
+        energy -= result["point"]["load"] * vdd * vdd
+    return energy
+
+
+def direct_delays(cell, corner, index, tmax, state, points, name="unseen"):
+    """Delay and transition at arbitrary points, both edges, in the side states of the tables."""
+    vdd = corner.vdd
+    estimate = estimator(index, cell.name)
+    lead = max(max(index["slews"]), max(p[0] for p in points)) / 1.2 + unit(vdd) / 2
+    deck_points = [dict(slew=s, load=c, window=window(s, c, estimate)) for s, c in points]
+    edges = clock_edges(cell, vdd, state=state)
+    run = delay_run("check", cell, corner, name, deck_points, edges, tmax, lead)
+    (figures,) = runner.run_all([run])
+    values = {}
+    for result in delay_results(figures, deck_points, edges, str(run.folder)):
+        key = (result["point"]["slew"], result["point"]["load"])
+        output = result["edge"]["output"]
+        values.setdefault(key, {})[f"cell_{output}"] = result["delay"]
+        values[key][f"{output}_transition"] = result["transition"]
+    return [values[(s, c)] for s, c in points]
+
+
+# CONSTRAINT SEARCHES
+
+def data_pins(cell):
+    return [p for p in cell.inputs if p != cell.clock]
+
+
+def constraint_states(cell, pin):
+    """Levels of the other data pins under which an edge on pin changes the next state."""
+    others = [p for p in data_pins(cell) if p != pin]
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, bits))
+        if cell.next_value(dict(levels, **{pin: 0})) != cell.next_value(dict(levels, **{pin: 1})):
+            states.append(levels)
+    return states
+
+
+def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, seed, width, chain=1):
+    guess = unit(vdd)
+    new = 1 if edge == "rise" else 0
+    before = cell.next_value(dict(levels, **{pin: 1 - new}))
+    after = cell.next_value(dict(levels, **{pin: new}))
+    if before == after:
+        raise ValueError(f"{cell.name}: an edge on {pin} in state {levels} changes nothing")
+    if kind == "setup":
+        sign, expect, master, slave = 1, after, before, before
+    elif kind == "hold":
+        sign, expect, master, slave = -1, before, before, 1 - before
+    else:
+        raise ValueError(f"not a constraint kind: {kind}")
+    row = dict(related_slew=related_slew, constrained_slew=constrained_slew, sign=sign, expect=expect,
+               settle=guess / 2, window=4 * guess, push=1, xmin=-1.0, late=0, clock0=0.0, clock1=vdd,
+               seed=seed, chain=chain, width=width, long=4 * guess + constrained_slew)
+    for other in data_pins(cell):
+        if other == pin:
+            row[f"{other}_v0"], row[f"{other}_v1"] = vdd * (1 - new), vdd * new
+        else:
+            row[f"{other}_v0"] = row[f"{other}_v1"] = vdd * levels[other]
+    for node, level in cell.storage_levels(master, slave, vdd).items():
+        row[f"ic_{node}"] = level
+    return row
+
+
+def pulse_search(cell, vdd, high, value, related_slew, seed, width, chain=1):
+    """A CLK pulse after which the stored value must be new; high pulses open the slave, low ones the master."""
+    guess = unit(vdd)
+    state = cell.side_states(value)[0]
+    row = dict(related_slew=related_slew, constrained_slew=related_slew, sign=0, expect=value,
+               settle=guess / 2, window=4 * guess, push=0, xmin=related_slew / 0.6 * 1.001,
+               late=0 if high else 1, clock0=0.0 if high else vdd, clock1=vdd if high else 0.0,
+               seed=seed, chain=chain, width=width, long=4 * guess + related_slew / 0.6)
+    for pin in data_pins(cell):
+        row[f"{pin}_v0"] = row[f"{pin}_v1"] = vdd * state[pin]
+    master = value if high else 1 - value
+    for node, level in cell.storage_levels(master, 1 - value, vdd).items():
+        row[f"ic_{node}"] = level
+    return row
+
+
+def constraint_run(stage, cell, corner, name, searches, tmax, load, tolerance=TOLERANCE):
+    columns = list(searches[0])
+    for row in searches:
+        if list(row) != columns:
+            raise ValueError("searches of one deck must share their columns")
+    context = dict(base_context(cell, f"{stage} {cell.name} {name}"), related=cell.clock, pins=data_pins(cell),
+                   output=cell.outputs[0], load=load, columns=columns, searches=searches, tmax=tmax,
+                   tolerance=tolerance, step_limit=STEP_LIMIT)
+    expect = [f"{figure}_{k}" for k in range(len(searches))
+              for figure in ("result", "lower", "steps", "failed", "reference")]
+    return runner.Run(stage, cell.name, corner.name, name, "constraint.sp.j2", context, expect)
+
+
+def search_results(figures, searches, source):
+    results = []
+    for k, row in enumerate(searches):
+        if figures[f"failed_{k}"] != 0:
+            raise RunError(f"{source}: search {k} found no pass and fail within {STEP_LIMIT} steps")
+        result = figures[f"result_{k}"]
+        results.append(dict(value=result, lower=figures[f"lower_{k}"], steps=int(figures[f"steps_{k}"]),
+                            reference=figures[f"reference_{k}"], floor=result <= row["xmin"] + TOLERANCE))
+    return results
+
+
+def run_searches(stage, cell, corner, jobs, tmax, load):
+    """Runs named lists of searches, one deck each, and returns their results by name."""
+    runs = [constraint_run(stage, cell, corner, name, rows, tmax, load) for name, rows in jobs]
+    outcome = {}
+    for run, (name, rows), figures in zip(runs, jobs, runner.run_all(runs)):
+        outcome[name] = search_results(figures, rows, str(run.folder))
+    return outcome
+
+
+# CONSTRAINT TABLES
+
+CONSTRAINT_BOUND = 3e-12
+POINT_LIMIT = 15
+ROUND_LIMIT = 4
+
+
+def constraint_specs(cell):
+    specs = []
+    for pin in data_pins(cell):
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                specs.append(dict(pin=pin, kind=kind, edge=edge, states=constraint_states(cell, pin)))
+    return specs
+
+
+def spec_name(spec):
+    return f"{spec['pin']}_{spec['kind']}_{spec['edge']}"
+
+
+def first_seed(kind, vdd):
+    return 0.3 * unit(vdd) if kind == "setup" else 0.0
+
+
+def constraint_tables(cell, corner, index, tmax):
+    vdd = corner.vdd
+    slews = index["slews"]
+    load = index["loads"][len(index["loads"]) // 2]
+    wide, narrow = 0.1 * unit(vdd), 0.02 * unit(vdd)
+    middle = len(slews) // 2
+    specs = constraint_specs(cell)
+
+    # curvature pre-scan
+    jobs = []
+    for spec in specs:
+        state = spec["states"][0]
+        for axis in ("related", "constrained"):
+            rows = []
+            for k, slew in enumerate(slews):
+                rs, cs = (slew, slews[middle]) if axis == "related" else (slews[middle], slew)
+                rows.append(search(cell, vdd, spec["pin"], spec["kind"], spec["edge"], state, rs, cs,
+                                   first_seed(spec["kind"], vdd), wide if k == 0 else narrow, chain=int(k > 0)))
+            jobs.append((f"prescan_{spec_name(spec)}_{axis}", rows))
+    prescan = run_searches("prescan", cell, corner, jobs, tmax, load)
+
+    tables = {}
+    for spec in specs:
+        name = spec_name(spec)
+        along_related = [r["value"] for r in prescan[f"prescan_{name}_related"]]
+        along_constrained = [r["value"] for r in prescan[f"prescan_{name}_constrained"]]
+        index_1 = [slews[i] for i in choose_points(slews, along_related, CONSTRAINT_BOUND)]
+        index_2 = [slews[i] for i in choose_points(slews, along_constrained, CONSTRAINT_BOUND)]
+        centre = along_related[middle]
+
+        def seed(rs, cs, along_related=along_related, along_constrained=along_constrained, centre=centre):
+            return (interpolate1(slews, along_related, rs) + interpolate1(slews, along_constrained, cs) - centre)
+
+        tables[name] = dict(spec=spec, index_1=index_1, index_2=index_2, seed=seed, entries={}, rounds=[],
+                            prescan=dict(related=along_related, constrained=along_constrained))
+
+    # table and midpoints, then added rows and columns
+    for round_number in range(ROUND_LIMIT):
+        jobs = []
+        for name, table in tables.items():
+            if table.get("done"):
+                table["wanted"] = []
+                continue
+            grid = [(rs, cs) for rs in table["index_1"] for cs in table["index_2"]]
+            centres = [(x, y) for x in midpoints(table["index_1"]) for y in midpoints(table["index_2"])]
+            table["wanted"] = [p for p in grid + centres if p not in table["entries"]]
+            for s, state in enumerate(table["spec"]["states"]):
+                rows = [search(cell, vdd, table["spec"]["pin"], table["spec"]["kind"], table["spec"]["edge"], state,
+                               rs, cs, table["seed"](rs, cs), narrow, chain=0) for rs, cs in table["wanted"]]
+                if rows:
+                    jobs.append((f"r{round_number}_{name}_s{s}", rows))
+        if not jobs:
+            break
+        outcome = run_searches(f"constraint{round_number}", cell, corner, jobs, tmax, load)
+        for name, table in tables.items():
+            for s, _ in enumerate(table["spec"]["states"]):
+                results = outcome.get(f"r{round_number}_{name}_s{s}", [])
+                for point, result in zip(table["wanted"], results):
+                    entry = table["entries"].setdefault(point, dict(states=[], steps=0))
+                    entry["states"].append(result["value"])
+                    entry["steps"] += result["steps"]
+
+        # judge every midpoint
+        for name, table in tables.items():
+            if table.get("done"):
+                continue
+            values = grid_values(table)
+            missed = []
+            for x in midpoints(table["index_1"]):
+                for y in midpoints(table["index_2"]):
+                    simulated = max(table["entries"][(x, y)]["states"])
+                    miss = abs(interpolate2(table["index_1"], table["index_2"], values, x, y) - simulated)
+                    if miss > CONSTRAINT_BOUND / 2:
+                        missed.append((x, y, miss))
+            table["rounds"].append(dict(size=[len(table["index_1"]), len(table["index_2"])],
+                                        worst_midpoint=max((m for _, _, m in missed), default=0.0),
+                                        misses=len(missed)))
+            grown = False
+            for x, y, _ in (missed if round_number < ROUND_LIMIT - 1 else []):
+                if x not in table["index_1"] and len(table["index_1"]) < POINT_LIMIT:
+                    table["index_1"] = sorted(table["index_1"] + [x])
+                    grown = True
+                if y not in table["index_2"] and len(table["index_2"]) < POINT_LIMIT:
+                    table["index_2"] = sorted(table["index_2"] + [y])
+                    grown = True
+            table["done"] = not grown
+
+    results = {}
+    for name, table in tables.items():
+        values = grid_values(table)
+        results[name] = dict(pin=table["spec"]["pin"], kind=table["spec"]["kind"], edge=table["spec"]["edge"],
+                             states=table["spec"]["states"], index_1=table["index_1"], index_2=table["index_2"],
+                             values=values, prescan=table["prescan"], rounds=table["rounds"],
+                             searches=sum(e["steps"] for e in table["entries"].values()))
+    return dict(tables=results, load=load)
+
+
+def grid_values(table):
+    return [[max(table["entries"][(rs, cs)]["states"]) for cs in table["index_2"]] for rs in table["index_1"]]
+
+
+def direct_constraints(cell, corner, load, tmax, spec, points, name):
+    """Fresh searches at given points, every state, with no seed taken from a table."""
+    vdd = corner.vdd
+    jobs = []
+    for s, state in enumerate(spec["states"]):
+        rows = [search(cell, vdd, spec["pin"], spec["kind"], spec["edge"], state, rs, cs,
+                       first_seed(spec["kind"], vdd), 0.1 * unit(vdd), chain=0) for rs, cs in points]
+        jobs.append((f"{name}_s{s}", rows))
+    outcome = run_searches("check", cell, corner, jobs, tmax, load)
+    return [max(outcome[f"{name}_s{s}"][k]["value"] for s in range(len(spec["states"])))
+            for k in range(len(points))]
+
+
+# PULSE WIDTH
+
+def pulse_tables(cell, corner, index, tmax):
+    vdd = corner.vdd
+    slews = index["slews"]
+    load = index["loads"][len(index["loads"]) // 2]
+    jobs = []
+    for high in (True, False):
+        for value in (0, 1):
+            rows = [pulse_search(cell, vdd, high, value, slew, 0.5 * unit(vdd) + slew / 0.6,
+                                 0.1 * unit(vdd) if k == 0 else 0.02 * unit(vdd), chain=int(k > 0))
+                    for k, slew in enumerate(slews)]
+            jobs.append((f"pulse_{'high' if high else 'low'}_{value}", rows))
+    outcome = run_searches("pulse", cell, corner, jobs, tmax, load)
+    tables = {}
+    for high in (True, False):
+        found = [outcome[f"pulse_{'high' if high else 'low'}_{value}"] for value in (0, 1)]
+        tables["rise_constraint" if high else "fall_constraint"] = dict(
+            index_1=list(slews), values=[max(a["value"], b["value"]) for a, b in zip(*found)],
+            floor=[a["floor"] and b["floor"] for a, b in zip(*found)])
+    return tables
+
+
+# POWER, CAPACITANCE AND LEAKAGE
+
+def when(levels):
+    return "&".join(name if value else f"!{name}" for name, value in levels.items())
+
+
+def power_item(cell, vdd, levels, switching, edge, slew, master, slave, duration):
+    guess = unit(vdd)
+    item = dict(event=int(switching is not None), slew=slew, time=guess / 2 + slew / 1.2,
+                end=guess / 2 + slew / 0.6 + duration)
+    for pin in cell.inputs:
+        if pin == switching:
+            item[f"{pin}_v0"], item[f"{pin}_v1"] = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        else:
+            item[f"{pin}_v0"] = item[f"{pin}_v1"] = vdd * levels[pin]
+    for node, level in cell.storage_levels(master, slave, vdd).items():
+        item[f"ic_{node}"] = level
+    return item
+
+
+def power_items(cell, vdd, slews):
+    """Leakage in every input and stored state, and each input's edges that leave Q alone."""
+    guess = unit(vdd)
+    items, labels = [], []
+
+    # leakage states
+    for bits in itertools.product((0, 1), repeat=len(cell.inputs) + 1):
+        levels = dict(zip(cell.inputs, bits[:-1]))
+        stored = bits[-1]
+        master = stored if levels[cell.clock] else cell.next_value(levels)
+        items.append(power_item(cell, vdd, levels, None, None, slews[0], master, stored, 20 * guess))
+        labels.append(dict(kind="leakage", when=when(dict(levels, **{cell.outputs[0]: stored})),
+                           levels=levels, stored=stored))
+
+    # clock edges that store what Q already holds
+    levels = dict(cell.side_states(0)[0], **{cell.clock: 0})
+    for edge in ("rise", "fall"):
+        for slew in slews:
+            levels[cell.clock] = 0 if edge == "rise" else 1
+            items.append(power_item(cell, vdd, levels, cell.clock, edge, slew, 0, 0, 4 * guess))
+            labels.append(dict(kind="event", pin=cell.clock, when="", edge=edge, slew=slew))
+
+    # data edges with the clock low and high
+    for pin in data_pins(cell):
+        state = constraint_states(cell, pin)[0]
+        for clock in (0, 1):
+            for edge in ("rise", "fall"):
+                for slew in slews:
+                    levels = dict(state, **{cell.clock: clock, pin: 0 if edge == "rise" else 1})
+                    master = 0 if clock else cell.next_value(levels)
+                    items.append(power_item(cell, vdd, levels, pin, edge, slew, master, 0, 4 * guess))
+                    labels.append(dict(kind="event", pin=pin, when=cell.clock if clock else f"!{cell.clock}",
+                                       edge=edge, slew=slew))
+    return items, labels
+
+
+def power_tables(cell, corner, index, tmax):
+    vdd = corner.vdd
+    slews = index["slews"]
+    load = index["loads"][0]
+    items, labels = power_items(cell, vdd, slews)
+    columns = list(items[0])
+    groups = {"leakage": [], "events": []}
+    for item, label in zip(items, labels):
+        groups["leakage" if label["kind"] == "leakage" else "events"].append((item, label))
+    runs = []
+    for name, rows in groups.items():
+        context = dict(base_context(cell, f"power {cell.name} {name}"), pins=list(cell.inputs),
+                       output=cell.outputs[0], load=load, columns=columns, items=[r[0] for r in rows], tmax=tmax)
+        expect = []
+        for k, (item, label) in enumerate(rows):
+            expect += [f"output_{k}"] + ([f"energy_{k}"] + [f"charge_{p.lower()}_{k}" for p in cell.inputs]
+                                         if item["event"] else [f"leakage_{k}"])
+        runs.append(runner.Run("power", cell.name, corner.name, name, "power.sp.j2", context, expect))
+    leakage, events = [], []
+    for run, (name, rows), figures in zip(runs, groups.items(), runner.run_all(runs)):
+        for k, (item, label) in enumerate(rows):
+            held = figures[f"output_{k}"]
+            expected = vdd * (label["stored"] if label["kind"] == "leakage" else 0)
+            if abs(held - expected) > 0.1 * vdd:
+                raise RunError(f"{run.folder}: item {k} left Q at {held:.3g} V, not {expected:.3g} V")
+            if label["kind"] == "leakage":
+                leakage.append(dict(when=label["when"], value=figures[f"leakage_{k}"]))
+            else:
+                events.append(dict(label, energy=figures[f"energy_{k}"],
+                                   charge=figures[f"charge_{label['pin'].lower()}_{k}"]))
+    return dict(leakage=leakage, events=events, load=load)
+
+
+def first_states(cell):
+    return {"rise": cell.side_states(1)[0], "fall": cell.side_states(0)[0]}

@@ -1,0 +1,89 @@
+from . import cells, corners
+
+NS = 1e9
+PF = 1e12
+PJ = 1e12
+NW = 1e9
+
+
+def table2(index_1, index_2, values, variables, scale):
+    return dict(variables=list(variables), index_1=[round(x * NS, 9) for x in index_1],
+                index_2=[round(y * scale[1], 9) for y in index_2],
+                values=[[v * scale[2] for v in row] for row in values])
+
+
+def table1(index_1, values, variable, scale):
+    return dict(variables=[variable], index_1=[round(x * NS, 9) for x in index_1], values=[v * scale for v in values])
+
+
+def build(cell_name, corner_name, index, delay, constraints, pulse, power):
+    cell = cells.get(cell_name)
+    corner = corners.parse(corner_name)
+    slews, loads = index["slews"], index["loads"]
+    output = cell.outputs[0]
+    middle = slews[len(slews) // 2]
+
+    # pins
+    pins = {}
+    for pin in cell.inputs:
+        entry = dict(direction="input")
+        if pin == cell.clock:
+            entry["clock"] = True
+        for edge in ("rise", "fall"):
+            charges = [abs(e["charge"]) for e in power["events"]
+                       if e["pin"] == pin and e["edge"] == edge and e["slew"] == middle]
+            if not charges:
+                raise ValueError(f"{cell_name}: no {edge} charge for {pin}")
+            entry[f"{edge}_capacitance"] = sum(charges) / len(charges) / corner.vdd * PF
+        pins[pin] = entry
+    pins[output] = dict(direction="output", function="IQ", max_capacitance=cell.max_capacitance * PF)
+
+    # timing
+    timing = []
+    delay_variables = ("input_net_transition", "total_output_net_capacitance")
+    timing.append(dict(pin=output, related_pin=cell.clock, timing_type="rising_edge", timing_sense="non_unate",
+                       tables={name: table2(slews, loads, delay["tables"][name], delay_variables, (NS, PF, NS))
+                               for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}))
+    for pin in [p for p in cell.inputs if p != cell.clock]:
+        for kind in ("setup", "hold"):
+            tables = {}
+            for edge in ("rise", "fall"):
+                found = constraints["tables"][f"{pin}_{kind}_{edge}"]
+                tables[f"{edge}_constraint"] = table2(found["index_1"], found["index_2"], found["values"],
+                                                      ("related_pin_transition", "constrained_pin_transition"),
+                                                      (NS, NS, NS))
+            timing.append(dict(pin=pin, related_pin=cell.clock, timing_type=f"{kind}_rising", tables=tables))
+    timing.append(dict(pin=cell.clock, related_pin=cell.clock, timing_type="min_pulse_width",
+                       tables={name: table1(found["index_1"], found["values"], "related_pin_transition", NS)
+                               for name, found in pulse.items()}))
+
+    # internal power
+    energy_variables = ("input_transition_time", "total_output_net_capacitance")
+    internal = [dict(pin=output, related_pin=cell.clock,
+                     tables={f"{edge}_power": table2(slews, loads, delay["tables"][f"{edge}_energy"],
+                                                     energy_variables, (NS, PF, PJ)) for edge in ("rise", "fall")})]
+    groups = {}
+    for event in power["events"]:
+        groups.setdefault((event["pin"], event["when"]), {}).setdefault(event["edge"], {})[event["slew"]] = event["energy"]
+    for (pin, condition), edges in groups.items():
+        entry = dict(pin=pin, tables={f"{edge}_power": table1(slews, [edges[edge][s] for s in slews],
+                                                               "input_transition_time", PJ)
+                                      for edge in ("rise", "fall")})
+        if condition:
+            entry["when"] = condition
+        internal.append(entry)
+
+    leakage = [dict(when=item["when"], value=item["value"] * NW) for item in power["leakage"]]
+    return {
+        "cell": cell.name, "variant": cell.variant, "corner": corner.name, "process": corner.process,
+        "temp": corner.temp, "vdd": corner.vdd, "area": round(cell.gate_area(), 6),
+        "max_transition": slews[-1] * NS,
+        "pins": pins,
+        "ff": dict(clocked_on=cell.clock, next_state=cell.next_state),
+        "test_cell": dict(next_state="D", clocked_on=cell.clock,
+                          signal_type={"SI": "test_scan_in", "SE": "test_scan_enable", output: "test_scan_out"}),
+        "timing": timing,
+        "internal_power": internal,
+        "leakage": leakage,
+        "cell_leakage_power": sum(item["value"] for item in leakage) / len(leakage),
+    }

@@ -1,0 +1,350 @@
+import json
+import os
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import cells, corners, measure, record, runner
+from .checks import gates, libparse
+from .spiceout import RunError
+
+ROOT = runner.ROOT
+BUILD = runner.BUILD
+TIMESTEP = ROOT / "decks" / "timestep.toml"
+DEFAULT_CORNER = "tt_025C_1v80"
+DEFAULT_CELLS = ("ulv_sdff_1", "ulv_sdff_iso_1")
+NS = 1e9
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no commit"
+    return head + ("+changes" if dirty else "")
+
+
+def provenance(stage, corner, cell_names):
+    return dict(command=f"python -m ifclockstudy {stage} --corner {corner} --cells {' '.join(cell_names)}",
+                commit=commit(), seed="none, no random draw", jobs=os.environ.get("IFCLOCKSTUDY_JOBS",
+                                                                                   str(os.cpu_count())))
+
+
+def folder(kind, corner):
+    path = BUILD / kind / corner
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def load_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise RunError(f"{path} is missing: run the stage that writes it first") from None
+    except json.JSONDecodeError as error:
+        raise RunError(f"{path} is not valid JSON: {error}") from None
+
+
+def save_json(path, data):
+    Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def steps(corner):
+    """Maximum time step of each deck kind at the corner, from the halving test."""
+    if not TIMESTEP.is_file():
+        raise RunError(f"{TIMESTEP} is missing: run python -m ifclockstudy timestep first")
+    table = tomllib.loads(TIMESTEP.read_text())
+    if corner not in table:
+        raise RunError(f"{TIMESTEP} has no step for {corner}: run the halving test at that corner")
+    found = table[corner]
+    for kind in ("delay", "constraint", "power"):
+        if not isinstance(found.get(kind), float) or found[kind] <= 0:
+            raise RunError(f"{TIMESTEP}: no valid {kind} step for {corner}")
+    return found
+
+
+# CHARACTERISE
+
+def committed_constraints(cell_name, paths):
+    """Setup and hold tables read back from committed Liberty, in seconds, for a run that does not rebuild them."""
+    found = {}
+    for path in paths:
+        try:
+            found.update(libparse.timing_tables(libparse.parse(Path(path).read_text())))
+        except libparse.LibertyError as error:
+            raise RunError(f"{path}: {error}") from None
+    cell = cells.get(cell_name)
+    tables = {}
+    for spec in measure.constraint_specs(cell):
+        key = (cell_name, spec["pin"], cell.clock, f"{spec['kind']}_rising", f"{spec['edge']}_constraint")
+        if key not in found:
+            raise RunError(f"committed Liberty has no {'/'.join(key)}")
+        table = found[key]
+        tables[measure.spec_name(spec)] = dict(
+            pin=spec["pin"], kind=spec["kind"], edge=spec["edge"], states=spec["states"],
+            index_1=[x / NS for x in table["index_1"]], index_2=[y / NS for y in table["index_2"]],
+            values=[[v / NS for v in row] for row in table["values"]], source="committed Liberty")
+    return tables
+
+
+def characterise(corner_name, cell_names, constraints_from=None):
+    corner = corners.parse(corner_name)
+    tmax = steps(corner_name)
+    out = folder("measure", corner_name)
+    index = measure.prerun(list(library_cells(corner_name)), corner, tmax["delay"])
+    save_json(out / "index.json", index)
+
+    def one(name):
+        cell = cells.get(name)
+        started = time.monotonic()
+        delay = measure.delay_tables(cell, corner, index, tmax["delay"])
+        if constraints_from:
+            constraints = dict(tables=committed_constraints(name, constraints_from),
+                               load=index["loads"][len(index["loads"]) // 2])
+        else:
+            constraints = measure.constraint_tables(cell, corner, index, tmax["constraint"])
+        pulse = measure.pulse_tables(cell, corner, index, tmax["constraint"])
+        power = measure.power_tables(cell, corner, index, tmax["power"])
+        result = dict(provenance=provenance("characterise", corner_name, [name]), index=index, delay=delay,
+                      constraints=constraints, pulse=pulse, power=power,
+                      record=record.build(name, corner_name, index, delay, constraints, pulse, power),
+                      seconds=round(time.monotonic() - started, 1))
+        save_json(out / f"{name}.json", result)
+        return name
+
+    with ThreadPoolExecutor(max_workers=len(cell_names)) as threads:
+        for name in threads.map(one, cell_names):
+            print(f"characterised {name} at {corner_name}")
+
+
+def library_cells(corner_name):
+    """Every cell of our own library at the corner, which the slew index must span."""
+    return DEFAULT_CELLS
+
+
+# CHECK
+
+def check(corner_name, cell_names):
+    corner = corners.parse(corner_name)
+    tmax = steps(corner_name)
+    source = BUILD / "measure" / corner_name
+    out = folder("check", corner_name)
+
+    def one(name):
+        cell = cells.get(name)
+        measured = load_json(source / f"{name}.json")
+        index = measured["index"]
+        points = gates.unseen_points(index["slews"], index["loads"])
+        direct = measure.direct_delays(cell, corner, index, tmax["delay"], measured["delay"]["side_states"], points)
+        unseen = dict(points=[[x * NS, y * 1e12] for x, y in points],
+                      simulated={table: [d[table] * NS for d in direct] for table in gates.DELAY_TABLES})
+        found = {}
+        for name_, table in measured["constraints"]["tables"].items():
+            spec = dict(pin=table["pin"], kind=table["kind"], edge=table["edge"], states=table["states"])
+            where = gates.constraint_points(table["index_1"], table["index_2"])
+            values = measure.direct_constraints(cell, corner, measured["constraints"]["load"], tmax["constraint"],
+                                                spec, where, f"direct_{name_}")
+            found[name_] = dict(pin=table["pin"], timing_type=f"{table['kind']}_rising",
+                                table=f"{table['edge']}_constraint",
+                                points=[[x * NS, y * NS] for x, y in where], simulated=[v * NS for v in values])
+        result = dict(provenance=provenance("check", corner_name, [name]), unseen=unseen, constraints=found)
+        save_json(out / f"{name}.json", result)
+        return name
+
+    with ThreadPoolExecutor(max_workers=len(cell_names)) as threads:
+        for name in threads.map(one, cell_names):
+            print(f"checked {name} at {corner_name}")
+
+
+# JUDGE
+
+def judgements(cell_name, tables, direct):
+    """Every gate result for one cell's tables, keyed like libparse.timing_tables."""
+    rows = []
+    for table_name in gates.DELAY_TABLES:
+        key = (cell_name, "Q", "CLK", "rising_edge", table_name)
+        if key in tables:
+            points = [tuple(p) for p in direct["unseen"]["points"]]
+            verdict = gates.judge(tables[key], points, direct["unseen"]["simulated"][table_name],
+                                  gates.DELAY_RELATIVE, gates.DELAY_ABSOLUTE)
+            rows.append(dict(gate="unseen points", key=key, **verdict))
+    for entry in direct["constraints"].values():
+        key = (cell_name, entry["pin"], "CLK", entry["timing_type"], entry["table"])
+        if key in tables:
+            verdict = gates.judge(tables[key], [tuple(p) for p in entry["points"]], entry["simulated"], 0.0,
+                                  gates.CONSTRAINT_ABSOLUTE)
+            rows.append(dict(gate="constraints", key=key, **verdict))
+    return rows
+
+
+def record_tables(rec):
+    found = {}
+    for timing in rec["timing"]:
+        for name, table in timing["tables"].items():
+            found[(rec["cell"], timing["pin"], timing["related_pin"], timing["timing_type"], name)] = table
+    return found
+
+
+def judged_keys(rec):
+    return {key for key in record_tables(rec)
+            if key[3] == "rising_edge" or key[3] in ("setup_rising", "hold_rising")}
+
+
+# LIBERTY
+
+def liberty(corner_name, cell_names):
+    from . import liberty as writer
+    out = folder("lib", corner_name)
+    variants = {}
+    left_out = []
+    for name in cell_names:
+        rec = load_json(BUILD / "measure" / corner_name / f"{name}.json")["record"]
+        direct = load_json(BUILD / "check" / corner_name / f"{name}.json")
+        tables = record_tables(rec)
+        missing = judged_keys(rec) - {tuple(r["key"]) for r in judgements(name, tables, direct)}
+        if missing:
+            raise RunError(f"{name}: tables with no direct runs to judge them: {sorted(missing)}")
+        for row in judgements(name, tables, direct):
+            if not row["passed"]:
+                _, pin, related, kind, table = row["key"]
+                left_out.append(dict(key=list(row["key"]), gate=row["gate"], error=row["worst"]["error"],
+                                     limit=row["worst"]["limit"]))
+                for timing in rec["timing"]:
+                    if (timing["pin"], timing["related_pin"], timing["timing_type"]) == (pin, related, kind):
+                        timing["tables"].pop(table, None)
+        rec["timing"] = [t for t in rec["timing"] if t["tables"]]
+        variants.setdefault(cells.get(name).variant, []).append(rec)
+    for variant, records in variants.items():
+        path = out / f"ulv_{variant}.lib"
+        writer.write_library(records, variant, corner_name, path)
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    save_json(out / "left_out.json", left_out)
+    for row in left_out:
+        print(f"left out {'/'.join(row['key'])}: {row['gate']} error {row['error']:.4g} ns, bound {row['limit']:.4g} ns")
+
+
+def judge(corner_name, cell_names, report_folder):
+    """Judges the written Liberty, not the records, so a written entry that misses fails here."""
+    lib_folder = BUILD / "lib" / corner_name
+    tables = {}
+    paths = sorted(lib_folder.glob("*.lib"))
+    if not paths:
+        raise RunError(f"no Liberty in {lib_folder}")
+    for path in paths:
+        try:
+            library = libparse.parse(path.read_text())
+            tables.update(libparse.timing_tables(library))
+        except libparse.LibertyError as error:
+            raise RunError(f"{path}: {error}") from None
+    rows = []
+    for name in cell_names:
+        direct = load_json(BUILD / "check" / corner_name / f"{name}.json")
+        rec = load_json(BUILD / "measure" / corner_name / f"{name}.json")["record"]
+        written = {k: v for k, v in tables.items() if k[0] == name}
+        if not written:
+            raise RunError(f"{name} is not in the Liberty of {corner_name}")
+        judged = judgements(name, written, direct)
+        unjudged = judged_keys({"cell": name, "timing": rec["timing"]}) & set(written) - {tuple(r["key"]) for r in judged}
+        if unjudged:
+            raise RunError(f"written tables with no direct runs: {sorted(unjudged)}")
+        rows += judged
+    left_out = load_json(lib_folder / "left_out.json")
+    report_folder.mkdir(parents=True, exist_ok=True)
+    write_reports(corner_name, cell_names, rows, left_out, report_folder)
+    failed = [r for r in rows if not r["passed"]]
+    for row in failed:
+        print(f"FAIL written {'/'.join(row['key'])}: {row['gate']} error {row['worst']['error']:.4g} ns, "
+              f"bound {row['worst']['limit']:.4g} ns")
+    print(f"judged {len(rows)} written tables at {corner_name}: {len(failed)} missed, "
+          f"{len(left_out)} left out")
+    return not failed
+
+
+def write_reports(corner_name, cell_names, rows, left_out, report_folder):
+    check_runs = {name: load_json(BUILD / "check" / corner_name / f"{name}.json")["provenance"]
+                  for name in cell_names}
+    for gate, file_name, title, unit_note in (
+            ("unseen points", "unseen_points", "Unseen points", "the larger of 5% and 2 ps"),
+            ("constraints", "constraints", "Constraint tables against direct searches", "3 ps")):
+        lines = [f"# {title} at {corner_name}", ""]
+        lines.append(f"Each written table is judged against direct ngspice runs at points no index holds "
+                     f"(and, for constraints, two grid points). The bound is {unit_note}.")
+        lines += ["", "| cell | pin | related | timing_type | table | points | worst error (ps) | at (ns, index_2) | bound (ps) | verdict |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+        for row in rows:
+            if row["gate"] != gate:
+                continue
+            cell, pin, related, kind, table = row["key"]
+            top = row["worst"]
+            lines.append(f"| {cell} | {pin} | {related} | {kind} | {table} | {len(row['points'])} | "
+                         f"{top['error'] * 1000:.2f} | {top['x']:.4g}, {top['y']:.4g} | {top['limit'] * 1000:.2f} | "
+                         f"{'pass' if row['passed'] else 'MISS'} |")
+        dropped = [r for r in left_out if r["gate"] == gate]
+        lines += ["", "## Left out of the Liberty", ""]
+        if dropped:
+            lines += ["| entry | worst error (ps) | bound (ps) |", "|---|---|---|"]
+            lines += [f"| {'/'.join(r['key'])} | {r['error'] * 1000:.2f} | {r['limit'] * 1000:.2f} |" for r in dropped]
+        else:
+            lines.append("None.")
+        lines += ["", "## Runs", ""]
+        for name, run in check_runs.items():
+            lines.append(f"- {name}: `{run['command']}` at commit {run['commit']}, seed {run['seed']}.")
+        lines.append(f"- Judged by `python -m ifclockstudy judge --corner {corner_name}` on the written Liberty.")
+        (report_folder / f"{file_name}_{corner_name}.md").write_text("\n".join(lines) + "\n")
+
+
+# PENDING
+
+PENDING = ROOT / "signoff" / "pending"
+# Rows that would hide a missed accuracy gate; such a gate must fail instead of standing on the list.
+ACCURACY_KEYS = (":reference", "own:unseen", "own:constraints", "own:judged")
+
+
+def read_pending(path=PENDING):
+    if not Path(path).is_file():
+        raise RunError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or not parts[1].strip():
+            raise RunError(f"{path}:{number}: a row needs a key and a reason")
+        if parts[0].count(":") < 1:
+            raise RunError(f"{path}:{number}: not a key: {parts[0]!r}")
+        rows.append((parts[0], parts[1].strip()))
+    return rows
+
+
+def left_out_key(row, corner):
+    cell, pin, related, kind, table = row["key"]
+    return f"own:left_out:{cell}/{corner}/{pin}/{related}/{kind}/{table}"
+
+
+def pending_check(corner_name=None, path=PENDING, lib_root=None):
+    rows = read_pending(path)
+    print(f"signoff/pending holds {len(rows)} rows:")
+    for key, reason in rows:
+        print(f"  {key}  {reason}")
+    ok = True
+    for key, _ in rows:
+        if any(mark in key for mark in ACCURACY_KEYS):
+            print(f"FAIL an accuracy check stands on the pending list: {key}")
+            ok = False
+    keys = {key for key, _ in rows}
+    lib_root = Path(lib_root or BUILD / "lib")
+    for left in sorted(lib_root.glob("*/left_out.json")):
+        corner = left.parent.name
+        for row in load_json(left):
+            key = left_out_key(row, corner)
+            if key not in keys:
+                print(f"FAIL left out of the Liberty but not on the pending list: {key} "
+                      f"(error {row['error'] * 1000:.2f} ps)")
+                ok = False
+    return ok

@@ -1,0 +1,57 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from ifclockstudy import liberty
+from ifclockstudy.checks import libparse
+
+CASES = Path(__file__).parent / "cases"
+CORNER = "tt_025C_1v80"
+
+
+@pytest.fixture
+def record():
+    return json.loads((CASES / "sdff_record.json").read_text())
+
+
+def test_library_reads_clean(record, tmp_path):
+    path = liberty.write_library([record], "sdff", CORNER, tmp_path / "ulv_sdff__tt_025C_1v80.lib")
+    text = path.read_text()
+
+    assert text.startswith(liberty.BANNER + "\n")
+    assert 'library ("ulv_sdff__tt_025C_1v80")' in text
+    for template in ("delay_template_7x7", "constraint_template_3x3", "constraint_template_3x4",
+                     "mpw_template_7", "passive_power_template_7", "power_template_7x7"):
+        assert f'_template ("{template}") {{' in text
+    first_row = record["timing"][0]["tables"]["cell_rise"]["values"][0]
+    assert f'values ("{", ".join(f"{v:.6g}" for v in first_row)}", \\' in text
+
+    tables = libparse.timing_tables(libparse.parse(text))
+    assert tables[("ulv_sdff_1", "Q", "CLK", "rising_edge", "cell_rise")]["values"][0] == pytest.approx(first_row)
+
+
+def test_dropped_tables_are_not_written(record):
+    arcs = record["timing"]
+    del arcs[0]["tables"]["cell_fall"]
+    next(a for a in arcs if a["pin"] == "SE" and a["timing_type"] == "hold_rising")["tables"] = {}
+
+    text = liberty.render_library([record], "sdff", CORNER)
+
+    assert "cell_fall" not in text
+    assert text.count("cell_rise (") == 1
+    assert text.count("timing_type : hold_rising") == 2
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda r: r.pop("vdd"),
+    lambda r: r["timing"][1]["tables"]["rise_constraint"]["values"][0].pop(),
+    lambda r: r["internal_power"][1]["tables"]["rise_power"]["index_1"].pop(),
+    lambda r: r["timing"][0].update(timing_type="falling_edge"),
+    lambda r: r["pins"]["Q"].update(function="IQ&RESET"),
+    lambda r: r.update(corner="ss_n40C_1v28"),
+], ids=["no_vdd", "short_row", "short_index", "unknown_timing_type", "unknown_pin", "other_corner"])
+def test_bad_record_is_refused(record, spoil):
+    spoil(record)
+    with pytest.raises(ValueError):
+        liberty.render_library([record], "sdff", CORNER)

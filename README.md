@@ -1,0 +1,62 @@
+# ifclockstudy
+
+We characterise ultra-low-voltage sequential cells drawn as sky130_fd_pr transistor netlists, so that a user can choose the topology of a ULV flip-flop, latch, clock gate or clock buffer on measured evidence. Each cell runs through ngspice as a library engineer would run it, and we write Liberty that OpenSTA and Yosys read.
+
+## Cells
+
+| cell | form | pins |
+|---|---|---|
+| ulv_sdff_1 | pass-gate master-slave scan flip-flop, master storage node drives the slave pass-gate | CLK, D, SI, SE, Q |
+| ulv_sdff_iso_1 | the same with an inverter between master latch and slave pass-gate | CLK, D, SI, SE, Q |
+
+Both have next state (SE & SI) | (!SE & D) on CLK rising, every device at 0.42/0.15 um, and two local clock inverters. Each has a netlist in cells/ and a Verilog model in cells/verilog/.
+
+## Method
+
+Python renders the deck templates in decks/, runs one ngspice process per run folder (one thread each, a pool over the cores) and reads back what the decks print. Every loop over grid points and search steps runs inside one ngspice session.
+
+| stage | what it does | writes |
+|---|---|---|
+| timestep | halving test of the maximum step of each deck kind | decks/timestep.toml, reports/timestep.md |
+| characterise | pre-run of the library's own transitions, delay and transition tables, setup and hold, min_pulse_width, capacitance, leakage and internal power | build/measure/CORNER/ |
+| check | direct runs at 12 unseen points per delay table and 4 points per constraint table | build/check/CORNER/ |
+| liberty | one library per variant, with every entry that missed its gate left out | build/lib/CORNER/ulv_VARIANT.lib |
+| judge | the gates again, on the Liberty as written | gate reports |
+| pending | prints signoff/pending and fails on an accuracy row or an unlisted left-out entry | |
+
+The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state, and the larger value is written. Area in the Liberty is the summed gate area W times L of the devices, in square microns.
+
+## Gates
+
+| gate | bound | judged on |
+|---|---|---|
+| unseen points | the larger of 5% and 2 ps | every delay and transition table written, 12 points off the grid in both axes |
+| constraints | 3 ps | every setup and hold table written, 2 grid points and 2 off the grid |
+
+An entry that misses is left out of the Liberty and must stand in signoff/pending as `own:left_out:CELL/CORNER/PIN/RELATED/TIMING_TYPE/TABLE` with its measured error. A written entry that misses fails the run.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+```
+make study
+```
+
+sets up .venv with the pinned packages and runs the study's main job on its default, the two flip-flops at tt_025C_1v80, writing Liberty to build/lib/ and the gate reports to reports/. `make libs` then copies the Liberty to libs/ as the committed sample.
+
+```
+make check
+```
+
+runs the tests: unit tests, the CI sample (ulv_sdff_1 rebuilt at tt_025C_1v80 with its gates), the pending list and signoff. .ci/run installs the system packages and calls it.
+
+## Tools
+
+We need ngspice 45, OpenSTA (`sta`), Yosys, the sky130A kit under $PDK_ROOT (default /opt/pdk), make, git and Python 3.11. The Python packages (jinja2, numpy, pytest) come from PyPI at the versions pinned in pyproject.toml.
+
+We also need `signoff`, the project's sign-off command. `signoff run signoff/ulv.toml` simulates the Liberty again against the transistors. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every part of the plan not built yet.
+
+## CI sample
+
+CI rebuilds ulv_sdff_1 at tt_025C_1v80, compares it with libs/ through signoff's rebuilt check, and reads the committed ulv_sdff_iso_1 Liberty, which signoff still simulates afresh. The study run whose reports are committed gates that library.
