@@ -16,9 +16,10 @@ setup: .venv/done
 study: setup
 	$(PYTHON) -m ifclockstudy all --corner $(CORNER) --cells $(CELLS) --reports reports
 
-libs: study
+libs:
 	mkdir -p libs/$(CORNER)
 	cp build/lib/$(CORNER)/*.lib libs/$(CORNER)/
+	$(PYTHON) -m ifclockstudy verilog --cells $(CELLS)
 
 # TESTS
 test: setup

@@ -6,7 +6,7 @@ from pathlib import Path
 from . import study, timestep
 from .spiceout import RunError
 
-STAGES = ("timestep", "characterise", "check", "liberty", "judge", "pending", "verilog", "all")
+STAGES = ("timestep", "characterise", "check", "liberty", "judge", "pending", "verilog", "times", "all")
 
 
 def write_timestep(result, report_folder):
@@ -76,6 +76,8 @@ def main(argv=None):
                 from . import verilog
                 verilog.write(sorted((study.ROOT / "libs" / "tt_025C_1v80").glob("*.lib")),
                               study.ROOT / "cells" / "verilog", args.cells)
+            elif stage == "times":
+                study.print_times()
             elif stage == "pending":
                 ok = study.pending_check(args.corner) and ok
             print(f"stage {stage} at {args.corner}: {time.monotonic() - started:.0f} s", flush=True)

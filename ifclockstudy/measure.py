@@ -299,7 +299,7 @@ def run_searches(stage, cell, corner, jobs, tmax, load):
 
 CONSTRAINT_BOUND = 3e-12
 POINT_LIMIT = 15
-ROUND_LIMIT = 4
+ROUND_LIMIT = 5
 
 
 def constraint_specs(cell):
@@ -386,23 +386,24 @@ def constraint_tables(cell, corner, index, tmax):
             if table.get("done"):
                 continue
             values = grid_values(table)
-            missed = []
+            missed, probes = [], []
             for x in midpoints(table["index_1"]):
                 for y in midpoints(table["index_2"]):
                     simulated = max(table["entries"][(x, y)]["states"])
                     miss = abs(interpolate2(table["index_1"], table["index_2"], values, x, y) - simulated)
+                    probes.append([x, y, simulated, miss])
                     if miss > CONSTRAINT_BOUND / 2:
                         missed.append((x, y, miss))
+            table["midpoints"] = [p[:3] for p in probes]
             table["rounds"].append(dict(size=[len(table["index_1"]), len(table["index_2"])],
-                                        worst_midpoint=max((m for _, _, m in missed), default=0.0),
-                                        misses=len(missed)))
+                                        worst_midpoint=max(p[3] for p in probes), misses=len(missed)))
             grown = False
+            judged_1, judged_2 = list(table["index_1"]), list(table["index_2"])
             for x, y, _ in (missed if round_number < ROUND_LIMIT - 1 else []):
-                if x not in table["index_1"] and len(table["index_1"]) < POINT_LIMIT:
-                    table["index_1"] = sorted(table["index_1"] + [x])
-                    grown = True
-                if y not in table["index_2"] and len(table["index_2"]) < POINT_LIMIT:
-                    table["index_2"] = sorted(table["index_2"] + [y])
+                axis = bent_axis(judged_1, judged_2, values, x, y)
+                name_, point = ("index_1", x) if axis == 1 else ("index_2", y)
+                if point not in table[name_] and len(table[name_]) < POINT_LIMIT:
+                    table[name_] = sorted(table[name_] + [point])
                     grown = True
             table["done"] = not grown
 
@@ -412,25 +413,52 @@ def constraint_tables(cell, corner, index, tmax):
         results[name] = dict(pin=table["spec"]["pin"], kind=table["spec"]["kind"], edge=table["spec"]["edge"],
                              states=table["spec"]["states"], index_1=table["index_1"], index_2=table["index_2"],
                              values=values, prescan=table["prescan"], rounds=table["rounds"],
+                             midpoints=table["midpoints"],
                              searches=sum(e["steps"] for e in table["entries"].values()))
     return dict(tables=results, load=load)
+
+
+def bent_axis(index_1, index_2, values, x, y):
+    """The axis whose curvature near (x, y) gives the larger interpolation error at a midpoint.
+
+    The error of linear interpolation at the middle of an interval h is about |f''| h^2 / 8, with f''
+    taken from the second difference of the neighbouring grid rows or columns."""
+    i = max(k for k in range(len(index_1) - 1) if index_1[k] < x)
+    j = max(k for k in range(len(index_2) - 1) if index_2[k] < y)
+
+    def error(index, line, k):
+        if len(index) < 3:
+            return float("inf")
+        a = min(max(k - 1, 0), len(index) - 3)
+        x0, x1, x2 = index[a:a + 3]
+        f0, f1, f2 = line[a:a + 3]
+        second = 2 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
+        return abs(second) * (index[k + 1] - index[k]) ** 2 / 8
+
+    along_1 = max(error(index_1, [row[c] for row in values], i) for c in (j, j + 1))
+    along_2 = max(error(index_2, values[r], j) for r in (i, i + 1))
+    return 1 if along_1 >= along_2 else 2
 
 
 def grid_values(table):
     return [[max(table["entries"][(rs, cs)]["states"]) for cs in table["index_2"]] for rs in table["index_1"]]
 
 
-def direct_constraints(cell, corner, load, tmax, spec, points, name):
-    """Fresh searches at given points, every state, with no seed taken from a table."""
+def direct_constraints(cell, corner, load, tmax, requests):
+    """Fresh searches at given points in every state, seeded from nothing a table holds.
+
+    requests maps a name to (spec, points); all decks go to the pool at once."""
     vdd = corner.vdd
     jobs = []
-    for s, state in enumerate(spec["states"]):
-        rows = [search(cell, vdd, spec["pin"], spec["kind"], spec["edge"], state, rs, cs,
-                       first_seed(spec["kind"], vdd), 0.1 * unit(vdd), chain=0) for rs, cs in points]
-        jobs.append((f"{name}_s{s}", rows))
+    for name, (spec, points) in requests.items():
+        for s, state in enumerate(spec["states"]):
+            rows = [search(cell, vdd, spec["pin"], spec["kind"], spec["edge"], state, rs, cs,
+                           first_seed(spec["kind"], vdd), 0.1 * unit(vdd), chain=0) for rs, cs in points]
+            jobs.append((f"{name}_s{s}", rows))
     outcome = run_searches("check", cell, corner, jobs, tmax, load)
-    return [max(outcome[f"{name}_s{s}"][k]["value"] for s in range(len(spec["states"])))
-            for k in range(len(points))]
+    return {name: [max(outcome[f"{name}_s{s}"][k]["value"] for s in range(len(spec["states"])))
+                   for k in range(len(points))]
+            for name, (spec, points) in requests.items()}
 
 
 # PULSE WIDTH

@@ -48,11 +48,14 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
         for kind in ("setup", "hold"):
             tables = {}
             for edge in ("rise", "fall"):
-                found = constraints["tables"][f"{pin}_{kind}_{edge}"]
+                found = constraints["tables"].get(f"{pin}_{kind}_{edge}")
+                if found is None:
+                    continue
                 tables[f"{edge}_constraint"] = table2(found["index_1"], found["index_2"], found["values"],
                                                       ("related_pin_transition", "constrained_pin_transition"),
                                                       (NS, NS, NS))
-            timing.append(dict(pin=pin, related_pin=cell.clock, timing_type=f"{kind}_rising", tables=tables))
+            if tables:
+                timing.append(dict(pin=pin, related_pin=cell.clock, timing_type=f"{kind}_rising", tables=tables))
     timing.append(dict(pin=cell.clock, related_pin=cell.clock, timing_type="min_pulse_width",
                        tables={name: table1(found["index_1"], found["values"], "related_pin_transition", NS)
                                for name, found in pulse.items()}))

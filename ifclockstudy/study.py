@@ -84,7 +84,9 @@ def committed_constraints(cell_name, paths):
     for spec in measure.constraint_specs(cell):
         key = (cell_name, spec["pin"], cell.clock, f"{spec['kind']}_rising", f"{spec['edge']}_constraint")
         if key not in found:
-            raise RunError(f"committed Liberty has no {'/'.join(key)}")
+            # left out of the committed library, so it stays out and on the pending list
+            print(f"not in the committed Liberty, so not written: {'/'.join(key)}")
+            continue
         table = found[key]
         tables[measure.spec_name(spec)] = dict(
             pin=spec["pin"], kind=spec["kind"], edge=spec["edge"], states=spec["states"],
@@ -144,15 +146,24 @@ def check(corner_name, cell_names):
         direct = measure.direct_delays(cell, corner, index, tmax["delay"], measured["delay"]["side_states"], points)
         unseen = dict(points=[[x * NS, y * 1e12] for x, y in points],
                       simulated={table: [d[table] * NS for d in direct] for table in gates.DELAY_TABLES})
-        found = {}
+        requests = {}
         for name_, table in measured["constraints"]["tables"].items():
             spec = dict(pin=table["pin"], kind=table["kind"], edge=table["edge"], states=table["states"])
-            where = gates.constraint_points(table["index_1"], table["index_2"])
-            values = measure.direct_constraints(cell, corner, measured["constraints"]["load"], tmax["constraint"],
-                                                spec, where, f"direct_{name_}")
+            requests[f"direct_{name_}"] = (spec, gates.constraint_points(table["index_1"], table["index_2"]))
+        values = measure.direct_constraints(cell, corner, measured["constraints"]["load"], tmax["constraint"],
+                                            requests)
+        found = {}
+        for name_, table in measured["constraints"]["tables"].items():
+            where = requests[f"direct_{name_}"][1]
+            points = [[x * NS, y * NS] for x, y in where]
+            simulated = [v * NS for v in values[f"direct_{name_}"]]
+            # The midpoint runs of the table method are direct searches too, so the gate judges them as well.
+            for x, y, value in table.get("midpoints", []):
+                points.append([x * NS, y * NS])
+                simulated.append(value * NS)
             found[name_] = dict(pin=table["pin"], timing_type=f"{table['kind']}_rising",
-                                table=f"{table['edge']}_constraint",
-                                points=[[x * NS, y * NS] for x, y in where], simulated=[v * NS for v in values])
+                                table=f"{table['edge']}_constraint", points=points, simulated=simulated,
+                                direct=len(where))
         result = dict(provenance=provenance("check", corner_name, [name]), unseen=unseen, constraints=found)
         save_json(out / f"{name}.json", result)
         return name
@@ -273,9 +284,14 @@ def write_reports(corner_name, cell_names, rows, left_out, report_folder):
             ("unseen points", "unseen_points", "Unseen points", "the larger of 5% and 2 ps"),
             ("constraints", "constraints", "Constraint tables against direct searches", "3 ps")):
         lines = [f"# {title} at {corner_name}", ""]
-        lines.append(f"Each written table is judged against direct ngspice runs at points no index holds "
-                     f"(and, for constraints, two grid points). The bound is {unit_note}.")
-        lines += ["", "| cell | pin | related | timing_type | table | points | worst error (ps) | at (ns, index_2) | bound (ps) | verdict |",
+        if gate == "unseen points":
+            lines.append("Each written delay and transition table is judged against direct ngspice runs at 12 points "
+                         f"that no index holds. The bound is {unit_note}.")
+        else:
+            lines.append("Each written setup and hold table is judged against fresh searches at two grid points and "
+                         "two points off the grid, and against the table method's own searches at the middle of every "
+                         f"cell of the final grid, where the table method ran. The bound is {unit_note}.")
+        lines += ["", "| cell | pin | related | timing_type | table | points | worst error (ps) | at (index_1, index_2) | bound (ps) | verdict |",
                   "|---|---|---|---|---|---|---|---|---|---|"]
         for row in rows:
             if row["gate"] != gate:
@@ -348,3 +364,30 @@ def pending_check(corner_name=None, path=PENDING, lib_root=None):
                       f"(error {row['error'] * 1000:.2f} ps)")
                 ok = False
     return ok
+
+
+# TIMES
+
+def core_times(path=None):
+    """Core-seconds per stage and cell from the runner's log; reused decks count zero."""
+    path = Path(path or BUILD / "run" / "times.tsv")
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    totals = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("\t")
+        if len(fields) != 5:
+            raise RunError(f"{path}:{number}: not a time row")
+        stage, cell, corner, _, seconds = fields
+        entry = totals.setdefault((corner, cell, stage), [0, 0.0])
+        entry[0] += 1
+        entry[1] += float(seconds)
+    return totals
+
+
+def print_times():
+    totals = core_times()
+    print("| corner | cell | stage | decks | core-seconds |")
+    print("|---|---|---|---|---|")
+    for (corner, cell, stage), (decks, seconds) in sorted(totals.items()):
+        print(f"| {corner} | {cell} | {stage} | {decks} | {seconds:.0f} |")

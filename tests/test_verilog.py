@@ -36,7 +36,11 @@ def test_each_specify_figure_is_the_middle_entry():
                                          abs=1e-4)
 
 
-def test_a_missing_table_fails():
-    found = {k: v for k, v in tables().items() if k[3] != "hold_rising"}
+def test_a_missing_delay_fails_and_a_missing_constraint_is_not_claimed():
+    found = {k: v for k, v in tables().items() if k[4] != "cell_fall"}
     with pytest.raises(KeyError):
         verilog.render("ulv_sdff_1", found)
+    found = {k: v for k, v in tables().items() if not (k[0] == "ulv_sdff_1" and k[1] == "D" and k[3] == "hold_rising")}
+    text = verilog.render("ulv_sdff_1", found)
+    assert "$setuphold(posedge CLK, posedge D" not in text
+    assert "$setuphold(posedge CLK, posedge SI" in text
