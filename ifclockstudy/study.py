@@ -312,6 +312,8 @@ def write_reports(corner_name, cell_names, rows, left_out, report_folder):
         for name, run in check_runs.items():
             lines.append(f"- {name}: `{run['command']}` at commit {run['commit']}, seed {run['seed']}.")
         lines.append(f"- Judged by `python -m ifclockstudy judge --corner {corner_name}` on the written Liberty.")
+        lines.append("- The runner takes a run folder's figures again where its deck text is identical to the one "
+                     "rendered, so a rerun at a later commit repeats only the decks that changed.")
         (report_folder / f"{file_name}_{corner_name}.md").write_text("\n".join(lines) + "\n")
 
 

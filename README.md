@@ -57,6 +57,21 @@ We need ngspice 45, OpenSTA (`sta`), Yosys, the sky130A kit under $PDK_ROOT (def
 
 We also need `signoff`, the project's sign-off command. `signoff run signoff/ulv.toml` simulates the Liberty again against the transistors. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every part of the plan not built yet.
 
+## Budget
+
+The setup and hold tables cost far more than the plan's estimate of 15 core-minutes a flip-flop at 1.8 V. To meet 3 ps the midpoint rounds grew the tables to between 5 by 6 and 15 by 8 points, each entry searched in two side states.
+
+| cell at tt_025C_1v80 | ngspice core-seconds logged | of which setup and hold tables | setup and hold tables written |
+|---|---|---|---|
+| ulv_sdff_1 | 23,400 | 22,700 | 12 of 12 |
+| ulv_sdff_iso_1 | 21,700 | 20,900 | 12 of 12 |
+
+The figures sum build/run/times.tsv over the runs of `python -m ifclockstudy characterise` and `check` at commits 7a26a6d and 24cc23d on 8 cores (no random draw). They include about 1,000 core-seconds of a midpoint round that was stopped and run again with a changed rule. The last whole run, `make study`, took 49 minutes on 8 cores. Delay, transition, pulse width and power take about 4 core-minutes a cell.
+
 ## CI sample
 
-CI rebuilds ulv_sdff_1 at tt_025C_1v80, compares it with libs/ through signoff's rebuilt check, and reads the committed ulv_sdff_iso_1 Liberty, which signoff still simulates afresh. The study run whose reports are committed gates that library.
+CI cannot rebuild the setup and hold tables within 60 minutes on 2 cores, so it rebuilds a fixed sample and judges the rest afresh.
+
+- ulv_sdff_1 at tt_025C_1v80 is rebuilt in every figure but setup and hold, and compared with libs/ through signoff's rebuilt check.
+- Its setup and hold tables are read from the committed libs/ Liberty (`--constraints-from`), so the rebuilt check compares them with themselves. The constraint gate still runs fresh searches at 4 points of each of them, and the unseen-point gate still judges the rebuilt delay tables.
+- The committed ulv_sdff_iso_1 Liberty is read as it is. Signoff simulates it afresh, and the study run whose reports are committed gated it.
