@@ -100,7 +100,7 @@ _pool = None
 def pool():
     global _pool
     if _pool is None:
-        jobs = int(os.environ.get("IFCLOCKSTUDY_JOBS", os.cpu_count() or 1))
+        jobs = int(os.environ.get("IFCLOCKSTUDY_JOBS", len(os.sched_getaffinity(0))))
         _pool = ProcessPoolExecutor(max_workers=jobs)
     return _pool
 

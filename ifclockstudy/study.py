@@ -32,8 +32,8 @@ def commit():
 
 def provenance(stage, corner, cell_names):
     return dict(command=f"python -m ifclockstudy {stage} --corner {corner} --cells {' '.join(cell_names)}",
-                commit=commit(), seed="none, no random draw", jobs=os.environ.get("IFCLOCKSTUDY_JOBS",
-                                                                                   str(os.cpu_count())))
+                commit=commit(), seed="none, no random draw",
+                jobs=os.environ.get("IFCLOCKSTUDY_JOBS", str(len(os.sched_getaffinity(0)))))
 
 
 def folder(kind, corner):

@@ -4,7 +4,7 @@ For each deck kind we halve the absolute maximum step from half the first guess 
 
 ## tt_025C_1v80
 
-Run `python -m ifclockstudy timestep --corner tt_025C_1v80 --cells ulv_sdff_1` at commit no commit, on ulv_sdff_1, seed none, no random draw.
+Run `python -m ifclockstudy timestep --corner tt_025C_1v80 --cells ulv_sdff_1` at commit 7c80503b2693+changes, on ulv_sdff_1, seed none, no random draw.
 
 | deck kind | step (ps) | figures (ps, or fJ for energy) | moved by at half the step | settled |
 |---|---|---|---|---|

@@ -19,6 +19,7 @@ None.
 
 ## Runs
 
-- ulv_sdff_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_sdff_1` at commit 24cc23d3e477, seed none, no random draw.
-- ulv_sdff_iso_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_sdff_iso_1` at commit 24cc23d3e477, seed none, no random draw.
+- ulv_sdff_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_sdff_1` at commit 7c80503b2693, seed none, no random draw.
+- ulv_sdff_iso_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_sdff_iso_1` at commit 7c80503b2693, seed none, no random draw.
 - Judged by `python -m ifclockstudy judge --corner tt_025C_1v80` on the written Liberty.
+- The runner takes a run folder's figures again where its deck text is identical to the one rendered, so a rerun at a later commit repeats only the decks that changed.
