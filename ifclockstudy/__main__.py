@@ -6,7 +6,7 @@ from pathlib import Path
 from . import study, timestep
 from .spiceout import RunError
 
-STAGES = ("timestep", "characterise", "check", "liberty", "judge", "pending", "verilog", "times", "all")
+STAGES = ("timestep", "characterise", "check", "liberty", "judge", "pending", "verilog", "times", "kitref-report", "all")
 
 
 def write_timestep(result, report_folder):
@@ -53,17 +53,22 @@ def main(argv=None):
     parser.add_argument("stage", choices=STAGES)
     parser.add_argument("--corner", default=study.DEFAULT_CORNER)
     parser.add_argument("--cells", nargs="+", default=list(study.DEFAULT_CELLS))
+    parser.add_argument("--note", default="", help="the run that made the signoff figures, for a report")
+    parser.add_argument("--library", choices=study.LIBRARIES,
+                        help="all cells of this library instead of --cells")
     parser.add_argument("--reports", type=Path, default=study.BUILD / "reports")
     parser.add_argument("--constraints-from", type=Path, nargs="+",
                         help="read setup and hold tables from this committed Liberty instead of searching them")
     args = parser.parse_args(argv)
+    if args.library:
+        args.cells = list(study.library_cells(args.library))
     stages = ("characterise", "check", "liberty", "judge") if args.stage == "all" else (args.stage,)
     ok = True
     try:
         for stage in stages:
             started = time.monotonic()
             if stage == "timestep":
-                write_timestep(timestep.halving(args.corner), args.reports)
+                write_timestep(timestep.halving(args.corner, args.cells[0]), args.reports)
             elif stage == "characterise":
                 study.characterise(args.corner, args.cells, args.constraints_from)
             elif stage == "check":
@@ -76,6 +81,8 @@ def main(argv=None):
                 from . import verilog
                 verilog.write(sorted((study.ROOT / "libs" / "tt_025C_1v80").glob("*.lib")),
                               study.ROOT / "cells" / "verilog", args.cells)
+            elif stage == "kitref-report":
+                study.kitref_report(study.BUILD / "signoff" / "kitref", args.note, args.reports / "kitref.md")
             elif stage == "times":
                 study.print_times()
             elif stage == "pending":

@@ -22,10 +22,17 @@ class Cell:
     slave: dict = field(default_factory=dict)
     max_capacitance: float = 50e-15
     netlist: Path = None
+    function: str = ""
+    library: str = "ulv"
+    footprint: float = 0.0
 
     @property
     def path(self):
         return self.netlist or CELL_DIR / f"{self.name}.spice"
+
+    @property
+    def sequential(self):
+        return bool(self.clock)
 
     def ports(self):
         text = self.path.read_text()
@@ -52,6 +59,10 @@ class Cell:
 
     def gate_area(self):
         return sum(w * l for _, _, w, l in self.devices())
+
+    def area(self):
+        """Footprint where the cell has a layout, else the summed gate area."""
+        return self.footprint or self.gate_area()
 
     def next_value(self, levels):
         return evaluate(self.next_state, levels)
@@ -89,6 +100,26 @@ CELLS = {cell.name: cell for cell in (
     Cell("ulv_sdff_1", "sdff", master={"m1": 1}, slave={"s1": 1}, **SDFF),
     Cell("ulv_sdff_iso_1", "sdff_iso", master={"m1": 1}, slave={"s1": 0}, **SDFF),
 )}
+
+# KIT CELLS
+# Run on the netlist that signoff extracts from the kit's layout with C-only parasitics. The storage
+# nodes are the extracted nets of the master and slave loops.
+EXTRACTED = ROOT / "build" / "extracted"
+KIT_CELLS = (
+    Cell("sky130_fd_sc_hd__dfxtp_1", "dfxtp_1", "dff", ("CLK", "D"), ("Q",), clock="CLK", next_state="D",
+         master={"a_466_413": 1, "a_634_159": 0}, slave={"a_891_413": 0, "a_1059_315": 1},
+         library="kitref", footprint=7.36 * 2.72),
+    Cell("sky130_fd_sc_hd__sdfxtp_1", "sdfxtp_1", "sdff", ("CLK", "D", "SCD", "SCE"), ("Q",), clock="CLK",
+         next_state="(D&!SCE)|(SCD&SCE)", master={"a_933_413": 1, "a_1092_183": 0},
+         slave={"a_1349_413": 0, "a_1520_315": 1}, library="kitref",
+         footprint=9.66 * 2.72),
+    Cell("sky130_fd_sc_hd__clkbuf_1", "clkbuf_1", "buf", ("A",), ("X",), function="A",
+         library="kitref", footprint=1.38 * 2.72),
+    Cell("sky130_fd_sc_hd__clkbuf_8", "clkbuf_8", "buf", ("A",), ("X",), function="A",
+         max_capacitance=400e-15, library="kitref", footprint=5.06 * 2.72),
+)
+for _cell in KIT_CELLS:
+    CELLS[_cell.name] = Cell(**{**_cell.__dict__, "netlist": EXTRACTED / f"{_cell.name}.spice"})
 
 VARIANTS = {}
 for _cell in CELLS.values():

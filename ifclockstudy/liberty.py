@@ -32,6 +32,7 @@ TIMING_TYPES = {
     "setup_rising": (CONSTRAINT_TABLES, CONSTRAINT),
     "hold_rising": (CONSTRAINT_TABLES, CONSTRAINT),
     "min_pulse_width": (CONSTRAINT_TABLES, PULSE),
+    "combinational": (DELAY_TABLES, DELAY),
 }
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 SIGNAL_TYPES = ("test_scan_in", "test_scan_in_inverted", "test_scan_enable", "test_scan_enable_inverted",
@@ -46,14 +47,14 @@ SUPPLIES = (
 )
 STATE = ("IQ", "IQN")
 
-RECORD_KEYS = ("cell", "variant", "corner", "process", "temp", "vdd", "area", "max_transition", "pins", "ff",
+RECORD_KEYS = ("cell", "variant", "corner", "process", "temp", "vdd", "area", "max_transition", "pins",
                "timing", "internal_power", "leakage", "cell_leakage_power")
 IDENTIFIER = re.compile(r"[A-Za-z_]\w*")
 
 
-def render_library(records, variant, corner):
+def render_library(records, variant, corner, prefix="ulv"):
     cells = validate(records, variant, corner)
-    name = f"ulv_{variant}__{corner}"
+    name = f"{prefix}_{variant}__{corner}"
     first = cells[0]
     templates = {}
 
@@ -112,8 +113,8 @@ def render_library(records, variant, corner):
     return text.render()
 
 
-def write_library(records, variant, corner, path):
-    text = render_library(records, variant, corner)
+def write_library(records, variant, corner, path, prefix="ulv"):
+    text = render_library(records, variant, corner, prefix)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -174,9 +175,10 @@ def write_cell(text, cell, templates):
                 else:
                     text.attribute("physical_connection", "device_layer")
 
-        with text.group(f'ff ("{STATE[0]}", "{STATE[1]}")'):
-            text.attribute("clocked_on", f'"{cell["ff"]["clocked_on"]}"')
-            text.attribute("next_state", f'"{cell["ff"]["next_state"]}"')
+        if "ff" in cell:
+            with text.group(f'ff ("{STATE[0]}", "{STATE[1]}")'):
+                text.attribute("clocked_on", f'"{cell["ff"]["clocked_on"]}"')
+                text.attribute("next_state", f'"{cell["ff"]["next_state"]}"')
 
         for name, pin in cell["pins"].items():
             with text.group(f'pin ("{name}")'):
@@ -275,7 +277,7 @@ def validate(records, variant, corner):
 
 def validate_record(record, variant, corner, point):
     where = record.get("cell", "record") if isinstance(record, dict) else "record"
-    keys(where, record, RECORD_KEYS, ("test_cell",))
+    keys(where, record, RECORD_KEYS, ("ff", "test_cell"))
     cell = dict(record)
     if not isinstance(record["cell"], str) or not IDENTIFIER.fullmatch(record["cell"]):
         raise ValueError(f"{where}: not a cell name")
@@ -298,10 +300,13 @@ def validate_record(record, variant, corner, point):
     signals = set(pins)
     state = signals | set(STATE)
 
-    ff = record["ff"]
-    keys(f"{where}: ff", ff, ("clocked_on", "next_state"))
-    expression(f"{where}: ff.clocked_on", ff["clocked_on"], signals)
-    expression(f"{where}: ff.next_state", ff["next_state"], signals)
+    if "ff" in record:
+        ff = record["ff"]
+        keys(f"{where}: ff", ff, ("clocked_on", "next_state"))
+        expression(f"{where}: ff.clocked_on", ff["clocked_on"], signals)
+        expression(f"{where}: ff.next_state", ff["next_state"], signals)
+    else:
+        state = signals
     for name, pin in pins.items():
         if pin["direction"] == "output":
             expression(f"{where}: {name}.function", pin["function"], state)
@@ -370,7 +375,8 @@ def validate_timing(where, arcs, pins):
         for key in ("pin", "related_pin"):
             if arc[key] not in pins:
                 raise ValueError(f"{place}: {key} {arc[key]!r} is not a pin of the cell")
-        if "timing_sense" in arc and (kind != "rising_edge" or arc["timing_sense"] not in TIMING_SENSES):
+        if "timing_sense" in arc and (kind not in ("rising_edge", "combinational")
+                                      or arc["timing_sense"] not in TIMING_SENSES):
             raise ValueError(f"{place}: timing_sense {arc['timing_sense']!r} on {kind}")
         if (arc["pin"], arc["related_pin"], kind) in seen:
             raise ValueError(f"{place}: {kind} {arc['related_pin']} -> {arc['pin']} given twice")

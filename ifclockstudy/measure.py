@@ -7,7 +7,7 @@ from .spiceout import RunError
 
 # First guess of a flip-flop's CLK-to-Q at each supply. It sizes the pre-run's windows and
 # steps only; every figure written comes from the runs that follow.
-UNIT = {1.80: 150e-12, 0.60: 100e-9}
+UNIT = {1.80: 150e-12, 1.28: 1.5e-9, 0.60: 100e-9}
 
 SLEW_POINTS = 7
 LOAD_POINTS = 7
@@ -46,8 +46,15 @@ def base_context(cell, title):
 
 # DELAY EDGES
 
+def related(cell):
+    return cell.clock or cell.inputs[0]
+
+
 def clock_edges(cell, vdd, state=None):
-    """The CLK-to-Q rise and fall edges, each with its side states."""
+    """The CLK-to-Q rise and fall edges, each with its side states, or a buffer's two edges."""
+    if not cell.sequential:
+        return [dict(name=edge, input=edge, output=edge, value=int(edge == "rise"), levels={}, side={}, storage={})
+                for edge in ("rise", "fall")]
     edges = []
     for output, value in (("rise", 1), ("fall", 0)):
         states = cell.side_states(value)
@@ -61,8 +68,8 @@ def clock_edges(cell, vdd, state=None):
 
 
 def delay_run(stage, cell, corner, name, points, edges, tmax, lead):
-    static = [p for p in cell.inputs if p != cell.clock]
-    context = dict(base_context(cell, f"{stage} {cell.name} {name}"), related=cell.clock, static=static,
+    static = [p for p in cell.inputs if p != related(cell)]
+    context = dict(base_context(cell, f"{stage} {cell.name} {name}"), related=related(cell), static=static,
                    output=cell.outputs[0], points=points, edges=edges, lead=lead, tmax=tmax,
                    widen_limit=WIDEN_LIMIT)
     expect = [f"{figure}_{edge['name']}_{k}" for k in range(len(points)) for edge in edges
@@ -508,6 +515,8 @@ def power_items(cell, vdd, slews):
     """Leakage in every input and stored state, and each input's edges that leave Q alone."""
     guess = unit(vdd)
     items, labels = [], []
+    if not cell.sequential:
+        return buffer_power_items(cell, vdd, slews)
 
     # leakage states
     for bits in itertools.product((0, 1), repeat=len(cell.inputs) + 1):
@@ -516,7 +525,7 @@ def power_items(cell, vdd, slews):
         master = stored if levels[cell.clock] else cell.next_value(levels)
         items.append(power_item(cell, vdd, levels, None, None, slews[0], master, stored, 20 * guess))
         labels.append(dict(kind="leakage", when=when(dict(levels, **{cell.outputs[0]: stored})),
-                           levels=levels, stored=stored))
+                           levels=levels, output=stored))
 
     # clock edges that store what Q already holds
     levels = dict(cell.side_states(0)[0], **{cell.clock: 0})
@@ -524,7 +533,7 @@ def power_items(cell, vdd, slews):
         for slew in slews:
             levels[cell.clock] = 0 if edge == "rise" else 1
             items.append(power_item(cell, vdd, levels, cell.clock, edge, slew, 0, 0, 4 * guess))
-            labels.append(dict(kind="event", pin=cell.clock, when="", edge=edge, slew=slew))
+            labels.append(dict(kind="event", pin=cell.clock, when="", edge=edge, slew=slew, output=0))
 
     # data edges with the clock low and high
     for pin in data_pins(cell):
@@ -536,7 +545,23 @@ def power_items(cell, vdd, slews):
                     master = 0 if clock else cell.next_value(levels)
                     items.append(power_item(cell, vdd, levels, pin, edge, slew, master, 0, 4 * guess))
                     labels.append(dict(kind="event", pin=pin, when=cell.clock if clock else f"!{cell.clock}",
-                                       edge=edge, slew=slew))
+                                       edge=edge, slew=slew, output=0))
+    return items, labels
+
+
+def buffer_power_items(cell, vdd, slews):
+    """A buffer's two leakage states, and its input edges for the pin charge; the arc's energy comes
+    from the delay decks."""
+    guess = unit(vdd)
+    pin = cell.inputs[0]
+    items, labels = [], []
+    for level in (0, 1):
+        items.append(power_item(cell, vdd, {pin: level}, None, None, slews[0], 0, 0, 20 * guess))
+        labels.append(dict(kind="leakage", when=when({pin: level}), levels={pin: level}, output=level))
+    for edge in ("rise", "fall"):
+        for slew in slews:
+            items.append(power_item(cell, vdd, {pin: 0 if edge == "rise" else 1}, pin, edge, slew, 0, 0, 4 * guess))
+            labels.append(dict(kind="arc", pin=pin, when="", edge=edge, slew=slew, output=int(edge == "rise")))
     return items, labels
 
 
@@ -562,9 +587,9 @@ def power_tables(cell, corner, index, tmax):
     for run, (name, rows), figures in zip(runs, groups.items(), runner.run_all(runs)):
         for k, (item, label) in enumerate(rows):
             held = figures[f"output_{k}"]
-            expected = vdd * (label["stored"] if label["kind"] == "leakage" else 0)
+            expected = vdd * label["output"]
             if abs(held - expected) > 0.1 * vdd:
-                raise RunError(f"{run.folder}: item {k} left Q at {held:.3g} V, not {expected:.3g} V")
+                raise RunError(f"{run.folder}: item {k} left the output at {held:.3g} V, not {expected:.3g} V")
             if label["kind"] == "leakage":
                 leakage.append(dict(when=label["when"], value=figures[f"leakage_{k}"]))
             else:
@@ -574,4 +599,6 @@ def power_tables(cell, corner, index, tmax):
 
 
 def first_states(cell):
+    if not cell.sequential:
+        return None
     return {"rise": cell.side_states(1)[0], "fall": cell.side_states(0)[0]}

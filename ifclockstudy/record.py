@@ -36,15 +36,18 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
                 raise ValueError(f"{cell_name}: no {edge} charge for {pin}")
             entry[f"{edge}_capacitance"] = sum(charges) / len(charges) / corner.vdd * PF
         pins[pin] = entry
-    pins[output] = dict(direction="output", function="IQ", max_capacitance=cell.max_capacitance * PF)
+    pins[output] = dict(direction="output", function="IQ" if cell.sequential else cell.function,
+                        max_capacitance=cell.max_capacitance * PF)
 
     # timing
     timing = []
     delay_variables = ("input_net_transition", "total_output_net_capacitance")
-    timing.append(dict(pin=output, related_pin=cell.clock, timing_type="rising_edge", timing_sense="non_unate",
+    arc = ("rising_edge", "non_unate") if cell.sequential else ("combinational", "positive_unate")
+    driver = cell.clock or cell.inputs[0]
+    timing.append(dict(pin=output, related_pin=driver, timing_type=arc[0], timing_sense=arc[1],
                        tables={name: table2(slews, loads, delay["tables"][name], delay_variables, (NS, PF, NS))
                                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}))
-    for pin in [p for p in cell.inputs if p != cell.clock]:
+    for pin in [p for p in cell.inputs if p != cell.clock and constraints]:
         for kind in ("setup", "hold"):
             tables = {}
             for edge in ("rise", "fall"):
@@ -56,17 +59,20 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
                                                       (NS, NS, NS))
             if tables:
                 timing.append(dict(pin=pin, related_pin=cell.clock, timing_type=f"{kind}_rising", tables=tables))
-    timing.append(dict(pin=cell.clock, related_pin=cell.clock, timing_type="min_pulse_width",
-                       tables={name: table1(found["index_1"], found["values"], "related_pin_transition", NS)
-                               for name, found in pulse.items()}))
+    if pulse:
+        timing.append(dict(pin=cell.clock, related_pin=cell.clock, timing_type="min_pulse_width",
+                           tables={name: table1(found["index_1"], found["values"], "related_pin_transition", NS)
+                                   for name, found in pulse.items()}))
 
     # internal power
     energy_variables = ("input_transition_time", "total_output_net_capacitance")
-    internal = [dict(pin=output, related_pin=cell.clock,
+    internal = [dict(pin=output, related_pin=driver,
                      tables={f"{edge}_power": table2(slews, loads, delay["tables"][f"{edge}_energy"],
                                                      energy_variables, (NS, PF, PJ)) for edge in ("rise", "fall")})]
     groups = {}
     for event in power["events"]:
+        if event["kind"] != "event":
+            continue
         groups.setdefault((event["pin"], event["when"]), {}).setdefault(event["edge"], {})[event["slew"]] = event["energy"]
     for (pin, condition), edges in groups.items():
         entry = dict(pin=pin, tables={f"{edge}_power": table1(slews, [edges[edge][s] for s in slews],
@@ -77,16 +83,22 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
         internal.append(entry)
 
     leakage = [dict(when=item["when"], value=item["value"] * NW) for item in power["leakage"]]
-    return {
+    result = {
         "cell": cell.name, "variant": cell.variant, "corner": corner.name, "process": corner.process,
-        "temp": corner.temp, "vdd": corner.vdd, "area": round(cell.gate_area(), 6),
+        "temp": corner.temp, "vdd": corner.vdd, "area": round(cell.area(), 6),
         "max_transition": slews[-1] * NS,
         "pins": pins,
-        "ff": dict(clocked_on=cell.clock, next_state=cell.next_state),
-        "test_cell": dict(next_state="D", clocked_on=cell.clock,
-                          signal_type={"SI": "test_scan_in", "SE": "test_scan_enable", output: "test_scan_out"}),
         "timing": timing,
         "internal_power": internal,
         "leakage": leakage,
         "cell_leakage_power": sum(item["value"] for item in leakage) / len(leakage),
     }
+    if cell.sequential:
+        result["ff"] = dict(clocked_on=cell.clock, next_state=cell.next_state)
+    if cell.kind == "sdff":
+        # scan data and scan enable follow CLK and D in the pin order of every scan cell we run
+        scan = cell.inputs[2:4]
+        result["test_cell"] = dict(next_state="D", clocked_on=cell.clock,
+                                   signal_type={scan[0]: "test_scan_in", scan[1]: "test_scan_enable",
+                                                output: "test_scan_out"})
+    return result

@@ -16,6 +16,7 @@ BUILD = runner.BUILD
 TIMESTEP = ROOT / "decks" / "timestep.toml"
 DEFAULT_CORNER = "tt_025C_1v80"
 DEFAULT_CELLS = ("ulv_sdff_1", "ulv_sdff_iso_1")
+LIBRARIES = ("ulv", "kitref")
 NS = 1e9
 
 
@@ -99,19 +100,25 @@ def characterise(corner_name, cell_names, constraints_from=None):
     corner = corners.parse(corner_name)
     tmax = steps(corner_name)
     out = folder("measure", corner_name)
-    index = measure.prerun(list(library_cells(corner_name)), corner, tmax["delay"])
-    save_json(out / "index.json", index)
+    library = library_of(cell_names)
+    index = measure.prerun(list(library_cells(library)), corner, tmax["delay"])
+    save_json(out / f"index_{library}.json", index)
 
     def one(name):
         cell = cells.get(name)
         started = time.monotonic()
         delay = measure.delay_tables(cell, corner, index, tmax["delay"])
-        if constraints_from:
+        if cell.library != "ulv":
+            # The kit cells carry delay, transition, capacitance, leakage and power; their setup and hold
+            # tables cost more than the budget allows and stand on the pending list.
+            constraints = pulse = None
+        elif constraints_from:
             constraints = dict(tables=committed_constraints(name, constraints_from),
                                load=index["loads"][len(index["loads"]) // 2])
         else:
             constraints = measure.constraint_tables(cell, corner, index, tmax["constraint"])
-        pulse = measure.pulse_tables(cell, corner, index, tmax["constraint"])
+        if cell.library == "ulv":
+            pulse = measure.pulse_tables(cell, corner, index, tmax["constraint"])
         power = measure.power_tables(cell, corner, index, tmax["power"])
         result = dict(provenance=provenance("characterise", corner_name, [name]), index=index, delay=delay,
                       constraints=constraints, pulse=pulse, power=power,
@@ -125,9 +132,16 @@ def characterise(corner_name, cell_names, constraints_from=None):
             print(f"characterised {name} at {corner_name}")
 
 
-def library_cells(corner_name):
-    """Every cell of our own library at the corner, which the slew index must span."""
-    return DEFAULT_CELLS
+def library_cells(library):
+    """Every cell of one library, whose outputs the slew index must span."""
+    return tuple(name for name, cell in cells.CELLS.items() if cell.library == library)
+
+
+def library_of(cell_names):
+    found = {cells.get(name).library for name in cell_names}
+    if len(found) != 1:
+        raise RunError(f"cells of more than one library in one run: {sorted(cell_names)}")
+    return found.pop()
 
 
 # CHECK
@@ -147,13 +161,14 @@ def check(corner_name, cell_names):
         unseen = dict(points=[[x * NS, y * 1e12] for x, y in points],
                       simulated={table: [d[table] * NS for d in direct] for table in gates.DELAY_TABLES})
         requests = {}
-        for name_, table in measured["constraints"]["tables"].items():
+        constraint_tables = (measured["constraints"] or {}).get("tables", {})
+        for name_, table in constraint_tables.items():
             spec = dict(pin=table["pin"], kind=table["kind"], edge=table["edge"], states=table["states"])
             requests[f"direct_{name_}"] = (spec, gates.constraint_points(table["index_1"], table["index_2"]))
         values = measure.direct_constraints(cell, corner, measured["constraints"]["load"], tmax["constraint"],
-                                            requests)
+                                            requests) if requests else {}
         found = {}
-        for name_, table in measured["constraints"]["tables"].items():
+        for name_, table in constraint_tables.items():
             where = requests[f"direct_{name_}"][1]
             points = [[x * NS, y * NS] for x, y in where]
             simulated = [v * NS for v in values[f"direct_{name_}"]]
@@ -178,14 +193,16 @@ def check(corner_name, cell_names):
 def judgements(cell_name, tables, direct):
     """Every gate result for one cell's tables, keyed like libparse.timing_tables."""
     rows = []
+    cell = cells.get(cell_name)
+    kind = "rising_edge" if cell.sequential else "combinational"
     for table_name in gates.DELAY_TABLES:
-        key = (cell_name, "Q", "CLK", "rising_edge", table_name)
+        key = (cell_name, cell.outputs[0], measure.related(cell), kind, table_name)
         if key in tables:
             points = [tuple(p) for p in direct["unseen"]["points"]]
             verdict = gates.judge(tables[key], points, direct["unseen"]["simulated"][table_name],
                                   gates.DELAY_RELATIVE, gates.DELAY_ABSOLUTE)
             rows.append(dict(gate="unseen points", key=key, **verdict))
-    for entry in direct["constraints"].values():
+    for entry in direct.get("constraints", {}).values():
         key = (cell_name, entry["pin"], "CLK", entry["timing_type"], entry["table"])
         if key in tables:
             verdict = gates.judge(tables[key], [tuple(p) for p in entry["points"]], entry["simulated"], 0.0,
@@ -204,7 +221,7 @@ def record_tables(rec):
 
 def judged_keys(rec):
     return {key for key in record_tables(rec)
-            if key[3] == "rising_edge" or key[3] in ("setup_rising", "hold_rising")}
+            if key[3] in ("rising_edge", "combinational", "setup_rising", "hold_rising")}
 
 
 # LIBERTY
@@ -231,11 +248,12 @@ def liberty(corner_name, cell_names):
                         timing["tables"].pop(table, None)
         rec["timing"] = [t for t in rec["timing"] if t["tables"]]
         variants.setdefault(cells.get(name).variant, []).append(rec)
+    library = library_of(cell_names)
     for variant, records in variants.items():
-        path = out / f"ulv_{variant}.lib"
-        writer.write_library(records, variant, corner_name, path)
+        path = out / f"{library}_{variant}.lib"
+        writer.write_library(records, variant, corner_name, path, prefix=library)
         print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
-    save_json(out / "left_out.json", left_out)
+    save_json(out / f"left_out_{library}.json", left_out)
     for row in left_out:
         print(f"left out {'/'.join(row['key'])}: {row['gate']} error {row['error']:.4g} ns, bound {row['limit']:.4g} ns")
 
@@ -244,7 +262,7 @@ def judge(corner_name, cell_names, report_folder):
     """Judges the written Liberty, not the records, so a written entry that misses fails here."""
     lib_folder = BUILD / "lib" / corner_name
     tables = {}
-    paths = sorted(lib_folder.glob("*.lib"))
+    paths = sorted(lib_folder.glob(f"{library_of(cell_names)}_*.lib"))
     if not paths:
         raise RunError(f"no Liberty in {lib_folder}")
     for path in paths:
@@ -265,7 +283,7 @@ def judge(corner_name, cell_names, report_folder):
         if unjudged:
             raise RunError(f"written tables with no direct runs: {sorted(unjudged)}")
         rows += judged
-    left_out = load_json(lib_folder / "left_out.json")
+    left_out = load_json(lib_folder / f"left_out_{library_of(cell_names)}.json")
     report_folder.mkdir(parents=True, exist_ok=True)
     write_reports(corner_name, cell_names, rows, left_out, report_folder)
     failed = [r for r in rows if not r["passed"]]
@@ -283,6 +301,11 @@ def write_reports(corner_name, cell_names, rows, left_out, report_folder):
     for gate, file_name, title, unit_note in (
             ("unseen points", "unseen_points", "Unseen points", "the larger of 5% and 2 ps"),
             ("constraints", "constraints", "Constraint tables against direct searches", "3 ps")):
+        if not any(row["gate"] == gate for row in rows):
+            continue
+        library = library_of(cell_names)
+        if library != "ulv":
+            file_name, title = f"{library}_{file_name}", f"{title}, {library}"
         lines = [f"# {title} at {corner_name}", ""]
         if gate == "unseen points":
             lines.append("Each written delay and transition table is judged against direct ngspice runs at 12 points "
@@ -357,7 +380,7 @@ def pending_check(corner_name=None, path=PENDING, lib_root=None):
             ok = False
     keys = {key for key, _ in rows}
     lib_root = Path(lib_root or BUILD / "lib")
-    for left in sorted(lib_root.glob("*/left_out.json")):
+    for left in sorted(lib_root.glob("*/left_out_*.json")):
         corner = left.parent.name
         for row in load_json(left):
             key = left_out_key(row, corner)
@@ -393,3 +416,48 @@ def print_times():
     print("|---|---|---|---|---|")
     for (corner, cell, stage), (decks, seconds) in sorted(totals.items()):
         print(f"| {corner} | {cell} | {stage} | {decks} | {seconds:.0f} |")
+
+
+# KIT REFERENCE REPORT
+
+def kitref_report(signoff_folder, run_note, out_path):
+    """Median and worst error against the kit's tables, from signoff's reference tables."""
+    import csv
+    import statistics
+    files = sorted(Path(signoff_folder).glob("models/reference.*.csv"))
+    if not files:
+        raise RunError(f"no reference tables in {signoff_folder}/models")
+    lines = ["# Kit reference library against the kit's tables", "",
+             "Our characteriser ran on sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __clkbuf_1 and __clkbuf_8, extracted "
+             "from the kit's layout with C-only parasitics. Signoff's reference check compares each delay and "
+             "transition entry of our Liberty with the kit's table at the same point. Errors are ours less the "
+             "kit's, over the kit's. The bound on the median is 10% at each corner.", ""]
+    summary = ["| corner | entries | median of the absolute error (%) | worst (%) | cell furthest off | its median (%) |",
+               "|---|---|---|---|---|---|"]
+    detail = ["| corner | arc kind | entries | median error (%) | median of the absolute error (%) | worst (%) |",
+              "|---|---|---|---|---|---|"]
+    for path in files:
+        corner = path.name.split(".")[1]
+        rows = list(csv.DictReader(path.open()))
+        if not rows:
+            raise RunError(f"{path} holds no entries")
+        errors = []
+        for row in rows:
+            own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            errors.append((row["cell"], row["table"], 100 * (own - kit) / kit))
+        absolute = [abs(e) for _, _, e in errors]
+        by_cell = {}
+        for cell, _, error in errors:
+            by_cell.setdefault(cell, []).append(abs(error))
+        furthest = max(by_cell, key=lambda c: statistics.median(by_cell[c]))
+        summary.append(f"| {corner} | {len(errors)} | {statistics.median(absolute):.1f} | {max(absolute):.1f} | "
+                       f"{furthest} | {statistics.median(by_cell[furthest]):.1f} |")
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            chosen = [e for _, table, e in errors if table == kind]
+            if chosen:
+                detail.append(f"| {corner} | {kind} | {len(chosen)} | {statistics.median(chosen):.1f} | "
+                              f"{statistics.median(abs(e) for e in chosen):.1f} | {max(abs(e) for e in chosen):.1f} |")
+    lines += ["## Medians", ""] + summary + ["", "## By arc kind", ""] + detail
+    lines += ["", "## Runs", "", run_note, ""]
+    Path(out_path).write_text("\n".join(lines))
+    print(f"wrote {out_path}")

@@ -38,6 +38,9 @@ def runs_for(cell, corner, kind, step, number):
         rows = [measure.search(cell, vdd, "D", "setup", "rise", state, slew, slew,
                                measure.first_seed("setup", vdd), 0.1 * measure.unit(vdd), chain=0)
                 for slew in (fast, slow)]
+        # the slow clock ramp runs on past the reference capture, so the window waits for its end
+        for row in rows:
+            row["window"] += row["related_slew"] / 1.2
         run = measure.constraint_run("timestep", cell, corner, name, rows, step, measure.LIGHT_LOAD,
                                      tolerance=SEARCH_TOLERANCE)
 

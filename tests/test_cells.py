@@ -5,7 +5,8 @@ from ifclockstudy import cells, measure
 
 def test_no_multiplier_on_our_cells():
     for cell in cells.CELLS.values():
-        assert len(cell.devices()) >= 30
+        if cell.library == "ulv":
+            assert len(cell.devices()) >= 30
 
 
 def test_a_multiplier_is_refused(tmp_path):

@@ -12,7 +12,7 @@ def write(tmp_path, text, left_out=None):
     pending.write_text(text)
     libs = tmp_path / "lib"
     (libs / "tt_025C_1v80").mkdir(parents=True)
-    (libs / "tt_025C_1v80" / "left_out.json").write_text(json.dumps(left_out or []))
+    (libs / "tt_025C_1v80" / "left_out_ulv.json").write_text(json.dumps(left_out or []))
     return pending, libs
 
 

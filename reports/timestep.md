@@ -2,9 +2,40 @@
 
 For each deck kind we halve the absolute maximum step from half the first guess of CLK-to-Q until the figure moves by less than a tenth of its bound when the step is halved once more. The bounds are 5% or 2 ps for delay and transition, 3 ps for setup, and a factor of 1.35 for energy. The coarser step of the first settled pair is written to decks/timestep.toml.
 
+## ss_n40C_1v28
+
+Run `python -m ifclockstudy timestep --corner ss_n40C_1v28 --cells sky130_fd_sc_hd__dfxtp_1` at commit c3606cf09b5d+changes, on sky130_fd_sc_hd__dfxtp_1, seed none, no random draw.
+
+| deck kind | step (ps) | figures (ps, or fJ for energy) | moved by at half the step | settled |
+|---|---|---|---|---|
+| delay | 750 (chosen) | delay_rise_fast 1665.091, transition_rise_fast 141.529, delay_fall_fast 1839.700, transition_fall_fast 70.421, delay_rise_slow 8375.715, transition_rise_slow 3409.646, delay_fall_slow 6493.802, transition_fall_slow 465.559 | 0.056, 0.073, 0.028, 0.002, 1.382, 0.050, 0.045, 0.005 | yes |
+| delay | 375 | delay_rise_fast 1665.035, transition_rise_fast 141.456, delay_fall_fast 1839.672, transition_fall_fast 70.423, delay_rise_slow 8374.333, transition_rise_slow 3409.596, delay_fall_slow 6493.847, transition_fall_slow 465.564 | 0.010, 0.034, 0.013, 0.058, 0.739, 2.078, 0.269, 0.025 | yes |
+| delay | 187.5 | delay_rise_fast 1665.045, transition_rise_fast 141.490, delay_fall_fast 1839.685, transition_fall_fast 70.365, delay_rise_slow 8373.594, transition_rise_slow 3407.518, delay_fall_slow 6494.116, transition_fall_slow 465.539 | 0.010, 0.001, 0.003, 0.059, 1.061, 0.298, 1.435, 0.124 | yes |
+| delay | 93.75 | delay_rise_fast 1665.035, transition_rise_fast 141.489, delay_fall_fast 1839.682, transition_fall_fast 70.424, delay_rise_slow 8374.655, transition_rise_slow 3407.220, delay_fall_slow 6495.551, transition_fall_slow 465.415 | 0.023, 0.004, 0.018, 0.000, 0.120, 0.064, 0.363, 0.232 | yes |
+| delay | 46.88 | delay_rise_fast 1665.058, transition_rise_fast 141.485, delay_fall_fast 1839.664, transition_fall_fast 70.424, delay_rise_slow 8374.775, transition_rise_slow 3407.284, delay_fall_slow 6495.914, transition_fall_slow 465.647 | 0.100, 0.005, 0.008, 0.005, 0.270, 0.029, 0.046, 0.759 | yes |
+| delay | 23.44 | delay_rise_fast 1664.958, transition_rise_fast 141.490, delay_fall_fast 1839.656, transition_fall_fast 70.419, delay_rise_slow 8374.505, transition_rise_slow 3407.313, delay_fall_slow 6495.868, transition_fall_slow 464.888 | 0.043, 0.019, 0.147, 0.000, 0.135, 0.014, 0.401, 0.159 | yes |
+| delay | 11.72 | delay_rise_fast 1664.915, transition_rise_fast 141.509, delay_fall_fast 1839.803, transition_fall_fast 70.419, delay_rise_slow 8374.640, transition_rise_slow 3407.327, delay_fall_slow 6495.467, transition_fall_slow 464.729 | 0.321, 0.143, 0.038, 0.080, 0.053, 0.009, 0.004, 0.098 | yes |
+| delay | 5.859 | delay_rise_fast 1665.236, transition_rise_fast 141.367, delay_fall_fast 1839.841, transition_fall_fast 70.339, delay_rise_slow 8374.693, transition_rise_slow 3407.336, delay_fall_slow 6495.463, transition_fall_slow 464.631 | last step | no |
+| constraint | 750 (chosen) | setup_D_rise_fast 514.207, setup_D_rise_slow 1615.253 | 0.023, 0.196 | yes |
+| constraint | 375 | setup_D_rise_fast 514.231, setup_D_rise_slow 1615.058 | 0.018, 0.200 | yes |
+| constraint | 187.5 | setup_D_rise_fast 514.213, setup_D_rise_slow 1615.258 | 0.016, 0.007 | yes |
+| constraint | 93.75 | setup_D_rise_fast 514.197, setup_D_rise_slow 1615.250 | 0.041, 0.400 | no |
+| constraint | 46.88 | setup_D_rise_fast 514.156, setup_D_rise_slow 1614.850 | 0.280, 0.404 | no |
+| constraint | 23.44 | setup_D_rise_fast 514.436, setup_D_rise_slow 1614.446 | 0.069, 0.155 | yes |
+| constraint | 11.72 | setup_D_rise_fast 514.367, setup_D_rise_slow 1614.601 | 0.270, 0.151 | yes |
+| constraint | 5.859 | setup_D_rise_fast 514.637, setup_D_rise_slow 1614.752 | last step | no |
+| power | 750 (chosen) | energy_D_rise_fast 6.425, energy_D_rise_slow 6.199 | 0.000, 0.001 | yes |
+| power | 375 | energy_D_rise_fast 6.425, energy_D_rise_slow 6.199 | 0.000, 0.001 | yes |
+| power | 187.5 | energy_D_rise_fast 6.425, energy_D_rise_slow 6.200 | 0.000, 0.006 | yes |
+| power | 93.75 | energy_D_rise_fast 6.425, energy_D_rise_slow 6.206 | 0.000, 0.002 | yes |
+| power | 46.88 | energy_D_rise_fast 6.425, energy_D_rise_slow 6.208 | 0.001, 0.003 | yes |
+| power | 23.44 | energy_D_rise_fast 6.426, energy_D_rise_slow 6.211 | 0.004, 0.004 | yes |
+| power | 11.72 | energy_D_rise_fast 6.430, energy_D_rise_slow 6.215 | 0.004, 0.001 | yes |
+| power | 5.859 | energy_D_rise_fast 6.434, energy_D_rise_slow 6.216 | last step | no |
+
 ## tt_025C_1v80
 
-Run `python -m ifclockstudy timestep --corner tt_025C_1v80 --cells ulv_sdff_1` at commit 7c80503b2693+changes, on ulv_sdff_1, seed none, no random draw.
+Run `python -m ifclockstudy timestep --corner tt_025C_1v80 --cells ulv_sdff_1` at commit c3606cf09b5d+changes, on ulv_sdff_1, seed none, no random draw.
 
 | deck kind | step (ps) | figures (ps, or fJ for energy) | moved by at half the step | settled |
 |---|---|---|---|---|
@@ -16,9 +47,9 @@ Run `python -m ifclockstudy timestep --corner tt_025C_1v80 --cells ulv_sdff_1` a
 | delay | 2.344 | delay_rise_fast 149.853, transition_rise_fast 26.274, delay_fall_fast 140.317, transition_fall_fast 29.259, delay_rise_slow 914.120, transition_rise_slow 973.027, delay_fall_slow 586.640, transition_fall_slow 365.900 | 0.033, 0.060, 0.041, 0.035, 0.020, 0.001, 0.016, 0.007 | yes |
 | delay | 1.172 | delay_rise_fast 149.820, transition_rise_fast 26.214, delay_fall_fast 140.358, transition_fall_fast 29.224, delay_rise_slow 914.100, transition_rise_slow 973.026, delay_fall_slow 586.623, transition_fall_slow 365.893 | 0.010, 0.026, 0.006, 0.012, 0.006, 0.001, 0.038, 0.003 | yes |
 | delay | 0.5859 | delay_rise_fast 149.810, transition_rise_fast 26.188, delay_fall_fast 140.364, transition_fall_fast 29.212, delay_rise_slow 914.094, transition_rise_slow 973.025, delay_fall_slow 586.586, transition_fall_slow 365.890 | last step | no |
-| constraint | 75 (chosen) | setup_D_rise_fast 70.831, setup_D_rise_slow 200.979 | 0.007, 0.010 | yes |
-| constraint | 37.5 | setup_D_rise_fast 70.824, setup_D_rise_slow 200.969 | 0.004, 0.125 | yes |
-| constraint | 18.75 | setup_D_rise_fast 70.820, setup_D_rise_slow 201.094 | 0.005, 0.030 | yes |
+| constraint | 75 (chosen) | setup_D_rise_fast 70.830, setup_D_rise_slow 200.977 | 0.005, 0.009 | yes |
+| constraint | 37.5 | setup_D_rise_fast 70.825, setup_D_rise_slow 200.969 | 0.004, 0.125 | yes |
+| constraint | 18.75 | setup_D_rise_fast 70.821, setup_D_rise_slow 201.094 | 0.004, 0.030 | yes |
 | constraint | 9.375 | setup_D_rise_fast 70.825, setup_D_rise_slow 201.124 | 0.003, 0.007 | yes |
 | constraint | 4.688 | setup_D_rise_fast 70.828, setup_D_rise_slow 201.117 | 0.003, 0.074 | yes |
 | constraint | 2.344 | setup_D_rise_fast 70.825, setup_D_rise_slow 201.043 | 0.009, 0.044 | yes |
