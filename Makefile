@@ -2,8 +2,9 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_025C_1v80
 CELLS ?= ulv_sdff_1 ulv_sdff_iso_1
 CI_CELLS ?= ulv_sdff_1
+KIT_CI_CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_1
 
-.PHONY: setup study libs test sample signoff check
+.PHONY: setup study kitref libs test sample signoff check
 
 setup: .venv/done
 
@@ -16,6 +17,13 @@ setup: .venv/done
 study: setup
 	$(PYTHON) -m ifclockstudy all --corner $(CORNER) --cells $(CELLS) --reports reports
 
+build/extracted/done:
+	signoff extract signoff/kitref.toml --to build/extracted --out build/signoff/extract
+	touch $@
+
+kitref: setup build/extracted/done
+	$(PYTHON) -m ifclockstudy all --corner tt_025C_1v80 --library kitref --reports reports
+
 libs:
 	mkdir -p libs/$(CORNER)
 	cp build/lib/$(CORNER)/*.lib libs/$(CORNER)/
@@ -26,12 +34,15 @@ test: setup
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
 	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
-sample: setup
+sample: setup build/extracted/done
 	$(PYTHON) -m ifclockstudy all --corner $(CORNER) --cells $(CI_CELLS) --constraints-from libs/$(CORNER)/ulv_sdff.lib
+	$(PYTHON) -m ifclockstudy all --corner tt_025C_1v80 --cells $(KIT_CI_CELLS)
 
 signoff:
 	$(PYTHON) -m ifclockstudy pending
 	@start=$$(date +%s); signoff run signoff/ulv.toml; status=$$?; \
 	echo "stage signoff ulv: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); signoff run signoff/kitref.toml; status=$$?; \
+	echo "stage signoff kitref: $$(( $$(date +%s) - start )) s"; exit $$status
 
 check: test sample signoff

@@ -59,7 +59,7 @@ Findings of the first review
      - Without trtol the kit's dfxtp_1 read 16.08 ps of Q rise transition at 0.5 fF against 14.75 ps.
      - medium
      - Every deck has trtol=0.15 and an absolute maximum step from the halving test.
-     - decks/_header.sp.j2, the time-step halving report, and signoff's arcs check on ulv at tt_025C_1v80. The kit reference library closes the rest (pending row study:parts:kitref).
+     - decks/_header.sp.j2, the time-step halving report, signoff's arcs check on ulv and kitref, and the kit reference report (median 6.1% at tt_025C_1v80). The ss_n40C_1v28 corner misses the kit's tables by a median of 13.3% and is left out (pending row kitref:liberty:ss_n40C_1v28/present).
    * - 10 Sample counts too small for a 3-sigma quantile
      - 0.27 of 200 samples lie beyond the 0.99865 quantile, and no failure in 200 bounds the rate only below 1.5%.
      - medium

@@ -458,6 +458,11 @@ def kitref_report(signoff_folder, run_note, out_path):
                 detail.append(f"| {corner} | {kind} | {len(chosen)} | {statistics.median(chosen):.1f} | "
                               f"{statistics.median(abs(e) for e in chosen):.1f} | {max(abs(e) for e in chosen):.1f} |")
     lines += ["## Medians", ""] + summary + ["", "## By arc kind", ""] + detail
+    constraint_rows = sum(1 for path in files for row in csv.DictReader(path.open())
+                          if row["table"].endswith("_constraint"))
+    if not constraint_rows:
+        lines += ["", "## Constraints", "",
+                  "Our kit Liberty holds no setup or hold table, so no constraint median is given."]
     lines += ["", "## Runs", "", run_note, ""]
     Path(out_path).write_text("\n".join(lines))
     print(f"wrote {out_path}")

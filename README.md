@@ -23,8 +23,22 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 | liberty | one library per variant, with every entry that missed its gate left out | build/lib/CORNER/ulv_VARIANT.lib |
 | judge | the gates again, on the Liberty as written | gate reports |
 | pending | prints signoff/pending and fails on an accuracy row or an unlisted left-out entry | |
+| verilog | Verilog models with a specify block of middle table entries, from the committed tt_025C_1v80 Liberty | cells/verilog/ |
+| kitref-report | medians against the kit's tables, from a signoff run on signoff/kitref.toml | reports/kitref.md |
+| times | core-seconds per stage and cell from the runner's log | |
 
 The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state, and the larger value is written. Area in the Liberty is the summed gate area W times L of the devices, in square microns.
+
+## Kit reference library
+
+The same engine runs on four kit cells, sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __clkbuf_1 and __clkbuf_8, on the netlist that `signoff extract` writes from the kit's layout with C-only parasitics. Nothing in the engine is special to them beyond their pin lists and the extracted names of their storage nodes in ifclockstudy/cells.py. Their Liberty holds delay, transition, capacitance, leakage and internal power, one file per cell (libs/CORNER/kitref_CELL.lib). The characteriser never reads the kit's Liberty. Signoff's reference check compares ours with it.
+
+| corner | median error against the kit's tables | state |
+|---|---|---|
+| tt_025C_1v80 | 6.1% | written |
+| ss_n40C_1v28 | 13.3% | left out, on the pending list |
+
+The kit reference report gives the figures per arc kind and names the run. `make kitref` rebuilds the tt_025C_1v80 library and `python -m ifclockstudy all --library kitref --corner ss_n40C_1v28` the other corner. Setup and hold of the kit flip-flops are not characterised yet.
 
 ## Gates
 
@@ -49,7 +63,7 @@ sets up .venv with the pinned packages and runs the study's main job on its defa
 make check
 ```
 
-runs the tests: unit tests, the CI sample (ulv_sdff_1 rebuilt at tt_025C_1v80 with its gates), the pending list and signoff. .ci/run installs the system packages and calls it.
+runs the tests: unit tests, the CI sample below with its gates, the pending list, and signoff on both configurations. .ci/run installs the system packages and calls it.
 
 ## Tools
 
@@ -75,3 +89,4 @@ CI cannot rebuild the setup and hold tables within 60 minutes on 2 cores, so it 
 - ulv_sdff_1 at tt_025C_1v80 is rebuilt in every figure but setup and hold, and compared with libs/ through signoff's rebuilt check.
 - Its setup and hold tables are read from the committed libs/ Liberty (`--constraints-from`), so the rebuilt check compares them with themselves. The constraint gate still runs fresh searches at 4 points of each of them, and the unseen-point gate still judges the rebuilt delay tables.
 - The committed ulv_sdff_iso_1 Liberty is read as it is. Signoff simulates it afresh, and the study run whose reports are committed gated it.
+- sky130_fd_sc_hd__dfxtp_1 and __clkbuf_1 are rebuilt at tt_025C_1v80 and compared with libs/. The committed sdfxtp_1 and clkbuf_8 Liberty is read as it is.
