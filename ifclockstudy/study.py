@@ -219,9 +219,11 @@ def record_tables(rec):
     return found
 
 
+JUDGED_TYPES = ("rising_edge", "combinational", "setup_rising", "hold_rising")
+
+
 def judged_keys(rec):
-    return {key for key in record_tables(rec)
-            if key[3] in ("rising_edge", "combinational", "setup_rising", "hold_rising")}
+    return {key for key in record_tables(rec) if key[3] in JUDGED_TYPES}
 
 
 # LIBERTY
@@ -274,12 +276,11 @@ def judge(corner_name, cell_names, report_folder):
     rows = []
     for name in cell_names:
         direct = load_json(BUILD / "check" / corner_name / f"{name}.json")
-        rec = load_json(BUILD / "measure" / corner_name / f"{name}.json")["record"]
         written = {k: v for k, v in tables.items() if k[0] == name}
         if not written:
             raise RunError(f"{name} is not in the Liberty of {corner_name}")
         judged = judgements(name, written, direct)
-        unjudged = judged_keys({"cell": name, "timing": rec["timing"]}) & set(written) - {tuple(r["key"]) for r in judged}
+        unjudged = {key for key in written if key[3] in JUDGED_TYPES} - {tuple(r["key"]) for r in judged}
         if unjudged:
             raise RunError(f"written tables with no direct runs: {sorted(unjudged)}")
         rows += judged
