@@ -105,21 +105,25 @@ CELLS = {cell.name: cell for cell in (
 # Run on the netlist that signoff extracts from the kit's layout with C-only parasitics. The storage
 # nodes are the extracted nets of the master and slave loops.
 EXTRACTED = ROOT / "build" / "extracted"
-KIT_CELLS = (
-    Cell("sky130_fd_sc_hd__dfxtp_1", "dfxtp_1", "dff", ("CLK", "D"), ("Q",), clock="CLK", next_state="D",
-         master={"a_466_413": 1, "a_634_159": 0}, slave={"a_891_413": 0, "a_1059_315": 1},
-         library="kitref", footprint=7.36 * 2.72),
-    Cell("sky130_fd_sc_hd__sdfxtp_1", "sdfxtp_1", "sdff", ("CLK", "D", "SCD", "SCE"), ("Q",), clock="CLK",
-         next_state="(D&!SCE)|(SCD&SCE)", master={"a_933_413": 1, "a_1092_183": 0},
-         slave={"a_1349_413": 0, "a_1520_315": 1}, library="kitref",
-         footprint=9.66 * 2.72),
-    Cell("sky130_fd_sc_hd__clkbuf_1", "clkbuf_1", "buf", ("A",), ("X",), function="A",
-         library="kitref", footprint=1.38 * 2.72),
-    Cell("sky130_fd_sc_hd__clkbuf_8", "clkbuf_8", "buf", ("A",), ("X",), function="A",
-         max_capacitance=400e-15, library="kitref", footprint=5.06 * 2.72),
-)
-for _cell in KIT_CELLS:
-    CELLS[_cell.name] = Cell(**{**_cell.__dict__, "netlist": EXTRACTED / f"{_cell.name}.spice"})
+
+
+def kit_cell(name, *args, **keywords):
+    return Cell(name, *args, library="kitref", netlist=EXTRACTED / f"{name}.spice", **keywords)
+
+
+for _cell in (
+    kit_cell("sky130_fd_sc_hd__dfxtp_1", "dfxtp_1", "dff", ("CLK", "D"), ("Q",), clock="CLK", next_state="D",
+             master={"a_466_413": 1, "a_634_159": 0}, slave={"a_891_413": 0, "a_1059_315": 1},
+             footprint=7.36 * 2.72),
+    kit_cell("sky130_fd_sc_hd__sdfxtp_1", "sdfxtp_1", "sdff", ("CLK", "D", "SCD", "SCE"), ("Q",), clock="CLK",
+             next_state="(D&!SCE)|(SCD&SCE)", master={"a_933_413": 1, "a_1092_183": 0},
+             slave={"a_1349_413": 0, "a_1520_315": 1}, footprint=9.66 * 2.72),
+    kit_cell("sky130_fd_sc_hd__clkbuf_1", "clkbuf_1", "buf", ("A",), ("X",), function="A",
+             footprint=1.38 * 2.72),
+    kit_cell("sky130_fd_sc_hd__clkbuf_8", "clkbuf_8", "buf", ("A",), ("X",), function="A",
+             max_capacitance=400e-15, footprint=5.06 * 2.72),
+):
+    CELLS[_cell.name] = _cell
 
 VARIANTS = {}
 for _cell in CELLS.values():

@@ -513,10 +513,10 @@ def power_item(cell, vdd, levels, switching, edge, slew, master, slave, duration
 
 def power_items(cell, vdd, slews):
     """Leakage in every input and stored state, and each input's edges that leave Q alone."""
-    guess = unit(vdd)
-    items, labels = [], []
     if not cell.sequential:
         return buffer_power_items(cell, vdd, slews)
+    guess = unit(vdd)
+    items, labels = [], []
 
     # leakage states
     for bits in itertools.product((0, 1), repeat=len(cell.inputs) + 1):

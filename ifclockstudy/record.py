@@ -47,7 +47,7 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
     timing.append(dict(pin=output, related_pin=driver, timing_type=arc[0], timing_sense=arc[1],
                        tables={name: table2(slews, loads, delay["tables"][name], delay_variables, (NS, PF, NS))
                                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}))
-    for pin in [p for p in cell.inputs if p != cell.clock and constraints]:
+    for pin in [p for p in cell.inputs if p != cell.clock] if constraints else []:
         for kind in ("setup", "hold"):
             tables = {}
             for edge in ("rise", "fall"):
