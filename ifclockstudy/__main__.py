@@ -1,12 +1,12 @@
 import argparse
+import signal
 import sys
 import time
 from pathlib import Path
 
-from . import study, timestep
+from . import runner, study, timestep
 from .spiceout import RunError
 
-STAGES = ("timestep", "characterise", "check", "liberty", "judge", "pending", "verilog", "times", "kitref-report", "all")
 
 
 def write_timestep(result, report_folder):
@@ -48,50 +48,151 @@ def write_timestep(result, report_folder):
     report.write_text("\n".join(head) + "\n## " + "\n## ".join(sorted(kept + ["\n".join(body)])))
 
 
+STAGES = {
+    "timestep": "Halving test of the maximum time step of each deck kind at one corner, on the first cell given. "
+                "Writes decks/timestep.toml and timestep.md in the report folder.",
+    "characterise": "Pre-run of the library's own transitions, then delay and transition tables, setup and hold, "
+                    "min_pulse_width, pin capacitance, leakage and internal power of each cell. "
+                    "Writes build/measure/CORNER/CELL.json.",
+    "check": "Direct runs at 12 unseen points of each delay table and fresh searches at 4 points of each "
+             "constraint table. Reads build/measure, writes build/check/CORNER/CELL.json.",
+    "liberty": "One Liberty file per variant, with every entry that missed its gate left out and listed. "
+               "Writes build/lib/CORNER/LIBRARY_VARIANT.lib and build/lib/CORNER/left_out_LIBRARY.json.",
+    "judge": "The gates again, on the Liberty as written; a written entry that misses fails. Writes the gate "
+             "reports to the report folder.",
+    "pending": "Prints signoff/pending, and fails on an accuracy row or on an entry left out but not listed.",
+    "verilog": "Verilog models with a specify block of middle table entries, from the committed tt_025C_1v80 "
+               "Liberty in libs/. Writes cells/verilog/CELL.v.",
+    "times": "Core-seconds per stage and cell, summed from build/run/times.tsv.",
+    "kitref-report": "Medians against the kit's tables from a signoff run on signoff/kitref.toml. Writes "
+                     "kitref.md to the report folder.",
+    "all": "characterise, check, liberty and judge in turn.",
+}
+
+# Options each stage takes
+CORNER, CELLS, REPORTS, COMMITTED, NOTE = "corner", "cells", "reports", "committed", "note"
+OPTIONS = {
+    "timestep": (CORNER, CELLS, REPORTS),
+    "characterise": (CORNER, CELLS, COMMITTED),
+    "check": (CORNER, CELLS),
+    "liberty": (CORNER, CELLS),
+    "judge": (CORNER, CELLS, REPORTS),
+    "pending": (),
+    "verilog": (CELLS,),
+    "times": (),
+    "kitref-report": (NOTE, REPORTS),
+    "all": (CORNER, CELLS, COMMITTED, REPORTS),
+}
+
+ENVIRONMENT = """environment:
+  IFCLOCKSTUDY_JOBS     worker processes, one ngspice thread each (default: the CPUs this process may use)
+  IFCLOCKSTUDY_BUILD    folder of run folders and stage results (default: build/ in the repository)
+  IFCLOCKSTUDY_VERBOSE  any value prints each deck's time as it ends
+  PDK_ROOT              folder that holds sky130A (default: /opt/pdk)"""
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m ifclockstudy", epilog=ENVIRONMENT,
+                                  formatter_class=argparse.RawDescriptionHelpFormatter,
+                                  description="Characterisation of ULV sequential cells in ngspice, one stage "
+                                              "at a time. `python -m ifclockstudy STAGE --help` describes a stage.")
+    stages = top.add_subparsers(dest="stage", metavar="STAGE", required=True)
+    for stage, text in STAGES.items():
+        sub = stages.add_parser(stage, help=text.split(". ")[0].rstrip("."), description=text, epilog=ENVIRONMENT,
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
+        options = OPTIONS[stage]
+        if CORNER in options:
+            sub.add_argument("--corner", default=study.DEFAULT_CORNER,
+                             help=f"corner named as the kit names its own (default {study.DEFAULT_CORNER})")
+        if CELLS in options:
+            chosen = sub.add_mutually_exclusive_group()
+            chosen.add_argument("--cells", nargs="+", default=list(study.DEFAULT_CELLS),
+                                help=f"cells to run (default {' '.join(study.DEFAULT_CELLS)})")
+            chosen.add_argument("--library", choices=study.LIBRARIES, help="every cell of this library instead")
+        if COMMITTED in options:
+            sub.add_argument("--constraints-from", type=Path, nargs="+", metavar="LIBERTY",
+                             help="read setup and hold tables from this committed Liberty instead of searching "
+                                  "them; a table it lacks fails unless signoff/pending lists it as left out")
+        if NOTE in options:
+            sub.add_argument("--note", default="", help="the run that made the signoff figures, for the report")
+        if REPORTS in options:
+            sub.add_argument("--reports", type=Path, default=study.BUILD / "reports",
+                             help="folder of the reports written (default build/reports)")
+    return top
+
+
+def run_stage(stage, args):
+    corner = getattr(args, "corner", study.DEFAULT_CORNER)
+    cells = getattr(args, "cells", [])
+    if stage == "timestep":
+        write_timestep(timestep.halving(corner, cells[0]), args.reports)
+    elif stage == "characterise":
+        study.characterise(corner, cells, getattr(args, "constraints_from", None))
+    elif stage == "check":
+        study.check(corner, cells)
+    elif stage == "liberty":
+        study.liberty(corner, cells)
+    elif stage == "judge":
+        return study.judge(corner, cells, args.reports)
+    elif stage == "verilog":
+        from . import verilog
+        verilog.write(sorted((study.ROOT / "libs" / "tt_025C_1v80").glob("*.lib")),
+                      study.ROOT / "cells" / "verilog", cells)
+    elif stage == "kitref-report":
+        study.kitref_report(study.BUILD / "signoff" / "kitref", args.note, args.reports / "kitref.md")
+    elif stage == "times":
+        study.print_times()
+    elif stage == "pending":
+        return study.pending_check()
+    return True
+
+
+def stopped(number, frame):
+    # Workers and their ngspice are ended here, before the exception unwinds threads that wait on them.
+    runner.stop()
+    raise runner.Interrupted(f"stopped by {signal.Signals(number).name}", number)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ifclockstudy")
-    parser.add_argument("stage", choices=STAGES)
-    parser.add_argument("--corner", default=study.DEFAULT_CORNER)
-    parser.add_argument("--cells", nargs="+", default=list(study.DEFAULT_CELLS))
-    parser.add_argument("--note", default="", help="the run that made the signoff figures, for a report")
-    parser.add_argument("--library", choices=study.LIBRARIES,
-                        help="all cells of this library instead of --cells")
-    parser.add_argument("--reports", type=Path, default=study.BUILD / "reports")
-    parser.add_argument("--constraints-from", type=Path, nargs="+",
-                        help="read setup and hold tables from this committed Liberty instead of searching them")
-    args = parser.parse_args(argv)
-    if args.library:
+    args = parser().parse_args(argv)
+    if getattr(args, "library", None):
         args.cells = list(study.library_cells(args.library))
     stages = ("characterise", "check", "liberty", "judge") if args.stage == "all" else (args.stage,)
+    runner.reopen()
+    handlers = {number: signal.signal(number, stopped) for number in (signal.SIGINT, signal.SIGTERM)}
     ok = True
     try:
+        for name in getattr(args, "cells", []):
+            study.cells.get(name)
         for stage in stages:
             started = time.monotonic()
-            if stage == "timestep":
-                write_timestep(timestep.halving(args.corner, args.cells[0]), args.reports)
-            elif stage == "characterise":
-                study.characterise(args.corner, args.cells, args.constraints_from)
-            elif stage == "check":
-                study.check(args.corner, args.cells)
-            elif stage == "liberty":
-                study.liberty(args.corner, args.cells)
-            elif stage == "judge":
-                ok = study.judge(args.corner, args.cells, args.reports) and ok
-            elif stage == "verilog":
-                from . import verilog
-                verilog.write(sorted((study.ROOT / "libs" / "tt_025C_1v80").glob("*.lib")),
-                              study.ROOT / "cells" / "verilog", args.cells)
-            elif stage == "kitref-report":
-                study.kitref_report(study.BUILD / "signoff" / "kitref", args.note, args.reports / "kitref.md")
-            elif stage == "times":
-                study.print_times()
-            elif stage == "pending":
-                ok = study.pending_check(args.corner) and ok
-            print(f"stage {stage} at {args.corner}: {time.monotonic() - started:.0f} s", flush=True)
-    except (RunError, ValueError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
+            ok = run_stage(stage, args) and ok
+            where = f" at {args.corner}" if hasattr(args, "corner") else ""
+            print(f"stage {stage}{where}: {time.monotonic() - started:.0f} s", flush=True)
+    except runner.Interrupted as error:
+        print(f"error: {error}; workers and their ngspice runs ended, unfinished run folders are not reused",
+              file=sys.stderr)
+        return 128 + error.number
+    except (RunError, ValueError, KeyError, OSError) as error:
+        runner.stop()
+        print(f"error: {message(error)}", file=sys.stderr)
         return 1
+    finally:
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
+        runner.reopen()
     return 0 if ok else 1
+
+
+def message(error):
+    """One line for any user error; a KeyError carries its text quoted."""
+    if isinstance(error, KeyError) and error.args:
+        text = str(error.args[0])
+    elif isinstance(error, OSError) and error.filename:
+        text = f"{error.filename}: {error.strerror or error}"
+    else:
+        text = str(error)
+    return " ".join(text.split())
 
 
 if __name__ == "__main__":

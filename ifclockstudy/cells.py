@@ -134,4 +134,4 @@ def get(name):
     try:
         return CELLS[name]
     except KeyError:
-        raise KeyError(f"unknown cell {name!r}") from None
+        raise KeyError(f"unknown cell {name!r}: the cells are {', '.join(CELLS)}") from None

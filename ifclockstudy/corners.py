@@ -2,6 +2,8 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from .spiceout import RunError
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -42,5 +44,6 @@ def pdk_root():
 def model_library():
     path = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
-        raise FileNotFoundError(f"sky130 combined models not found at {path}")
+        raise RunError(f"{path} is missing: set PDK_ROOT to the folder that holds sky130A "
+                       f"(now {pdk_root()})")
     return path

@@ -35,6 +35,7 @@ TIMING_TYPES = {
     "combinational": (DELAY_TABLES, DELAY),
 }
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+NEXTSTATE_TYPES = ("data", "preset", "clear", "load", "scan_in", "scan_enable")
 SIGNAL_TYPES = ("test_scan_in", "test_scan_in_inverted", "test_scan_enable", "test_scan_enable_inverted",
                 "test_scan_out", "test_scan_out_inverted", "test_scan_clock")
 
@@ -195,6 +196,8 @@ def write_pin(text, cell, name, pin, templates):
     if pin["direction"] == "input":
         if pin.get("clock"):
             text.attribute("clock", "true")
+        if "nextstate_type" in pin:
+            text.attribute("nextstate_type", pin["nextstate_type"])
         rise, fall = pin["rise_capacitance"], pin["fall_capacitance"]
         text.attribute("capacitance", number((rise + fall) / 2))
         text.attribute("rise_capacitance", number(rise))
@@ -345,9 +348,11 @@ def validate_pins(where, pins):
             raise ValueError(f"{place}: not a signal pin name")
         direction = pin.get("direction") if isinstance(pin, dict) else None
         if direction == "input":
-            keys(place, pin, ("direction", "rise_capacitance", "fall_capacitance"), ("clock",))
+            keys(place, pin, ("direction", "rise_capacitance", "fall_capacitance"), ("clock", "nextstate_type"))
             if not isinstance(pin.get("clock", False), bool):
                 raise ValueError(f"{place}: clock is not true or false")
+            if pin.get("nextstate_type", "data") not in NEXTSTATE_TYPES:
+                raise ValueError(f"{place}: nextstate_type {pin['nextstate_type']!r}")
             checked[name] = dict(pin, rise_capacitance=real(place, pin["rise_capacitance"]),
                                  fall_capacitance=real(place, pin["fall_capacitance"]))
         elif direction == "output":

@@ -16,6 +16,15 @@ def table1(index_1, values, variable, scale):
     return dict(variables=[variable], index_1=[round(x * NS, 9) for x in index_1], values=[v * scale for v in values])
 
 
+def next_state_types(cell):
+    """Liberty's role of each data pin of a scan flip-flop in its next state."""
+    if cell.kind != "sdff":
+        return {}
+    # data, scan data and scan enable follow CLK in the pin order of every scan cell we run
+    data, scan_in, scan_enable = cell.inputs[1:4]
+    return {data: "data", scan_in: "scan_in", scan_enable: "scan_enable"}
+
+
 def build(cell_name, corner_name, index, delay, constraints, pulse, power):
     cell = cells.get(cell_name)
     corner = corners.parse(corner_name)
@@ -25,10 +34,13 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
 
     # pins
     pins = {}
+    roles = next_state_types(cell)
     for pin in cell.inputs:
         entry = dict(direction="input")
         if pin == cell.clock:
             entry["clock"] = True
+        if pin in roles:
+            entry["nextstate_type"] = roles[pin]
         for edge in ("rise", "fall"):
             charges = [abs(e["charge"]) for e in power["events"]
                        if e["pin"] == pin and e["edge"] == edge and e["slew"] == middle]
@@ -96,7 +108,6 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
     if cell.sequential:
         result["ff"] = dict(clocked_on=cell.clock, next_state=cell.next_state)
     if cell.kind == "sdff":
-        # scan data and scan enable follow CLK and D in the pin order of every scan cell we run
         scan = cell.inputs[2:4]
         result["test_cell"] = dict(next_state="D", clocked_on=cell.clock,
                                    signal_type={scan[0]: "test_scan_in", scan[1]: "test_scan_enable",

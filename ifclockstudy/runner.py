@@ -1,16 +1,21 @@
+import ctypes
+import hashlib
 import os
+import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import CancelledError, ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
 
 from . import corners
-from .spiceout import RunError, read_figures, require
+from .spiceout import RunError, first_error, read_figures, require
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
@@ -51,14 +56,101 @@ def render(template, context):
 def ngspice():
     path = shutil.which("ngspice")
     if not path:
-        raise RunError("ngspice not found on PATH")
+        raise RunError("ngspice is not on PATH: install ngspice 45 or put it on PATH")
     return path
 
 
-def reusable(folder, text, expect):
-    """Figures of an earlier run of the very same deck, so that a stage can be rerun after a failure."""
-    deck, log = folder / "deck.sp", folder / "run.log"
-    if not deck.is_file() or not log.is_file() or deck.read_text() != text:
+# INPUTS OF A RUN
+
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?", re.I)
+SECTION_END = re.compile(r"^\s*\.endl\b", re.I)
+_digests = {}
+_version = {}
+
+
+def digest(path):
+    """SHA-256 of one file, kept while its size and time stamp stay the same."""
+    stat = path.stat()
+    key = (str(path), stat.st_size, stat.st_mtime_ns)
+    if key not in _digests:
+        _digests[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _digests[key]
+
+
+def included(text, folder, found, section=None, source="deck"):
+    """Adds every file that ngspice reads for the `.include` and `.lib` lines of text, in order.
+
+    With a section, only the lines between `.lib section` and its `.endl` count, as ngspice reads them."""
+    inside = section is None
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if section is not None:
+            if match and match.group(1).lower() == "lib" and match.group(3) is None:
+                inside = match.group(2).lower() == section.lower()
+                continue
+            if SECTION_END.match(line):
+                inside = False
+                continue
+        if not inside or not match:
+            continue
+        name = match.group(2).strip("\"'")
+        wanted = match.group(3) if match.group(1).lower() == "lib" else None
+        if match.group(1).lower() == "lib" and wanted is None:
+            continue
+        path = Path(os.path.normpath(Path(folder) / name))
+        if not path.is_file():
+            raise RunError(f"{source}: {path} is missing")
+        key = (str(path), (wanted or "").lower())
+        if key in found:
+            continue
+        found[key] = digest(path)
+        included(path.read_text(errors="replace"), path.parent, found, wanted, str(path))
+    return found
+
+
+def netlist_digest(path):
+    """One hash over a netlist and every file it includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{shown(path)} is missing")
+    found = {(str(path), ""): digest(path)}
+    included(path.read_text(errors="replace"), path.parent, found, source=str(path))
+    return hashlib.sha256("\n".join(f"{d} {p}" for (p, _), d in found.items()).encode()).hexdigest()
+
+
+def ngspice_version():
+    path = ngspice()
+    if path not in _version:
+        try:
+            shown = subprocess.run([path, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                                   timeout=60).stdout
+        except (OSError, subprocess.SubprocessError) as error:
+            raise RunError(f"{path} -v failed: {error}") from None
+        lines = [line.strip("* ").strip() for line in shown.splitlines() if "ngspice" in line.lower()]
+        if not lines:
+            raise RunError(f"{path} -v printed no version")
+        _version[path] = lines[0]
+    return _version[path]
+
+
+def inputs(text, folder):
+    """What a run reads, one line a file, and the key over them and the deck."""
+    found = included(text, folder, {})
+    lines = [f"ngspice {ngspice_version()}", f"deck {hashlib.sha256(text.encode()).hexdigest()}"]
+    lines += [f"file {digest_} {path}" + (f" section {section}" if section else "")
+              for (path, section), digest_ in found.items()]
+    listing = "\n".join(lines) + "\n"
+    return listing, hashlib.sha256(listing.encode()).hexdigest()
+
+
+# RUNS
+
+def reusable(folder, text, key, expect):
+    """Figures of an earlier run that read the very same deck, netlist, models and ngspice."""
+    deck, log, done = folder / "deck.sp", folder / "run.log", folder / "inputs.sha256"
+    if not (deck.is_file() and log.is_file() and done.is_file()):
+        return None
+    if deck.read_text() != text or done.read_text().strip() != key:
         return None
     try:
         figures = read_figures(log.read_text(errors="replace"), str(log))
@@ -68,10 +160,21 @@ def reusable(folder, text, expect):
     return figures
 
 
+_libc = ctypes.CDLL(None, use_errno=True)
+PR_SET_PDEATHSIG = 1
+
+
+def _die_with_worker():
+    # The worker may be stopped at any time; the kernel then ends its ngspice too.
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+    _libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
+
+
 def execute(run):
     folder = run.folder
     text = render(run.template, dict(run.context, corner=run.corner))
-    figures = reusable(folder, text, run.expect)
+    listing, key = inputs(text, folder)
+    figures = reusable(folder, text, key, run.expect)
     if figures is not None:
         return figures, 0.0
     if folder.exists():
@@ -79,30 +182,93 @@ def execute(run):
     folder.mkdir(parents=True)
     deck = folder / "deck.sp"
     deck.write_text(text)
+    (folder / "inputs.txt").write_text(listing)
     log = folder / "run.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
     with open(log, "w") as out:
         code = subprocess.call([ngspice(), "-b", deck.name], cwd=folder, stdout=out,
-                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment,
+                               preexec_fn=_die_with_worker)
     seconds = time.monotonic() - start
-    text = log.read_text(errors="replace")
+    logged = log.read_text(errors="replace")
+    netlist = shown(run.context.get("netlist", deck))
     if code != 0:
-        raise RunError(f"{log}: ngspice exited with {code}")
-    figures = read_figures(text, str(log))
-    require(figures, run.expect, str(log))
+        raise RunError(f"{netlist}: ngspice failed ({first_error(logged) or f'exit {code}'}), log {log}")
+    try:
+        figures = read_figures(logged, str(log))
+        require(figures, run.expect, str(log))
+    except RunError as error:
+        raise RunError(f"{netlist}: {error}") from None
+
+    # The key is written last, so a run that was stopped part way is never taken again.
+    (folder / "inputs.sha256").write_text(key + "\n")
     return figures, seconds
 
 
+def shown(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+# POOL
+
 _pool = None
+_stopped = False
+
+
+class Interrupted(RunError):
+    def __init__(self, text, number=signal.SIGINT):
+        super().__init__(text)
+        self.number = number
+
+
+def jobs():
+    value = os.environ.get("IFCLOCKSTUDY_JOBS", "")
+    if not value:
+        return len(os.sched_getaffinity(0))
+    if not value.isdigit() or int(value) < 1:
+        raise RunError(f"IFCLOCKSTUDY_JOBS={value!r}: give a whole number of worker processes, 1 or more")
+    return int(value)
+
+
+def _worker_signals():
+    # Ctrl-C reaches the whole process group, and the main process alone decides what stops.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
 
 
 def pool():
     global _pool
+    if _stopped:
+        raise Interrupted("the run was stopped")
     if _pool is None:
-        jobs = int(os.environ.get("IFCLOCKSTUDY_JOBS", len(os.sched_getaffinity(0))))
-        _pool = ProcessPoolExecutor(max_workers=jobs)
+        _pool = ProcessPoolExecutor(max_workers=jobs(), initializer=_worker_signals)
     return _pool
+
+
+def stop():
+    """Ends every worker at once; each worker's ngspice dies with it, and queued decks never start."""
+    global _pool, _stopped
+    _stopped = True
+    if _pool is None:
+        return
+    executor, _pool = _pool, None
+    # ProcessPoolExecutor has no public call that ends busy workers before Python 3.14.
+    workers = list((executor._processes or {}).values())
+    for process in workers:
+        process.terminate()
+    executor.shutdown(wait=False, cancel_futures=True)
+    for process in workers:
+        process.join(timeout=10)
+        if process.is_alive():
+            process.kill()
+
+
+def reopen():
+    """Lets a new session in the same process start workers again after a stop."""
+    global _stopped
+    _stopped = False
 
 
 def run_all(runs):
@@ -114,7 +280,14 @@ def run_all(runs):
     results = []
     try:
         for run, future in zip(runs, futures):
-            figures, seconds = future.result()
+            try:
+                figures, seconds = future.result()
+            except CancelledError:
+                raise Interrupted("the run was stopped") from None
+            except BrokenProcessPool:
+                if _stopped:
+                    raise Interrupted("the run was stopped") from None
+                raise RunError(f"a worker process died while running {run.folder}") from None
             results.append(figures)
             log_time(run, seconds)
     finally:

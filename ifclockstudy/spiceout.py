@@ -43,6 +43,14 @@ def read_figures(text, source="log"):
     return figures
 
 
+def first_error(text):
+    """The first line of an ngspice log that reports an error, or an empty string."""
+    for line in text.splitlines():
+        if any(pattern.search(line) for pattern in ERRORS):
+            return line.strip()
+    return ""
+
+
 def require(figures, names, source="log"):
     missing = [n for n in names if n not in figures]
     if missing:

@@ -14,6 +14,7 @@ from .spiceout import RunError
 ROOT = runner.ROOT
 BUILD = runner.BUILD
 TIMESTEP = ROOT / "decks" / "timestep.toml"
+PENDING = ROOT / "signoff" / "pending"
 DEFAULT_CORNER = "tt_025C_1v80"
 DEFAULT_CELLS = ("ulv_sdff_1", "ulv_sdff_iso_1")
 LIBRARIES = ("ulv", "kitref")
@@ -52,8 +53,25 @@ def load_json(path):
         raise RunError(f"{path} is not valid JSON: {error}") from None
 
 
+def current(path, cell):
+    """A stage result, refused when its cell's netlist has changed since it was made."""
+    data = load_json(path)
+    if data.get("netlist") != runner.netlist_digest(cell.path):
+        raise RunError(f"{runner.shown(path)} was made from another version of {runner.shown(cell.path)}: "
+                       "run characterise and check again")
+    return data
+
+
 def save_json(path, data):
-    Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    write_whole(path, json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def write_whole(path, text):
+    """Writes beside the target and renames, so a stopped run leaves the old file or the new one."""
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def steps(corner):
@@ -70,42 +88,106 @@ def steps(corner):
     return found
 
 
+def each_cell(function, cell_names, done):
+    """Runs function on every cell at once, one thread each; the first failure stops all other decks and is
+    raised, rather than the stops it caused."""
+    failures = []
+
+    def guarded(name):
+        try:
+            function(name)
+        except Exception as error:
+            failures.append(error)
+            runner.stop()
+            raise
+        print(done.format(name), flush=True)
+
+    with ThreadPoolExecutor(max_workers=len(cell_names)) as threads:
+        for future in [threads.submit(guarded, name) for name in cell_names]:
+            future.exception()
+    if failures:
+        raise next((f for f in failures if not isinstance(f, runner.Interrupted)), failures[0])
+
+
+# INPUTS
+
+def preflight(corner_name, cell_names):
+    """Everything a stage will read before its first deck runs, each missing part named in one line."""
+    corners.parse(corner_name)
+    corners.model_library()
+    for name in cell_names:
+        cell = cells.get(name)
+        if not cell.path.is_file():
+            where = runner.shown(cell.path)
+            if cell.library == "kitref":
+                raise RunError(f"{where}: netlist of {name} is missing; run `make build/extracted/done`, which "
+                               "extracts the kit cells with signoff")
+            raise RunError(f"{where}: netlist of {name} is missing; draw it there or check the cell name")
+        try:
+            cell.ports()
+        except ValueError as error:
+            raise RunError(str(error)) from None
+
+
 # CHARACTERISE
 
-def committed_constraints(cell_name, paths):
-    """Setup and hold tables read back from committed Liberty, in seconds, for a run that does not rebuild them."""
+def read_liberty(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such Liberty file; give a committed library such as "
+                       "libs/tt_025C_1v80/ulv_sdff.lib")
+    try:
+        return libparse.timing_tables(libparse.parse(path.read_text()))
+    except libparse.LibertyError as error:
+        raise RunError(f"{path}: {error}") from None
+
+
+def committed_constraints(cell_name, corner_name, paths, pending=PENDING):
+    """Setup and hold tables read back from committed Liberty, in seconds, for a run that does not rebuild them.
+
+    A table that the Liberty lacks fails the run, unless signoff/pending lists it as left out."""
     found = {}
     for path in paths:
-        try:
-            found.update(libparse.timing_tables(libparse.parse(Path(path).read_text())))
-        except libparse.LibertyError as error:
-            raise RunError(f"{path}: {error}") from None
+        found.update(read_liberty(path))
+    listed = {key for key, _ in read_pending(pending)}
     cell = cells.get(cell_name)
     tables = {}
+    lacking = []
     for spec in measure.constraint_specs(cell):
         key = (cell_name, spec["pin"], cell.clock, f"{spec['kind']}_rising", f"{spec['edge']}_constraint")
         if key not in found:
-            # left out of the committed library, so it stays out and on the pending list
-            print(f"not in the committed Liberty, so not written: {'/'.join(key)}")
+            row = left_out_key(dict(key=list(key)), corner_name)
+            if row not in listed:
+                lacking.append("/".join(key))
+            else:
+                print(f"not in the committed Liberty and listed as left out: {'/'.join(key)}")
             continue
         table = found[key]
         tables[measure.spec_name(spec)] = dict(
             pin=spec["pin"], kind=spec["kind"], edge=spec["edge"], states=spec["states"],
             index_1=[x / NS for x in table["index_1"]], index_2=[y / NS for y in table["index_2"]],
             values=[[v / NS for v in row] for row in table["values"]], source="committed Liberty")
+    if lacking:
+        shown = ", ".join(lacking[:3]) + (f" and {len(lacking) - 3} more" if len(lacking) > 3 else "")
+        raise RunError(f"{' '.join(map(str, paths))} lacks {shown}: give the Liberty that holds {cell_name}, "
+                       f"or list each table left out in {runner.shown(pending)}")
     return tables
 
 
 def characterise(corner_name, cell_names, constraints_from=None):
+    preflight(corner_name, cell_names)
     corner = corners.parse(corner_name)
     tmax = steps(corner_name)
-    out = folder("measure", corner_name)
     library = library_of(cell_names)
+    committed = {name: committed_constraints(name, corner_name, constraints_from)
+                 for name in cell_names if constraints_from and cells.get(name).library == "ulv"}
+    out = folder("measure", corner_name)
     index = measure.prerun(list(library_cells(library)), corner, tmax["delay"])
     save_json(out / f"index_{library}.json", index)
 
     def one(name):
         cell = cells.get(name)
+        netlist = runner.netlist_digest(cell.path)
         started = time.monotonic()
         delay = measure.delay_tables(cell, corner, index, tmax["delay"])
         if cell.library != "ulv":
@@ -113,23 +195,21 @@ def characterise(corner_name, cell_names, constraints_from=None):
             # tables cost more than the budget allows and stand on the pending list.
             constraints = pulse = None
         elif constraints_from:
-            constraints = dict(tables=committed_constraints(name, constraints_from),
-                               load=index["loads"][len(index["loads"]) // 2])
+            constraints = dict(tables=committed[name], load=index["loads"][len(index["loads"]) // 2])
         else:
             constraints = measure.constraint_tables(cell, corner, index, tmax["constraint"])
         if cell.library == "ulv":
             pulse = measure.pulse_tables(cell, corner, index, tmax["constraint"])
         power = measure.power_tables(cell, corner, index, tmax["power"])
-        result = dict(provenance=provenance("characterise", corner_name, [name]), index=index, delay=delay,
+        result = dict(provenance=provenance("characterise", corner_name, [name]), netlist=netlist, index=index,
+                      delay=delay,
                       constraints=constraints, pulse=pulse, power=power,
                       record=record.build(name, corner_name, index, delay, constraints, pulse, power),
                       seconds=round(time.monotonic() - started, 1))
         save_json(out / f"{name}.json", result)
         return name
 
-    with ThreadPoolExecutor(max_workers=len(cell_names)) as threads:
-        for name in threads.map(one, cell_names):
-            print(f"characterised {name} at {corner_name}")
+    each_cell(one, cell_names, f"characterised {{}} at {corner_name}")
 
 
 def library_cells(library):
@@ -147,6 +227,7 @@ def library_of(cell_names):
 # CHECK
 
 def check(corner_name, cell_names):
+    preflight(corner_name, cell_names)
     corner = corners.parse(corner_name)
     tmax = steps(corner_name)
     source = BUILD / "measure" / corner_name
@@ -154,7 +235,7 @@ def check(corner_name, cell_names):
 
     def one(name):
         cell = cells.get(name)
-        measured = load_json(source / f"{name}.json")
+        measured = current(source / f"{name}.json", cell)
         index = measured["index"]
         points = gates.unseen_points(index["slews"], index["loads"])
         direct = measure.direct_delays(cell, corner, index, tmax["delay"], measured["delay"]["side_states"], points)
@@ -179,13 +260,12 @@ def check(corner_name, cell_names):
             found[name_] = dict(pin=table["pin"], timing_type=f"{table['kind']}_rising",
                                 table=f"{table['edge']}_constraint", points=points, simulated=simulated,
                                 direct=len(where))
-        result = dict(provenance=provenance("check", corner_name, [name]), unseen=unseen, constraints=found)
+        result = dict(provenance=provenance("check", corner_name, [name]), netlist=measured["netlist"],
+                      unseen=unseen, constraints=found)
         save_json(out / f"{name}.json", result)
         return name
 
-    with ThreadPoolExecutor(max_workers=len(cell_names)) as threads:
-        for name in threads.map(one, cell_names):
-            print(f"checked {name} at {corner_name}")
+    each_cell(one, cell_names, f"checked {{}} at {corner_name}")
 
 
 # JUDGE
@@ -228,14 +308,24 @@ def judged_keys(rec):
 
 # LIBERTY
 
+def built(corner_name, name):
+    return all((BUILD / kind / corner_name / f"{name}.json").is_file() for kind in ("measure", "check"))
+
+
 def liberty(corner_name, cell_names):
+    """Writes each variant of the given cells with every cell of it built so far, and merges the left-out list
+    by cell, so that cells run one at a time keep each other's entries."""
     from . import liberty as writer
     out = folder("lib", corner_name)
+    library = library_of(cell_names)
+    touched = {cells.get(name).variant for name in cell_names}
+    names = list(cell_names) + [name for name, cell in cells.CELLS.items()
+                                if cell.variant in touched and name not in cell_names and built(corner_name, name)]
     variants = {}
     left_out = []
-    for name in cell_names:
-        rec = load_json(BUILD / "measure" / corner_name / f"{name}.json")["record"]
-        direct = load_json(BUILD / "check" / corner_name / f"{name}.json")
+    for name in names:
+        rec = current(BUILD / "measure" / corner_name / f"{name}.json", cells.get(name))["record"]
+        direct = current(BUILD / "check" / corner_name / f"{name}.json", cells.get(name))
         tables = record_tables(rec)
         missing = judged_keys(rec) - {tuple(r["key"]) for r in judgements(name, tables, direct)}
         if missing:
@@ -250,12 +340,16 @@ def liberty(corner_name, cell_names):
                         timing["tables"].pop(table, None)
         rec["timing"] = [t for t in rec["timing"] if t["tables"]]
         variants.setdefault(cells.get(name).variant, []).append(rec)
-    library = library_of(cell_names)
     for variant, records in variants.items():
         path = out / f"{library}_{variant}.lib"
-        writer.write_library(records, variant, corner_name, path, prefix=library)
-        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
-    save_json(out / f"left_out_{library}.json", left_out)
+        write_whole(path, writer.render_library(records, variant, corner_name, prefix=library))
+        print(f"wrote {runner.shown(path)} with {', '.join(r['cell'] for r in records)}")
+
+    # LEFT-OUT LIST
+    listing = out / f"left_out_{library}.json"
+    earlier = load_json(listing) if listing.is_file() else []
+    kept = [row for row in earlier if row["key"][0] not in names]
+    save_json(listing, sorted(kept + left_out, key=lambda row: row["key"]))
     for row in left_out:
         print(f"left out {'/'.join(row['key'])}: {row['gate']} error {row['error']:.4g} ns, bound {row['limit']:.4g} ns")
 
@@ -275,7 +369,7 @@ def judge(corner_name, cell_names, report_folder):
             raise RunError(f"{path}: {error}") from None
     rows = []
     for name in cell_names:
-        direct = load_json(BUILD / "check" / corner_name / f"{name}.json")
+        direct = current(BUILD / "check" / corner_name / f"{name}.json", cells.get(name))
         written = {k: v for k, v in tables.items() if k[0] == name}
         if not written:
             raise RunError(f"{name} is not in the Liberty of {corner_name}")
@@ -336,14 +430,14 @@ def write_reports(corner_name, cell_names, rows, left_out, report_folder):
         for name, run in check_runs.items():
             lines.append(f"- {name}: `{run['command']}` at commit {run['commit']}, seed {run['seed']}.")
         lines.append(f"- Judged by `python -m ifclockstudy judge --corner {corner_name}` on the written Liberty.")
-        lines.append("- The runner takes a run folder's figures again where its deck text is identical to the one "
-                     "rendered, so a rerun at a later commit repeats only the decks that changed.")
+        lines.append("- The runner takes a run folder's figures again only where a hash of all the run read (deck, "
+                     "netlist with its includes, model files and ngspice version) is unchanged, so a rerun at a "
+                     "later commit repeats only the decks whose inputs changed.")
         (report_folder / f"{file_name}_{corner_name}.md").write_text("\n".join(lines) + "\n")
 
 
 # PENDING
 
-PENDING = ROOT / "signoff" / "pending"
 # Rows that would hide a missed accuracy gate; such a gate must fail instead of standing on the list.
 ACCURACY_KEYS = (":reference", "own:unseen", "own:constraints", "own:judged")
 

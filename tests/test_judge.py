@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ifclockstudy import liberty, study
+from ifclockstudy import cells, liberty, runner, study
 from ifclockstudy.checks import gates
 from ifclockstudy.spiceout import RunError
 from ifclockstudy.tables import interpolate2
@@ -20,7 +20,8 @@ def build(tmp_path, monkeypatch, scale=1.0, drop_constraints=False):
         (tmp_path / kind / CORNER).mkdir(parents=True)
     liberty.write_library([record], "sdff", CORNER, tmp_path / "lib" / CORNER / "ulv_sdff.lib")
     (tmp_path / "lib" / CORNER / "left_out_ulv.json").write_text("[]")
-    (tmp_path / "measure" / CORNER / "ulv_sdff_1.json").write_text(json.dumps({"record": record}))
+    netlist = runner.netlist_digest(cells.get("ulv_sdff_1").path)
+    (tmp_path / "measure" / CORNER / "ulv_sdff_1.json").write_text(json.dumps({"record": record, "netlist": netlist}))
 
     arcs = {(t["pin"], t["timing_type"]): t["tables"] for t in record["timing"]}
     delay = arcs[("Q", "rising_edge")]
@@ -39,7 +40,7 @@ def build(tmp_path, monkeypatch, scale=1.0, drop_constraints=False):
                 simulated=[interpolate2(table["index_1"], table["index_2"], table["values"], x, y) for x, y in where])
     provenance = dict(command="stand-in", commit="none", seed="none")
     (tmp_path / "check" / CORNER / "ulv_sdff_1.json").write_text(json.dumps(
-        dict(provenance=provenance, unseen=dict(points=[list(p) for p in points], simulated=simulated),
+        dict(provenance=provenance, netlist=netlist, unseen=dict(points=[list(p) for p in points], simulated=simulated),
              constraints=constraints)))
 
 

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from ifclockstudy import liberty
+from ifclockstudy import cells, liberty
+from ifclockstudy import record as record_module
 from ifclockstudy.checks import libparse
 
 CASES = Path(__file__).parent / "cases"
@@ -55,3 +56,23 @@ def test_bad_record_is_refused(record, spoil):
     spoil(record)
     with pytest.raises(ValueError):
         liberty.render_library([record], "sdff", CORNER)
+
+
+def test_scan_pins_carry_their_nextstate_type(record):
+    cell = libparse.parse(liberty.render_library([record], "sdff", CORNER)).find("cell", "ulv_sdff_1")[0]
+    roles = {name: cell.find("pin", name)[0].attributes.get("nextstate_type") for name in ("CLK", "D", "SI", "SE")}
+    assert roles == {"CLK": None, "D": "data", "SI": "scan_in", "SE": "scan_enable"}
+
+
+def test_an_unknown_nextstate_type_is_refused(record):
+    record["pins"]["SI"]["nextstate_type"] = "scan"
+    with pytest.raises(ValueError):
+        liberty.render_library([record], "sdff", CORNER)
+
+
+def test_roles_follow_the_pin_order_of_each_scan_cell():
+    assert record_module.next_state_types(cells.get("ulv_sdff_iso_1")) == dict(D="data", SI="scan_in",
+                                                                               SE="scan_enable")
+    assert record_module.next_state_types(cells.get("sky130_fd_sc_hd__sdfxtp_1")) == dict(D="data", SCD="scan_in",
+                                                                                          SCE="scan_enable")
+    assert record_module.next_state_types(cells.get("sky130_fd_sc_hd__dfxtp_1")) == {}

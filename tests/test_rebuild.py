@@ -1,0 +1,326 @@
+import dataclasses
+import json
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from ifclockstudy import __main__ as cli
+from ifclockstudy import cells, corners, measure, runner, study
+from ifclockstudy.spiceout import RunError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+FAKE = CASES / "fake_ngspice"
+CORNER = corners.parse("tt_025C_1v80")
+NETLIST = ROOT / "cells" / "ulv_sdff_1.spice"
+
+
+def one_run(netlist, name="stale"):
+    cell = dataclasses.replace(cells.get("ulv_sdff_1"), netlist=netlist)
+    points = [dict(slew=20e-12, load=1e-15, window=1e-9)]
+    edges = measure.clock_edges(cell, CORNER.vdd, state=measure.first_states(cell))
+    run = measure.delay_run("test", cell, CORNER, name, points, edges, 10e-12, 1e-10)
+    run.expect = ["x"]
+    return run
+
+
+@pytest.fixture
+def fake(tmp_path, monkeypatch):
+    calls = tmp_path / "calls"
+    calls.touch()
+    monkeypatch.setenv("PATH", f"{FAKE}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_NGSPICE_CALLS", str(calls))
+    monkeypatch.setattr(runner, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(runner, "_version", {})
+    return calls
+
+
+def calls_of(path):
+    return len(path.read_text().splitlines())
+
+
+# STALE RUNS
+
+def test_an_edited_netlist_runs_again(fake, tmp_path):
+    netlist = tmp_path / "ulv_sdff_1.spice"
+    shutil.copy(NETLIST, netlist)
+    run = one_run(netlist)
+
+    runner.execute(run)
+    runner.execute(run)
+    assert calls_of(fake) == 1
+
+    # the output inverter widened, as a user would edit it
+    netlist.write_text(NETLIST.read_text().replace("Xq_n Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42",
+                                                   "Xq_n Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84"))
+    runner.execute(run)
+    assert calls_of(fake) == 2
+
+
+def test_an_edited_include_of_the_netlist_runs_again(fake, tmp_path):
+    lines = NETLIST.read_text().splitlines()
+    body = tmp_path / "devices.spice"
+    body.write_text("\n".join(lines[1:-1]) + "\n")
+    netlist = tmp_path / "ulv_sdff_1.spice"
+    netlist.write_text(f"{lines[0]}\n.include {body.name}\n.ends\n")
+    run = one_run(netlist)
+
+    runner.execute(run)
+    body.write_text(body.read_text().replace("Xq_n Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42",
+                                             "Xq_n Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84"))
+    runner.execute(run)
+    assert calls_of(fake) == 2
+
+
+def test_other_models_or_ngspice_run_again(fake, tmp_path, monkeypatch):
+    kit = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
+    (kit / "corners").mkdir(parents=True)
+    (kit / "sky130.lib.spice").write_text(".lib tt\n.include corners/tt.spice\n.endl tt\n"
+                                          ".lib ss\n.include corners/ss.spice\n.endl ss\n")
+    (kit / "corners" / "tt.spice").write_text("* tt models\n")
+    (kit / "corners" / "ss.spice").write_text("* ss models\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    run = one_run(NETLIST)
+
+    runner.execute(run)
+    (kit / "corners" / "ss.spice").write_text("* ss models, edited\n")
+    runner.execute(run)
+    assert calls_of(fake) == 1, "a section the deck does not load was taken as read"
+
+    (kit / "corners" / "tt.spice").write_text("* tt models, edited\n")
+    runner.execute(run)
+    assert calls_of(fake) == 2
+
+    monkeypatch.setenv("FAKE_NGSPICE_VERSION", "46")
+    monkeypatch.setattr(runner, "_version", {})
+    runner.execute(run)
+    assert calls_of(fake) == 3
+
+
+def test_a_run_without_its_key_is_not_reused(fake):
+    run = one_run(NETLIST)
+    runner.execute(run)
+    (run.folder / "inputs.sha256").unlink()
+    runner.execute(run)
+    assert calls_of(fake) == 2
+
+
+def test_a_missing_include_fails(fake, tmp_path):
+    netlist = tmp_path / "ulv_sdff_1.spice"
+    netlist.write_text(".include nowhere.spice\n" + NETLIST.read_text())
+    with pytest.raises(RunError, match="nowhere.spice is missing"):
+        runner.execute(one_run(netlist))
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_a_netlist_cut_short_fails_with_the_first_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "BUILD", tmp_path / "build")
+    netlist = tmp_path / "ulv_sdff_1.spice"
+    netlist.write_text(NETLIST.read_text().replace(".ends", ""))
+    with pytest.raises(RunError) as error:
+        runner.execute(one_run(netlist, "cut"))
+    text = str(error.value)
+    assert str(netlist) in text
+    assert "Mismatch of .subckt ... .ends" in text
+    assert "\n" not in text
+    assert not (one_run(netlist, "cut").folder / "inputs.sha256").exists()
+
+
+# INTERRUPTS
+
+def alive(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except (FileNotFoundError, ProcessLookupError):
+        return False
+    return state != "Z"
+
+
+def test_sigterm_stops_workers_and_their_ngspice(tmp_path):
+    calls = tmp_path / "calls"
+    calls.touch()
+    environment = dict(os.environ, PATH=f"{FAKE}{os.pathsep}{os.environ['PATH']}", FAKE_NGSPICE_CALLS=str(calls),
+                       FAKE_NGSPICE_HOLD="1", IFCLOCKSTUDY_BUILD=str(tmp_path / "build"), IFCLOCKSTUDY_JOBS="1",
+                       PYTHONPATH=str(ROOT))
+    study_run = subprocess.Popen([sys.executable, "-m", "ifclockstudy", "characterise", "--cells", "ulv_sdff_1",
+                                  "ulv_sdff_iso_1"], cwd=tmp_path, env=environment, stdout=subprocess.PIPE,
+                                 stderr=subprocess.PIPE, text=True)
+    for _ in range(600):
+        if calls.read_text():
+            break
+        time.sleep(0.1)
+    held = [line.split() for line in calls.read_text().splitlines()]
+    assert len(held) == 1, "the held run never started"
+
+    study_run.send_signal(signal.SIGTERM)
+    _, stderr = study_run.communicate(timeout=60)
+    assert study_run.returncode == 128 + signal.SIGTERM
+    assert "stopped by SIGTERM" in stderr and len(stderr.strip().splitlines()) == 1
+
+    spice, worker = int(held[0][0]), int(held[0][1])
+    for _ in range(50):
+        if not alive(spice) and not alive(worker):
+            break
+        time.sleep(0.1)
+    assert not alive(worker), "the pool worker outlived the study"
+    assert not alive(spice), "ngspice outlived its worker"
+    assert calls_of(calls) == 1, "a queued deck started after the stop"
+    assert not list((tmp_path / "build").rglob("inputs.sha256"))
+
+
+@pytest.mark.parametrize("order", [["broken", "stopped"], ["stopped", "broken"]])
+def test_the_first_real_failure_is_raised_in_either_order(order):
+    def one(name):
+        if name == "broken":
+            raise RunError("cells/broken.spice: ngspice failed")
+        time.sleep(0.2)
+        runner.pool()
+
+    try:
+        with pytest.raises(RunError, match="broken.spice") as error:
+            study.each_cell(one, order, "done {}")
+        assert not isinstance(error.value, runner.Interrupted)
+    finally:
+        runner.reopen()
+
+
+# CONSTRAINTS FROM COMMITTED LIBERTY
+
+def test_a_liberty_of_another_cell_fails_by_name(tmp_path):
+    other = ROOT / "libs" / "tt_025C_1v80" / "ulv_sdff_iso.lib"
+    pending = tmp_path / "pending"
+    pending.write_text("study:parts:dlat  not built yet\n")
+    with pytest.raises(RunError, match="ulv_sdff_1/D/CLK/setup_rising/rise_constraint"):
+        study.committed_constraints("ulv_sdff_1", "tt_025C_1v80", [other], pending)
+
+
+def test_tables_listed_as_left_out_may_be_absent(tmp_path):
+    other = ROOT / "libs" / "tt_025C_1v80" / "ulv_sdff_iso.lib"
+    rows = [study.left_out_key(dict(key=["ulv_sdff_1", spec["pin"], "CLK", f"{spec['kind']}_rising",
+                                         f"{spec['edge']}_constraint"]), "tt_025C_1v80") + "  missed by 4 ps"
+            for spec in measure.constraint_specs(cells.get("ulv_sdff_1"))]
+    pending = tmp_path / "pending"
+    pending.write_text("\n".join(rows) + "\n")
+    assert study.committed_constraints("ulv_sdff_1", "tt_025C_1v80", [other], pending) == {}
+
+    # one row short
+    pending.write_text("\n".join(rows[1:]) + "\n")
+    with pytest.raises(RunError, match="ulv_sdff_1/D/CLK/setup_rising/rise_constraint"):
+        study.committed_constraints("ulv_sdff_1", "tt_025C_1v80", [other], pending)
+
+
+def test_the_cells_own_liberty_gives_all_twelve_tables():
+    own = ROOT / "libs" / "tt_025C_1v80" / "ulv_sdff.lib"
+    tables = study.committed_constraints("ulv_sdff_1", "tt_025C_1v80", [own])
+    assert len(tables) == 12
+
+
+# LEFT-OUT LIST
+
+def stage_cell(build, name, variant, scale):
+    """Stand-in measure and check results whose direct cell_rise runs sit at scale times the table."""
+    from ifclockstudy.checks import gates
+    from ifclockstudy.tables import interpolate2
+    record = json.loads((CASES / "sdff_record.json").read_text())
+    record.update(cell=name, variant=variant)
+    corner = "tt_025C_1v80"
+    for kind in ("measure", "check"):
+        (build / kind / corner).mkdir(parents=True, exist_ok=True)
+    netlist = runner.netlist_digest(cells.get(name).path)
+    (build / "measure" / corner / f"{name}.json").write_text(json.dumps({"record": record, "netlist": netlist}))
+    arcs = {(t["pin"], t["timing_type"]): t["tables"] for t in record["timing"]}
+    delay = arcs[("Q", "rising_edge")]
+    points = gates.unseen_points(delay["cell_rise"]["index_1"], delay["cell_rise"]["index_2"])
+    simulated = {table: [interpolate2(delay[table]["index_1"], delay[table]["index_2"], delay[table]["values"], x, y)
+                         * (scale if table == "cell_rise" else 1.0) for x, y in points]
+                 for table in gates.DELAY_TABLES}
+    constraints = {}
+    for (pin, kind), tables in arcs.items():
+        if kind in ("setup_rising", "hold_rising"):
+            for table_name, table in tables.items():
+                where = gates.constraint_points(table["index_1"], table["index_2"])
+                constraints[f"{pin}_{kind}_{table_name}"] = dict(
+                    pin=pin, timing_type=kind, table=table_name, points=[list(p) for p in where],
+                    simulated=[interpolate2(table["index_1"], table["index_2"], table["values"], x, y)
+                               for x, y in where])
+    (build / "check" / corner / f"{name}.json").write_text(json.dumps(dict(
+        provenance=dict(command="stand-in", commit="none", seed="none"), netlist=netlist,
+        unseen=dict(points=[list(p) for p in points], simulated=simulated), constraints=constraints)))
+
+
+def test_cells_run_one_at_a_time_keep_each_others_left_out_entries(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "BUILD", tmp_path)
+    stage_cell(tmp_path, "ulv_sdff_1", "sdff", 1.2)
+    stage_cell(tmp_path, "ulv_sdff_iso_1", "sdff_iso", 1.3)
+
+    study.liberty("tt_025C_1v80", ["ulv_sdff_1"])
+    study.liberty("tt_025C_1v80", ["ulv_sdff_iso_1"])
+    rows = json.loads((tmp_path / "lib" / "tt_025C_1v80" / "left_out_ulv.json").read_text())
+    assert sorted(row["key"][0] for row in rows) == ["ulv_sdff_1", "ulv_sdff_iso_1"]
+
+    # a rerun of one cell that now passes drops its own entry alone
+    stage_cell(tmp_path, "ulv_sdff_1", "sdff", 1.0)
+    study.liberty("tt_025C_1v80", ["ulv_sdff_1"])
+    rows = json.loads((tmp_path / "lib" / "tt_025C_1v80" / "left_out_ulv.json").read_text())
+    assert [row["key"][0] for row in rows] == ["ulv_sdff_iso_1"]
+
+
+def test_results_of_another_netlist_are_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "BUILD", tmp_path)
+    stage_cell(tmp_path, "ulv_sdff_1", "sdff", 1.0)
+    netlist = tmp_path / "ulv_sdff_1.spice"
+    netlist.write_text(NETLIST.read_text().replace("Xq_n Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42",
+                                                   "Xq_n Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84"))
+    monkeypatch.setitem(cells.CELLS, "ulv_sdff_1", dataclasses.replace(cells.get("ulv_sdff_1"), netlist=netlist))
+    with pytest.raises(RunError, match="run characterise and check again"):
+        study.liberty("tt_025C_1v80", ["ulv_sdff_1"])
+
+
+# MESSAGES
+
+def one_line_error(capsys, argv):
+    code = cli.main(argv)
+    err = capsys.readouterr().err
+    assert code != 0
+    assert len(err.strip().splitlines()) == 1 and err.startswith("error: ")
+    return err
+
+
+def test_a_missing_netlist_is_one_line(capsys, monkeypatch, tmp_path):
+    missing = tmp_path / "ulv_sdff_1.spice"
+    monkeypatch.setitem(cells.CELLS, "ulv_sdff_1", dataclasses.replace(cells.get("ulv_sdff_1"), netlist=missing))
+    assert str(missing) in one_line_error(capsys, ["characterise", "--cells", "ulv_sdff_1"])
+
+
+def test_a_missing_liberty_is_one_line(capsys, tmp_path):
+    missing = tmp_path / "none.lib"
+    err = one_line_error(capsys, ["characterise", "--cells", "ulv_sdff_1", "--constraints-from", str(missing)])
+    assert str(missing) in err
+
+
+def test_a_pdk_root_that_points_nowhere_is_one_line(capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
+    assert "PDK_ROOT" in one_line_error(capsys, ["check", "--cells", "ulv_sdff_1"])
+
+
+def test_an_unknown_cell_or_worker_count_is_one_line(capsys, monkeypatch):
+    assert "nokit_dff_1" in one_line_error(capsys, ["check", "--cells", "nokit_dff_1"])
+    monkeypatch.setenv("IFCLOCKSTUDY_JOBS", "many")
+    with pytest.raises(RunError, match="IFCLOCKSTUDY_JOBS"):
+        runner.jobs()
+
+
+@pytest.mark.parametrize("stage", list(cli.STAGES))
+def test_each_stage_describes_itself(stage, capsys):
+    with pytest.raises(SystemExit) as done:
+        cli.main([stage, "--help"])
+    assert done.value.code == 0
+    shown = " ".join(capsys.readouterr().out.split())
+    assert " ".join(cli.STAGES[stage].split()) in shown
+    assert "IFCLOCKSTUDY_BUILD" in shown

@@ -9,7 +9,7 @@ We characterise ultra-low-voltage sequential cells drawn as sky130_fd_pr transis
 | ulv_sdff_1 | pass-gate master-slave scan flip-flop, master storage node drives the slave pass-gate | CLK, D, SI, SE, Q |
 | ulv_sdff_iso_1 | the same with an inverter between master latch and slave pass-gate | CLK, D, SI, SE, Q |
 
-Both have next state (SE & SI) | (!SE & D) on CLK rising, every device at 0.42/0.15 um, and two local clock inverters. Each has a netlist in cells/ and a Verilog model in cells/verilog/.
+Both have next state (SE & SI) | (!SE & D) on CLK rising, every device at 0.42/0.15 um, and two local clock inverters. Each has a netlist in cells/ and a Verilog model in cells/verilog/. Their Liberty marks D, SI and SE with nextstate_type data, scan_in and scan_enable, as the kit's scan flip-flops do, beside the test_cell that names the scan pins.
 
 ## Method
 
@@ -20,7 +20,7 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 | timestep | halving test of the maximum step of each deck kind | decks/timestep.toml, reports/timestep.md |
 | characterise | pre-run of the library's own transitions, delay and transition tables, setup and hold, min_pulse_width, capacitance, leakage and internal power | build/measure/CORNER/ |
 | check | direct runs at 12 unseen points per delay table and 4 points per constraint table | build/check/CORNER/ |
-| liberty | one library per variant, with every entry that missed its gate left out | build/lib/CORNER/ulv_VARIANT.lib |
+| liberty | one library per variant, with every entry that missed its gate left out, and the left-out list merged by cell so that cells run one at a time keep each other's rows | build/lib/CORNER/ulv_VARIANT.lib, build/lib/CORNER/left_out_ulv.json |
 | judge | the gates again, on the Liberty as written | gate reports |
 | pending | prints signoff/pending and fails on an accuracy row or an unlisted left-out entry | |
 | verilog | Verilog models with a specify block of middle table entries, from the committed tt_025C_1v80 Liberty | cells/verilog/ |
@@ -58,6 +58,24 @@ make study
 ```
 
 sets up .venv with the pinned packages and runs the study's main job on its default, the two flip-flops at tt_025C_1v80, writing Liberty to build/lib/ and the gate reports to reports/. `make libs` then copies the Liberty to libs/ as the committed sample.
+
+One cell, one corner, with the setup and hold tables read from the committed Liberty instead of searched:
+
+```
+.venv/bin/python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 \
+    --constraints-from libs/tt_025C_1v80/ulv_sdff.lib
+```
+
+`python -m ifclockstudy STAGE --help` describes each stage and its options. A table that the Liberty given to `--constraints-from` lacks fails the run by name, unless signoff/pending lists it as left out. Any user error (a missing netlist, Liberty file or model library, an unknown cell or corner) is one line on stderr and a non-zero exit. A failed ngspice run quotes the first error line of its log and names the netlist.
+
+| variable | meaning | default |
+|---|---|---|
+| IFCLOCKSTUDY_JOBS | worker processes, each running one single-threaded ngspice | the CPUs the process may use |
+| IFCLOCKSTUDY_BUILD | folder of the run folders and stage results | build/ |
+| IFCLOCKSTUDY_VERBOSE | any value prints each deck's time as it ends | unset |
+| PDK_ROOT | folder that holds sky130A | /opt/pdk |
+
+Each deck runs in its own folder, build/run/STAGE/CELL/CORNER/NAME/. A finished folder is taken again only when a hash of everything the run read matches, that is the deck, the netlist with the files it includes, every model file of the section loaded and the ngspice version (the folder's inputs.txt lists them). The hash is written after the run's figures have been read, so a run that was stopped or failed is always run again. SIGINT or SIGTERM ends the worker processes and their ngspice at once, starts no queued deck and exits with 128 plus the signal number. Stage results are written beside their target and renamed, so a stopped stage leaves the earlier file or the new one, never half of one.
 
 ```
 make check
