@@ -1,4 +1,5 @@
 {% import "_ramp.sp.j2" as src %}
+{% import "_pulse.sp.j2" as pulse %}
 {% include "_header.sp.j2" %}
 
 * SOURCES
@@ -75,7 +76,6 @@ while k < {{ searches|length }}
     let tend = lead + window
     if sg = 0
       let tend = tend + x + rs / 1.2
-      let pw = x
       if late > 0
         let tcap = lead + x
       end
@@ -86,11 +86,15 @@ while k < {{ searches|length }}
       let pw = tend
     end
     let tdata = lead - sg * x
-    let ca = lead - rs / 1.2
-    let cb = lead + rs / 1.2
-    let cc = lead + pw - rs / 1.2
-    let cd = lead + pw + rs / 1.2
-    alter @v{{ related|lower }}[pwl] = [ 0 $&clock0 $&ca $&clock0 $&cb $&clock1 $&cc $&clock1 $&cd $&clock0 ]
+    if sg = 0
+{{ pulse.clock(related|lower, "lead", "x", "rs", "clock0", "clock1")|trim|indent(6, true) }}
+    else
+      let ca = lead - rs / 1.2
+      let cb = lead + rs / 1.2
+      let cc = lead + pw - rs / 1.2
+      let cd = lead + pw + rs / 1.2
+      alter @v{{ related|lower }}[pwl] = [ 0 $&clock0 $&ca $&clock0 $&cb $&clock1 $&cc $&clock1 $&cd $&clock0 ]
+    end
     let da = tdata - cs / 1.2
     let db = tdata + cs / 1.2
 {% for pin in pins %}
@@ -215,21 +219,6 @@ while k < {{ searches|length }}
         end
       end
 
-      * FLOOR
-      * A pulse narrower than its own ramps cannot be drawn, so the search stops at that floor.
-      if phase < 3
-        if x < xmin
-          if floor > 0
-            let lo = xmin
-            let haslo = 1
-            let phase = 4
-          else
-            let x = xmin
-            let floor = 1
-          end
-        end
-      end
-
       * SECANT OR BISECTION
       if phase = 3
         let span = hi - lo
@@ -254,6 +243,21 @@ while k < {{ searches|length }}
         if steps >= {{ step_limit }}
           let failed = 1
           let phase = 4
+        end
+      end
+    end
+
+    * FLOOR
+    * No width below xmin is simulated, the first one after the reference run included. A search that
+    * passes even at xmin has no fail to bracket, so it fails the run.
+    if phase < 3
+      if x <= xmin
+        if floor > 0
+          let failed = 1
+          let phase = 4
+        else
+          let x = xmin
+          let floor = 1
         end
       end
     end

@@ -15,6 +15,9 @@ LIGHT_LOAD = 0.5e-15
 WIDEN_LIMIT = 6
 TOLERANCE = 0.25e-12
 STEP_LIMIT = 24
+# Narrowest CLK pulse a pulse search draws. It peaks within 2% of mid-rail at any slew above 15 ps,
+# so a pass there points at a broken search set-up rather than at a short pulse width.
+PULSE_FLOOR = 1e-12
 
 
 def unit(vdd):
@@ -255,10 +258,12 @@ def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, s
 
 def pulse_search(cell, vdd, high, value, related_slew, seed, width, chain=1):
     """A CLK pulse after which the stored value must be new; high pulses open the slave, low ones the master."""
+    if not related_slew > 0:
+        raise ValueError(f"{cell.name}: a pulse search needs a positive CLK slew, not {related_slew}")
     guess = unit(vdd)
     state = cell.side_states(value)[0]
     row = dict(related_slew=related_slew, constrained_slew=related_slew, sign=0, expect=value,
-               settle=guess / 2, window=4 * guess, push=0, xmin=related_slew / 0.6 * 1.001,
+               settle=guess / 2, window=4 * guess, push=0, xmin=PULSE_FLOOR,
                late=0 if high else 1, clock0=0.0 if high else vdd, clock1=vdd if high else 0.0,
                seed=seed, chain=chain, width=width, long=4 * guess + related_slew / 0.6)
     for pin in data_pins(cell):
@@ -286,10 +291,10 @@ def search_results(figures, searches, source):
     results = []
     for k, row in enumerate(searches):
         if figures[f"failed_{k}"] != 0:
-            raise RunError(f"{source}: search {k} found no pass and fail within {STEP_LIMIT} steps")
-        result = figures[f"result_{k}"]
-        results.append(dict(value=result, lower=figures[f"lower_{k}"], steps=int(figures[f"steps_{k}"]),
-                            reference=figures[f"reference_{k}"], floor=result <= row["xmin"] + TOLERANCE))
+            floor = f" above its floor of {row['xmin']:.3g} s" if row["xmin"] > 0 else ""
+            raise RunError(f"{source}: search {k} found no pass and fail within {STEP_LIMIT} steps{floor}")
+        results.append(dict(value=figures[f"result_{k}"], lower=figures[f"lower_{k}"],
+                            steps=int(figures[f"steps_{k}"]), reference=figures[f"reference_{k}"]))
     return results
 
 
@@ -487,7 +492,7 @@ def pulse_tables(cell, corner, index, tmax):
         found = [outcome[f"pulse_{'high' if high else 'low'}_{value}"] for value in (0, 1)]
         tables["rise_constraint" if high else "fall_constraint"] = dict(
             index_1=list(slews), values=[max(a["value"], b["value"]) for a, b in zip(*found)],
-            floor=[a["floor"] and b["floor"] for a, b in zip(*found)])
+            searches=sum(r["steps"] for results in found for r in results))
     return tables
 
 
