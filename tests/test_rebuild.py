@@ -223,41 +223,10 @@ def test_the_cells_own_liberty_gives_all_twelve_tables():
 
 # LEFT-OUT LIST
 
-def stage_cell(build, name, variant, scale):
-    """Stand-in measure and check results whose direct cell_rise runs sit at scale times the table."""
-    from ifclockstudy.checks import gates
-    from ifclockstudy.tables import interpolate2
-    record = json.loads((CASES / "sdff_record.json").read_text())
-    record.update(cell=name, variant=variant)
-    corner = "tt_025C_1v80"
-    for kind in ("measure", "check"):
-        (build / kind / corner).mkdir(parents=True, exist_ok=True)
-    netlist = runner.netlist_digest(cells.get(name).path)
-    (build / "measure" / corner / f"{name}.json").write_text(json.dumps({"record": record, "netlist": netlist}))
-    arcs = {(t["pin"], t["timing_type"]): t["tables"] for t in record["timing"]}
-    delay = arcs[("Q", "rising_edge")]
-    points = gates.unseen_points(delay["cell_rise"]["index_1"], delay["cell_rise"]["index_2"])
-    simulated = {table: [interpolate2(delay[table]["index_1"], delay[table]["index_2"], delay[table]["values"], x, y)
-                         * (scale if table == "cell_rise" else 1.0) for x, y in points]
-                 for table in gates.DELAY_TABLES}
-    constraints = {}
-    for (pin, kind), tables in arcs.items():
-        if kind in ("setup_rising", "hold_rising"):
-            for table_name, table in tables.items():
-                where = gates.constraint_points(table["index_1"], table["index_2"])
-                constraints[f"{pin}_{kind}_{table_name}"] = dict(
-                    pin=pin, timing_type=kind, table=table_name, points=[list(p) for p in where],
-                    simulated=[interpolate2(table["index_1"], table["index_2"], table["values"], x, y)
-                               for x, y in where])
-    (build / "check" / corner / f"{name}.json").write_text(json.dumps(dict(
-        provenance=dict(command="stand-in", commit="none", seed="none"), netlist=netlist,
-        unseen=dict(points=[list(p) for p in points], simulated=simulated), constraints=constraints)))
-
-
-def test_cells_run_one_at_a_time_keep_each_others_left_out_entries(tmp_path, monkeypatch):
+def test_cells_run_one_at_a_time_keep_each_others_left_out_entries(tmp_path, monkeypatch, stand_in):
     monkeypatch.setattr(study, "BUILD", tmp_path)
-    stage_cell(tmp_path, "ulv_sdff_1", "sdff", 1.2)
-    stage_cell(tmp_path, "ulv_sdff_iso_1", "sdff_iso", 1.3)
+    stand_in(tmp_path, "ulv_sdff_1", "sdff", 1.2)
+    stand_in(tmp_path, "ulv_sdff_iso_1", "sdff_iso", 1.3)
 
     study.liberty("tt_025C_1v80", ["ulv_sdff_1"])
     study.liberty("tt_025C_1v80", ["ulv_sdff_iso_1"])
@@ -265,15 +234,15 @@ def test_cells_run_one_at_a_time_keep_each_others_left_out_entries(tmp_path, mon
     assert sorted(row["key"][0] for row in rows) == ["ulv_sdff_1", "ulv_sdff_iso_1"]
 
     # a rerun of one cell that now passes drops its own entry alone
-    stage_cell(tmp_path, "ulv_sdff_1", "sdff", 1.0)
+    stand_in(tmp_path, "ulv_sdff_1", "sdff", 1.0)
     study.liberty("tt_025C_1v80", ["ulv_sdff_1"])
     rows = json.loads((tmp_path / "lib" / "tt_025C_1v80" / "left_out_ulv.json").read_text())
     assert [row["key"][0] for row in rows] == ["ulv_sdff_iso_1"]
 
 
-def test_results_of_another_netlist_are_refused(tmp_path, monkeypatch):
+def test_results_of_another_netlist_are_refused(tmp_path, monkeypatch, stand_in):
     monkeypatch.setattr(study, "BUILD", tmp_path)
-    stage_cell(tmp_path, "ulv_sdff_1", "sdff", 1.0)
+    stand_in(tmp_path, "ulv_sdff_1", "sdff", 1.0)
     netlist = tmp_path / "ulv_sdff_1.spice"
     netlist.write_text(NETLIST.read_text().replace("Xq_n Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42",
                                                    "Xq_n Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84"))

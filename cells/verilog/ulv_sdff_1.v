@@ -21,8 +21,8 @@ module ulv_sdff_1 (CLK, D, SI, SE, Q);
     $setuphold(posedge CLK, negedge SI, 0.3504, -0.1517);
     $setuphold(posedge CLK, posedge SE, 0.2255, 0.0204);
     $setuphold(posedge CLK, negedge SE, 0.3149, -0.0435);
-    $width(posedge CLK, 0.2252);
-    $width(negedge CLK, 0.1779);
+    $width(posedge CLK, 0.1106);
+    $width(negedge CLK, 0.1818);
   endspecify
 endmodule
 

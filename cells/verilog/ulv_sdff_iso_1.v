@@ -21,8 +21,8 @@ module ulv_sdff_iso_1 (CLK, D, SI, SE, Q);
     $setuphold(posedge CLK, negedge SI, 0.3786, -0.1776);
     $setuphold(posedge CLK, posedge SE, 0.1785, -0.1134);
     $setuphold(posedge CLK, negedge SE, 0.2839, -0.1917);
-    $width(posedge CLK, 0.2252);
-    $width(negedge CLK, 0.1791);
+    $width(posedge CLK, 0.1019);
+    $width(negedge CLK, 0.1836);
   endspecify
 endmodule
 

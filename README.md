@@ -27,7 +27,7 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 | kitref-report | medians against the kit's tables, from a signoff run on signoff/kitref.toml | reports/kitref.md |
 | times | core-seconds per stage and cell from the runner's log | |
 
-The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state, and the larger value is written. Area in the Liberty of our own cells, which have no layout yet, is the summed gate area W times L of their devices in square microns. The kit cells carry their footprint from the kit's LEF.
+The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state, and the larger value is written. The minimum pulse width is the narrowest CLK high or low pulse, between its 50% crossings, after which the stored value and Q are right. The pulse keeps the clock's slopes, so below the ramp length slew/0.6 it becomes a triangle that turns short of the rail. The search draws no pulse narrower than 1 ps and fails if the cell still works there. Area in the Liberty of our own cells, which have no layout yet, is the summed gate area W times L of their devices in square microns. The kit cells carry their footprint from the kit's LEF.
 
 ## Kit reference library
 
