@@ -101,5 +101,5 @@ Cases of the second review
    * - 5 2,000 samples for the 3-sigma quantile
      - At p = 0.99865, 2,000 samples leave 2.7 expected above the quantile, and the largest sample is no valid upper end of a 95% interval.
      - medium
-     - A derate is taken only from 4,000 samples or more (20 decks of 200), where n(1-p) is 5.4.
+     - A derate is taken only from 4,000 samples or more (80 decks of 50 for a flip-flop), where n(1-p) is 5.4.
      - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo).

@@ -122,11 +122,11 @@ def ngspice_version():
     path = ngspice()
     if path not in _version:
         try:
-            shown = subprocess.run([path, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                                   timeout=60).stdout
+            printed = subprocess.run([path, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                                     timeout=60).stdout
         except (OSError, subprocess.SubprocessError) as error:
             raise RunError(f"{path} -v failed: {error}") from None
-        lines = [line.strip("* ").strip() for line in shown.splitlines() if "ngspice" in line.lower()]
+        lines = [line.strip("* ").strip() for line in printed.splitlines() if "ngspice" in line.lower()]
         if not lines:
             raise RunError(f"{path} -v printed no version")
         _version[path] = lines[0]
@@ -145,12 +145,10 @@ def inputs(text, folder):
 
 # RUNS
 
-def reusable(folder, text, key, expect):
-    """Figures of an earlier run that read the very same deck, netlist, models and ngspice."""
-    deck, log, done = folder / "deck.sp", folder / "run.log", folder / "inputs.sha256"
-    if not (deck.is_file() and log.is_file() and done.is_file()):
-        return None
-    if deck.read_text() != text or done.read_text().strip() != key:
+def reusable(folder, key, expect):
+    """Figures of an earlier run whose key, over the deck and all it read, is the same."""
+    log, done = folder / "run.log", folder / "inputs.sha256"
+    if not (log.is_file() and done.is_file()) or done.read_text().strip() != key:
         return None
     try:
         figures = read_figures(log.read_text(errors="replace"), str(log))
@@ -174,7 +172,7 @@ def execute(run):
     folder = run.folder
     text = render(run.template, dict(run.context, corner=run.corner))
     listing, key = inputs(text, folder)
-    figures = reusable(folder, text, key, run.expect)
+    figures = reusable(folder, key, run.expect)
     if figures is not None:
         return figures, 0.0
     if folder.exists():
