@@ -16,3 +16,9 @@ V{{ pin }} {{ pin|lower }} 0 {{ '{' }}{{ pin }}_v0{{ '}' }}
 
 {% endif %}
 {% endmacro %}
+{% macro held(levels) %}
+{% if levels %}
+.ic{% for node, level in levels.items() %} v(xdut.{{ node }})={{ level|spice }}{% endfor %}
+
+{% endif %}
+{% endmacro %}

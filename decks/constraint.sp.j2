@@ -8,7 +8,7 @@ V{{ related }} {{ related|lower }} 0 pwl(0 0 1 0)
 {% for pin in pins %}
 V{{ pin }} {{ pin|lower }} 0 pwl(0 0 1 0)
 {% endfor %}
-{{ src.storage(storage_nodes) }}
+{{ src.held(storage) }}
 * LOAD
 Cload {{ output|lower }} 0 {{ load|spice }}
 
@@ -18,8 +18,46 @@ set numdgt=12
 {% for key in columns %}
 compose c_{{ key }} values {{ searches|map(attribute=key)|vector }}
 {% endfor %}
-let result = 0
+
+* SESSION VECTORS
+* Every vector the loop sets is made here, before the first tran, so that it lives in the constant plot and
+* survives the destroy that follows each transient.
+let references = c_seed * 0
+let results = c_seed * 0
 let k = 0
+let seed = 0
+let w = 0
+let x = 0
+let phase = 0
+let steps = 0
+let failed = 0
+let floor = 0
+let haslo = 0
+let lo = 0
+let hi = 0
+let tqref = 1
+let reused = 0
+let lead = 0
+let tcap = 0
+let tend = 0
+let tdata = 0
+let pw = 0
+let tstop = 0
+let qend = 0
+let ok = 0
+let f = 0
+let tq = 0
+let switched = 0
+let disturbed = 0
+let da = 0
+let db = 0
+let ca = 0
+let cb = 0
+let cc = 0
+let cd = 0
+let apex = 0
+let peak = 0
+
 while k < {{ searches|length }}
 
   * SEARCH SET-UP
@@ -38,16 +76,9 @@ while k < {{ searches|length }}
   let {{ pin }}_v0 = c_{{ pin }}_v0[k]
   let {{ pin }}_v1 = c_{{ pin }}_v1[k]
 {% endfor %}
-{% for node in storage_nodes %}
-  let value = c_ic_{{ node }}[k]
-  alterparam ic_{{ node }} = $&value
-{% endfor %}
-  reset
   let seed = c_seed[k]
-  if c_chain[k] > 0
-    if k > 0
-      let seed = result
-    end
+  if c_link[k] >= 0
+    let seed = results[c_link[k]] + c_seed[k] - c_seed[c_link[k]]
   end
   let w = c_width[k]
   let x = c_long[k]
@@ -56,98 +87,110 @@ while k < {{ searches|length }}
   let failed = 0
   let floor = 0
   let haslo = 0
-  let hasflo = 0
-  let side = 0
-  let same = 0
   let lo = 0
   let hi = 0
-  let flo = 0
-  let fhi = 0
   let tqref = 1
+  let reused = 0
+  if c_reuse[k] >= 0
+    let reused = 1
+    let tqref = references[c_reuse[k]]
+    if tqref <= 0
+      let failed = 1
+      let phase = 4
+    end
+  end
 
   while phase < 4
-
-    * ONE CAPTURE
-    let lead = settle + rs / 1.2 + cs / 1.2
-    if sg * x > 0
-      let lead = lead + sg * x
-    end
-    let tcap = lead
-    let tend = lead + window
-    if sg = 0
-      let tend = tend + x + rs / 1.2
-      if late > 0
-        let tcap = lead + x
-      end
-    else
-      if sg * x < 0
-        let tend = tend + cs / 1.2 - sg * x
-      end
-      let pw = tend
-    end
-    let tdata = lead - sg * x
-    if sg = 0
-{{ pulse.clock(related|lower, "lead", "x", "rs", "clock0", "clock1")|trim|indent(6, true) }}
-    else
-      let ca = lead - rs / 1.2
-      let cb = lead + rs / 1.2
-      let cc = lead + pw - rs / 1.2
-      let cd = lead + pw + rs / 1.2
-      alter @v{{ related|lower }}[pwl] = [ 0 $&clock0 $&ca $&clock0 $&cb $&clock1 $&cc $&clock1 $&cd $&clock0 ]
-    end
-    let da = tdata - cs / 1.2
-    let db = tdata + cs / 1.2
-{% for pin in pins %}
-    alter @v{{ pin|lower }}[pwl] = [ 0 $&{{ pin }}_v0 $&da $&{{ pin }}_v0 $&db $&{{ pin }}_v1 ]
-{% endfor %}
-    let tstop = tend + {{ (2 * tmax)|spice }}
-    tran {{ tmax|spice }} $&tstop 0 {{ tmax|spice }}
-    let qend = v({{ output|lower }})[length(time) - 1]
     let ok = 0
-    let hasf = 0
     let f = 0
-    let tq = 0
-    let switched = 0
-    if qe > 0.5
-      if qend > {{ (0.95 * vdd)|spice }}
-        let switched = 1
-      end
+    if reused > 0
+
+      * SHARED REFERENCE
+      * An earlier search of this deck with the same clock slew ran the capture at the long offset.
+      let tq = tqref
+      let ok = 1
+      let reused = 0
     else
-      if qend < {{ (0.05 * vdd)|spice }}
-        let switched = 1
+
+      * ONE CAPTURE
+      let lead = settle + rs / 1.2 + cs / 1.2
+      if sg * x > 0
+        let lead = lead + sg * x
       end
-    end
-    if switched > 0
-      meas tran tcross when v({{ output|lower }})={{ (0.5 * vdd)|spice }} cross=LAST
-      let tq = tcross - tcap
-      let disturbed = 0
-      if qe > 0.5
-        meas tran tsettle when v({{ output|lower }})={{ (0.95 * vdd)|spice }} cross=LAST
-        meas tran extreme min v({{ output|lower }}) from=$&tsettle to=$&tend
-        if extreme < {{ (0.9 * vdd)|spice }}
-          let disturbed = 1
+      let tcap = lead
+      let tend = lead + window
+      if sg = 0
+        let tend = tend + x + rs / 1.2
+        if late > 0
+          let tcap = lead + x
         end
       else
-        meas tran tsettle when v({{ output|lower }})={{ (0.05 * vdd)|spice }} cross=LAST
-        meas tran extreme max v({{ output|lower }}) from=$&tsettle to=$&tend
-        if extreme > {{ (0.1 * vdd)|spice }}
-          let disturbed = 1
+        if sg * x < 0
+          let tend = tend + cs / 1.2 - sg * x
+        end
+        let pw = tend
+      end
+      let tdata = lead - sg * x
+      if sg = 0
+{{ pulse.clock(related|lower, "lead", "x", "rs", "clock0", "clock1")|trim|indent(8, true) }}
+      else
+        let ca = lead - rs / 1.2
+        let cb = lead + rs / 1.2
+        let cc = lead + pw - rs / 1.2
+        let cd = lead + pw + rs / 1.2
+        alter @v{{ related|lower }}[pwl] = [ 0 $&clock0 $&ca $&clock0 $&cb $&clock1 $&cc $&clock1 $&cd $&clock0 ]
+      end
+      let da = tdata - cs / 1.2
+      let db = tdata + cs / 1.2
+{% for pin in pins %}
+      alter @v{{ pin|lower }}[pwl] = [ 0 $&{{ pin }}_v0 $&da $&{{ pin }}_v0 $&db $&{{ pin }}_v1 ]
+{% endfor %}
+      let tstop = tend + {{ (2 * tmax)|spice }}
+      tran {{ tmax|spice }} $&tstop 0 {{ tmax|spice }}
+
+      * READ AND DESTROY
+      let qend = v({{ output|lower }})[length(time) - 1]
+      let tq = 0
+      let switched = 0
+      if qe > 0.5
+        if qend > {{ (0.95 * vdd)|spice }}
+          let switched = 1
+        end
+      else
+        if qend < {{ (0.05 * vdd)|spice }}
+          let switched = 1
         end
       end
-      if push > 0
-        if phase > 0
-          let f = tq / tqref - 1.1
-          let hasf = 1
+      if switched > 0
+        meas tran tcross when v({{ output|lower }})={{ (0.5 * vdd)|spice }} cross=LAST
+        let tq = tcross - tcap
+        let disturbed = 0
+        if qe > 0.5
+          meas tran tsettle when v({{ output|lower }})={{ (0.95 * vdd)|spice }} cross=LAST
+          meas tran extreme min v({{ output|lower }}) from=$&tsettle to=$&tend
+          if extreme < {{ (0.9 * vdd)|spice }}
+            let disturbed = 1
+          end
+        else
+          meas tran tsettle when v({{ output|lower }})={{ (0.05 * vdd)|spice }} cross=LAST
+          meas tran extreme max v({{ output|lower }}) from=$&tsettle to=$&tend
+          if extreme > {{ (0.1 * vdd)|spice }}
+            let disturbed = 1
+          end
         end
-      end
-      if disturbed < 1
-        let ok = 1
-        if hasf > 0
-          if f > 0
-            let ok = 0
+        if disturbed < 1
+          let ok = 1
+          if push > 0
+            if phase > 0
+              let f = tq / tqref - 1.1
+              if f > 0
+                let ok = 0
+              end
+            end
           end
         end
       end
+      destroy all
     end
 
     * NEXT POINT
@@ -157,6 +200,7 @@ while k < {{ searches|length }}
         let phase = 4
       else
         let tqref = tq
+        let references[k] = tq
         let window = 2 * tq + rs
         let phase = 1
         let x = seed + w
@@ -166,7 +210,6 @@ while k < {{ searches|length }}
       if phase = 1
         if ok > 0
           let hi = x
-          let fhi = f
           let phase = 2
           if haslo > 0
             let phase = 3
@@ -175,8 +218,6 @@ while k < {{ searches|length }}
           end
         else
           let lo = x
-          let flo = f
-          let hasflo = hasf
           let haslo = 1
           let x = x + w
           let w = 2 * w
@@ -185,58 +226,28 @@ while k < {{ searches|length }}
         if phase = 2
           if ok > 0
             let hi = x
-            let fhi = f
             let x = x - w
             let w = 2 * w
           else
             let lo = x
-            let flo = f
-            let hasflo = hasf
             let haslo = 1
             let phase = 3
           end
         else
           if ok > 0
             let hi = x
-            let fhi = f
-            if side > 0
-              let same = same + 1
-            else
-              let same = 0
-            end
-            let side = 1
           else
             let lo = x
-            let flo = f
-            let hasflo = hasf
-            if side < 0
-              let same = same + 1
-            else
-              let same = 0
-            end
-            let side = -1
           end
         end
       end
 
-      * SECANT OR BISECTION
+      * BISECTION
       if phase = 3
-        let span = hi - lo
-        if span <= {{ tolerance|spice }}
+        if hi - lo <= {{ tolerance|spice }}
           let phase = 4
         else
           let x = (hi + lo) / 2
-          if hasflo > 0
-            if same < 2
-              let x = hi - fhi * (hi - lo) / (fhi - flo)
-              if x < lo + 0.05 * span
-                let x = lo + 0.05 * span
-              end
-              if x > hi - 0.05 * span
-                let x = hi - 0.05 * span
-              end
-            end
-          end
         end
       end
       if phase < 4
@@ -264,7 +275,7 @@ while k < {{ searches|length }}
   end
 
   * RESULT
-  let result = hi
+  let results[k] = hi
   let result_$&k = hi
   let lower_$&k = lo
   let steps_$&k = steps

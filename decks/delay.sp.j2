@@ -73,6 +73,11 @@ while k < {{ points|length }}
     print transition_{{ edge.name }}_$&k
     print energy_{{ edge.name }}_$&k
   end
+
+  * DESTROY
+  * Plots kept in the session slow every later transient; the loop's own vectors live in the constant
+  * plot, made before the first tran, and survive.
+  destroy all
   let k = k + 1
 end
 {% endfor %}

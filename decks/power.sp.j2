@@ -60,6 +60,9 @@ while k < {{ items|length }}
     let output_$&k = qout
     print output_$&k
   end
+
+  * DESTROY
+  destroy all
   let k = k + 1
 end
 .endc

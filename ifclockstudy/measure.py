@@ -15,6 +15,13 @@ LIGHT_LOAD = 0.5e-15
 WIDEN_LIMIT = 6
 TOLERANCE = 0.25e-12
 STEP_LIMIT = 24
+# Data-to-clock offset of the reference capture, in first guesses of CLK-to-Q past the data ramp. At four,
+# ulv_sdff_1's CLK-to-Q with D falling at 18.7 ps was still 0.36 ps above its settled value, which moved
+# the 10% push-out, and so the setup, by 3 ps.
+LONG_OFFSET = 8
+# Half-width of the first bracket of a table search, around the previous search's result plus the
+# model's step between the two points.
+BRACKET = 1e-12
 # Narrowest CLK pulse a pulse search draws. It peaks within 2% of mid-rail at any slew above 15 ps,
 # so a pass there points at a broken search set-up rather than at a short pulse width.
 PULSE_FLOOR = 1e-12
@@ -245,7 +252,7 @@ def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, s
         raise ValueError(f"not a constraint kind: {kind}")
     row = dict(related_slew=related_slew, constrained_slew=constrained_slew, sign=sign, expect=expect,
                settle=guess / 2, window=4 * guess, push=1, xmin=-1.0, late=0, clock0=0.0, clock1=vdd,
-               seed=seed, chain=chain, width=width, long=4 * guess + constrained_slew)
+               seed=seed, chain=chain, width=width, long=LONG_OFFSET * guess + constrained_slew)
     for other in data_pins(cell):
         if other == pin:
             row[f"{other}_v0"], row[f"{other}_v1"] = vdd * (1 - new), vdd * new
@@ -274,14 +281,52 @@ def pulse_search(cell, vdd, high, value, related_slew, seed, width, chain=1):
     return row
 
 
+# Columns a reference capture depends on; searches that agree in all of them share one.
+REFERENCE_KEYS = ("related_slew", "sign", "expect", "settle", "window", "push", "late", "clock0", "clock1")
+
+
+def links(searches):
+    """For each chained search, the nearest earlier search whose result seeds it, or -1.
+
+    Nearness is the summed distance of both slews on a log scale, so a table row seeds the next row's
+    entry below it rather than the far end of its own row."""
+    found = []
+    for k, row in enumerate(searches):
+        best, distance = -1, math.inf
+        for j in range(k) if row["chain"] > 0 else ():
+            gap = sum(abs(math.log(row[key] / searches[j][key])) for key in ("related_slew", "constrained_slew"))
+            if gap <= distance:
+                best, distance = j, gap
+        found.append(best)
+    return found
+
+
+def shared_references(searches):
+    """For each search, the first earlier one whose long-offset capture it can take, or -1."""
+    first = {}
+    reuse = []
+    for k, row in enumerate(searches):
+        key = tuple(row[name] for name in REFERENCE_KEYS)
+        reuse.append(first.get(key, -1))
+        first.setdefault(key, k)
+    return reuse
+
+
 def constraint_run(stage, cell, corner, name, searches, tmax, load, tolerance=TOLERANCE):
     columns = list(searches[0])
     for row in searches:
         if list(row) != columns:
             raise ValueError("searches of one deck must share their columns")
+    storage = {key[3:]: searches[0][key] for key in columns if key.startswith("ic_")}
+    if any(row[f"ic_{node}"] != level for row in searches for node, level in storage.items()):
+        raise ValueError("searches of one deck must start from the same stored levels")
+    rows = [{key: value for key, value in row.items() if not key.startswith("ic_")} for row in searches]
+    for row, reuse, link in zip(rows, shared_references(rows), links(rows)):
+        row["reuse"] = reuse
+        row["link"] = link
     context = dict(base_context(cell, f"{stage} {cell.name} {name}"), related=cell.clock, pins=data_pins(cell),
-                   output=cell.outputs[0], load=load, columns=columns, searches=searches, tmax=tmax,
-                   tolerance=tolerance, step_limit=STEP_LIMIT)
+                   output=cell.outputs[0], load=load, columns=list(rows[0]), searches=rows, storage=storage,
+                   tmax=tmax, tolerance=tolerance, step_limit=STEP_LIMIT)
     expect = [f"{figure}_{k}" for k in range(len(searches))
               for figure in ("result", "lower", "steps", "failed", "reference")]
     return runner.Run(stage, cell.name, corner.name, name, "constraint.sp.j2", context, expect)
@@ -310,6 +355,9 @@ def run_searches(stage, cell, corner, jobs, tmax, load):
 # CONSTRAINT TABLES
 
 CONSTRAINT_BOUND = 3e-12
+# Rows are added where a midpoint misses by more than this, and a table whose worst final midpoint
+# still misses by more is not written, so that the gate's fresh searches keep the rest for search noise.
+MIDPOINT_BOUND = CONSTRAINT_BOUND / 2
 POINT_LIMIT = 15
 ROUND_LIMIT = 5
 
@@ -361,7 +409,8 @@ def constraint_tables(cell, corner, index, tmax):
         index_2 = [slews[i] for i in choose_points(slews, along_constrained, CONSTRAINT_BOUND)]
         centre = along_related[middle]
 
-        def seed(rs, cs, along_related=along_related, along_constrained=along_constrained, centre=centre):
+        # The pre-scan ran the first side state only, and seeds the others until their own grid exists.
+        def seed(rs, cs, state, along_related=along_related, along_constrained=along_constrained, centre=centre):
             return (interpolate1(slews, along_related, rs) + interpolate1(slews, along_constrained, cs) - centre)
 
         tables[name] = dict(spec=spec, index_1=index_1, index_2=index_2, seed=seed, entries={}, rounds=[],
@@ -379,7 +428,7 @@ def constraint_tables(cell, corner, index, tmax):
             table["wanted"] = [p for p in grid + centres if p not in table["entries"]]
             for s, state in enumerate(table["spec"]["states"]):
                 rows = [search(cell, vdd, table["spec"]["pin"], table["spec"]["kind"], table["spec"]["edge"], state,
-                               rs, cs, table["seed"](rs, cs), narrow, chain=0) for rs, cs in table["wanted"]]
+                               rs, cs, table["seed"](rs, cs, s), BRACKET, chain=1) for rs, cs in table["wanted"]]
                 if rows:
                     jobs.append((f"r{round_number}_{name}_s{s}", rows))
         if not jobs:
@@ -404,19 +453,20 @@ def constraint_tables(cell, corner, index, tmax):
                     simulated = max(table["entries"][(x, y)]["states"])
                     miss = abs(interpolate2(table["index_1"], table["index_2"], values, x, y) - simulated)
                     probes.append([x, y, simulated, miss])
-                    if miss > CONSTRAINT_BOUND / 2:
+                    if miss > MIDPOINT_BOUND:
                         missed.append((x, y, miss))
             table["midpoints"] = [p[:3] for p in probes]
             table["rounds"].append(dict(size=[len(table["index_1"]), len(table["index_2"])],
                                         worst_midpoint=max(p[3] for p in probes), misses=len(missed)))
             grown = False
             judged_1, judged_2 = list(table["index_1"]), list(table["index_2"])
+
+            # Later rounds add points inside this grid, so each side state's own grid seeds them.
+            by_state = [[[table["entries"][(rs, cs)]["states"][s] for cs in judged_2] for rs in judged_1]
+                        for s in range(len(table["spec"]["states"]))]
+            table["seed"] = lambda rs, cs, s, i1=judged_1, i2=judged_2, v=by_state: interpolate2(i1, i2, v[s], rs, cs)
             for x, y, _ in (missed if round_number < ROUND_LIMIT - 1 else []):
-                axis = bent_axis(judged_1, judged_2, values, x, y)
-                name_, point = ("index_1", x) if axis == 1 else ("index_2", y)
-                if point not in table[name_] and len(table[name_]) < POINT_LIMIT:
-                    table[name_] = sorted(table[name_] + [point])
-                    grown = True
+                grown |= split(table, bent_axis(judged_1, judged_2, values, x, y), x, y)
             table["done"] = not grown
 
     results = {}
@@ -428,6 +478,30 @@ def constraint_tables(cell, corner, index, tmax):
                              midpoints=table["midpoints"],
                              searches=sum(e["steps"] for e in table["entries"].values()))
     return dict(tables=results, load=load)
+
+
+def split(table, axis, x, y):
+    """Adds the missed midpoint to the bent axis, or to the other axis once the bent one holds POINT_LIMIT
+    points, since both axes add to a midpoint's error. Returns whether the table grew."""
+    for choice in (axis, 3 - axis):
+        name, point = ("index_1", x) if choice == 1 else ("index_2", y)
+        if point in table[name]:
+            return False
+        if len(table[name]) < POINT_LIMIT:
+            table[name] = sorted(table[name] + [point])
+            return True
+    return False
+
+
+def write_rule(table):
+    """The worst midpoint miss of a built table's final grid, and whether the table may be written."""
+    rounds = table.get("rounds")
+    if not rounds:
+        raise ValueError(f"{table.get('pin')} {table.get('kind')} {table.get('edge')}: no midpoint rounds to judge")
+    worst = rounds[-1]["worst_midpoint"]
+    if not isinstance(worst, (int, float)) or worst != worst or worst < 0:
+        raise ValueError(f"not a midpoint miss: {worst!r}")
+    return worst <= MIDPOINT_BOUND, worst
 
 
 def bent_axis(index_1, index_2, values, x, y):

@@ -180,7 +180,7 @@ def characterise(corner_name, cell_names, constraints_from=None):
     tmax = steps(corner_name)
     library = library_of(cell_names)
     committed = {name: committed_constraints(name, corner_name, constraints_from)
-                 for name in cell_names if constraints_from and cells.get(name).library == "ulv"}
+                 for name in cell_names if constraints_from and cells.get(name).sequential}
     out = folder("measure", corner_name)
     index = measure.prerun(list(library_cells(library)), corner, tmax["delay"])
     save_json(out / f"index_{library}.json", index)
@@ -190,15 +190,13 @@ def characterise(corner_name, cell_names, constraints_from=None):
         netlist = runner.netlist_digest(cell.path)
         started = time.monotonic()
         delay = measure.delay_tables(cell, corner, index, tmax["delay"])
-        if cell.library != "ulv":
-            # The kit cells carry delay, transition, capacitance, leakage and power; their setup and hold
-            # tables cost more than the budget allows and stand on the pending list.
-            constraints = pulse = None
-        elif constraints_from:
+        constraints = pulse = None
+        if name in committed:
             constraints = dict(tables=committed[name], load=index["loads"][len(index["loads"]) // 2])
-        else:
+        elif cell.sequential:
             constraints = measure.constraint_tables(cell, corner, index, tmax["constraint"])
-        if cell.library == "ulv":
+        # The kit cells are run for what the kit's tables can judge; their pulse widths are not searched.
+        if cell.sequential and cell.library == "ulv":
             pulse = measure.pulse_tables(cell, corner, index, tmax["constraint"])
         power = measure.power_tables(cell, corner, index, tmax["power"])
         result = dict(provenance=provenance("characterise", corner_name, [name]), netlist=netlist, index=index,
@@ -324,20 +322,22 @@ def liberty(corner_name, cell_names):
     variants = {}
     left_out = []
     for name in names:
-        rec = current(BUILD / "measure" / corner_name / f"{name}.json", cells.get(name))["record"]
+        measured = current(BUILD / "measure" / corner_name / f"{name}.json", cells.get(name))
+        rec = measured["record"]
         direct = current(BUILD / "check" / corner_name / f"{name}.json", cells.get(name))
         tables = record_tables(rec)
         missing = judged_keys(rec) - {tuple(r["key"]) for r in judgements(name, tables, direct)}
         if missing:
             raise RunError(f"{name}: tables with no direct runs to judge them: {sorted(missing)}")
-        for row in judgements(name, tables, direct):
-            if not row["passed"]:
-                _, pin, related, kind, table = row["key"]
-                left_out.append(dict(key=list(row["key"]), gate=row["gate"], error=row["worst"]["error"],
-                                     limit=row["worst"]["limit"]))
-                for timing in rec["timing"]:
-                    if (timing["pin"], timing["related_pin"], timing["timing_type"]) == (pin, related, kind):
-                        timing["tables"].pop(table, None)
+        dropped = [dict(key=list(row["key"]), gate=row["gate"], error=row["worst"]["error"],
+                        limit=row["worst"]["limit"]) for row in judgements(name, tables, direct) if not row["passed"]]
+        dropped += unwritten(name, measured.get("constraints"), {tuple(row["key"]) for row in dropped})
+        for row in dropped:
+            _, pin, related, kind, table = row["key"]
+            left_out.append(row)
+            for timing in rec["timing"]:
+                if (timing["pin"], timing["related_pin"], timing["timing_type"]) == (pin, related, kind):
+                    timing["tables"].pop(table, None)
         rec["timing"] = [t for t in rec["timing"] if t["tables"]]
         variants.setdefault(cells.get(name).variant, []).append(rec)
     for variant, records in variants.items():
@@ -352,6 +352,25 @@ def liberty(corner_name, cell_names):
     save_json(listing, sorted(kept + left_out, key=lambda row: row["key"]))
     for row in left_out:
         print(f"left out {'/'.join(row['key'])}: {row['gate']} error {row['error']:.4g} ns, bound {row['limit']:.4g} ns")
+
+
+def unwritten(cell_name, constraints, already):
+    """Built setup and hold tables that the write rule keeps out of the Liberty, in ns like the gates.
+
+    Tables read back from committed Liberty carry no midpoint rounds and were judged when they were built."""
+    rows = []
+    cell = cells.get(cell_name)
+    for table in (constraints or {}).get("tables", {}).values():
+        if table.get("source") == "committed Liberty":
+            continue
+        try:
+            passed, worst = measure.write_rule(table)
+        except ValueError as error:
+            raise RunError(f"{cell_name}: {error}") from None
+        key = (cell_name, table["pin"], cell.clock, f"{table['kind']}_rising", f"{table['edge']}_constraint")
+        if not passed and key not in already:
+            rows.append(dict(key=list(key), gate="write rule", error=worst * NS, limit=measure.MIDPOINT_BOUND * NS))
+    return rows
 
 
 def judge(corner_name, cell_names, report_folder):
@@ -419,11 +438,12 @@ def write_reports(corner_name, cell_names, rows, left_out, report_folder):
             lines.append(f"| {cell} | {pin} | {related} | {kind} | {table} | {len(row['points'])} | "
                          f"{top['error'] * 1000:.2f} | {top['x']:.4g}, {top['y']:.4g} | {top['limit'] * 1000:.2f} | "
                          f"{'pass' if row['passed'] else 'MISS'} |")
-        dropped = [r for r in left_out if r["gate"] == gate]
+        dropped = [r for r in left_out if r["gate"] == gate or (gate == "constraints" and r["gate"] == "write rule")]
         lines += ["", "## Left out of the Liberty", ""]
         if dropped:
-            lines += ["| entry | worst error (ps) | bound (ps) |", "|---|---|---|"]
-            lines += [f"| {'/'.join(r['key'])} | {r['error'] * 1000:.2f} | {r['limit'] * 1000:.2f} |" for r in dropped]
+            lines += ["| entry | rule | worst error (ps) | bound (ps) |", "|---|---|---|---|"]
+            lines += [f"| {'/'.join(r['key'])} | {'worst final midpoint' if r['gate'] == 'write rule' else 'gate'} | "
+                      f"{r['error'] * 1000:.2f} | {r['limit'] * 1000:.2f} |" for r in dropped]
         else:
             lines.append("None.")
         lines += ["", "## Runs", ""]

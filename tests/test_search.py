@@ -43,3 +43,69 @@ def test_a_failing_reference_fails_the_run():
     # data after the clock at the reference offset: the new value is never stored
     with pytest.raises(RunError):
         run("bad_reference", [setup_rows(10e-12, 5e-12, long=-200e-12)])
+
+
+# SHARED REFERENCE AND CHAIN
+
+def test_searches_share_a_reference_only_with_the_same_clock():
+    rows = [setup_rows(60e-12, 1e-12, related_slew=s) for s in (30e-12, 90e-12, 30e-12, 90e-12)]
+    assert measure.shared_references(rows) == [-1, -1, 0, 1]
+    rows.reverse()
+    assert measure.shared_references(rows) == [-1, -1, 0, 1]
+    rows[2]["sign"] = -1
+    assert measure.shared_references(rows) == [-1, -1, -1, 1]
+
+
+def test_one_deck_must_hold_one_stored_state():
+    rows = [setup_rows(60e-12, 1e-12), setup_rows(60e-12, 1e-12)]
+    node = next(key for key in rows[1] if key.startswith("ic_"))
+    rows[1][node] = CORNER.vdd - rows[1][node]
+    with pytest.raises(ValueError):
+        measure.constraint_run("test", CELL, CORNER, "two_states", rows, STEP, LOAD)
+
+
+def test_a_deck_of_chained_searches_finds_what_lone_searches_find():
+    # The second and third searches take the first one's reference capture and start from its result;
+    # plots destroyed between transients must leave every figure as a deck of one search finds it.
+    slews = (30e-12, 60e-12, 120e-12)
+    alone = [run(f"alone_{k}", [setup_rows(60e-12, 10e-12, constrained_slew=s)])[0] for k, s in enumerate(slews)]
+    chained = run("chained", [setup_rows(60e-12, measure.BRACKET, constrained_slew=s, chain=1) for s in slews])
+    for lone, linked in zip(alone, chained):
+        assert abs(lone["value"] - linked["value"]) <= measure.TOLERANCE
+        assert linked["reference"] == pytest.approx(chained[0]["reference"])
+    assert abs(alone[1]["reference"] - chained[0]["reference"]) < 0.01 * chained[0]["reference"]
+
+
+def test_a_chained_search_takes_the_nearest_earlier_result():
+    def rows(points, chain=1):
+        return [setup_rows(0.0, 1e-12, related_slew=rs, constrained_slew=cs, chain=chain) for rs, cs in points]
+
+    # a row of three, then the next row, whose entries lie under those of the row above
+    grid = [(20e-12, 20e-12), (20e-12, 80e-12), (20e-12, 320e-12), (40e-12, 20e-12), (40e-12, 80e-12)]
+    assert measure.links(rows(grid)) == [-1, 0, 1, 0, 1]
+    assert measure.links(rows(grid[::-1])) == [-1, 0, 0, 0, 1]
+    assert measure.links(rows(grid, chain=0)) == [-1] * 5
+
+
+# REFERENCE CAPTURE
+
+def reference_pair(name):
+    state = measure.constraint_states(CELL, "D")[0]
+    rows = []
+    for extra in (0.0, 2e-9):
+        row = measure.search(CELL, CORNER.vdd, "D", "setup", "fall", state, 18.7e-12, 18.7e-12, 250e-12, 1e-12,
+                             chain=0)
+        row["long"] += extra
+        rows.append(row)
+    built, later = (run(f"{name}_{k}", [row])[0]["reference"] for k, row in enumerate(rows))
+    return abs(built - later)
+
+
+def test_the_reference_capture_has_settled():
+    assert reference_pair("settled") < 0.05e-12
+
+
+def test_the_settling_check_sees_a_short_offset(monkeypatch):
+    # Half the offset leaves CLK-to-Q 0.36 ps high, which the check above must be able to see.
+    monkeypatch.setattr(measure, "LONG_OFFSET", measure.LONG_OFFSET / 2)
+    assert reference_pair("short") > 0.2e-12
