@@ -4,7 +4,7 @@ CELLS ?= ulv_sdff_1 ulv_sdff_iso_1
 CI_CELLS ?= ulv_sdff_1
 KIT_CI_CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_1
 
-.PHONY: setup study kitref libs test sample signoff check
+.PHONY: setup study kitref libs test sample signoff check bench
 
 setup: .venv/done
 
@@ -35,8 +35,13 @@ test: setup
 	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
 sample: setup build/extracted/done
-	$(PYTHON) -m ifclockstudy all --corner $(CORNER) --cells $(CI_CELLS) --constraints-from libs/$(CORNER)/ulv_sdff.lib
+	$(PYTHON) -m ifclockstudy all --corner $(CORNER) --cells $(CI_CELLS)
 	$(PYTHON) -m ifclockstudy all --corner tt_025C_1v80 --cells $(KIT_CI_CELLS)
+	$(PYTHON) -m ifclockstudy times
+
+# BENCHMARK
+bench: setup
+	$(PYTHON) bench/constraint_sessions.py --report reports/benchmark.md
 
 signoff:
 	$(PYTHON) -m ifclockstudy pending

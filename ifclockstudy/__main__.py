@@ -139,7 +139,7 @@ def run_stage(stage, args):
         verilog.write(sorted((study.ROOT / "libs" / "tt_025C_1v80").glob("*.lib")),
                       study.ROOT / "cells" / "verilog", cells)
     elif stage == "kitref-report":
-        study.kitref_report(study.BUILD / "signoff" / "kitref", args.note, args.reports / "kitref.md")
+        study.kitref_report(runner.ROOT / "build" / "signoff" / "kitref", args.note, args.reports / "kitref.md")
     elif stage == "times":
         study.print_times()
     elif stage == "pending":

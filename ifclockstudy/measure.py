@@ -15,9 +15,9 @@ LIGHT_LOAD = 0.5e-15
 WIDEN_LIMIT = 6
 TOLERANCE = 0.25e-12
 STEP_LIMIT = 24
-# Data-to-clock offset of the reference capture, in first guesses of CLK-to-Q past the data ramp. At four,
-# ulv_sdff_1's CLK-to-Q with D falling at 18.7 ps was still 0.36 ps above its settled value, which moved
-# the 10% push-out, and so the setup, by 3 ps.
+# Data-to-clock offset of the reference capture past the data ramp, in CLK-to-Q plus Q transition. At
+# 600 ps, ulv_sdff_1's CLK-to-Q with D falling at 18.7 ps was still 0.36 ps above its settled value, which
+# moved the 10% push-out, and so the setup, by 3 ps.
 LONG_OFFSET = 8
 # Half-width of the first bracket of a table search, around the previous search's result plus the
 # model's step between the two points.
@@ -237,8 +237,11 @@ def constraint_states(cell, pin):
     return states
 
 
-def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, seed, width, chain=1):
+def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, seed, width, chain=1, delay=None):
+    """One search row; delay, CLK-to-Q plus Q transition at the load, sizes the capture window and the
+    reference offset, and is the first guess of CLK-to-Q where the pre-run has not measured it."""
     guess = unit(vdd)
+    delay = delay or guess
     new = 1 if edge == "rise" else 0
     before = cell.next_value(dict(levels, **{pin: 1 - new}))
     after = cell.next_value(dict(levels, **{pin: new}))
@@ -251,8 +254,8 @@ def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, s
     else:
         raise ValueError(f"not a constraint kind: {kind}")
     row = dict(related_slew=related_slew, constrained_slew=constrained_slew, sign=sign, expect=expect,
-               settle=guess / 2, window=4 * guess, push=1, xmin=-1.0, late=0, clock0=0.0, clock1=vdd,
-               seed=seed, chain=chain, width=width, long=LONG_OFFSET * guess + constrained_slew)
+               settle=guess / 2, window=4 * delay, push=1, xmin=-1.0, late=0, clock0=0.0, clock1=vdd,
+               seed=seed, chain=chain, width=width, long=LONG_OFFSET * delay + constrained_slew)
     for other in data_pins(cell):
         if other == pin:
             row[f"{other}_v0"], row[f"{other}_v1"] = vdd * (1 - new), vdd * new
@@ -384,6 +387,7 @@ def constraint_tables(cell, corner, index, tmax):
     slews = index["slews"]
     load = index["loads"][len(index["loads"]) // 2]
     wide, narrow = 0.1 * unit(vdd), 0.02 * unit(vdd)
+    delay = estimator(index, cell.name)(load)
     middle = len(slews) // 2
     specs = constraint_specs(cell)
 
@@ -396,7 +400,8 @@ def constraint_tables(cell, corner, index, tmax):
             for k, slew in enumerate(slews):
                 rs, cs = (slew, slews[middle]) if axis == "related" else (slews[middle], slew)
                 rows.append(search(cell, vdd, spec["pin"], spec["kind"], spec["edge"], state, rs, cs,
-                                   first_seed(spec["kind"], vdd), wide if k == 0 else narrow, chain=int(k > 0)))
+                                   first_seed(spec["kind"], vdd), wide if k == 0 else narrow, chain=int(k > 0),
+                                   delay=delay))
             jobs.append((f"prescan_{spec_name(spec)}_{axis}", rows))
     prescan = run_searches("prescan", cell, corner, jobs, tmax, load)
 
@@ -428,7 +433,8 @@ def constraint_tables(cell, corner, index, tmax):
             table["wanted"] = [p for p in grid + centres if p not in table["entries"]]
             for s, state in enumerate(table["spec"]["states"]):
                 rows = [search(cell, vdd, table["spec"]["pin"], table["spec"]["kind"], table["spec"]["edge"], state,
-                               rs, cs, table["seed"](rs, cs, s), BRACKET, chain=1) for rs, cs in table["wanted"]]
+                               rs, cs, table["seed"](rs, cs, s), BRACKET, chain=1, delay=delay)
+                        for rs, cs in table["wanted"]]
                 if rows:
                     jobs.append((f"r{round_number}_{name}_s{s}", rows))
         if not jobs:
@@ -530,7 +536,7 @@ def grid_values(table):
     return [[max(table["entries"][(rs, cs)]["states"]) for cs in table["index_2"]] for rs in table["index_1"]]
 
 
-def direct_constraints(cell, corner, load, tmax, requests):
+def direct_constraints(cell, corner, load, tmax, requests, delay=None):
     """Fresh searches at given points in every state, seeded from nothing a table holds.
 
     requests maps a name to (spec, points); all decks go to the pool at once."""
@@ -539,7 +545,8 @@ def direct_constraints(cell, corner, load, tmax, requests):
     for name, (spec, points) in requests.items():
         for s, state in enumerate(spec["states"]):
             rows = [search(cell, vdd, spec["pin"], spec["kind"], spec["edge"], state, rs, cs,
-                           first_seed(spec["kind"], vdd), 0.1 * unit(vdd), chain=0) for rs, cs in points]
+                           first_seed(spec["kind"], vdd), 0.1 * unit(vdd), chain=0, delay=delay)
+                    for rs, cs in points]
             jobs.append((f"{name}_s{s}", rows))
     outcome = run_searches("check", cell, corner, jobs, tmax, load)
     return {name: [max(outcome[f"{name}_s{s}"][k]["value"] for s in range(len(spec["states"])))

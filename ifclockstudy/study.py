@@ -244,8 +244,9 @@ def check(corner_name, cell_names):
         for name_, table in constraint_tables.items():
             spec = dict(pin=table["pin"], kind=table["kind"], edge=table["edge"], states=table["states"])
             requests[f"direct_{name_}"] = (spec, gates.constraint_points(table["index_1"], table["index_2"]))
-        values = measure.direct_constraints(cell, corner, measured["constraints"]["load"], tmax["constraint"],
-                                            requests) if requests else {}
+        load = (measured["constraints"] or {}).get("load")
+        values = measure.direct_constraints(cell, corner, load, tmax["constraint"], requests,
+                                            measure.estimator(index, name)(load)) if requests else {}
         found = {}
         for name_, table in constraint_tables.items():
             where = requests[f"direct_{name_}"][1]
@@ -535,6 +536,9 @@ def print_times():
 
 # KIT REFERENCE REPORT
 
+DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
 def kitref_report(signoff_folder, run_note, out_path):
     """Median and worst error against the kit's tables, from signoff's reference tables."""
     import csv
@@ -542,42 +546,67 @@ def kitref_report(signoff_folder, run_note, out_path):
     files = sorted(Path(signoff_folder).glob("models/reference.*.csv"))
     if not files:
         raise RunError(f"no reference tables in {signoff_folder}/models")
+    figures = {}
+    report = Path(signoff_folder) / "report.json"
+    if report.is_file():
+        figures = load_json(report).get("figures", {})
     lines = ["# Kit reference library against the kit's tables", "",
              "Our characteriser ran on sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __clkbuf_1 and __clkbuf_8, extracted "
-             "from the kit's layout with C-only parasitics. Signoff's reference check compares each delay and "
-             "transition entry of our Liberty with the kit's table at the same point. Errors are ours less the "
-             "kit's, over the kit's. The bound on the median is 10% at each corner.", ""]
+             "from the kit's layout with C-only parasitics. Signoff's reference check compares each entry of our "
+             "Liberty with the kit's table at the same point. Errors are ours less the kit's, over the kit's. The "
+             "bound on the median of the delays and transitions is 10% at each corner.", ""]
     summary = ["| corner | entries | median of the absolute error (%) | worst (%) | cell furthest off | its median (%) |",
                "|---|---|---|---|---|---|"]
     detail = ["| corner | arc kind | entries | median error (%) | median of the absolute error (%) | worst (%) |",
               "|---|---|---|---|---|---|"]
+    constraint = ["| corner | timing_type | table | entries | median error (ps) | median of the absolute error (ps) | "
+                  "median of the absolute error (%) | worst (ps) |", "|---|---|---|---|---|---|---|---|"]
     for path in files:
         corner = path.name.split(".")[1]
         rows = list(csv.DictReader(path.open()))
         if not rows:
             raise RunError(f"{path} holds no entries")
-        errors = []
-        for row in rows:
-            own, kit = float(row["own_ps"]), float(row["kit_ps"])
-            errors.append((row["cell"], row["table"], 100 * (own - kit) / kit))
-        absolute = [abs(e) for _, _, e in errors]
-        by_cell = {}
-        for cell, _, error in errors:
-            by_cell.setdefault(cell, []).append(abs(error))
-        furthest = max(by_cell, key=lambda c: statistics.median(by_cell[c]))
-        summary.append(f"| {corner} | {len(errors)} | {statistics.median(absolute):.1f} | {max(absolute):.1f} | "
-                       f"{furthest} | {statistics.median(by_cell[furthest]):.1f} |")
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        errors, constraints = [], {}
+        for number, row in enumerate(rows, 2):
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+                kind, table = row["timing_type"], row["table"]
+            except (KeyError, TypeError, ValueError):
+                raise RunError(f"{path}:{number}: not a reference row") from None
+            if table in DELAY_KINDS:
+                errors.append((row["cell"], table, 100 * (own - kit) / kit))
+            elif table.endswith("_constraint") and kind.startswith(("setup_", "hold_")):
+                constraints.setdefault((kind, table), []).append((own - kit, 100 * abs(own - kit) / abs(kit)))
+            else:
+                raise RunError(f"{path}:{number}: unknown table {kind} {table}")
+        if errors:
+            absolute = [abs(e) for _, _, e in errors]
+            by_cell = {}
+            for cell, _, error in errors:
+                by_cell.setdefault(cell, []).append(abs(error))
+            furthest = max(by_cell, key=lambda c: statistics.median(by_cell[c]))
+            summary.append(f"| {corner} | {len(errors)} | {statistics.median(absolute):.1f} | {max(absolute):.1f} | "
+                           f"{furthest} | {statistics.median(by_cell[furthest]):.1f} |")
+        for kind in DELAY_KINDS:
             chosen = [e for _, table, e in errors if table == kind]
             if chosen:
                 detail.append(f"| {corner} | {kind} | {len(chosen)} | {statistics.median(chosen):.1f} | "
                               f"{statistics.median(abs(e) for e in chosen):.1f} | {max(abs(e) for e in chosen):.1f} |")
-    lines += ["## Medians", ""] + summary + ["", "## By arc kind", ""] + detail
-    constraint_rows = sum(1 for path in files for row in csv.DictReader(path.open())
-                          if row["table"].endswith("_constraint"))
-    if not constraint_rows:
-        lines += ["", "## Constraints", "",
-                  "Our kit Liberty holds no setup or hold table, so no constraint median is given."]
+        for (kind, table), found in sorted(constraints.items()):
+            gaps = [g for g, _ in found]
+            constraint.append(f"| {corner} | {kind} | {table} | {len(found)} | {statistics.median(gaps):.2f} | "
+                              f"{statistics.median(abs(g) for g in gaps):.2f} | "
+                              f"{statistics.median(p for _, p in found):.1f} | {max(abs(g) for g in gaps):.2f} |")
+    lines += ["## Delays and transitions", ""] + summary + ["", "### By arc kind", ""] + detail
+    lines += ["", "## Constraints", ""]
+    if len(constraint) > 2:
+        lines += ["The kit's setup and hold may be defined otherwise than ours (10% CLK-to-Q push-out, and the larger "
+                  "value over the side states), so these medians are figures, not a gate.", ""] + constraint
+        named = sorted(key for key in figures if key.endswith("_constraints_pct"))
+        if named:
+            lines += [""] + [f"Signoff's figure {key} is {figures[key]:.1f}." for key in named]
+    else:
+        lines.append("Our kit Liberty holds no setup or hold table, so no constraint median is given.")
     lines += ["", "## Runs", "", run_note, ""]
     Path(out_path).write_text("\n".join(lines))
     print(f"wrote {out_path}")

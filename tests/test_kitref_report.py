@@ -21,3 +21,26 @@ def test_medians_and_the_cell_furthest_off(tmp_path):
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(RunError):
         study.kitref_report(tmp_path, "run note", tmp_path / "kitref.md")
+
+
+def test_constraints_by_timing_type_apart_from_the_delay_median(tmp_path):
+    out = tmp_path / "kitref.md"
+    study.kitref_report(CASES / "reference_constraints", "run note", out)
+    text = out.read_text()
+    # the delay median holds the one delay entry only
+    assert "| tt_025C_1v80 | 1 | 10.0 | 10.0 | cell_a | 10.0 |" in text
+    # setup: ours less the kit's 2, -1 and 4 ps, that is 4, 1 and 10 percent
+    assert "| tt_025C_1v80 | setup_rising | rise_constraint | 3 | 2.00 | 2.00 | 4.0 | 4.00 |" in text
+    assert "| tt_025C_1v80 | hold_rising | fall_constraint | 1 | -10.00 | 10.00 | 50.0 | 10.00 |" in text
+    assert "kit_median_error_tt_025C_1v80_constraints_pct is 4.0" in text
+
+
+@pytest.mark.parametrize("row", ["cell_a,A-X,combinational,cell_rise,0 0,fast,100",
+                                 "cell_a,A-X,combinational,max_capacitance,0 0,1,1",
+                                 "cell_a,A-X"])
+def test_garbled_or_unknown_rows_fail(tmp_path, row):
+    (tmp_path / "models").mkdir()
+    (tmp_path / "models" / "reference.tt_025C_1v80.csv").write_text(
+        "cell,arc,timing_type,table,index,own_ps,kit_ps\n" + row + "\n")
+    with pytest.raises(RunError):
+        study.kitref_report(tmp_path, "run note", tmp_path / "kitref.md")
