@@ -472,7 +472,9 @@ def constraint_tables(cell, corner, index, tmax):
                         for s in range(len(table["spec"]["states"]))]
             table["seed"] = lambda rs, cs, s, i1=judged_1, i2=judged_2, v=by_state: interpolate2(i1, i2, v[s], rs, cs)
             for x, y, _ in (missed if round_number < ROUND_LIMIT - 1 else []):
-                grown |= split(table, bent_axis(judged_1, judged_2, values, x, y), x, y)
+                axis = bent_axis(judged_1, judged_2, values, x, y,
+                                 (slews, table["prescan"]["related"], table["prescan"]["constrained"]))
+                grown |= split(table, axis, x, y)
             table["done"] = not grown
 
     results = {}
@@ -510,11 +512,13 @@ def write_rule(table):
     return worst <= MIDPOINT_BOUND, worst
 
 
-def bent_axis(index_1, index_2, values, x, y):
+def bent_axis(index_1, index_2, values, x, y, prescan=None):
     """The axis whose curvature near (x, y) gives the larger interpolation error at a midpoint.
 
     The error of linear interpolation at the middle of an interval h is about |f''| h^2 / 8, with f''
-    taken from the second difference of the neighbouring grid rows or columns."""
+    taken from the second difference of the neighbouring grid rows or columns. A bend narrower than the
+    grid's spacing shows in no second difference, so where the pre-scan's curves (slews, along index_1,
+    along index_2) have points inside the interval, the chord's miss on them counts too."""
     i = max(k for k in range(len(index_1) - 1) if index_1[k] < x)
     j = max(k for k in range(len(index_2) - 1) if index_2[k] < y)
 
@@ -527,8 +531,17 @@ def bent_axis(index_1, index_2, values, x, y):
         second = 2 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
         return abs(second) * (index[k + 1] - index[k]) ** 2 / 8
 
-    along_1 = max(error(index_1, [row[c] for row in values], i) for c in (j, j + 1))
-    along_2 = max(error(index_2, values[r], j) for r in (i, i + 1))
+    def chord(curve, low, high):
+        if prescan is None:
+            return 0.0
+        slews = prescan[0]
+        ends = (interpolate1(slews, curve, low) + interpolate1(slews, curve, high)) / 2
+        return abs(ends - interpolate1(slews, curve, (low + high) / 2))
+
+    along_1 = max([error(index_1, [row[c] for row in values], i) for c in (j, j + 1)]
+                  + [chord(prescan[1], index_1[i], index_1[i + 1]) if prescan else 0.0])
+    along_2 = max([error(index_2, values[r], j) for r in (i, i + 1)]
+                  + [chord(prescan[2], index_2[j], index_2[j + 1]) if prescan else 0.0])
     return 1 if along_1 >= along_2 else 2
 
 
