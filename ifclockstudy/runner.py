@@ -1,4 +1,5 @@
 import ctypes
+import fcntl
 import hashlib
 import os
 import re
@@ -236,11 +237,33 @@ def _worker_signals():
     signal.signal(signal.SIGTERM, signal.SIG_DFL)
 
 
+_lock = None
+
+
+def claim():
+    """Holds the build folder for this process until it ends, since two runs in one folder rerun and read
+    each other's decks."""
+    global _lock
+    if _lock is not None:
+        return
+    path = BUILD / "run" / "lock"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle = open(path, "a+")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        raise RunError(f"another run is using {shown(BUILD)}: wait for it, or give this one its own "
+                       "IFCLOCKSTUDY_BUILD") from None
+    _lock = handle
+
+
 def pool():
     global _pool
     if _stopped:
         raise Interrupted("the run was stopped")
     if _pool is None:
+        claim()
         _pool = ProcessPoolExecutor(max_workers=jobs(), initializer=_worker_signals)
     return _pool
 

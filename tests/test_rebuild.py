@@ -174,6 +174,35 @@ def test_sigterm_stops_workers_and_their_ngspice(tmp_path):
     assert not list((tmp_path / "build").rglob("inputs.sha256"))
 
 
+def test_a_second_run_in_the_same_build_folder_is_refused(tmp_path):
+    calls = tmp_path / "calls"
+    calls.touch()
+    environment = dict(os.environ, PATH=f"{FAKE}{os.pathsep}{os.environ['PATH']}", FAKE_NGSPICE_CALLS=str(calls),
+                       FAKE_NGSPICE_HOLD="1", IFCLOCKSTUDY_BUILD=str(tmp_path / "build"), IFCLOCKSTUDY_JOBS="1",
+                       PYTHONPATH=str(ROOT))
+    first = subprocess.Popen([sys.executable, "-m", "ifclockstudy", "characterise", "--cells", "ulv_sdff_1"],
+                             cwd=tmp_path, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        for _ in range(600):
+            if calls.read_text():
+                break
+            time.sleep(0.1)
+        assert calls.read_text(), "the held run never started"
+        second = subprocess.run([sys.executable, "-m", "ifclockstudy", "characterise", "--cells", "ulv_sdff_1"],
+                                cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=120)
+        assert second.returncode != 0
+        assert "another run is using" in second.stderr and len(second.stderr.strip().splitlines()) == 1
+
+        # another folder is free
+        other = dict(environment, IFCLOCKSTUDY_BUILD=str(tmp_path / "other"))
+        claimed = subprocess.run([sys.executable, "-c", "from ifclockstudy import runner; runner.claim()"],
+                                 cwd=tmp_path, env=other, capture_output=True, text=True, timeout=60)
+        assert claimed.returncode == 0, claimed.stderr
+    finally:
+        first.send_signal(signal.SIGTERM)
+        first.communicate(timeout=60)
+
+
 @pytest.mark.parametrize("order", [["broken", "stopped"], ["stopped", "broken"]])
 def test_the_first_real_failure_is_raised_in_either_order(order):
     def one(name):
