@@ -103,3 +103,41 @@ Cases of the second review
      - medium
      - A derate is taken only from 4,000 samples or more (80 decks of 50 for a flip-flop), where n(1-p) is 5.4.
      - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo).
+
+Findings of the review after the first landing
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11 The Monte Carlo seed did not reach the mismatch draws
+     - Under tt_mm each device draws its mismatch when the netlist is parsed, so setseed in the control block changed nothing, and a reset drew every sample again.
+     - high
+     - Deck d carries .options seed= 1000 + d, and a Monte Carlo deck never resets.
+     - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo).
+   * - 12 Parallel Monte Carlo instances cost about 1 MB a device
+     - 200 flip-flop instances need about 6 GB a deck, and 8 such decks 46 GB on a 24 GB machine.
+     - high
+     - Flip-flop decks of 50 instances and a pool that admits decks by estimated memory.
+     - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo).
+   * - 13 The CI sample and the study budget were several times low
+     - At about 15 points per axis, 0.6 V setup and hold are up to 5,400 searches for one flip-flop.
+     - high
+     - Each table and side state is its own run folder, plots are destroyed after each transient, searches bisect from the nearest result, and budgets are restated from measured runs.
+     - The budget table in the README at tt_025C_1v80, and the stage times that CI prints. The timed 0.6 V corner closes the rest (pending row ulv:liberty:tt_025C_0v60/present).
+   * - 14 A table written at its full bound failed the gate on search noise
+     - A table whose worst final midpoint missed by 2.86 ps passed the build and then failed the gate's fresh searches about 4 times in 10.
+     - medium
+     - A table is written only when its worst final midpoint misses by at most 1.5 ps. What misses is left out and listed with its error.
+     - tests/test_write_rule.py, and the constraint gate reports at tt_025C_1v80. The repeatability figures at 0.6 V close the rest (pending row ulv:liberty:tt_025C_0v60/present).
+   * - 15 No cell could get a derate at its Vmin at yield
+     - Vmin at yield is the highest of 200 samples' own Vmin, so about 1 in 200 of the population fails there.
+     - medium
+     - Derates at 1.80, 0.90 and 0.60 V and at the lowest grid supply with no failure in 2,222 samples.
+     - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo).
