@@ -472,9 +472,10 @@ def constraint_tables(cell, corner, index, tmax):
                         for s in range(len(table["spec"]["states"]))]
             table["seed"] = lambda rs, cs, s, i1=judged_1, i2=judged_2, v=by_state: interpolate2(i1, i2, v[s], rs, cs)
             for x, y, _ in (missed if round_number < ROUND_LIMIT - 1 else []):
-                axis = bent_axis(judged_1, judged_2, values, x, y,
-                                 (slews, table["prescan"]["related"], table["prescan"]["constrained"]))
-                grown |= split(table, axis, x, y)
+                along = axis_errors(judged_1, judged_2, values, x, y,
+                                    (slews, table["prescan"]["related"], table["prescan"]["constrained"]))
+                for axis in split_axes(*along):
+                    grown |= split(table, axis, x, y)
             table["done"] = not grown
 
     results = {}
@@ -486,6 +487,15 @@ def constraint_tables(cell, corner, index, tmax):
                              midpoints=table["midpoints"],
                              searches=sum(e["steps"] for e in table["entries"].values()))
     return dict(tables=results, load=load)
+
+
+def split_axes(along_1, along_2):
+    """The bent axis, and the other one too where it holds at least half as much of the error: halving one
+    axis of two equal shares leaves five eighths of the miss, and a crease where the side states swap
+    needs both."""
+    first = 1 if along_1 >= along_2 else 2
+    stronger, weaker = (along_1, along_2) if first == 1 else (along_2, along_1)
+    return [first, 3 - first] if weaker >= stronger / 2 else [first]
 
 
 def split(table, axis, x, y):
@@ -513,7 +523,13 @@ def write_rule(table):
 
 
 def bent_axis(index_1, index_2, values, x, y, prescan=None):
-    """The axis whose curvature near (x, y) gives the larger interpolation error at a midpoint.
+    """The axis whose curvature near (x, y) gives the larger interpolation error at a midpoint."""
+    along_1, along_2 = axis_errors(index_1, index_2, values, x, y, prescan)
+    return 1 if along_1 >= along_2 else 2
+
+
+def axis_errors(index_1, index_2, values, x, y, prescan=None):
+    """Each axis' share of the interpolation error at a midpoint (x, y).
 
     The error of linear interpolation at the middle of an interval h is about |f''| h^2 / 8, with f''
     taken from the second difference of the neighbouring grid rows or columns. A bend narrower than the
@@ -542,7 +558,7 @@ def bent_axis(index_1, index_2, values, x, y, prescan=None):
                   + [chord(prescan[1], index_1[i], index_1[i + 1]) if prescan else 0.0])
     along_2 = max([error(index_2, values[r], j) for r in (i, i + 1)]
                   + [chord(prescan[2], index_2[j], index_2[j + 1]) if prescan else 0.0])
-    return 1 if along_1 >= along_2 else 2
+    return along_1, along_2
 
 
 def grid_values(table):

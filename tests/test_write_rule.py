@@ -110,3 +110,12 @@ def test_no_growth_when_both_axes_are_full_or_the_point_is_in(monkeypatch):
     table = grid(3, 2)
     table["index_1"].append(1.5)
     assert not measure.split(table, 1, 1.5, 0.5)
+
+
+def test_both_axes_split_where_both_hold_a_large_share():
+    assert measure.split_axes(1.0, 0.2) == [1]
+    assert measure.split_axes(0.2, 1.0) == [2]
+    assert measure.split_axes(1.0, 0.5) == [1, 2]
+    assert measure.split_axes(0.5, 1.0) == [2, 1]
+    assert measure.split_axes(1.0, 0.49) == [1]
+    assert measure.split_axes(0.49, 1.0) == [2]
