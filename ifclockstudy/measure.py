@@ -453,11 +453,12 @@ def constraint_tables(cell, corner, index, tmax):
             if table.get("done"):
                 continue
             values = grid_values(table)
-            missed, probes = [], []
+            missed, probes, errors = [], [], {}
             for x in midpoints(table["index_1"]):
                 for y in midpoints(table["index_2"]):
                     simulated = max(table["entries"][(x, y)]["states"])
-                    miss = abs(interpolate2(table["index_1"], table["index_2"], values, x, y) - simulated)
+                    errors[(x, y)] = interpolate2(table["index_1"], table["index_2"], values, x, y) - simulated
+                    miss = abs(errors[(x, y)])
                     probes.append([x, y, simulated, miss])
                     if miss > MIDPOINT_BOUND:
                         missed.append((x, y, miss))
@@ -472,9 +473,7 @@ def constraint_tables(cell, corner, index, tmax):
                         for s in range(len(table["spec"]["states"]))]
             table["seed"] = lambda rs, cs, s, i1=judged_1, i2=judged_2, v=by_state: interpolate2(i1, i2, v[s], rs, cs)
             for x, y, _ in (missed if round_number < ROUND_LIMIT - 1 else []):
-                along = axis_errors(judged_1, judged_2, values, x, y,
-                                    (slews, table["prescan"]["related"], table["prescan"]["constrained"]))
-                for axis in split_axes(*along):
+                for axis in split_axes(*axis_shares(errors, x, y)):
                     grown |= split(table, axis, x, y)
             table["done"] = not grown
 
@@ -522,43 +521,19 @@ def write_rule(table):
     return worst <= MIDPOINT_BOUND, worst
 
 
-def bent_axis(index_1, index_2, values, x, y, prescan=None):
-    """The axis whose curvature near (x, y) gives the larger interpolation error at a midpoint."""
-    along_1, along_2 = axis_errors(index_1, index_2, values, x, y, prescan)
-    return 1 if along_1 >= along_2 else 2
+def axis_shares(errors, x, y):
+    """Each axis' share of the miss at midpoint (x, y), from the signed misses of all midpoints of the grid.
 
-
-def axis_errors(index_1, index_2, values, x, y, prescan=None):
-    """Each axis' share of the interpolation error at a midpoint (x, y).
-
-    The error of linear interpolation at the middle of an interval h is about |f''| h^2 / 8, with f''
-    taken from the second difference of the neighbouring grid rows or columns. A bend narrower than the
-    grid's spacing shows in no second difference, so where the pre-scan's curves (slews, along index_1,
-    along index_2) have points inside the interval, the chord's miss on them counts too."""
-    i = max(k for k in range(len(index_1) - 1) if index_1[k] < x)
-    j = max(k for k in range(len(index_2) - 1) if index_2[k] < y)
-
-    def error(index, line, k):
-        if len(index) < 3:
-            return float("inf")
-        a = min(max(k - 1, 0), len(index) - 3)
-        x0, x1, x2 = index[a:a + 3]
-        f0, f1, f2 = line[a:a + 3]
-        second = 2 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
-        return abs(second) * (index[k + 1] - index[k]) ** 2 / 8
-
-    def chord(curve, low, high):
-        if prescan is None:
-            return 0.0
-        slews = prescan[0]
-        ends = (interpolate1(slews, curve, low) + interpolate1(slews, curve, high)) / 2
-        return abs(ends - interpolate1(slews, curve, (low + high) / 2))
-
-    along_1 = max([error(index_1, [row[c] for row in values], i) for c in (j, j + 1)]
-                  + [chord(prescan[1], index_1[i], index_1[i + 1]) if prescan else 0.0])
-    along_2 = max([error(index_2, values[r], j) for r in (i, i + 1)]
-                  + [chord(prescan[2], index_2[j], index_2[j + 1]) if prescan else 0.0])
-    return along_1, along_2
+    The other midpoints of its row share its index_1 interval, and those of its column its index_2
+    interval, so a bend along index_2 misses alike all down the column. The mean miss of the rest of the
+    row is the share of index_1, and that of the rest of the column the share of index_2. A lone miss, as
+    at a corner or where the side states swap, leaves both small, and both are split."""
+    if (x, y) not in errors:
+        raise ValueError(f"no midpoint miss at ({x}, {y})")
+    row = [miss for (a, b), miss in errors.items() if a == x and b != y]
+    column = [miss for (a, b), miss in errors.items() if b == y and a != x]
+    own = abs(errors[(x, y)])
+    return (abs(sum(row) / len(row)) if row else own, abs(sum(column) / len(column)) if column else own)
 
 
 def grid_values(table):

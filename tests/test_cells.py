@@ -53,26 +53,3 @@ def test_search_rows_store_the_old_value_for_setup_and_the_new_for_hold():
     assert hold["expect"] == 1 and hold["sign"] == -1 and hold["ic_s1"] == pytest.approx(1.8)
     with pytest.raises(ValueError):
         measure.search(cell, 1.8, "D", "setup", "rise", dict(SI=0, SE=1), 1e-11, 1e-11, 0.0, 1e-12)
-
-
-def test_the_bent_axis_gets_the_point_in_both_orders():
-    index_1, index_2 = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0]
-    curved_1 = [[x * x + y for y in index_2] for x in index_1]
-    curved_2 = [[x + y * y for y in index_2] for x in index_1]
-    assert measure.bent_axis(index_1, index_2, curved_1, 1.5, 0.5) == 1
-    assert measure.bent_axis(index_1, index_2, curved_2, 1.5, 0.5) == 2
-
-
-def test_a_bend_inside_an_interval_shows_in_the_prescan_in_both_orders():
-    # The grid's values lie on x^2 + y, straight along index_2, but the pre-scan has a kink in y at 0.5
-    # that no second difference of the grid sees.
-    index_1, index_2 = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0]
-    slews = [0.0, 0.5, 1.0, 2.0, 3.0]
-    values = [[x * x + y for y in index_2] for x in index_1]
-    straight, kinked = [0.0, 0.5, 1.0, 2.0, 3.0], [0.0, 2.5, 1.0, 2.0, 3.0]
-    assert measure.bent_axis(index_1, index_2, values, 1.5, 0.5) == 1
-    assert measure.bent_axis(index_1, index_2, values, 1.5, 0.5, (slews, straight, kinked)) == 2
-
-    transposed = [[values[i][j] for i in range(len(index_1))] for j in range(len(index_2))]
-    assert measure.bent_axis(index_2, index_1, transposed, 0.5, 1.5) == 2
-    assert measure.bent_axis(index_2, index_1, transposed, 0.5, 1.5, (slews, kinked, straight)) == 1

@@ -119,3 +119,32 @@ def test_both_axes_split_where_both_hold_a_large_share():
     assert measure.split_axes(0.5, 1.0) == [2, 1]
     assert measure.split_axes(1.0, 0.49) == [1]
     assert measure.split_axes(0.49, 1.0) == [2]
+
+
+def misses(rows, columns, miss):
+    return {(x, y): miss(x, y) for x in rows for y in columns}
+
+
+def test_a_bend_along_one_axis_misses_down_its_row_or_column():
+    # a column interval that misses in every row is a bend along index_2, and a row that misses in every
+    # column one along index_1
+    along_2 = misses((0.5, 1.5, 2.5), (0.5, 1.5), lambda x, y: 2.0 if y == 0.5 else 0.1)
+    shares = measure.axis_shares(along_2, 1.5, 0.5)
+    assert shares[1] > 2 * shares[0] and measure.split_axes(*shares) == [2]
+    along_1 = misses((0.5, 1.5), (0.5, 1.5, 2.5), lambda x, y: 2.0 if x == 0.5 else 0.1)
+    shares = measure.axis_shares(along_1, 0.5, 1.5)
+    assert shares[0] > 2 * shares[1] and measure.split_axes(*shares) == [1]
+
+
+def test_a_lone_miss_splits_both_axes():
+    lone = misses((0.5, 1.5, 2.5), (0.5, 1.5, 2.5), lambda x, y: 3.0 if (x, y) == (1.5, 1.5) else 0.0)
+    assert measure.axis_shares(lone, 1.5, 1.5) == (0.0, 0.0)
+    assert measure.split_axes(*measure.axis_shares(lone, 1.5, 1.5)) == [1, 2]
+    assert measure.axis_shares({(0.5, 0.5): -2.0}, 0.5, 0.5) == (2.0, 2.0)
+
+
+def test_a_midpoint_outside_the_grid_fails():
+    with pytest.raises(ValueError):
+        measure.axis_shares(misses((0.5,), (0.5,), lambda x, y: 1.0), 1.5, 0.5)
+    with pytest.raises(ValueError):
+        measure.axis_shares({}, 0.5, 0.5)
