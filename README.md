@@ -27,7 +27,17 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 | kitref-report | medians against the kit's tables, from a signoff run on signoff/kitref.toml | reports/kitref.md |
 | times | core-seconds per stage and cell from the runner's log | |
 
-The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state, and the larger value is written. The minimum pulse width is the narrowest CLK high or low pulse, between its 50% crossings, after which the stored value and Q are right. The pulse keeps the clock's slopes, so below the ramp length slew/0.6 it becomes a triangle that turns short of the rail. The search draws no pulse narrower than 1 ps and fails if the cell still works there. Area in the Liberty of our own cells, which have no layout yet, is the summed gate area W times L of their devices in square microns. The kit cells carry their footprint from the kit's LEF.
+The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state, and the larger value is written.
+
+## Constraint tables
+
+Each setup and hold table and each side state is one deck, and every search in it runs in the one ngspice session.
+
+- The long-offset capture puts the data ramp 8 times the cell's CLK-to-Q plus Q transition (from the pre-run) ahead of the clock. It runs once for each clock slew in a deck, and later searches with that slew take its CLK-to-Q.
+- A search starts from the nearest result already found in its deck, plus the step between the two points that the model predicts. The model is the pre-scan in the first round and the side state's own table in later ones. The first bracket is 1 ps either side, doubled until a pass and a fail are both simulated, and bisection then closes it to 0.25 ps within 24 steps.
+- The deck runs `destroy all` after reading each transient, and sets the stored levels once, in its netlist, so it never resets.
+- Tables start from the pre-scan's points. Where a midpoint of the grid misses its bilinear value by more than 1.5 ps, rounds add a row or column there (both where the two axes share the error), up to 15 points per axis and 5 rounds.
+- A table is written only when its worst final midpoint misses by at most 1.5 ps. The rest of the 3 ps bound is left for search noise in the gate's fresh searches. The minimum pulse width is the narrowest CLK high or low pulse, between its 50% crossings, after which the stored value and Q are right. The pulse keeps the clock's slopes, so below the ramp length slew/0.6 it becomes a triangle that turns short of the rail. The search draws no pulse narrower than 1 ps and fails if the cell still works there. Area in the Liberty of our own cells, which have no layout yet, is the summed gate area W times L of their devices in square microns. The kit cells carry their footprint from the kit's LEF.
 
 ## Kit reference library
 
