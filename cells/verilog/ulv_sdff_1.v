@@ -15,14 +15,14 @@ module ulv_sdff_1 (CLK, D, SI, SE, Q);
   // Each figure is the middle entry of its table in the tt_025C_1v80 Liberty.
   specify
     (posedge CLK => (Q +: SE ? SI : D)) = (0.2543, 0.2337);
-    $setuphold(posedge CLK, posedge D, 0.1455, 0.0397);
-    $setuphold(posedge CLK, negedge D, 0.3504, -0.1518);
-    $setuphold(posedge CLK, posedge SI, 0.1455, 0.0397);
-    $setuphold(posedge CLK, negedge SI, 0.3504, -0.1517);
-    $setuphold(posedge CLK, posedge SE, 0.2255, 0.0204);
-    $setuphold(posedge CLK, negedge SE, 0.3149, -0.0435);
+    $setuphold(posedge CLK, posedge D, 0.1313, 0.0350);
+    $setuphold(posedge CLK, negedge D, 0.4335, -0.1143);
+    $setuphold(posedge CLK, posedge SI, 0.1309, 0.0351);
+    $setuphold(posedge CLK, negedge SI, 0.4335, -0.1141);
+    $setuphold(posedge CLK, posedge SE, 0.2217, 0.0039);
+    $setuphold(posedge CLK, negedge SE, 0.3602, -0.0757);
     $width(posedge CLK, 0.1106);
-    $width(negedge CLK, 0.1818);
+    $width(negedge CLK, 0.1817);
   endspecify
 endmodule
 
