@@ -230,9 +230,11 @@ def report(found, searches, note):
                      f"{totals['seconds'] / searches:.2f} | {totals['seconds'] / totals['transients']:.3f} |")
     ratio = separate["seconds"] / session["seconds"]
     differences = [abs(a - b) for a, b in zip(session["values"], separate["values"])]
+    per_deck = searches // session["processes"]
     lines += ["", f"One process per transient took {ratio:.1f} times the core-seconds of the session. The two ways "
               f"found setup times that differ by at most {max(differences) * 1e12:.3f} ps over the {searches} "
-              "searches.", "", "## Run", "", note, ""]
+              f"searches. Each session here loads the models once for {per_deck} searches, so a deck with more "
+              "searches shares that load more widely.", "", "## Run", "", note, ""]
     return "\n".join(lines)
 
 
@@ -263,7 +265,7 @@ def main():
             found[way]["values"] += totals["values"]
     searches = sum(len(rows) for _, rows in decks)
     note = (f"- `python bench/constraint_sessions.py --report reports/benchmark.md` at commit {study.commit()}, "
-            f"ngspice {runner.ngspice_version()}, no random draw, {len(work)} processes at a time on "
+            f"{runner.ngspice_version().split(' :')[0]}, no random draw, {len(work)} processes at a time on "
             f"{len(os.sched_getaffinity(0))} cores.")
     text = report(found, searches, note)
     print(text)

@@ -36,26 +36,27 @@ Each setup and hold table and each side state is one deck, and every search in i
 - The long-offset capture puts the data ramp 8 times the cell's CLK-to-Q plus Q transition (from the pre-run) ahead of the clock. It runs once for each clock slew in a deck, and later searches with that slew take its CLK-to-Q.
 - A search starts from the nearest result already found in its deck, plus the step between the two points that the model predicts. The model is the pre-scan in the first round and the side state's own table in later ones. The first bracket is 1 ps either side, doubled until a pass and a fail are both simulated, and bisection then closes it to 0.25 ps within 24 steps.
 - The deck runs `destroy all` after reading each transient, and sets the stored levels once, in its netlist, so it never resets.
-- Tables start from the pre-scan's points. Where a midpoint of the grid misses its bilinear value by more than 1.5 ps, rounds add a row or column there (both where the two axes share the error), up to 15 points per axis and 5 rounds.
-- A table is written only when its worst final midpoint misses by at most 1.5 ps. The rest of the 3 ps bound is left for search noise in the gate's fresh searches. The minimum pulse width is the narrowest CLK high or low pulse, between its 50% crossings, after which the stored value and Q are right. The pulse keeps the clock's slopes, so below the ramp length slew/0.6 it becomes a triangle that turns short of the rail. The search draws no pulse narrower than 1 ps and fails if the cell still works there. Area in the Liberty of our own cells, which have no layout yet, is the summed gate area W times L of their devices in square microns. The kit cells carry their footprint from the kit's LEF.
+- Tables start from the pre-scan's points. Where a midpoint of the grid misses its bilinear value by more than half the constraint bound, the round adds a row or column through it, up to 15 points per axis and 5 rounds. The axis is the one whose other midpoints, down the same row or column, miss alike, and both axes where neither does.
+- Only the new rows and columns are searched in the next round.
 
 ## Kit reference library
 
-The same engine runs on four kit cells, sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __clkbuf_1 and __clkbuf_8, on the netlist that `signoff extract` writes from the kit's layout with C-only parasitics. Nothing in the engine is special to them beyond their pin lists and the extracted names of their storage nodes in ifclockstudy/cells.py. Their Liberty holds delay, transition, capacitance, leakage and internal power, one file per cell (libs/CORNER/kitref_CELL.lib). The characteriser never reads the kit's Liberty. Signoff's reference check compares ours with it.
+The same engine runs on four kit cells, sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __clkbuf_1 and __clkbuf_8, on the netlist that `signoff extract` writes from the kit's layout with C-only parasitics. Nothing in the engine is special to them beyond their pin lists and the extracted names of their storage nodes in ifclockstudy/cells.py. Their Liberty holds delay, transition, capacitance, leakage, internal power, and for the flip-flops setup and hold, one file per cell (libs/CORNER/kitref_CELL.lib). The kit flip-flops' pulse widths are not searched. The characteriser never reads the kit's Liberty. Signoff's reference check compares ours with it.
 
-| corner | median error against the kit's tables | state |
-|---|---|---|
-| tt_025C_1v80 | 6.1% | written |
-| ss_n40C_1v28 | 13.3% | left out, on the pending list |
+| corner | median error of delays and transitions | median error of setup and hold | state |
+|---|---|---|---|
+| tt_025C_1v80 | 6.1% | 7.1% | written |
+| ss_n40C_1v28 | 13.3% | not built | left out, on the pending list |
 
-The kit reference report gives the figures per arc kind and names the run. `make kitref` rebuilds the tt_025C_1v80 library and `python -m ifclockstudy all --library kitref --corner ss_n40C_1v28` the other corner. Setup and hold of the kit flip-flops are not characterised yet.
+The setup and hold median is a figure and no gate, since the kit may define setup and hold otherwise. The kit reference report gives both per arc kind and names the run. `make kitref` rebuilds the tt_025C_1v80 library and `python -m ifclockstudy all --library kitref --corner ss_n40C_1v28` the other corner.
 
 ## Gates
 
 | gate | bound | judged on |
 |---|---|---|
 | unseen points | the larger of 5% and 2 ps | every delay and transition table written, 12 points off the grid in both axes |
-| constraints | 3 ps | every setup and hold table written, 2 grid points and 2 off the grid |
+| constraints | 3 ps | every setup and hold table written, 2 grid points and 2 off the grid, and the table's own final midpoints |
+| write rule | 1.5 ps | the worst final midpoint of every setup and hold table built, before it is written |
 
 An entry that misses is left out of the Liberty and must stand in signoff/pending as `own:left_out:CELL/CORNER/PIN/RELATED/TIMING_TYPE/TABLE` with its measured error. A written entry that misses fails the run.
 
@@ -93,6 +94,12 @@ make check
 
 runs the tests: unit tests, the CI sample below with its gates, the pending list, and signoff on both configurations. .ci/run installs the system packages and calls it.
 
+```
+make bench
+```
+
+runs the benchmark in bench/ and rewrites reports/benchmark.md. It is a measurement, not a test, and CI does not run it.
+
 ## Tools
 
 We need ngspice 45, OpenSTA (`sta`), Yosys, the sky130A kit under $PDK_ROOT (default /opt/pdk), make, git and Python 3.11. The Python packages (jinja2, numpy, pytest) come from PyPI at the versions pinned in pyproject.toml.
@@ -101,20 +108,24 @@ We also need `signoff`, the project's sign-off command. `signoff run signoff/ulv
 
 ## Budget
 
-The setup and hold tables cost far more than the plan's estimate of 15 core-minutes a flip-flop at 1.8 V. To meet 3 ps the midpoint rounds grew the tables to between 5 by 6 and 15 by 8 points, each entry searched in two side states.
+Setup and hold dominate a flip-flop's cost. With plots destroyed, searches seeded from their neighbours and one reference capture per clock slew, they cost about a tenth of the 22,700 core-seconds that ulv_sdff_1's tables took with the first deck.
 
-| cell at tt_025C_1v80 | ngspice core-seconds logged | of which setup and hold tables | setup and hold tables written |
+| cell at tt_025C_1v80 | ngspice core-seconds, all stages | of which setup and hold tables | setup and hold tables written |
 |---|---|---|---|
-| ulv_sdff_1 | 23,400 | 22,700 | 12 of 12 |
-| ulv_sdff_iso_1 | 21,700 | 20,900 | 12 of 12 |
+| ulv_sdff_1 | 2,574 | 2,267 | 12 of 12 |
+| ulv_sdff_iso_1 | 3,106 | 2,800 | 10 of 12 |
+| sky130_fd_sc_hd__dfxtp_1 | 312 | 213 | 3 of 4 |
+| sky130_fd_sc_hd__sdfxtp_1 | 1,858 | 1,743 | 11 of 12 |
 
-The figures sum build/run/times.tsv over the runs of `python -m ifclockstudy characterise` and `check` at commits 7a26a6d and 24cc23d on 8 cores (no random draw). They include about 1,000 core-seconds of a midpoint round that was stopped and run again with a changed rule. The last whole run, `make study`, took 49 minutes on 8 cores. Delay, transition, pulse width and power take about 4 core-minutes a cell.
+The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `make study` with IFCLOCKSTUDY_JOBS=6 and `make kitref` with IFCLOCKSTUDY_JOBS=2, run side by side from empty build folders at commit 91f0ca2 on 8 cores (no random draw). The setup and hold tables are the pre-scan and the midpoint rounds. Characterise took 915 s of wall time for the two flip-flops and 1,108 s for the kit cells. The four tables left out stand on signoff/pending with their errors.
+
+reports/benchmark.md compares one table row run in one ngspice session with the same searches run one ngspice process per transient.
 
 ## CI sample
 
-CI cannot rebuild the setup and hold tables within 60 minutes on 2 cores, so it rebuilds a fixed sample and judges the rest afresh.
+CI rebuilds a fixed sample from scratch and reads the rest of the committed Liberty, which signoff simulates afresh.
 
-- ulv_sdff_1 at tt_025C_1v80 is rebuilt in every figure but setup and hold, and compared with libs/ through signoff's rebuilt check.
-- Its setup and hold tables are read from the committed libs/ Liberty (`--constraints-from`), so the rebuilt check compares them with themselves. The constraint gate still runs fresh searches at 4 points of each of them, and the unseen-point gate still judges the rebuilt delay tables.
+- ulv_sdff_1 at tt_025C_1v80 is rebuilt in every stage, its setup and hold tables included, and compared with libs/ through signoff's rebuilt check.
 - The committed ulv_sdff_iso_1 Liberty is read as it is. Signoff simulates it afresh, and the study run whose reports are committed gated it.
-- sky130_fd_sc_hd__dfxtp_1 and __clkbuf_1 are rebuilt at tt_025C_1v80 and compared with libs/. The committed sdfxtp_1 and clkbuf_8 Liberty is read as it is.
+- sky130_fd_sc_hd__dfxtp_1, setup and hold included, and __clkbuf_1 are rebuilt at tt_025C_1v80 and compared with libs/. The committed sdfxtp_1 and clkbuf_8 Liberty is read as it is.
+- CI prints each stage's wall time and the core-seconds per stage and cell.
