@@ -19,8 +19,8 @@ STEP_LIMIT = 24
 # 600 ps, ulv_sdff_1's CLK-to-Q with D falling at 18.7 ps was still 0.36 ps above its settled value, which
 # moved the 10% push-out, and so the setup, by 3 ps.
 LONG_OFFSET = 8
-# Half-width of the first bracket of a table search, around the previous search's result plus the
-# model's step between the two points.
+# Half-width of the first bracket of a table search, around the nearest earlier result of its deck plus
+# the model's step between the two points.
 BRACKET = 1e-12
 # Narrowest CLK pulse a pulse search draws. It peaks within 2% of mid-rail at any slew above 15 ps,
 # so a pass there points at a broken search set-up rather than at a short pulse width.

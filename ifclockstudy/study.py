@@ -576,7 +576,9 @@ def kitref_report(signoff_folder, run_note, out_path):
             if table in DELAY_KINDS:
                 errors.append((row["cell"], table, 100 * (own - kit) / kit))
             elif table.endswith("_constraint") and kind.startswith(("setup_", "hold_")):
-                constraints.setdefault((kind, table), []).append((own - kit, 100 * abs(own - kit) / abs(kit)))
+                # A kit hold of exactly zero has no relative error, and counts in ps only.
+                share = 100 * abs(own - kit) / abs(kit) if kit else None
+                constraints.setdefault((kind, table), []).append((own - kit, share))
             else:
                 raise RunError(f"{path}:{number}: unknown table {kind} {table}")
         if errors:
@@ -594,9 +596,11 @@ def kitref_report(signoff_folder, run_note, out_path):
                               f"{statistics.median(abs(e) for e in chosen):.1f} | {max(abs(e) for e in chosen):.1f} |")
         for (kind, table), found in sorted(constraints.items()):
             gaps = [g for g, _ in found]
+            shares = [p for _, p in found if p is not None]
             constraint.append(f"| {corner} | {kind} | {table} | {len(found)} | {statistics.median(gaps):.2f} | "
                               f"{statistics.median(abs(g) for g in gaps):.2f} | "
-                              f"{statistics.median(p for _, p in found):.1f} | {max(abs(g) for g in gaps):.2f} |")
+                              f"{f'{statistics.median(shares):.1f}' if shares else 'none'} | "
+                              f"{max(abs(g) for g in gaps):.2f} |")
     lines += ["## Delays and transitions", ""] + summary + ["", "### By arc kind", ""] + detail
     lines += ["", "## Constraints", ""]
     if len(constraint) > 2:

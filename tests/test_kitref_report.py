@@ -35,6 +35,21 @@ def test_constraints_by_timing_type_apart_from_the_delay_median(tmp_path):
     assert "kit_median_error_tt_025C_1v80_constraints_pct is 4.0" in text
 
 
+def test_a_kit_hold_of_zero_counts_in_ps_only(tmp_path):
+    (tmp_path / "models").mkdir()
+    (tmp_path / "models" / "reference.tt_025C_1v80.csv").write_text(
+        "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+        "cell_a,CLK-Q,rising_edge,cell_rise,0 0,110,100\n"
+        "cell_a,CLK-D,hold_rising,rise_constraint,0 0,5,0\n"
+        "cell_a,CLK-D,hold_rising,fall_constraint,0 0,-3,0\n"
+        "cell_a,CLK-D,hold_rising,fall_constraint,0 1,-9,-10\n")
+    study.kitref_report(tmp_path, "run note", tmp_path / "kitref.md")
+    text = (tmp_path / "kitref.md").read_text()
+    assert "| tt_025C_1v80 | hold_rising | rise_constraint | 1 | 5.00 | 5.00 | none | 5.00 |" in text
+    # -3 and +1 ps; only the second has a relative error, 10 percent
+    assert "| tt_025C_1v80 | hold_rising | fall_constraint | 2 | -1.00 | 2.00 | 10.0 | 3.00 |" in text
+
+
 @pytest.mark.parametrize("row", ["cell_a,A-X,combinational,cell_rise,0 0,fast,100",
                                  "cell_a,A-X,combinational,max_capacitance,0 0,1,1",
                                  "cell_a,A-X"])

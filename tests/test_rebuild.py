@@ -142,19 +142,25 @@ def alive(pid):
     return state != "Z"
 
 
-def test_sigterm_stops_workers_and_their_ngspice(tmp_path):
+def held_run(tmp_path, *cell_names):
+    """A characterise run whose first fake ngspice holds; returns it once that deck has started."""
     calls = tmp_path / "calls"
     calls.touch()
     environment = dict(os.environ, PATH=f"{FAKE}{os.pathsep}{os.environ['PATH']}", FAKE_NGSPICE_CALLS=str(calls),
                        FAKE_NGSPICE_HOLD="1", IFCLOCKSTUDY_BUILD=str(tmp_path / "build"), IFCLOCKSTUDY_JOBS="1",
                        PYTHONPATH=str(ROOT))
-    study_run = subprocess.Popen([sys.executable, "-m", "ifclockstudy", "characterise", "--cells", "ulv_sdff_1",
-                                  "ulv_sdff_iso_1"], cwd=tmp_path, env=environment, stdout=subprocess.PIPE,
-                                 stderr=subprocess.PIPE, text=True)
+    process = subprocess.Popen([sys.executable, "-m", "ifclockstudy", "characterise", "--cells", *cell_names],
+                               cwd=tmp_path, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True)
     for _ in range(600):
         if calls.read_text():
             break
         time.sleep(0.1)
+    return process, calls, environment
+
+
+def test_sigterm_stops_workers_and_their_ngspice(tmp_path):
+    study_run, calls, _ = held_run(tmp_path, "ulv_sdff_1", "ulv_sdff_iso_1")
     held = [line.split() for line in calls.read_text().splitlines()]
     assert len(held) == 1, "the held run never started"
 
@@ -175,18 +181,8 @@ def test_sigterm_stops_workers_and_their_ngspice(tmp_path):
 
 
 def test_a_second_run_in_the_same_build_folder_is_refused(tmp_path):
-    calls = tmp_path / "calls"
-    calls.touch()
-    environment = dict(os.environ, PATH=f"{FAKE}{os.pathsep}{os.environ['PATH']}", FAKE_NGSPICE_CALLS=str(calls),
-                       FAKE_NGSPICE_HOLD="1", IFCLOCKSTUDY_BUILD=str(tmp_path / "build"), IFCLOCKSTUDY_JOBS="1",
-                       PYTHONPATH=str(ROOT))
-    first = subprocess.Popen([sys.executable, "-m", "ifclockstudy", "characterise", "--cells", "ulv_sdff_1"],
-                             cwd=tmp_path, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    first, calls, environment = held_run(tmp_path, "ulv_sdff_1")
     try:
-        for _ in range(600):
-            if calls.read_text():
-                break
-            time.sleep(0.1)
         assert calls.read_text(), "the held run never started"
         second = subprocess.run([sys.executable, "-m", "ifclockstudy", "characterise", "--cells", "ulv_sdff_1"],
                                 cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=120)
