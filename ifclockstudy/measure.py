@@ -453,28 +453,55 @@ def constraint_tables(cell, corner, index, tmax):
             if table.get("done"):
                 continue
             values = grid_values(table)
-            missed, probes, errors = [], [], {}
+            missed, probes = [], []
             for x in midpoints(table["index_1"]):
                 for y in midpoints(table["index_2"]):
                     simulated = max(table["entries"][(x, y)]["states"])
-                    errors[(x, y)] = interpolate2(table["index_1"], table["index_2"], values, x, y) - simulated
-                    miss = abs(errors[(x, y)])
+                    miss = abs(interpolate2(table["index_1"], table["index_2"], values, x, y) - simulated)
                     probes.append([x, y, simulated, miss])
                     if miss > MIDPOINT_BOUND:
-                        missed.append((x, y, miss))
+                        missed.append((x, y))
             table["midpoints"] = [p[:3] for p in probes]
             table["rounds"].append(dict(size=[len(table["index_1"]), len(table["index_2"])],
                                         worst_midpoint=max(p[3] for p in probes), misses=len(missed)))
-            grown = False
-            judged_1, judged_2 = list(table["index_1"]), list(table["index_2"])
+            table["missed"] = missed if round_number < ROUND_LIMIT - 1 else []
 
             # Later rounds add points inside this grid, so each side state's own grid seeds them.
+            judged_1, judged_2 = list(table["index_1"]), list(table["index_2"])
             by_state = [[[table["entries"][(rs, cs)]["states"][s] for cs in judged_2] for rs in judged_1]
                         for s in range(len(table["spec"]["states"]))]
             table["seed"] = lambda rs, cs, s, i1=judged_1, i2=judged_2, v=by_state: interpolate2(i1, i2, v[s], rs, cs)
-            for x, y, _ in (missed if round_number < ROUND_LIMIT - 1 else []):
-                for axis in split_axes(*axis_shares(errors, x, y)):
+
+        # edge points of the missed cells
+        jobs = []
+        for name, table in tables.items():
+            missed = [] if table.get("done") else table["missed"]
+            table["wanted"] = sorted({edge for x, y in missed for edge in edge_points(table["index_2"], x, y)}
+                                     - set(table["entries"]))
+            for s, state in enumerate(table["spec"]["states"]):
+                rows = [search(cell, vdd, table["spec"]["pin"], table["spec"]["kind"], table["spec"]["edge"], state,
+                               rs, cs, table["seed"](rs, cs, s), BRACKET, chain=1, delay=delay)
+                        for rs, cs in table["wanted"]]
+                if rows:
+                    jobs.append((f"e{round_number}_{name}_s{s}", rows))
+        outcome = run_searches(f"edges{round_number}", cell, corner, jobs, tmax, load) if jobs else {}
+        for name, table in tables.items():
+            for s, _ in enumerate(table["spec"]["states"]):
+                for point, result in zip(table["wanted"], outcome.get(f"e{round_number}_{name}_s{s}", [])):
+                    entry = table["entries"].setdefault(point, dict(states=[], steps=0))
+                    entry["states"].append(result["value"])
+                    entry["steps"] += result["steps"]
+
+        # split each missed cell
+        for name, table in tables.items():
+            if table.get("done"):
+                continue
+            shares = [(x, y, edge_shares(table, x, y)) for x, y in table["missed"]]
+            grown = False
+            for x, y, along in shares:
+                for axis in split_axes(*along):
                     grown |= split(table, axis, x, y)
+            table["rounds"][-1]["edge_points"] = len(table["wanted"])
             table["done"] = not grown
 
     results = {}
@@ -488,13 +515,36 @@ def constraint_tables(cell, corner, index, tmax):
     return dict(tables=results, load=load)
 
 
+def edge_points(index_2, x, y):
+    """The two points halfway along index_1 on the index_2 lines that bound the cell centred at (x, y)."""
+    j = index_2.index(next(b for b in index_2 if b > y)) - 1
+    return [(x, index_2[j]), (x, index_2[j + 1])]
+
+
+def edge_shares(table, x, y):
+    """Each axis' share of the miss at the centre (x, y) of a cell, from its corners, its centre and its two
+    edge points (x, y0) and (x, y1). The centre's bilinear miss is exactly the mean index_1 miss along the
+    lines y0 and y1 plus the index_2 miss along the line x, so the two shares add up to it."""
+    i1, i2 = table["index_1"], table["index_2"]
+    i = i1.index(next(a for a in i1 if a > x)) - 1
+    j = i2.index(next(b for b in i2 if b > y)) - 1
+    corners = [(i1[i], i2[j]), (i1[i], i2[j + 1]), (i1[i + 1], i2[j]), (i1[i + 1], i2[j + 1])]
+    needed = corners + edge_points(i2, x, y) + [(x, y)]
+    lacking = [p for p in needed if len(table["entries"].get(p, {}).get("states", [])) != len(table["spec"]["states"])]
+    if lacking:
+        raise ValueError(f"no search result at {lacking[0]} to share the miss at ({x}, {y})")
+    f00, f01, f10, f11, edge_0, edge_1, centre = (max(table["entries"][p]["states"]) for p in needed)
+    along_1 = ((f00 + f10) / 2 - edge_0 + (f01 + f11) / 2 - edge_1) / 2
+    along_2 = (edge_0 + edge_1) / 2 - centre
+    return along_1, along_2
+
+
 def split_axes(along_1, along_2):
-    """The bent axis, and the other one too where it holds at least half as much of the error: halving one
-    axis of two equal shares leaves five eighths of the miss, and a crease where the side states swap
-    needs both."""
-    first = 1 if along_1 >= along_2 else 2
-    stronger, weaker = (along_1, along_2) if first == 1 else (along_2, along_1)
-    return [first, 3 - first] if weaker >= stronger / 2 else [first]
+    """The axis with the larger share, and the other one too where its own share would keep the halved cell
+    past half the bound."""
+    first = 1 if abs(along_1) >= abs(along_2) else 2
+    weaker = abs(along_2) if first == 1 else abs(along_1)
+    return [first, 3 - first] if weaker > MIDPOINT_BOUND / 2 else [first]
 
 
 def split(table, axis, x, y):
@@ -519,21 +569,6 @@ def write_rule(table):
     if not isinstance(worst, (int, float)) or worst != worst or worst < 0:
         raise ValueError(f"not a midpoint miss: {worst!r}")
     return worst <= MIDPOINT_BOUND, worst
-
-
-def axis_shares(errors, x, y):
-    """Each axis' share of the miss at midpoint (x, y), from the signed misses of all midpoints of the grid.
-
-    The other midpoints of its row share its index_1 interval, and those of its column its index_2
-    interval, so a bend along index_2 misses alike all down the column. The mean miss of the rest of the
-    row is the share of index_1, and that of the rest of the column the share of index_2. A lone miss, as
-    at a corner or where the side states swap, leaves both small, and both are split."""
-    if (x, y) not in errors:
-        raise ValueError(f"no midpoint miss at ({x}, {y})")
-    row = [miss for (a, b), miss in errors.items() if a == x and b != y]
-    column = [miss for (a, b), miss in errors.items() if b == y and a != x]
-    own = abs(errors[(x, y)])
-    return (abs(sum(row) / len(row)) if row else own, abs(sum(column) / len(column)) if column else own)
 
 
 def grid_values(table):

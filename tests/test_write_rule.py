@@ -112,39 +112,50 @@ def test_no_growth_when_both_axes_are_full_or_the_point_is_in(monkeypatch):
     assert not measure.split(table, 1, 1.5, 0.5)
 
 
-def test_both_axes_split_where_both_hold_a_large_share():
-    assert measure.split_axes(1.0, 0.2) == [1]
-    assert measure.split_axes(0.2, 1.0) == [2]
-    assert measure.split_axes(1.0, 0.5) == [1, 2]
-    assert measure.split_axes(0.5, 1.0) == [2, 1]
-    assert measure.split_axes(1.0, 0.49) == [1]
-    assert measure.split_axes(0.49, 1.0) == [2]
+def test_the_larger_share_splits_and_the_other_only_past_half_the_rule():
+    half = measure.MIDPOINT_BOUND / 2
+    assert measure.split_axes(2e-12, 0.2e-12) == [1]
+    assert measure.split_axes(0.2e-12, 2e-12) == [2]
+    assert measure.split_axes(2e-12, -1.01 * half) == [1, 2]
+    assert measure.split_axes(-1.01 * half, 2e-12) == [2, 1]
+    assert measure.split_axes(2e-12, 0.99 * half) == [1]
+    assert measure.split_axes(0.99 * half, -2e-12) == [2]
 
 
-def misses(rows, columns, miss):
-    return {(x, y): miss(x, y) for x in rows for y in columns}
+def cell(function, states=1):
+    """A table of one cell on [0, 1] by [0, 10] with its centre and both edge points simulated."""
+    points = [(0.0, 0.0), (0.0, 10.0), (1.0, 0.0), (1.0, 10.0), (0.5, 0.0), (0.5, 10.0), (0.5, 5.0)]
+    entries = {p: dict(states=[function(*p) - k * 1e-12 for k in range(states)]) for p in points}
+    return dict(index_1=[0.0, 1.0], index_2=[0.0, 10.0], entries=entries,
+                spec=dict(states=[{}] * states))
 
 
-def test_a_bend_along_one_axis_misses_down_its_row_or_column():
-    # a column interval that misses in every row is a bend along index_2, and a row that misses in every
-    # column one along index_1
-    along_2 = misses((0.5, 1.5, 2.5), (0.5, 1.5), lambda x, y: 2.0 if y == 0.5 else 0.1)
-    shares = measure.axis_shares(along_2, 1.5, 0.5)
-    assert shares[1] > 2 * shares[0] and measure.split_axes(*shares) == [2]
-    along_1 = misses((0.5, 1.5), (0.5, 1.5, 2.5), lambda x, y: 2.0 if x == 0.5 else 0.1)
-    shares = measure.axis_shares(along_1, 0.5, 1.5)
-    assert shares[0] > 2 * shares[1] and measure.split_axes(*shares) == [1]
+def test_a_bend_along_one_axis_is_that_axis_share():
+    along_1 = measure.edge_shares(cell(lambda x, y: 8e-12 * x * x + 0.1e-12 * y), 0.5, 5.0)
+    assert along_1 == (pytest.approx(2e-12), pytest.approx(0.0))
+    along_2 = measure.edge_shares(cell(lambda x, y: 8e-14 * y * y + 3e-12 * x), 0.5, 5.0)
+    assert along_2 == (pytest.approx(0.0, abs=1e-24), pytest.approx(2e-12))
 
 
-def test_a_lone_miss_splits_both_axes():
-    lone = misses((0.5, 1.5, 2.5), (0.5, 1.5, 2.5), lambda x, y: 3.0 if (x, y) == (1.5, 1.5) else 0.0)
-    assert measure.axis_shares(lone, 1.5, 1.5) == (0.0, 0.0)
-    assert measure.split_axes(*measure.axis_shares(lone, 1.5, 1.5)) == [1, 2]
-    assert measure.axis_shares({(0.5, 0.5): -2.0}, 0.5, 0.5) == (2.0, 2.0)
+def test_the_shares_add_up_to_the_centre_miss():
+    bent = cell(lambda x, y: 1e-12 * abs(x - 0.3) * (1 + y) + 2e-12 * min(y, 4.0), states=2)
+    values = [[max(bent["entries"][(x, y)]["states"]) for y in (0.0, 10.0)] for x in (0.0, 1.0)]
+    miss = measure.interpolate2([0.0, 1.0], [0.0, 10.0], values, 0.5, 5.0) - max(bent["entries"][(0.5, 5.0)]["states"])
+    assert sum(measure.edge_shares(bent, 0.5, 5.0)) == pytest.approx(miss)
+    assert all(abs(share) > 0.1e-12 for share in measure.edge_shares(bent, 0.5, 5.0))
 
 
-def test_a_midpoint_outside_the_grid_fails():
+def test_a_missing_edge_point_or_side_state_fails():
+    lacking = cell(lambda x, y: 0.0)
+    del lacking["entries"][(0.5, 10.0)]
     with pytest.raises(ValueError):
-        measure.axis_shares(misses((0.5,), (0.5,), lambda x, y: 1.0), 1.5, 0.5)
+        measure.edge_shares(lacking, 0.5, 5.0)
+    one_state = cell(lambda x, y: 0.0)
+    one_state["spec"]["states"] = [{}, {}]
     with pytest.raises(ValueError):
-        measure.axis_shares({}, 0.5, 0.5)
+        measure.edge_shares(one_state, 0.5, 5.0)
+
+
+def test_edge_points_lie_on_the_lines_that_bound_the_cell():
+    assert measure.edge_points([0.0, 1.0, 3.0, 7.0], 0.25, 5.0) == [(0.25, 3.0), (0.25, 7.0)]
+    assert measure.edge_points([0.0, 1.0, 3.0, 7.0], 0.25, 0.5) == [(0.25, 0.0), (0.25, 1.0)]

@@ -36,7 +36,8 @@ Each setup and hold table and each side state is one deck, and every search in i
 - The long-offset capture puts the data ramp 8 times the cell's CLK-to-Q plus Q transition (from the pre-run) ahead of the clock. It runs once for each clock slew in a deck, and later searches with that slew take its CLK-to-Q.
 - A search starts from the nearest result already found in its deck, plus the step between the two points that the model predicts. The model is the pre-scan in the first round and the side state's own table in later ones. The first bracket is 1 ps either side, doubled until a pass and a fail are both simulated, and bisection then closes it to 0.25 ps within 24 steps.
 - The deck runs `destroy all` after reading each transient, and sets the stored levels once, in its netlist, so it never resets.
-- Tables start from the pre-scan's points. Where a midpoint of the grid misses its bilinear value by more than half the constraint bound, the round adds a row or column through it, up to 15 points per axis and 5 rounds. The axis is the one whose other midpoints, down the same row or column, miss alike, and both axes where neither does.
+- Tables start from the pre-scan's points. Where a midpoint of the grid misses its bilinear value by more than half the constraint bound, the round adds a row or column through it, up to 15 points per axis and 5 rounds.
+- The axis comes from two more searches, at the missed cell's edge points halfway along index_1. The centre's miss is the mean index_1 miss along the cell's two index_2 lines plus the index_2 miss halfway between them, so each axis' share is measured. The larger share splits, and the other one too where it exceeds a quarter of the bound.
 - Only the new rows and columns are searched in the next round.
 
 ## Kit reference library
