@@ -22,3 +22,9 @@ V{{ pin }} {{ pin|lower }} 0 {{ '{' }}{{ pin }}_v0{{ '}' }}
 
 {% endif %}
 {% endmacro %}
+{# One step of a source, drawn in the control block. The times reach alter as a composed vector, because
+   $& substitution keeps only 6 significant digits, a 1 ps grid at 100 ns. #}
+{% macro step(source, level0, start, finish, level1) %}
+compose {{ source }}_pwl values 0 {{ level0 }} {{ start }} {{ level0 }} {{ finish }} {{ level1 }}
+alter @v{{ source }}[pwl] = {{ source }}_pwl
+{% endmacro %}

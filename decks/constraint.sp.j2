@@ -138,12 +138,13 @@ while k < {{ searches|length }}
         let cb = lead + rs / 1.2
         let cc = lead + pw - rs / 1.2
         let cd = lead + pw + rs / 1.2
-        alter @v{{ related|lower }}[pwl] = [ 0 $&clock0 $&ca $&clock0 $&cb $&clock1 $&cc $&clock1 $&cd $&clock0 ]
+        compose {{ related|lower }}_pwl values 0 clock0 ca clock0 cb clock1 cc clock1 cd clock0
+        alter @v{{ related|lower }}[pwl] = {{ related|lower }}_pwl
       end
       let da = tdata - cs / 1.2
       let db = tdata + cs / 1.2
 {% for pin in pins %}
-      alter @v{{ pin|lower }}[pwl] = [ 0 $&{{ pin }}_v0 $&da $&{{ pin }}_v0 $&db $&{{ pin }}_v1 ]
+{{ src.step(pin|lower, pin ~ "_v0", "da", "db", pin ~ "_v1")|trim|indent(6, true) }}
 {% endfor %}
       let tstop = tend + {{ (2 * tmax)|spice }}
       tran {{ tmax|spice }} $&tstop 0 {{ tmax|spice }}

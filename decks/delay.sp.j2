@@ -33,7 +33,7 @@ while k < {{ points|length }}
   let load = loads[k]
   let tstart = {{ lead|spice }} - slew / 1.2
   let tfinish = {{ lead|spice }} + slew / 1.2
-  alter @v{{ related|lower }}[pwl] = [ 0 {{ (0 if edge.input == 'rise' else vdd)|spice }} $&tstart {{ (0 if edge.input == 'rise' else vdd)|spice }} $&tfinish {{ (vdd if edge.input == 'rise' else 0)|spice }} ]
+{{ src.step(related|lower, (0 if edge.input == 'rise' else vdd)|spice, "tstart", "tfinish", (vdd if edge.input == 'rise' else 0)|spice)|trim|indent(2, true) }}
   alter cload = $&load
   let tend = {{ lead|spice }} + windows[k]
 

@@ -29,7 +29,7 @@ while k < {{ items|length }}
 {% for pin in pins %}
   let v0 = c_{{ pin }}_v0[k]
   let v1 = c_{{ pin }}_v1[k]
-  alter @v{{ pin|lower }}[pwl] = [ 0 $&v0 $&ta $&v0 $&tb $&v1 ]
+{{ src.step(pin|lower, "v0", "ta", "tb", "v1")|trim|indent(2, true) }}
 {% endfor %}
   let tstop = tend + {{ (2 * tmax)|spice }}
   tran {{ tmax|spice }} $&tstop 0 {{ tmax|spice }}

@@ -251,3 +251,36 @@ def test_entry_outside_the_index_is_refused():
         committed_entry("rise_constraint", 0.136)
     with pytest.raises(KeyError):
         committed_entry("rise_transition", 0.135)
+
+
+# EDGE PRECISION
+
+ROUND = 123.456e-9
+SHIFT = 0.3e-12
+EDGE_RAMP = 100e-12
+# meas returns 7 significant digits, 0.1 ps at 123 ns
+CROSS_RESOLUTION = 0.1e-12
+
+
+@pytest.fixture(scope="module")
+def crossings(tmp_path_factory):
+    cases = [dict(start=ROUND + shift, ramp=EDGE_RAMP, substituted=substituted)
+             for substituted in (False, True) for shift in (0.0, SHIFT)]
+    text = ENVIRONMENT.get_template("edge_precision.sp.j2").render(cases=cases, vdd=VDD, step=10e-12)
+    figures = simulate(text, tmp_path_factory.mktemp("precision"), [f"cross_{k}" for k in range(len(cases))])
+    return [figures[f"cross_{k}"] for k in range(len(cases))]
+
+
+def test_an_edge_drawn_by_the_deck_macro_moves_by_a_fraction_of_a_picosecond(crossings):
+    assert crossings[1] - crossings[0] == pytest.approx(SHIFT, abs=CROSS_RESOLUTION)
+    assert crossings[0] == pytest.approx(ROUND + EDGE_RAMP / 2, abs=CROSS_RESOLUTION)
+
+
+def test_substituted_times_lose_the_shift(crossings):
+    assert abs(crossings[3] - crossings[2]) < CROSS_RESOLUTION
+
+
+def test_no_deck_draws_a_source_from_substituted_times():
+    drawn = [f"{path.name}: {line.strip()}" for path in sorted(runner.DECKS.glob("*.j2"))
+             for line in path.read_text().splitlines() if "[pwl]" in line and "$&" in line]
+    assert drawn == []
