@@ -58,10 +58,12 @@ def fixed_row():
     related = table["index_1"][0] / NS
     points = [(related, y / NS) for y in table["index_2"]]
     seeds = [v / NS for v in table["values"][0]]
-    vdd = corners.parse(CORNER).vdd
+    corner = corners.parse(CORNER)
+    guess = measure.probe([CELL], corner)[CELL]
     decks = []
     for state in measure.constraint_states(cell, PIN):
-        rows = [measure.search(cell, vdd, PIN, KIND, EDGE, state, rs, cs, seed, measure.BRACKET, chain=1)
+        rows = [measure.search(cell, corner.vdd, PIN, KIND, EDGE, state, rs, cs, seed, measure.BRACKET, guess,
+                               chain=1)
                 for (rs, cs), seed in zip(points, seeds)]
         decks.append((state, rows))
     return cell, decks

@@ -27,22 +27,29 @@ def write_timestep(result, report_folder):
     sections = report.read_text().split("\n## ") if report.is_file() else []
     kept = [s for s in sections[1:] if not s.startswith(result["corner"])]
     body = [f"{result['corner']}", "",
-            f"Run `{run['command']}` at commit {run['commit']}, on {result['cell']}, seed {run['seed']}.", "",
-            "| deck kind | step (ps) | figures (ps, or fJ for energy) | moved by at half the step | settled |",
-            "|---|---|---|---|---|"]
+            f"Run `{run['command']}` at commit {run['commit']}, on {result['cell']}, seed {run['seed']}. "
+            f"The probe's CLK-to-Q was {result['guess'] * 1e12:.4g} ps.", "",
+            "| deck kind | step (ps) | figures (ps, or fJ for energy) | moved by at half the step "
+            "| three standard deviations of the repeats (ps) | settled |",
+            "|---|---|---|---|---|---|"]
     for kind in timestep.KINDS:
         for row in result["figures"][kind]:
             scale = 1e15 if kind == "power" else 1e12
             shown = ", ".join(f"{name} {value * scale:.3f}" for name, value in row["figures"].items())
             moved = ", ".join(f"{value * scale:.3f}" for value in row.get("moves", {}).values()) or "last step"
+            spreads = ", ".join(f"{name[7:]} {value * 1e12:.3f}" for name, value in row["spreads"].items()) or "not run"
             mark = "yes" if row.get("settled") else "no"
             chosen = " (chosen)" if row["step"] == result["chosen"][kind] else ""
-            body.append(f"| {kind} | {row['step'] * 1e12:.4g}{chosen} | {shown} | {moved} | {mark} |")
+            body.append(f"| {kind} | {row['step'] * 1e12:.4g}{chosen} | {shown} | {moved} | {spreads} | {mark} |")
     body.append("")
     head = ["# Time-step halving test", "",
-            "For each deck kind we halve the absolute maximum step from half the first guess of CLK-to-Q "
-            "until the figure moves by less than a tenth of its bound when the step is halved once more. "
+            "For each deck kind we halve the absolute maximum step from half the CLK-to-Q that the probe "
+            "measures until the figure moves by less than a tenth of its bound when the step is halved once more. "
             "The bounds are 5% or 2 ps for delay and transition, 3 ps for setup, and a factor of 1.35 for energy. "
+            f"Each setup search is repeated {timestep.REPEATS} times with its edges shifted by a further "
+            f"1/{timestep.REPEATS} of the step, and a constraint step settles only where three standard deviations "
+            f"of the repeats lie under {timestep.SPREAD_BOUND * 1e12:.1f} ps. A section whose table has no column "
+            "for the repeats was run before they were added, and its figures come from one search each. "
             "The coarser step of the first settled pair is written to decks/timestep.toml.", ""]
     report_folder.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(head) + "\n## " + "\n## ".join(sorted(kept + ["\n".join(body)])))

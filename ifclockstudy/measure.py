@@ -5,10 +5,6 @@ from . import cells, corners, runner
 from .tables import choose_points, interpolate1, interpolate2, midpoints
 from .spiceout import RunError
 
-# First guess of a flip-flop's CLK-to-Q at each supply. It sizes the pre-run's windows and
-# steps only; every figure written comes from the runs that follow.
-UNIT = {1.80: 150e-12, 1.28: 1.5e-9, 0.60: 100e-9}
-
 SLEW_POINTS = 7
 LOAD_POINTS = 7
 LIGHT_LOAD = 0.5e-15
@@ -25,13 +21,6 @@ BRACKET = 1e-12
 # Narrowest CLK pulse a pulse search draws. It peaks within 2% of mid-rail at any slew above 15 ps,
 # so a pass there points at a broken search set-up rather than at a short pulse width.
 PULSE_FLOOR = 1e-12
-
-
-def unit(vdd):
-    for supply, value in UNIT.items():
-        if abs(supply - vdd) < 1e-6:
-            return value
-    raise KeyError(f"no first guess of CLK-to-Q at {vdd} V")
 
 
 def geometric(first, last, count):
@@ -105,10 +94,45 @@ def window(slew, load, estimate):
 
 # PRE-RUN
 
+# The probe's window starts at PROBE_START and grows fourfold up to PROBE_LIMIT times, so it reaches
+# 13 ms, past any cell that works at 0.15 V.
+PROBE_START = 50e-12
+PROBE_LIMIT = 14
+PROBE_POINTS = 400
+PROBE_RAMP = 1e-12
+
+
+def probe(cell_names, corner):
+    """CLK-to-Q, or a buffer's delay, of each cell at the light load after a 1 ps edge. The slowest is the
+    corner's first guess, which sizes the pre-run's windows and steps and the halving test's first step."""
+    vdd = corner.vdd
+    runs = []
+    for name in cell_names:
+        cell = cells.get(name)
+        edges = clock_edges(cell, vdd, state=first_states(cell) if cell.sequential else None)
+        static = [p for p in cell.inputs if p != related(cell)]
+        context = dict(base_context(cell, f"probe {cell.name}"), related=related(cell), static=static,
+                       output=cell.outputs[0], load=LIGHT_LOAD, edges=edges, start=PROBE_START,
+                       limit=PROBE_LIMIT, points=PROBE_POINTS, ramp=PROBE_RAMP)
+        expect = [f"unsettled_{edge['name']}" for edge in edges]
+        runs.append(runner.Run("probe", cell.name, corner.name, "probe", "probe.sp.j2", context, expect))
+    found = {}
+    for run, figures in zip(runs, runner.run_all(runs)):
+        for edge in run.context["edges"]:
+            if figures[f"unsettled_{edge['name']}"] != 0:
+                raise RunError(f"{run.folder}: {run.cell} did not switch within {PROBE_LIMIT} widenings")
+        delays = [figures.get(f"delay_{edge['name']}") for edge in run.context["edges"]]
+        if None in delays:
+            raise RunError(f"{run.folder}: a settled edge printed no delay")
+        found[run.cell] = max(delays)
+    return found
+
+
 def prerun(cell_names, corner, tmax):
     """Light and heavy load delay and transition of the library's own outputs."""
     vdd = corner.vdd
-    guess = unit(vdd)
+    probed = probe(cell_names, corner)
+    guess = max(probed.values())
     seen = {}
     for attempt in range(2):
         runs = []
@@ -135,7 +159,7 @@ def prerun(cell_names, corner, tmax):
     heaviest = max(cells.get(n).max_capacitance for n in cell_names)
     loads = [rounded(c * 1e12) * 1e-12 for c in geometric(LIGHT_LOAD, heaviest, LOAD_POINTS)]
     outputs = [dict(cell=c, load=l, **v) for (c, l), v in sorted(seen.items())]
-    return dict(corner=corner.name, slews=slews, loads=loads, outputs=outputs)
+    return dict(corner=corner.name, slews=slews, loads=loads, outputs=outputs, guess=guess, probe=probed)
 
 
 def estimator(index, cell_name):
@@ -153,7 +177,7 @@ def delay_tables(cell, corner, index, tmax):
     vdd = corner.vdd
     slews, loads = index["slews"], index["loads"]
     estimate = estimator(index, cell.name)
-    lead = max(slews) / 1.2 + unit(vdd) / 2
+    lead = max(slews) / 1.2 + index["guess"] / 2
 
     # side states
     corners_ = [(slews[0], loads[0]), (slews[-1], loads[-1])]
@@ -206,7 +230,7 @@ def direct_delays(cell, corner, index, tmax, state, points, name="unseen"):
     """Delay and transition at arbitrary points, both edges, in the side states of the tables."""
     vdd = corner.vdd
     estimate = estimator(index, cell.name)
-    lead = max(max(index["slews"]), max(p[0] for p in points)) / 1.2 + unit(vdd) / 2
+    lead = max(max(index["slews"]), max(p[0] for p in points)) / 1.2 + index["guess"] / 2
     deck_points = [dict(slew=s, load=c, window=window(s, c, estimate)) for s, c in points]
     edges = clock_edges(cell, vdd, state=state)
     run = delay_run("check", cell, corner, name, deck_points, edges, tmax, lead)
@@ -237,10 +261,10 @@ def constraint_states(cell, pin):
     return states
 
 
-def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, seed, width, chain=1, delay=None):
+def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, seed, width, guess, chain=1,
+           delay=None):
     """One search row; delay, CLK-to-Q plus Q transition at the load, sizes the capture window and the
-    reference offset, and is the first guess of CLK-to-Q where the pre-run has not measured it."""
-    guess = unit(vdd)
+    reference offset, and the corner's first guess stands in for it where the pre-run has not measured it."""
     delay = delay or guess
     new = 1 if edge == "rise" else 0
     before = cell.next_value(dict(levels, **{pin: 1 - new}))
@@ -266,11 +290,10 @@ def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, s
     return row
 
 
-def pulse_search(cell, vdd, high, value, related_slew, seed, width, chain=1):
+def pulse_search(cell, vdd, high, value, related_slew, seed, width, guess, chain=1):
     """A CLK pulse after which the stored value must be new; high pulses open the slave, low ones the master."""
     if not related_slew > 0:
         raise ValueError(f"{cell.name}: a pulse search needs a positive CLK slew, not {related_slew}")
-    guess = unit(vdd)
     state = cell.side_states(value)[0]
     row = dict(related_slew=related_slew, constrained_slew=related_slew, sign=0, expect=value,
                settle=guess / 2, window=4 * guess, push=0, xmin=PULSE_FLOOR,
@@ -378,15 +401,16 @@ def spec_name(spec):
     return f"{spec['pin']}_{spec['kind']}_{spec['edge']}"
 
 
-def first_seed(kind, vdd):
-    return 0.3 * unit(vdd) if kind == "setup" else 0.0
+def first_seed(kind, guess):
+    return 0.3 * guess if kind == "setup" else 0.0
 
 
 def constraint_tables(cell, corner, index, tmax):
     vdd = corner.vdd
     slews = index["slews"]
     load = index["loads"][len(index["loads"]) // 2]
-    wide, narrow = 0.1 * unit(vdd), 0.02 * unit(vdd)
+    guess = index["guess"]
+    wide, narrow = 0.1 * guess, 0.02 * guess
     delay = estimator(index, cell.name)(load)
     middle = len(slews) // 2
     specs = constraint_specs(cell)
@@ -400,8 +424,8 @@ def constraint_tables(cell, corner, index, tmax):
             for k, slew in enumerate(slews):
                 rs, cs = (slew, slews[middle]) if axis == "related" else (slews[middle], slew)
                 rows.append(search(cell, vdd, spec["pin"], spec["kind"], spec["edge"], state, rs, cs,
-                                   first_seed(spec["kind"], vdd), wide if k == 0 else narrow, chain=int(k > 0),
-                                   delay=delay))
+                                   first_seed(spec["kind"], guess), wide if k == 0 else narrow, guess,
+                                   chain=int(k > 0), delay=delay))
             jobs.append((f"prescan_{spec_name(spec)}_{axis}", rows))
     prescan = run_searches("prescan", cell, corner, jobs, tmax, load)
 
@@ -433,7 +457,7 @@ def constraint_tables(cell, corner, index, tmax):
             table["wanted"] = [p for p in grid + centres if p not in table["entries"]]
             for s, state in enumerate(table["spec"]["states"]):
                 rows = [search(cell, vdd, table["spec"]["pin"], table["spec"]["kind"], table["spec"]["edge"], state,
-                               rs, cs, table["seed"](rs, cs, s), BRACKET, chain=1, delay=delay)
+                               rs, cs, table["seed"](rs, cs, s), BRACKET, guess, chain=1, delay=delay)
                         for rs, cs in table["wanted"]]
                 if rows:
                     jobs.append((f"r{round_number}_{name}_s{s}", rows))
@@ -480,7 +504,7 @@ def constraint_tables(cell, corner, index, tmax):
                                      - set(table["entries"]))
             for s, state in enumerate(table["spec"]["states"]):
                 rows = [search(cell, vdd, table["spec"]["pin"], table["spec"]["kind"], table["spec"]["edge"], state,
-                               rs, cs, table["seed"](rs, cs, s), BRACKET, chain=1, delay=delay)
+                               rs, cs, table["seed"](rs, cs, s), BRACKET, guess, chain=1, delay=delay)
                         for rs, cs in table["wanted"]]
                 if rows:
                     jobs.append((f"e{round_number}_{name}_s{s}", rows))
@@ -575,7 +599,7 @@ def grid_values(table):
     return [[max(table["entries"][(rs, cs)]["states"]) for cs in table["index_2"]] for rs in table["index_1"]]
 
 
-def direct_constraints(cell, corner, load, tmax, requests, delay=None):
+def direct_constraints(cell, corner, load, tmax, requests, guess, delay=None):
     """Fresh searches at given points in every state, seeded from nothing a table holds.
 
     requests maps a name to (spec, points); all decks go to the pool at once."""
@@ -584,7 +608,7 @@ def direct_constraints(cell, corner, load, tmax, requests, delay=None):
     for name, (spec, points) in requests.items():
         for s, state in enumerate(spec["states"]):
             rows = [search(cell, vdd, spec["pin"], spec["kind"], spec["edge"], state, rs, cs,
-                           first_seed(spec["kind"], vdd), 0.1 * unit(vdd), chain=0, delay=delay)
+                           first_seed(spec["kind"], guess), 0.1 * guess, guess, chain=0, delay=delay)
                     for rs, cs in points]
             jobs.append((f"{name}_s{s}", rows))
     outcome = run_searches("check", cell, corner, jobs, tmax, load)
@@ -599,11 +623,12 @@ def pulse_tables(cell, corner, index, tmax):
     vdd = corner.vdd
     slews = index["slews"]
     load = index["loads"][len(index["loads"]) // 2]
+    guess = index["guess"]
     jobs = []
     for high in (True, False):
         for value in (0, 1):
-            rows = [pulse_search(cell, vdd, high, value, slew, 0.5 * unit(vdd) + slew / 0.6,
-                                 0.1 * unit(vdd) if k == 0 else 0.02 * unit(vdd), chain=int(k > 0))
+            rows = [pulse_search(cell, vdd, high, value, slew, 0.5 * guess + slew / 0.6,
+                                 0.1 * guess if k == 0 else 0.02 * guess, guess, chain=int(k > 0))
                     for k, slew in enumerate(slews)]
             jobs.append((f"pulse_{'high' if high else 'low'}_{value}", rows))
     outcome = run_searches("pulse", cell, corner, jobs, tmax, load)
@@ -622,8 +647,7 @@ def when(levels):
     return "&".join(name if value else f"!{name}" for name, value in levels.items())
 
 
-def power_item(cell, vdd, levels, switching, edge, slew, master, slave, duration):
-    guess = unit(vdd)
+def power_item(cell, vdd, levels, switching, edge, slew, master, slave, duration, guess):
     item = dict(event=int(switching is not None), slew=slew, time=guess / 2 + slew / 1.2,
                 end=guess / 2 + slew / 0.6 + duration)
     for pin in cell.inputs:
@@ -636,11 +660,10 @@ def power_item(cell, vdd, levels, switching, edge, slew, master, slave, duration
     return item
 
 
-def power_items(cell, vdd, slews):
+def power_items(cell, vdd, slews, guess):
     """Leakage in every input and stored state, and each input's edges that leave Q alone."""
     if not cell.sequential:
-        return buffer_power_items(cell, vdd, slews)
-    guess = unit(vdd)
+        return buffer_power_items(cell, vdd, slews, guess)
     items, labels = [], []
 
     # leakage states
@@ -648,7 +671,7 @@ def power_items(cell, vdd, slews):
         levels = dict(zip(cell.inputs, bits[:-1]))
         stored = bits[-1]
         master = stored if levels[cell.clock] else cell.next_value(levels)
-        items.append(power_item(cell, vdd, levels, None, None, slews[0], master, stored, 20 * guess))
+        items.append(power_item(cell, vdd, levels, None, None, slews[0], master, stored, 20 * guess, guess))
         labels.append(dict(kind="leakage", when=when(dict(levels, **{cell.outputs[0]: stored})),
                            levels=levels, output=stored))
 
@@ -657,7 +680,7 @@ def power_items(cell, vdd, slews):
     for edge in ("rise", "fall"):
         for slew in slews:
             levels[cell.clock] = 0 if edge == "rise" else 1
-            items.append(power_item(cell, vdd, levels, cell.clock, edge, slew, 0, 0, 4 * guess))
+            items.append(power_item(cell, vdd, levels, cell.clock, edge, slew, 0, 0, 4 * guess, guess))
             labels.append(dict(kind="event", pin=cell.clock, when="", edge=edge, slew=slew, output=0))
 
     # data edges with the clock low and high
@@ -668,24 +691,24 @@ def power_items(cell, vdd, slews):
                 for slew in slews:
                     levels = dict(state, **{cell.clock: clock, pin: 0 if edge == "rise" else 1})
                     master = 0 if clock else cell.next_value(levels)
-                    items.append(power_item(cell, vdd, levels, pin, edge, slew, master, 0, 4 * guess))
+                    items.append(power_item(cell, vdd, levels, pin, edge, slew, master, 0, 4 * guess, guess))
                     labels.append(dict(kind="event", pin=pin, when=cell.clock if clock else f"!{cell.clock}",
                                        edge=edge, slew=slew, output=0))
     return items, labels
 
 
-def buffer_power_items(cell, vdd, slews):
+def buffer_power_items(cell, vdd, slews, guess):
     """A buffer's two leakage states, and its input edges for the pin charge; the arc's energy comes
     from the delay decks."""
-    guess = unit(vdd)
     pin = cell.inputs[0]
     items, labels = [], []
     for level in (0, 1):
-        items.append(power_item(cell, vdd, {pin: level}, None, None, slews[0], 0, 0, 20 * guess))
+        items.append(power_item(cell, vdd, {pin: level}, None, None, slews[0], 0, 0, 20 * guess, guess))
         labels.append(dict(kind="leakage", when=when({pin: level}), levels={pin: level}, output=level))
     for edge in ("rise", "fall"):
         for slew in slews:
-            items.append(power_item(cell, vdd, {pin: 0 if edge == "rise" else 1}, pin, edge, slew, 0, 0, 4 * guess))
+            items.append(power_item(cell, vdd, {pin: 0 if edge == "rise" else 1}, pin, edge, slew, 0, 0, 4 * guess,
+                                    guess))
             labels.append(dict(kind="arc", pin=pin, when="", edge=edge, slew=slew, output=int(edge == "rise")))
     return items, labels
 
@@ -694,7 +717,7 @@ def power_tables(cell, corner, index, tmax):
     vdd = corner.vdd
     slews = index["slews"]
     load = index["loads"][0]
-    items, labels = power_items(cell, vdd, slews)
+    items, labels = power_items(cell, vdd, slews, index["guess"])
     columns = list(items[0])
     groups = {"leakage": [], "events": []}
     for item, label in zip(items, labels):

@@ -245,7 +245,7 @@ def check(corner_name, cell_names):
             spec = dict(pin=table["pin"], kind=table["kind"], edge=table["edge"], states=table["states"])
             requests[f"direct_{name_}"] = (spec, gates.constraint_points(table["index_1"], table["index_2"]))
         load = (measured["constraints"] or {}).get("load")
-        values = measure.direct_constraints(cell, corner, load, tmax["constraint"], requests,
+        values = measure.direct_constraints(cell, corner, load, tmax["constraint"], requests, index["guess"],
                                             measure.estimator(index, name)(load)) if requests else {}
         found = {}
         for name_, table in constraint_tables.items():

@@ -1,14 +1,27 @@
 from . import cells, corners, measure, runner
 from .spiceout import RunError
 
+import statistics
+
 HALVINGS = 8
 KINDS = ("delay", "constraint", "power")
 SEARCH_TOLERANCE = 0.02e-12
+# Each setup search is repeated with every edge shifted by a further share of the maximum step, and a
+# step settles only where three standard deviations of the repeats lie within SPREAD_BOUND.
+REPEATS = 6
+SPREAD_BOUND = 1.5e-12
 
 
-def candidates(vdd):
-    first = measure.unit(vdd) / 2
+def candidates(guess):
+    first = guess / 2
     return [first / 2 ** k for k in range(HALVINGS)]
+
+
+def spread(values):
+    """Three standard deviations of repeated search results."""
+    if len(values) < 2 or any(v != v for v in values):
+        raise ValueError(f"not a set of repeated results: {values}")
+    return 3 * statistics.stdev(values)
 
 
 def tenth_of_bound(kind, figure, value):
@@ -19,15 +32,15 @@ def tenth_of_bound(kind, figure, value):
     return 0.1 * 0.35 * abs(value)
 
 
-def runs_for(cell, corner, kind, step, number):
+def runs_for(cell, corner, kind, step, number, guess):
     vdd = corner.vdd
-    fast, slow = measure.unit(vdd) / 5, 7 * measure.unit(vdd)
+    fast, slow = guess / 5, 7 * guess
     name = f"{kind}_{number}"
     if kind == "delay":
-        points = [dict(slew=fast, load=measure.LIGHT_LOAD, window=4 * measure.unit(vdd)),
-                  dict(slew=slow, load=cell.max_capacitance, window=slow + 12 * measure.unit(vdd))]
+        points = [dict(slew=fast, load=measure.LIGHT_LOAD, window=4 * guess),
+                  dict(slew=slow, load=cell.max_capacitance, window=slow + 12 * guess)]
         edges = measure.clock_edges(cell, vdd, state=measure.first_states(cell))
-        run = measure.delay_run("timestep", cell, corner, name, points, edges, step, slow / 1.2 + measure.unit(vdd) / 2)
+        run = measure.delay_run("timestep", cell, corner, name, points, edges, step, slow / 1.2 + guess / 2)
 
         def read(figures):
             return {f"{figure}_{edge['name']}_{label}": figures[f"{figure}_{edge['name']}_{k}"]
@@ -35,23 +48,31 @@ def runs_for(cell, corner, kind, step, number):
                     for figure in ("delay", "transition")}
     elif kind == "constraint":
         state = measure.constraint_states(cell, "D")[0]
-        rows = [measure.search(cell, vdd, "D", "setup", "rise", state, slew, slew,
-                               measure.first_seed("setup", vdd), 0.1 * measure.unit(vdd), chain=0)
-                for slew in (fast, slow)]
-        # the slow clock ramp runs on past the reference capture, so the window waits for its end
-        for row in rows:
-            row["window"] += row["related_slew"] / 1.2
+        rows = []
+        for slew in (fast, slow):
+            for repeat in range(REPEATS):
+                row = measure.search(cell, vdd, "D", "setup", "rise", state, slew, slew,
+                                     measure.first_seed("setup", guess), 0.1 * guess, guess, chain=0)
+                row["settle"] += repeat * step / REPEATS
+                # the slow clock ramp runs on past the reference capture, so the window waits for its end
+                row["window"] += row["related_slew"] / 1.2
+                rows.append(row)
         run = measure.constraint_run("timestep", cell, corner, name, rows, step, measure.LIGHT_LOAD,
                                      tolerance=SEARCH_TOLERANCE)
 
         def read(figures):
-            if figures["failed_0"] != 0 or figures["failed_1"] != 0:
-                raise RunError(f"{run.folder}: the setup search failed")
-            return {"setup_D_rise_fast": figures["result_0"], "setup_D_rise_slow": figures["result_1"]}
+            if any(figures[f"failed_{k}"] != 0 for k in range(len(rows))):
+                raise RunError(f"{run.folder}: a setup search failed")
+            found = {}
+            for number_, label in enumerate(("fast", "slow")):
+                results = [figures[f"result_{number_ * REPEATS + r}"] for r in range(REPEATS)]
+                found[f"setup_D_rise_{label}"] = results[0]
+                found[f"spread_{label}"] = spread(results)
+            return found
     else:
         levels = dict(measure.constraint_states(cell, "D")[0], CLK=0, D=0)
         items = [measure.power_item(cell, vdd, levels, "D", "rise", slew, cell.next_value(levels), 0,
-                                    4 * measure.unit(vdd)) for slew in (fast, slow)]
+                                    4 * guess, guess) for slew in (fast, slow)]
         context = dict(measure.base_context(cell, f"timestep {name}"), pins=list(cell.inputs),
                        output=cell.outputs[0], load=measure.LIGHT_LOAD, columns=list(items[0]), items=items,
                        tmax=step)
@@ -65,23 +86,28 @@ def runs_for(cell, corner, kind, step, number):
 def halving(corner_name, cell_name="ulv_sdff_1"):
     corner = corners.parse(corner_name)
     cell = cells.get(cell_name)
-    steps = candidates(corner.vdd)
+    guess = measure.probe([cell_name], corner)[cell_name]
+    steps = candidates(guess)
     plan = [(kind, number, step) for kind in KINDS for number, step in enumerate(steps)]
-    built = [runs_for(cell, corner, kind, step, number) for kind, number, step in plan]
+    built = [runs_for(cell, corner, kind, step, number, guess) for kind, number, step in plan]
     outcome = runner.run_all([run for run, _ in built])
     figures = {}
     for (kind, number, step), (run, read), found in zip(plan, built, outcome):
-        figures.setdefault(kind, []).append(dict(step=step, figures=read(found)))
+        read_out = read(found)
+        spreads = {name: read_out.pop(name) for name in list(read_out) if name.startswith("spread_")}
+        figures.setdefault(kind, []).append(dict(step=step, figures=read_out, spreads=spreads))
     chosen = {}
     for kind in KINDS:
         rows = figures[kind]
         for coarse, fine in zip(rows, rows[1:]):
             moves = {name: abs(fine["figures"][name] - value) for name, value in coarse["figures"].items()}
             coarse["moves"] = moves
-            coarse["settled"] = all(move < tenth_of_bound(kind, name, coarse["figures"][name])
-                                    for name, move in moves.items())
+            coarse["settled"] = (all(move < tenth_of_bound(kind, name, coarse["figures"][name])
+                                     for name, move in moves.items())
+                                 and all(value < SPREAD_BOUND for value in coarse["spreads"].values()))
             if coarse["settled"] and kind not in chosen:
                 chosen[kind] = coarse["step"]
         if kind not in chosen:
-            raise RunError(f"{kind} figures still move by a tenth of their bound at {rows[-1]['step']:.3g} s")
-    return dict(corner=corner_name, cell=cell_name, figures=figures, chosen=chosen)
+            raise RunError(f"{kind} figures still move by a tenth of their bound, or spread past "
+                           f"{SPREAD_BOUND * 1e12:.1f} ps, at {rows[-1]['step']:.3g} s")
+    return dict(corner=corner_name, cell=cell_name, guess=guess, figures=figures, chosen=chosen)

@@ -2,6 +2,9 @@ import pytest
 
 from ifclockstudy import cells, measure
 
+# the corner's first guess of CLK-to-Q, which places the search's edges
+GUESS = 150e-12
+
 
 def test_no_multiplier_on_our_cells():
     for cell in cells.CELLS.values():
@@ -46,10 +49,10 @@ def test_a_table_entry_takes_the_greater_state_in_both_orders():
 
 def test_search_rows_store_the_old_value_for_setup_and_the_new_for_hold():
     cell = cells.get("ulv_sdff_1")
-    setup = measure.search(cell, 1.8, "SE", "setup", "rise", dict(D=1, SI=0), 1e-11, 1e-11, 0.0, 1e-12)
+    setup = measure.search(cell, 1.8, "SE", "setup", "rise", dict(D=1, SI=0), 1e-11, 1e-11, 0.0, 1e-12, GUESS)
     # s1 holds the inverse of the stored value in this cell
     assert setup["expect"] == 0 and setup["ic_s1"] == 0.0
-    hold = measure.search(cell, 1.8, "SE", "hold", "rise", dict(D=1, SI=0), 1e-11, 1e-11, 0.0, 1e-12)
+    hold = measure.search(cell, 1.8, "SE", "hold", "rise", dict(D=1, SI=0), 1e-11, 1e-11, 0.0, 1e-12, GUESS)
     assert hold["expect"] == 1 and hold["sign"] == -1 and hold["ic_s1"] == pytest.approx(1.8)
     with pytest.raises(ValueError):
-        measure.search(cell, 1.8, "D", "setup", "rise", dict(SI=0, SE=1), 1e-11, 1e-11, 0.0, 1e-12)
+        measure.search(cell, 1.8, "D", "setup", "rise", dict(SI=0, SE=1), 1e-11, 1e-11, 0.0, 1e-12, GUESS)

@@ -17,6 +17,8 @@ CELL = cells.get("ulv_sdff_1")
 VDD = CORNER.vdd
 LOAD = 5e-15
 STEP = 20e-12
+# the corner's first guess of CLK-to-Q, which places the search's edges
+GUESS = 150e-12
 
 # The test decks import the deck macros, so they render in the runner's environment with one more folder.
 ENVIRONMENT = runner._environment.overlay(loader=jinja2.FileSystemLoader([str(CASES), str(runner.DECKS)]))
@@ -125,7 +127,7 @@ def test_a_deck_without_its_width_fails(tmp_path):
 # SEARCH FLOOR
 
 def pulse_row(seed, width, **change):
-    row = measure.pulse_search(CELL, VDD, True, 1, 18.7e-12, seed, width, chain=0)
+    row = measure.pulse_search(CELL, VDD, True, 1, 18.7e-12, seed, width, GUESS, chain=0)
     row.update(change)
     return row
 
@@ -165,7 +167,7 @@ def test_pass_at_the_floor_fails_the_run(free):
 @pytest.mark.parametrize("slew", [0.0, -18.7e-12, math.nan])
 def test_pulse_search_needs_a_positive_slew(slew):
     with pytest.raises(ValueError):
-        measure.pulse_search(CELL, VDD, True, 1, slew, 100e-12, 15e-12)
+        measure.pulse_search(CELL, VDD, True, 1, slew, 100e-12, 15e-12, GUESS)
 
 
 # SECOND SIMULATION

@@ -12,10 +12,13 @@ CELL = cells.get("ulv_sdff_1")
 STATE = dict(SI=0, SE=0)
 STEP = 20e-12
 LOAD = 2e-15
+# the corner's first guess of CLK-to-Q, which places the search's edges
+GUESS = 150e-12
 
 
 def setup_rows(seed, width, **change):
-    row = measure.search(CELL, CORNER.vdd, "D", "setup", "rise", STATE, 30e-12, 30e-12, seed, width, chain=0)
+    row = measure.search(CELL, CORNER.vdd, "D", "setup", "rise", STATE, 30e-12, 30e-12, seed, width, GUESS,
+                         chain=0)
     row.update(change)
     return row
 
@@ -94,7 +97,7 @@ def reference_pair(name):
     rows = []
     for extra in (0.0, 2e-9):
         row = measure.search(CELL, CORNER.vdd, "D", "setup", "fall", state, 18.7e-12, 18.7e-12, 250e-12, 1e-12,
-                             chain=0)
+                             GUESS, chain=0)
         row["long"] += extra
         rows.append(row)
     built, later = (run(f"{name}_{k}", [row])[0]["reference"] for k, row in enumerate(rows))
