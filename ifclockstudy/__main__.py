@@ -68,8 +68,8 @@ STAGES = {
     "judge": "The gates again, on the Liberty as written; a written entry that misses fails. Writes the gate "
              "reports to the report folder.",
     "pending": "Prints signoff/pending, and fails on an accuracy row or on an entry left out but not listed.",
-    "verilog": "Verilog models with a specify block of middle table entries, from the committed tt_025C_1v80 "
-               "Liberty in libs/. Writes cells/verilog/CELL.v.",
+    "verilog": "Verilog models with a specify block of middle table entries, from the committed Liberty of "
+               "each corner in libs/, as min:typ:max triplets where there are two. Writes cells/verilog/CELL.v.",
     "times": "Core-seconds per stage and cell, summed from build/run/times.tsv.",
     "kitref-report": "Medians against the kit's tables from a signoff run on signoff/kitref.toml. Writes "
                      "kitref.md to the report folder.",
@@ -143,8 +143,7 @@ def run_stage(stage, args):
         return study.judge(corner, cells, args.reports)
     elif stage == "verilog":
         from . import verilog
-        verilog.write(sorted((study.ROOT / "libs" / "tt_025C_1v80").glob("*.lib")),
-                      study.ROOT / "cells" / "verilog", cells)
+        verilog.write(study.ROOT / "libs", study.ROOT / "cells" / "verilog", cells)
     elif stage == "kitref-report":
         study.kitref_report(runner.ROOT / "build" / "signoff" / "kitref", args.note, args.reports / "kitref.md")
     elif stage == "times":

@@ -8,6 +8,7 @@ from ifclockstudy.checks import libparse
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBS = sorted((ROOT / "libs" / "tt_025C_1v80").glob("*.lib"))
+FAST, SLOW = verilog.CORNERS
 
 
 def tables():
@@ -17,14 +18,23 @@ def tables():
     return found
 
 
+def scaled(found, factor):
+    """A second corner's tables, every value scaled, so that the two corners' figures all differ."""
+    return {key: dict(table, values=[[v * factor for v in row] if isinstance(row, list) else row * factor
+                                     for row in table["values"]])
+            for key, table in found.items()}
+
+
 @pytest.mark.parametrize("cell", ["ulv_sdff_1", "ulv_sdff_iso_1"])
 def test_committed_model_is_what_the_generator_writes(cell):
-    assert (ROOT / "cells" / "verilog" / f"{cell}.v").read_text() == verilog.render(cell, tables())
+    committed = verilog.read_corners(ROOT / "libs")
+    assert list(committed) == [c for c in verilog.CORNERS if (ROOT / "libs" / c).is_dir()]
+    assert (ROOT / "cells" / "verilog" / f"{cell}.v").read_text() == verilog.render(cell, committed)
 
 
 def test_each_specify_figure_is_the_middle_entry():
     found = tables()
-    text = verilog.render("ulv_sdff_1", found)
+    text = verilog.render("ulv_sdff_1", {FAST: found})
     rise, fall = re.search(r"\(posedge CLK => \(Q \+: SE \? SI : D\)\) = \(([-\d.]+), ([-\d.]+)\);", text).groups()
     cell_rise = found[("ulv_sdff_1", "Q", "CLK", "rising_edge", "cell_rise")]
     cell_fall = found[("ulv_sdff_1", "Q", "CLK", "rising_edge", "cell_fall")]
@@ -36,11 +46,40 @@ def test_each_specify_figure_is_the_middle_entry():
                                          abs=1e-4)
 
 
+def test_two_corners_give_the_fast_figure_as_min_and_typ_and_the_slow_one_as_max():
+    fast = tables()
+    text = verilog.render("ulv_sdff_1", {FAST: fast, SLOW: scaled(fast, 400.0)})
+    number = r"(-?[\d.]+)"
+    triplet = ":".join([number] * 3)
+    low, typical, high = map(float, re.search(rf"\$width\(posedge CLK, {triplet}\);", text).groups())
+    width = fast[("ulv_sdff_1", "CLK", "CLK", "min_pulse_width", "rise_constraint")]["values"]
+    assert low == typical == pytest.approx(width[len(width) // 2], abs=1e-4)
+    assert high == pytest.approx(400.0 * width[len(width) // 2], abs=1e-4)
+    setup = re.search(rf"\$setuphold\(posedge CLK, negedge SE, {triplet}, {triplet}\);", text).groups()
+    table = fast[("ulv_sdff_1", "SE", "CLK", "setup_rising", "fall_constraint")]
+    value = table["values"][len(table["index_1"]) // 2][len(table["index_2"]) // 2]
+    assert float(setup[0]) == float(setup[1]) == pytest.approx(value, abs=1e-4)
+    assert float(setup[2]) == pytest.approx(400.0 * value, abs=1e-3)
+    assert "min and typ in the tt_025C_1v80 Liberty and max in the tt_025C_0v60 one" in text
+
+
+def test_a_table_left_out_at_one_corner_is_not_claimed_and_a_lacking_delay_names_the_corner():
+    fast = tables()
+    slow = {k: v for k, v in scaled(fast, 400.0).items() if not (k[0] == "ulv_sdff_1" and k[1] == "SI")}
+    text = verilog.render("ulv_sdff_1", {FAST: fast, SLOW: slow})
+    assert "edge SI," not in text and "$setuphold(posedge CLK, posedge D" in text
+    slow = {k: v for k, v in scaled(fast, 400.0).items() if k[4] != "cell_rise"}
+    with pytest.raises(KeyError, match=SLOW):
+        verilog.render("ulv_sdff_1", {FAST: fast, SLOW: slow})
+    with pytest.raises(KeyError):
+        verilog.render("ulv_sdff_1", {})
+
+
 def test_a_missing_delay_fails_and_a_missing_constraint_is_not_claimed():
     found = {k: v for k, v in tables().items() if k[4] != "cell_fall"}
     with pytest.raises(KeyError):
-        verilog.render("ulv_sdff_1", found)
+        verilog.render("ulv_sdff_1", {FAST: found})
     found = {k: v for k, v in tables().items() if not (k[0] == "ulv_sdff_1" and k[1] == "D" and k[3] == "hold_rising")}
-    text = verilog.render("ulv_sdff_1", found)
+    text = verilog.render("ulv_sdff_1", {FAST: found})
     assert "$setuphold(posedge CLK, posedge D" not in text
     assert "$setuphold(posedge CLK, posedge SI" in text
