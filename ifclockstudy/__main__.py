@@ -120,6 +120,9 @@ def parser():
             sub.add_argument("--constraints-from", type=Path, nargs="+", metavar="LIBERTY",
                              help="read setup and hold tables from this committed Liberty instead of searching "
                                   "them; a table it lacks fails unless signoff/pending lists it as left out")
+            sub.add_argument("--rebuild", nargs="+", metavar="TABLE", default=[],
+                             help="with --constraints-from, search these tables afresh all the same, named as "
+                                  "PIN_KIND_EDGE (D_setup_rise)")
         if NOTE in options:
             sub.add_argument("--note", default="", help="the run that made the signoff figures, for the report")
         if REPORTS in options:
@@ -134,7 +137,7 @@ def run_stage(stage, args):
     if stage == "timestep":
         write_timestep(timestep.halving(corner, cells[0]), args.reports)
     elif stage == "characterise":
-        study.characterise(corner, cells, getattr(args, "constraints_from", None))
+        study.characterise(corner, cells, getattr(args, "constraints_from", None), getattr(args, "rebuild", []))
     elif stage == "check":
         study.check(corner, cells)
     elif stage == "liberty":

@@ -405,7 +405,7 @@ def first_seed(kind, guess):
     return 0.3 * guess if kind == "setup" else 0.0
 
 
-def constraint_tables(cell, corner, index, tmax):
+def constraint_tables(cell, corner, index, tmax, only=None):
     vdd = corner.vdd
     slews = index["slews"]
     load = index["loads"][len(index["loads"]) // 2]
@@ -413,7 +413,7 @@ def constraint_tables(cell, corner, index, tmax):
     wide, narrow = 0.1 * guess, 0.02 * guess
     delay = estimator(index, cell.name)(load)
     middle = len(slews) // 2
-    specs = constraint_specs(cell)
+    specs = [spec for spec in constraint_specs(cell) if only is None or spec_name(spec) in only]
 
     # curvature pre-scan
     jobs = []

@@ -174,8 +174,16 @@ def committed_constraints(cell_name, corner_name, paths, pending=PENDING):
     return tables
 
 
-def characterise(corner_name, cell_names, constraints_from=None):
+def characterise(corner_name, cell_names, constraints_from=None, rebuild=()):
     preflight(corner_name, cell_names)
+    if rebuild and not constraints_from:
+        raise RunError("--rebuild names tables to search among those read with --constraints-from; give both")
+    known = {measure.spec_name(spec) for name in cell_names for spec in measure.constraint_specs(cells.get(name))
+             if cells.get(name).sequential}
+    unknown = sorted(set(rebuild) - known)
+    if unknown:
+        raise RunError(f"no such setup or hold table to rebuild: {', '.join(unknown)}; tables are named as "
+                       f"PIN_KIND_EDGE, such as D_setup_rise")
     corner = corners.parse(corner_name)
     tmax = steps(corner_name)
     library = library_of(cell_names)
@@ -193,6 +201,9 @@ def characterise(corner_name, cell_names, constraints_from=None):
         constraints = pulse = None
         if name in committed:
             constraints = dict(tables=committed[name], load=index["loads"][len(index["loads"]) // 2])
+            if rebuild:
+                built = measure.constraint_tables(cell, corner, index, tmax["constraint"], only=rebuild)
+                constraints["tables"].update(built["tables"])
         elif cell.sequential:
             constraints = measure.constraint_tables(cell, corner, index, tmax["constraint"])
         # The kit cells are run for what the kit's tables can judge; their pulse widths are not searched.

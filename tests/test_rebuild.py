@@ -298,6 +298,14 @@ def test_a_missing_liberty_is_one_line(capsys, tmp_path):
     assert str(missing) in err
 
 
+def test_a_table_to_rebuild_needs_the_committed_rest_and_a_known_name(capsys):
+    committed = str(ROOT / "libs" / "tt_025C_1v80" / "ulv_sdff.lib")
+    assert "--constraints-from" in one_line_error(capsys, ["characterise", "--cells", "ulv_sdff_1", "--rebuild",
+                                                           "D_setup_rise"])
+    assert "D_setup_sideways" in one_line_error(capsys, ["characterise", "--cells", "ulv_sdff_1", "--constraints-from",
+                                                         committed, "--rebuild", "D_setup_sideways"])
+
+
 def test_a_pdk_root_that_points_nowhere_is_one_line(capsys, monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
     assert "PDK_ROOT" in one_line_error(capsys, ["check", "--cells", "ulv_sdff_1"])
