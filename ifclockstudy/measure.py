@@ -338,7 +338,7 @@ def shared_references(searches):
     return reuse
 
 
-def constraint_run(stage, cell, corner, name, searches, tmax, load, tolerance=TOLERANCE):
+def constraint_run(stage, cell, corner, name, searches, tmax, load, tolerance=TOLERANCE, step_limit=STEP_LIMIT):
     columns = list(searches[0])
     for row in searches:
         if list(row) != columns:
@@ -352,7 +352,7 @@ def constraint_run(stage, cell, corner, name, searches, tmax, load, tolerance=TO
         row["link"] = link
     context = dict(base_context(cell, f"{stage} {cell.name} {name}"), related=cell.clock, pins=data_pins(cell),
                    output=cell.outputs[0], load=load, columns=list(rows[0]), searches=rows, storage=storage,
-                   tmax=tmax, tolerance=tolerance, step_limit=STEP_LIMIT)
+                   tmax=tmax, tolerance=tolerance, step_limit=step_limit)
     expect = [f"{figure}_{k}" for k in range(len(searches))
               for figure in ("result", "lower", "steps", "failed", "reference")]
     return runner.Run(stage, cell.name, corner.name, name, "constraint.sp.j2", context, expect)
