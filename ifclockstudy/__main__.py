@@ -41,6 +41,13 @@ def write_timestep(result, report_folder):
             mark = "yes" if row.get("settled") else "no"
             chosen = " (chosen)" if row["step"] == result["chosen"][kind] else ""
             body.append(f"| {kind} | {row['step'] * 1e12:.4g}{chosen} | {shown} | {moved} | {spreads} | {mark} |")
+    for kind, move in result["moving"].items():
+        body += ["", f"The {kind} figures settled at no step. The chosen step is the coarsest from which every finer "
+                     f"one repeats within {timestep.SPREAD_BOUND * 1e12:.1f} ps, and there a figure still moves by "
+                     f"{move * 1e12:.1f} ps when the step is halved, against a tenth of the bound. This stands "
+                     f"unmet on signoff/pending."]
+        print(f"unmet: {kind} figures at {result['corner']} still move by {move * 1e12:.1f} ps at the chosen step; "
+              "list it on signoff/pending")
     body.append("")
     head = ["# Time-step halving test", "",
             "For each deck kind we halve the absolute maximum step from half the CLK-to-Q that the probe "

@@ -99,18 +99,34 @@ def halving(corner_name, cell_name="ulv_sdff_1"):
         read_out = read(found)
         spreads = {name: read_out.pop(name) for name in list(read_out) if name.startswith("spread_")}
         figures.setdefault(kind, []).append(dict(step=step, figures=read_out, spreads=spreads))
-    chosen = {}
+    chosen, moving = {}, {}
     for kind in KINDS:
-        rows = figures[kind]
-        for coarse, fine in zip(rows, rows[1:]):
-            moves = {name: abs(fine["figures"][name] - value) for name, value in coarse["figures"].items()}
-            coarse["moves"] = moves
-            coarse["settled"] = (all(move < tenth_of_bound(kind, name, coarse["figures"][name])
-                                     for name, move in moves.items())
-                                 and all(value < SPREAD_BOUND for value in coarse["spreads"].values()))
-            if coarse["settled"] and kind not in chosen:
-                chosen[kind] = coarse["step"]
-        if kind not in chosen:
-            raise RunError(f"{kind} figures still move by a tenth of their bound, or spread past "
-                           f"{SPREAD_BOUND * 1e12:.1f} ps, at {rows[-1]['step']:.3g} s")
-    return dict(corner=corner_name, cell=cell_name, guess=guess, figures=figures, chosen=chosen)
+        chosen[kind], move = choose_step(kind, figures[kind])
+        if move is not None:
+            moving[kind] = move
+    return dict(corner=corner_name, cell=cell_name, guess=guess, figures=figures, chosen=chosen, moving=moving)
+
+
+def choose_step(kind, rows):
+    """The coarsest step whose figures move by less than a tenth of their bound when it is halved, and whose
+    repeats lie within SPREAD_BOUND. Where constraint figures settle at no step, the coarsest step from which
+    every finer one repeats within SPREAD_BOUND, with the move that remains there to be listed as unmet."""
+    if len(rows) < 2:
+        raise RunError(f"{kind}: a halving test needs two steps at least")
+    for row in rows:
+        row["repeatable"] = all(value < SPREAD_BOUND for value in row["spreads"].values())
+    for coarse, fine in zip(rows, rows[1:]):
+        if set(fine["figures"]) != set(coarse["figures"]):
+            raise RunError(f"{kind}: the figures at {fine['step']:.3g} s are not those at {coarse['step']:.3g} s")
+        coarse["moves"] = {name: abs(fine["figures"][name] - value) for name, value in coarse["figures"].items()}
+        coarse["settled"] = coarse["repeatable"] and all(
+            move < tenth_of_bound(kind, name, coarse["figures"][name]) for name, move in coarse["moves"].items())
+    for row in rows[:-1]:
+        if row["settled"]:
+            return row["step"], None
+    if kind == "constraint":
+        for k, row in enumerate(rows[:-1]):
+            if all(later["repeatable"] for later in rows[k:]):
+                return row["step"], max(row["moves"].values())
+    raise RunError(f"{kind} figures still move by a tenth of their bound, or spread past "
+                   f"{SPREAD_BOUND * 1e12:.1f} ps, at {rows[-1]['step']:.3g} s")
