@@ -28,7 +28,7 @@ def write_timestep(result, report_folder):
     kept = [s for s in sections[1:] if not s.startswith(result["corner"])]
     body = [f"{result['corner']}", "",
             f"Run `{run['command']}` at commit {run['commit']}, on {result['cell']}, seed {run['seed']}. "
-            f"The probe's CLK-to-Q was {result['guess'] * 1e12:.4g} ps.", "",
+            f"The probe's CLK-to-Q was {result['guess'] * 1e12:,.0f} ps.", "",
             "| deck kind | step (ps) | figures (ps, or fJ for energy) | moved by at half the step "
             "| three standard deviations of the repeats (ps) | settled |",
             "|---|---|---|---|---|---|"]
@@ -42,8 +42,8 @@ def write_timestep(result, report_folder):
             chosen = " (chosen)" if row["step"] == result["chosen"][kind] else ""
             body.append(f"| {kind} | {row['step'] * 1e12:.4g}{chosen} | {shown} | {moved} | {spreads} | {mark} |")
     for kind, move in result["moving"].items():
-        body += ["", f"The {kind} figures settled at no step. The chosen step is the coarsest from which every finer "
-                     f"one repeats within {timestep.SPREAD_BOUND * 1e12:.1f} ps, and there a figure still moves by "
+        body += ["", f"The {kind} figures settled at no step. The chosen step is the first of the halving whose "
+                     f"repeats lie within {timestep.SPREAD_BOUND * 1e12:.1f} ps, and there a figure still moves by "
                      f"{move * 1e12:.1f} ps when the step is halved, against a tenth of the bound. This stands "
                      f"unmet on signoff/pending."]
         print(f"unmet: {kind} figures at {result['corner']} still move by {move * 1e12:.1f} ps at the chosen step; "

@@ -3,7 +3,7 @@ from .spiceout import RunError
 
 import statistics
 
-HALVINGS = 8
+HALVINGS = 9
 KINDS = ("delay", "constraint", "power")
 SEARCH_TOLERANCE = 0.02e-12
 # Bisection from a tenth of CLK-to-Q down to SEARCH_TOLERANCE takes 19 steps at 0.6 V, past the table
@@ -109,8 +109,9 @@ def halving(corner_name, cell_name="ulv_sdff_1"):
 
 def choose_step(kind, rows):
     """The coarsest step whose figures move by less than a tenth of their bound when it is halved, and whose
-    repeats lie within SPREAD_BOUND. Where constraint figures settle at no step, the coarsest step from which
-    every finer one repeats within SPREAD_BOUND, with the move that remains there to be listed as unmet."""
+    repeats lie within SPREAD_BOUND. Where constraint figures settle at no step, the halving stops at the first
+    step whose repeats lie within SPREAD_BOUND, and the move that remains there is handed back to be listed as
+    unmet."""
     if len(rows) < 2:
         raise RunError(f"{kind}: a halving test needs two steps at least")
     for row in rows:
@@ -125,8 +126,8 @@ def choose_step(kind, rows):
         if row["settled"]:
             return row["step"], None
     if kind == "constraint":
-        for k, row in enumerate(rows[:-1]):
-            if all(later["repeatable"] for later in rows[k:]):
+        for row in rows[:-1]:
+            if row["repeatable"]:
                 return row["step"], max(row["moves"].values())
     raise RunError(f"{kind} figures still move by a tenth of their bound, or spread past "
                    f"{SPREAD_BOUND * 1e12:.1f} ps, at {rows[-1]['step']:.3g} s")

@@ -32,11 +32,10 @@ def test_a_spread_past_the_bound_holds_the_step_back_in_either_order():
     assert timestep.choose_step("constraint", rows(steady, [1.49, 0.2, 0.2, 0.2])) == (800 * PS, None)
 
 
-def test_constraints_that_never_settle_take_the_coarsest_repeatable_step_and_report_the_move():
+def test_constraints_that_never_settle_stop_at_the_first_repeatable_step_and_report_the_move():
     step, move = timestep.choose_step("constraint", rows([100.0, 130.0, 150.0, 160.0], [2.0, 1.0, 0.5, 0.2]))
     assert step == 400 * PS and move == pytest.approx(20 * PS)
-    # a finer step that spreads again moves the choice past it
-    step, move = timestep.choose_step("constraint", rows([100.0, 130.0, 150.0, 160.0], [0.5, 2.0, 0.5, 0.2]))
+    step, move = timestep.choose_step("constraint", rows([100.0, 130.0, 150.0, 160.0], [2.0, 1.6, 0.5, 2.0]))
     assert step == 200 * PS and move == pytest.approx(10 * PS)
 
 

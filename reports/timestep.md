@@ -1,6 +1,6 @@
 # Time-step halving test
 
-For each deck kind we halve the absolute maximum step from half the first guess of CLK-to-Q until the figure moves by less than a tenth of its bound when the step is halved once more. The bounds are 5% or 2 ps for delay and transition, 3 ps for setup, and a factor of 1.35 for energy. The coarser step of the first settled pair is written to decks/timestep.toml.
+For each deck kind we halve the absolute maximum step from half the CLK-to-Q that the probe measures until the figure moves by less than a tenth of its bound when the step is halved once more. The bounds are 5% or 2 ps for delay and transition, 3 ps for setup, and a factor of 1.35 for energy. Each setup search is repeated 6 times with its edges shifted by a further 1/6 of the step, and a constraint step settles only where three standard deviations of the repeats lie under 1.5 ps. A section whose table has no column for the repeats was run before they were added, and its figures come from one search each. The coarser step of the first settled pair is written to decks/timestep.toml.
 
 ## ss_n40C_1v28
 
@@ -32,6 +32,42 @@ Run `python -m ifclockstudy timestep --corner ss_n40C_1v28 --cells sky130_fd_sc_
 | power | 23.44 | energy_D_rise_fast 6.426, energy_D_rise_slow 6.211 | 0.004, 0.004 | yes |
 | power | 11.72 | energy_D_rise_fast 6.430, energy_D_rise_slow 6.215 | 0.004, 0.001 | yes |
 | power | 5.859 | energy_D_rise_fast 6.434, energy_D_rise_slow 6.216 | last step | no |
+
+## tt_025C_0v60
+
+Run `python -m ifclockstudy timestep --corner tt_025C_0v60 --cells ulv_sdff_1` at commit 11113fa15b72+changes, on ulv_sdff_1, seed none, no random draw. The probe's CLK-to-Q was 1.102e+05 ps.
+
+| deck kind | step (ps) | figures (ps, or fJ for energy) | moved by at half the step | three standard deviations of the repeats (ps) | settled |
+|---|---|---|---|---|---|
+| delay | 5.511e+04 (chosen) | delay_rise_fast 125456.400, transition_rise_fast 17738.850, delay_fall_fast 81837.850, transition_fall_fast 12140.570, delay_rise_slow 820509.100, transition_rise_slow 271939.300, delay_fall_slow 765894.000, transition_fall_slow 300429.600 | 0.300, 21.120, 3.100, 7.360, 395.200, 343.700, 182.200, 839.000 | not run | yes |
+| delay | 2.756e+04 | delay_rise_fast 125456.100, transition_rise_fast 17717.730, delay_fall_fast 81840.950, transition_fall_fast 12133.210, delay_rise_slow 820113.900, transition_rise_slow 271595.600, delay_fall_slow 765711.800, transition_fall_slow 301268.600 | 29.000, 31.920, 9.080, 7.050, 452.600, 78.600, 378.800, 82.100 | not run | yes |
+| delay | 1.378e+04 | delay_rise_fast 125427.100, transition_rise_fast 17749.650, delay_fall_fast 81831.870, transition_fall_fast 12140.260, delay_rise_slow 820566.500, transition_rise_slow 271517.000, delay_fall_slow 766090.600, transition_fall_slow 301350.700 | 10.900, 33.360, 8.750, 0.150, 84.200, 6.300, 124.700, 76.700 | not run | yes |
+| delay | 6889 | delay_rise_fast 125438.000, transition_rise_fast 17783.010, delay_fall_fast 81840.620, transition_fall_fast 12140.410, delay_rise_slow 820650.700, transition_rise_slow 271510.700, delay_fall_slow 766215.300, transition_fall_slow 301427.400 | 30.900, 56.780, 5.130, 0.380, 150.300, 13.000, 66.600, 9.300 | not run | yes |
+| delay | 3445 | delay_rise_fast 125468.900, transition_rise_fast 17726.230, delay_fall_fast 81835.490, transition_fall_fast 12140.790, delay_rise_slow 820801.000, transition_rise_slow 271523.700, delay_fall_slow 766281.900, transition_fall_slow 301436.700 | 54.400, 108.220, 13.970, 4.780, 104.200, 2.000, 11.000, 7.500 | not run | no |
+| delay | 1722 | delay_rise_fast 125523.300, transition_rise_fast 17618.010, delay_fall_fast 81849.460, transition_fall_fast 12136.010, delay_rise_slow 820905.200, transition_rise_slow 271525.700, delay_fall_slow 766292.900, transition_fall_slow 301444.200 | 137.800, 75.650, 54.610, 59.870, 10.900, 0.800, 28.300, 0.700 | not run | yes |
+| delay | 861.1 | delay_rise_fast 125661.100, transition_rise_fast 17542.360, delay_fall_fast 81904.070, transition_fall_fast 12076.140, delay_rise_slow 820916.100, transition_rise_slow 271526.500, delay_fall_slow 766264.600, transition_fall_slow 301444.900 | 40.500, 10.590, 35.020, 20.310, 37.900, 0.300, 9.300, 0.200 | not run | yes |
+| delay | 430.6 | delay_rise_fast 125701.600, transition_rise_fast 17531.770, delay_fall_fast 81939.090, transition_fall_fast 12055.830, delay_rise_slow 820878.200, transition_rise_slow 271526.800, delay_fall_slow 766255.300, transition_fall_slow 301445.100 | 14.800, 7.610, 6.210, 4.070, 6.500, 0.100, 14.000, 0.100 | not run | yes |
+| delay | 215.3 | delay_rise_fast 125716.400, transition_rise_fast 17539.380, delay_fall_fast 81945.300, transition_fall_fast 12051.760, delay_rise_slow 820871.700, transition_rise_slow 271526.900, delay_fall_slow 766241.300, transition_fall_slow 301445.200 | last step | not run | no |
+| constraint | 5.511e+04 | setup_D_rise_fast 78971.716, setup_D_rise_slow 248862.021 | 55.335, 258.152 | fast 36.876, slow 59.749 | no |
+| constraint | 2.756e+04 | setup_D_rise_fast 79027.050, setup_D_rise_slow 249120.172 | 50.888, 372.816 | fast 53.230, slow 36.921 | no |
+| constraint | 1.378e+04 | setup_D_rise_fast 78976.162, setup_D_rise_slow 249492.988 | 24.913, 151.277 | fast 78.266, slow 52.404 | no |
+| constraint | 6889 | setup_D_rise_fast 79001.076, setup_D_rise_slow 249341.711 | 2.607, 90.423 | fast 26.650, slow 16.225 | no |
+| constraint | 3445 | setup_D_rise_fast 79003.682, setup_D_rise_slow 249432.134 | 51.403, 164.091 | fast 53.877, slow 1.903 | no |
+| constraint | 1722 | setup_D_rise_fast 79055.086, setup_D_rise_slow 249596.225 | 1.671, 13.529 | fast 26.932, slow 0.017 | no |
+| constraint | 861.1 | setup_D_rise_fast 79056.757, setup_D_rise_slow 249609.754 | 36.298, 14.685 | fast 2.057, slow 0.042 | no |
+| constraint | 430.6 (chosen) | setup_D_rise_fast 79020.460, setup_D_rise_slow 249624.439 | 8.483, 10.144 | fast 0.716, slow 0.043 | no |
+| constraint | 215.3 | setup_D_rise_fast 79011.976, setup_D_rise_slow 249614.295 | last step | fast 1.798, slow 0.046 | no |
+| power | 5.511e+04 (chosen) | energy_D_rise_fast 0.734, energy_D_rise_slow 0.708 | 0.000, 0.000 | not run | yes |
+| power | 2.756e+04 | energy_D_rise_fast 0.734, energy_D_rise_slow 0.708 | 0.000, 0.002 | not run | yes |
+| power | 1.378e+04 | energy_D_rise_fast 0.734, energy_D_rise_slow 0.710 | 0.000, 0.000 | not run | yes |
+| power | 6889 | energy_D_rise_fast 0.734, energy_D_rise_slow 0.710 | 0.000, 0.001 | not run | yes |
+| power | 3445 | energy_D_rise_fast 0.734, energy_D_rise_slow 0.711 | 0.001, 0.001 | not run | yes |
+| power | 1722 | energy_D_rise_fast 0.735, energy_D_rise_slow 0.712 | 0.001, 0.001 | not run | yes |
+| power | 861.1 | energy_D_rise_fast 0.736, energy_D_rise_slow 0.712 | 0.001, 0.000 | not run | yes |
+| power | 430.6 | energy_D_rise_fast 0.737, energy_D_rise_slow 0.712 | 0.000, 0.000 | not run | yes |
+| power | 215.3 | energy_D_rise_fast 0.737, energy_D_rise_slow 0.712 | last step | not run | no |
+
+The constraint figures settled at no step. The chosen step is the first of the halving whose repeats lie within 1.5 ps, and there a figure still moves by 10.1 ps when the step is halved, against a tenth of the bound. This stands unmet on signoff/pending.
 
 ## tt_025C_1v80
 
