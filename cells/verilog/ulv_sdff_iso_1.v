@@ -15,12 +15,12 @@ module ulv_sdff_iso_1 (CLK, D, SI, SE, Q);
   // Each figure is the middle entry of its table in the tt_025C_1v80 Liberty.
   specify
     (posedge CLK => (Q +: SE ? SI : D)) = (0.2376, 0.2265);
-    $setuphold(posedge CLK, posedge D, 0.1376, -0.1472);
+    $setuphold(posedge CLK, posedge D, 0.1389, -0.1337);
     $setuphold(posedge CLK, negedge D, 0.3785, -0.1841);
-    $setuphold(posedge CLK, posedge SI, 0.1376, -0.1472);
-    $setuphold(posedge CLK, negedge SI, 0.3786, -0.1843);
-    $setup(posedge SE, posedge CLK, 0.1792);
-    $setup(negedge SE, posedge CLK, 0.2047);
+    $setuphold(posedge CLK, posedge SI, 0.1390, -0.1492);
+    $setuphold(posedge CLK, negedge SI, 0.3865, -0.1776);
+    $setuphold(posedge CLK, posedge SE, 0.1838, -0.1187);
+    $setup(negedge SE, posedge CLK, 0.2916);
     $width(posedge CLK, 0.1018);
     $width(negedge CLK, 0.1835);
   endspecify

@@ -13,7 +13,7 @@ Each written delay and transition table is judged against direct ngspice runs at
 | sky130_fd_sc_hd__sdfxtp_1 | Q | CLK | rising_edge | cell_fall | 12 | 1.94 | 0.1705, 0.00937 | 19.12 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | Q | CLK | rising_edge | fall_transition | 12 | 0.72 | 0.2765, 0.03295 | 7.43 | pass |
 | sky130_fd_sc_hd__clkbuf_1 | X | A | combinational | cell_rise | 12 | 0.98 | 0.1705, 0.00308 | 6.09 | pass |
-| sky130_fd_sc_hd__clkbuf_1 | X | A | combinational | rise_transition | 12 | 0.10 | 0.03085, 0.00308 | 2.88 | pass |
+| sky130_fd_sc_hd__clkbuf_1 | X | A | combinational | rise_transition | 12 | 0.11 | 0.03085, 0.00308 | 2.88 | pass |
 | sky130_fd_sc_hd__clkbuf_1 | X | A | combinational | cell_fall | 12 | 1.63 | 0.1705, 0.00308 | 7.68 | pass |
 | sky130_fd_sc_hd__clkbuf_1 | X | A | combinational | fall_transition | 12 | 0.62 | 0.1705, 0.00937 | 3.18 | pass |
 | sky130_fd_sc_hd__clkbuf_8 | X | A | combinational | cell_rise | 12 | 2.51 | 0.2765, 0.03295 | 10.61 | pass |
@@ -27,9 +27,9 @@ None.
 
 ## Runs
 
-- sky130_fd_sc_hd__dfxtp_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1` at commit 91f0ca219282+changes, seed none, no random draw.
-- sky130_fd_sc_hd__sdfxtp_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells sky130_fd_sc_hd__sdfxtp_1` at commit 91f0ca219282+changes, seed none, no random draw.
-- sky130_fd_sc_hd__clkbuf_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells sky130_fd_sc_hd__clkbuf_1` at commit 91f0ca219282+changes, seed none, no random draw.
-- sky130_fd_sc_hd__clkbuf_8: `python -m ifclockstudy check --corner tt_025C_1v80 --cells sky130_fd_sc_hd__clkbuf_8` at commit 91f0ca219282+changes, seed none, no random draw.
+- sky130_fd_sc_hd__dfxtp_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1` at commit c6ffae3ab06d+changes, seed none, no random draw.
+- sky130_fd_sc_hd__sdfxtp_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells sky130_fd_sc_hd__sdfxtp_1` at commit c6ffae3ab06d+changes, seed none, no random draw.
+- sky130_fd_sc_hd__clkbuf_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells sky130_fd_sc_hd__clkbuf_1` at commit c6ffae3ab06d+changes, seed none, no random draw.
+- sky130_fd_sc_hd__clkbuf_8: `python -m ifclockstudy check --corner tt_025C_1v80 --cells sky130_fd_sc_hd__clkbuf_8` at commit c6ffae3ab06d+changes, seed none, no random draw.
 - Judged by `python -m ifclockstudy judge --corner tt_025C_1v80` on the written Liberty.
 - The runner takes a run folder's figures again only where a hash of all the run read (deck, netlist with its includes, model files and ngspice version) is unchanged, so a rerun at a later commit repeats only the decks whose inputs changed.
