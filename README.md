@@ -46,7 +46,7 @@ The same engine runs on four kit cells, sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __
 
 | corner | median error of delays and transitions | median error of setup and hold | state |
 |---|---|---|---|
-| tt_025C_1v80 | 6.1% | 6.4% | written |
+| tt_025C_1v80 | 6.1% | 6.9% | written |
 | ss_n40C_1v28 | 13.3% | not built | left out, on the pending list |
 
 The setup and hold median is a figure and no gate, since the kit may define setup and hold otherwise. The kit reference report gives both per arc kind and names the run. `make kitref` rebuilds the tt_025C_1v80 library and `python -m ifclockstudy all --library kitref --corner ss_n40C_1v28` the other corner.
@@ -113,12 +113,12 @@ Setup and hold dominate a flip-flop's cost. With plots destroyed, searches seede
 
 | cell at tt_025C_1v80 | ngspice core-seconds, all stages | of which setup and hold tables | setup and hold tables written |
 |---|---|---|---|
-| ulv_sdff_1 | 2,574 | 2,267 | 12 of 12 |
-| ulv_sdff_iso_1 | 3,106 | 2,800 | 10 of 12 |
-| sky130_fd_sc_hd__dfxtp_1 | 312 | 213 | 3 of 4 |
-| sky130_fd_sc_hd__sdfxtp_1 | 1,858 | 1,743 | 11 of 12 |
+| ulv_sdff_1 | 3,254 | 2,928 | 12 of 12 |
+| ulv_sdff_iso_1 | 3,606 | 3,263 | 11 of 12 |
+| sky130_fd_sc_hd__dfxtp_1 | 363 | 277 | 4 of 4 |
+| sky130_fd_sc_hd__sdfxtp_1 | 2,276 | 1,995 | 12 of 12 |
 
-The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `make study` with IFCLOCKSTUDY_JOBS=6 and `make kitref` with IFCLOCKSTUDY_JOBS=2, run side by side from empty build folders at commit 91f0ca2 on 8 cores (no random draw). The setup and hold tables are the pre-scan and the midpoint rounds. Characterise took 915 s of wall time for the two flip-flops and 1,108 s for the kit cells. The four tables left out stand on signoff/pending with their errors.
+The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `make study` with IFCLOCKSTUDY_JOBS=6 and `make kitref` with IFCLOCKSTUDY_JOBS=2, run side by side from empty build folders at commit c6ffae3 on 8 cores (no random draw). A halving test at 0.6 V held three more cores for most of that time, and core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan, the midpoint rounds and the edge searches of missed cells. Characterise took 1,144 s of wall time for the two flip-flops and 1,263 s for the kit cells. The one table left out stands on signoff/pending with its error.
 
 reports/benchmark.md compares one table row run in one ngspice session with the same searches run one ngspice process per transient.
 

@@ -23,13 +23,13 @@ The kit's setup and hold may be defined otherwise than ours (10% CLK-to-Q push-o
 
 | corner | timing_type | table | entries | median error (ps) | median of the absolute error (ps) | median of the absolute error (%) | worst (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | hold_rising | fall_constraint | 152 | 8.17 | 11.67 | 7.7 | 36.70 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 142 | -9.05 | 9.73 | 8.9 | 34.18 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 248 | -12.96 | 15.85 | 5.5 | 48.15 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 106 | 10.64 | 10.64 | 8.4 | 43.52 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 148 | 10.04 | 12.55 | 7.8 | 36.70 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 184 | -12.33 | 12.79 | 9.0 | 34.18 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 197 | -3.73 | 12.76 | 5.1 | 48.18 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 152 | 10.11 | 10.32 | 6.6 | 43.52 |
 
-Signoff's figure kit_median_error_tt_025C_1v80_constraints_pct is 6.4.
+Signoff's figure kit_median_error_tt_025C_1v80_constraints_pct is 6.9.
 
 ## Runs
 
-Figures from `signoff run signoff/kitref.toml` at commit 87b5e36, on the Liberty that `make kitref` wrote at commit 91f0ca2 (no random draw). Its report gave kit_median_error_tt_025C_1v80_extracted_pct 6.125 and kit_median_error_tt_025C_1v80_constraints_pct 6.446. That run holds no ss_n40C_1v28 Liberty, since the corner is left out; its median of 13.3% comes from the signoff run at commit 958f454 and stands in signoff/pending. We regenerate this file with `python -m ifclockstudy kitref-report --reports reports --note ...` after a signoff run.
+Figures from `signoff run signoff/kitref.toml` at commit 40023d9, on the Liberty that `make kitref` wrote at commit c6ffae3 (no random draw). Its report gave kit_median_error_tt_025C_1v80_extracted_pct 6.125 and kit_median_error_tt_025C_1v80_constraints_pct 6.917. That run holds no ss_n40C_1v28 Liberty, since the corner is left out; its median of 13.3% comes from the signoff run at commit 958f454 and stands in signoff/pending. We regenerate this file with `python -m ifclockstudy kitref-report --reports reports --note ...` after a signoff run.
