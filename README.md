@@ -17,17 +17,31 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 
 | stage | what it does | writes |
 |---|---|---|
-| timestep | halving test of the maximum step of each deck kind | decks/timestep.toml, reports/timestep.md |
+| timestep | probe of the first guess, then the halving test of the maximum step of each deck kind with repeated setup searches | decks/timestep.toml, reports/timestep.md |
 | characterise | pre-run of the library's own transitions, delay and transition tables, setup and hold, min_pulse_width, capacitance, leakage and internal power | build/measure/CORNER/ |
 | check | direct runs at 12 unseen points per delay table and 4 points per constraint table | build/check/CORNER/ |
 | liberty | one library per variant, with every entry that missed its gate left out, and the left-out list merged by cell so that cells run one at a time keep each other's rows | build/lib/CORNER/ulv_VARIANT.lib, build/lib/CORNER/left_out_ulv.json |
 | judge | the gates again, on the Liberty as written | gate reports |
 | pending | prints signoff/pending and fails on an accuracy row or an unlisted left-out entry | |
-| verilog | Verilog models with a specify block of middle table entries, from the committed tt_025C_1v80 Liberty | cells/verilog/ |
+| verilog | Verilog models with a specify block of middle table entries, from the committed Liberty of each corner, as min:typ:max triplets (tt_025C_1v80 twice, then tt_025C_0v60) where both are committed | cells/verilog/ |
 | kitref-report | medians against the kit's tables, from a signoff run on signoff/kitref.toml | reports/kitref.md |
 | times | core-seconds per stage and cell from the runner's log | |
 
 The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state, and the larger value is written.
+
+## Time steps and first guess
+
+- A probe deck finds each cell's CLK-to-Q, or a buffer's delay, at the light load after a 1 ps clock edge. Its window starts at 50 ps and grows fourfold until Q settles, at most 14 times, with the step a 400th of the window. The slowest cell of the library gives the corner's first guess, which places the edges and sizes the windows of every later deck.
+- The halving test starts at half the first guess and halves the maximum step of each deck kind until a figure moves by less than a tenth of its bound when the step is halved once more. Each setup search of the test is repeated six times with its edges shifted by a further sixth of the step, and a constraint step settles only where three standard deviations of the repeats lie under 1.5 ps.
+- Every source edge reaches ngspice as a composed vector. Times substituted with `$&` keep 6 significant digits, which is a 1 ps grid at 100 ns.
+
+| corner | delay | constraint | power | run |
+|---|---|---|---|---|
+| tt_025C_1v80 | 75 ps | 75 ps | 75 ps | halving at commit c3606cf, first guess 150 ps from a table of supplies, no repeats |
+| tt_025C_0v60 | 55.1 ns | 430.6 ps | 55.1 ns | halving at commit 8acf950, probe 110.2 ns |
+| ss_n40C_1v28 | 750 ps | 750 ps | 750 ps | halving at commit c3606cf on the kit's dfxtp_1, no repeats |
+
+At tt_025C_0v60 the setup figures settle at no step. They still move by 10 to 36 ps per halving down to 215 ps, while their repeats lie within 0.72 ps at 430.6 ps. We stop at the first step whose repeats hold, since the tables and the gate's fresh searches run at the same step, and list the move as unmet on signoff/pending. reports/timestep.md gives every step.
 
 ## Constraint tables
 
