@@ -30,6 +30,7 @@ let w = 0
 let x = 0
 let phase = 0
 let steps = 0
+let widened = 0
 let failed = 0
 let floor = 0
 let haslo = 0
@@ -84,6 +85,7 @@ while k < {{ searches|length }}
   let x = c_long[k]
   let phase = 0
   let steps = 0
+  let widened = 0
   let failed = 0
   let floor = 0
   let haslo = 0
@@ -208,6 +210,9 @@ while k < {{ searches|length }}
       end
     else
       let steps = steps + 1
+      if phase < 3
+        let widened = widened + 1
+      end
       if phase = 1
         if ok > 0
           let hi = x
@@ -252,9 +257,15 @@ while k < {{ searches|length }}
         end
       end
       if phase < 4
-        if steps >= {{ step_limit }}
+        if steps - widened >= {{ step_limit }}
           let failed = 1
           let phase = 4
+        end
+        if phase < 3
+          if widened >= {{ widen_limit }}
+            let failed = 1
+            let phase = 4
+          end
         end
       end
     end
@@ -280,12 +291,14 @@ while k < {{ searches|length }}
   let result_$&k = hi
   let lower_$&k = lo
   let steps_$&k = steps
+  let widened_$&k = widened
   let failed_$&k = failed
   let floor_$&k = floor
   let reference_$&k = tqref
   print result_$&k
   print lower_$&k
   print steps_$&k
+  print widened_$&k
   print failed_$&k
   print floor_$&k
   print reference_$&k

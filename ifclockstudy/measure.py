@@ -11,6 +11,9 @@ LIGHT_LOAD = 0.5e-15
 WIDEN_LIMIT = 6
 TOLERANCE = 0.25e-12
 STEP_LIMIT = 24
+# Doublings of a search's first bracket before a pass and a fail are both simulated; STEP_LIMIT counts
+# the bisection steps after them.
+BRACKET_LIMIT = 24
 # Data-to-clock offset of the reference capture past the data ramp, in CLK-to-Q plus Q transition. At
 # 600 ps, ulv_sdff_1's CLK-to-Q with D falling at 18.7 ps was still 0.36 ps above its settled value, which
 # moved the 10% push-out, and so the setup, by 3 ps.
@@ -338,7 +341,7 @@ def shared_references(searches):
     return reuse
 
 
-def constraint_run(stage, cell, corner, name, searches, tmax, load, tolerance=TOLERANCE, step_limit=STEP_LIMIT):
+def constraint_run(stage, cell, corner, name, searches, tmax, load, tolerance=TOLERANCE):
     columns = list(searches[0])
     for row in searches:
         if list(row) != columns:
@@ -352,9 +355,9 @@ def constraint_run(stage, cell, corner, name, searches, tmax, load, tolerance=TO
         row["link"] = link
     context = dict(base_context(cell, f"{stage} {cell.name} {name}"), related=cell.clock, pins=data_pins(cell),
                    output=cell.outputs[0], load=load, columns=list(rows[0]), searches=rows, storage=storage,
-                   tmax=tmax, tolerance=tolerance, step_limit=step_limit)
+                   tmax=tmax, tolerance=tolerance, step_limit=STEP_LIMIT, widen_limit=BRACKET_LIMIT)
     expect = [f"{figure}_{k}" for k in range(len(searches))
-              for figure in ("result", "lower", "steps", "failed", "reference")]
+              for figure in ("result", "lower", "steps", "widened", "failed", "reference")]
     return runner.Run(stage, cell.name, corner.name, name, "constraint.sp.j2", context, expect)
 
 
@@ -363,9 +366,11 @@ def search_results(figures, searches, source):
     for k, row in enumerate(searches):
         if figures[f"failed_{k}"] != 0:
             floor = f" above its floor of {row['xmin']:.3g} s" if row["xmin"] > 0 else ""
-            raise RunError(f"{source}: search {k} found no pass and fail within {STEP_LIMIT} steps{floor}")
+            raise RunError(f"{source}: search {k} found no pass and fail within {BRACKET_LIMIT} doublings of its "
+                           f"bracket and {STEP_LIMIT} bisection steps{floor}")
         results.append(dict(value=figures[f"result_{k}"], lower=figures[f"lower_{k}"],
-                            steps=int(figures[f"steps_{k}"]), reference=figures[f"reference_{k}"]))
+                            steps=int(figures[f"steps_{k}"]), widened=int(figures[f"widened_{k}"]),
+                            reference=figures[f"reference_{k}"]))
     return results
 
 

@@ -6,9 +6,6 @@ import statistics
 HALVINGS = 9
 KINDS = ("delay", "constraint", "power")
 SEARCH_TOLERANCE = 0.02e-12
-# Bisection from a tenth of CLK-to-Q down to SEARCH_TOLERANCE takes 19 steps at 0.6 V, past the table
-# searches' limit once the bracket has opened.
-STEP_LIMIT = 32
 # Each setup search is repeated with every edge shifted by a further share of the maximum step, and a
 # step settles only where three standard deviations of the repeats lie within SPREAD_BOUND.
 REPEATS = 6
@@ -61,7 +58,7 @@ def runs_for(cell, corner, kind, step, number, guess):
                 row["window"] += row["related_slew"] / 1.2
                 rows.append(row)
         run = measure.constraint_run("timestep", cell, corner, name, rows, step, measure.LIGHT_LOAD,
-                                     tolerance=SEARCH_TOLERANCE, step_limit=STEP_LIMIT)
+                                     tolerance=SEARCH_TOLERANCE)
 
         def read(figures):
             if any(figures[f"failed_{k}"] != 0 for k in range(len(rows))):

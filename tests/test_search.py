@@ -42,6 +42,30 @@ def test_step_limit_fails_the_run(monkeypatch):
         run("step_limit", [setup_rows(10e-12, 1e-12)])
 
 
+@pytest.fixture(scope="module")
+def far():
+    """A search whose first bracket lies far below the setup, so that it doubles several times."""
+    found = run("far_free", [setup_rows(10e-12, 0.5e-12)])[0]
+    assert found["widened"] >= 4 and found["steps"] - found["widened"] >= 4
+    return found
+
+
+def test_the_bracket_may_double_up_to_its_limit_and_not_once_more(far, monkeypatch):
+    monkeypatch.setattr(measure, "BRACKET_LIMIT", far["widened"])
+    assert run("far_bracket_at", [setup_rows(10e-12, 0.5e-12)])[0]["value"] == far["value"]
+    monkeypatch.setattr(measure, "BRACKET_LIMIT", far["widened"] - 1)
+    with pytest.raises(RunError, match="doublings"):
+        run("far_bracket_short", [setup_rows(10e-12, 0.5e-12)])
+
+
+def test_bisection_may_take_its_limit_and_not_once_more(far, monkeypatch):
+    monkeypatch.setattr(measure, "STEP_LIMIT", far["steps"] - far["widened"])
+    assert run("far_bisection_at", [setup_rows(10e-12, 0.5e-12)])[0]["value"] == far["value"]
+    monkeypatch.setattr(measure, "STEP_LIMIT", far["steps"] - far["widened"] - 1)
+    with pytest.raises(RunError, match="bisection"):
+        run("far_bisection_short", [setup_rows(10e-12, 0.5e-12)])
+
+
 def test_a_failing_reference_fails_the_run():
     # data after the clock at the reference offset: the new value is never stored
     with pytest.raises(RunError):
