@@ -178,8 +178,8 @@ def characterise(corner_name, cell_names, constraints_from=None, rebuild=()):
     preflight(corner_name, cell_names)
     if rebuild and not constraints_from:
         raise RunError("--rebuild names tables to search among those read with --constraints-from; give both")
-    known = {measure.spec_name(spec) for name in cell_names for spec in measure.constraint_specs(cells.get(name))
-             if cells.get(name).sequential}
+    sequential = [cells.get(name) for name in cell_names if cells.get(name).sequential]
+    known = {measure.spec_name(spec) for cell in sequential for spec in measure.constraint_specs(cell)}
     unknown = sorted(set(rebuild) - known)
     if unknown:
         raise RunError(f"no such setup or hold table to rebuild: {', '.join(unknown)}; tables are named as "

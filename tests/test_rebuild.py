@@ -304,6 +304,9 @@ def test_a_table_to_rebuild_needs_the_committed_rest_and_a_known_name(capsys):
                                                            "D_setup_rise"])
     assert "D_setup_sideways" in one_line_error(capsys, ["characterise", "--cells", "ulv_sdff_1", "--constraints-from",
                                                          committed, "--rebuild", "D_setup_sideways"])
+    # a buffer among the cells has no setup or hold to name
+    assert "D_setup_sideways" in one_line_error(capsys, ["characterise", "--library", "kitref", "--constraints-from",
+                                                         committed, "--rebuild", "D_setup_sideways"])
 
 
 def test_a_pdk_root_that_points_nowhere_is_one_line(capsys, monkeypatch, tmp_path):
