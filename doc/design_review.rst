@@ -29,7 +29,7 @@ Findings of the first review
      - A 1 ns step put about 100 ps of noise on setup, and a 3 by 3 table missed its midpoints by 32 to 139 ps.
      - high
      - An absolute maximum step per deck kind and corner from a halving test, a curvature pre-scan, midpoint rounds that add rows and columns, and every table written judged at 3 ps.
-     - The time-step halving report at tt_025C_1v80, the constraint gate report at tt_025C_1v80, tests/test_tables.py and tests/test_gates.py. The 0.6 V runs close it (pending row ulv:liberty:tt_025C_0v60/present).
+     - The time-step halving report at tt_025C_1v80, the constraint gate report at tt_025C_1v80, tests/test_tables.py and tests/test_gates.py. The halving test at tt_025C_0v60 (commit 8acf950) chose 430.6 ps for constraint decks, where six shifted repeats of a setup search lie within 0.72 ps at three standard deviations, and setup still moves by 10.1 ps per halving there (pending row study:timestep:tt_025C_0v60/constraint). The 0.6 V tables close the rest (pending row ulv:liberty:tt_025C_0v60/present).
    * - 4 CI over 60 minutes on 2 cores
      - The plan's own figures gave about 135 core-minutes before signoff.
      - high
@@ -130,12 +130,12 @@ Findings of the review after the first landing
      - At about 15 points per axis, 0.6 V setup and hold are up to 5,400 searches for one flip-flop.
      - high
      - Each table and side state is its own run folder, plots are destroyed after each transient, searches bisect from the nearest result, and budgets are restated from measured runs.
-     - The budget table in the README at tt_025C_1v80, and the stage times that CI prints. The timed 0.6 V corner closes the rest (pending row ulv:liberty:tt_025C_0v60/present).
+     - The budget table in the README at tt_025C_1v80, and the stage times that CI prints. At 0.6 V the first round measured 4.3 s a search (commit 7cee978), which puts full 15 by 15 tables at about 14 core-hours a flip-flop, against the 63 core-minutes the review expected at 0.7 s a search. The timed 0.6 V corner closes the rest (pending row ulv:liberty:tt_025C_0v60/present).
    * - 14 A table written at its full bound failed the gate on search noise
      - A table whose worst final midpoint missed by 2.86 ps passed the build and then failed the gate's fresh searches about 4 times in 10.
      - medium
      - A table is written only when its worst final midpoint misses by at most 1.5 ps. What misses is left out and listed with its error.
-     - tests/test_write_rule.py, and the constraint gate reports at tt_025C_1v80. The repeatability figures at 0.6 V close the rest (pending row ulv:liberty:tt_025C_0v60/present).
+     - tests/test_write_rule.py, the constraint gate reports at tt_025C_1v80, and the repeats of the halving test at tt_025C_0v60 in the time-step report (0.72 ps at three standard deviations at the chosen step). The 0.6 V tables close the rest (pending row ulv:liberty:tt_025C_0v60/present).
    * - 15 No cell could get a derate at its Vmin at yield
      - Vmin at yield is the highest of 200 samples' own Vmin, so about 1 in 200 of the population fails there.
      - medium
