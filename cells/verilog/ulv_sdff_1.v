@@ -15,14 +15,14 @@ module ulv_sdff_1 (CLK, D, SI, SE, Q);
   // Each figure is the middle entry of its table in the tt_025C_1v80 Liberty.
   specify
     (posedge CLK => (Q +: SE ? SI : D)) = (0.2543, 0.2337);
-    $setuphold(posedge CLK, posedge D, 0.1456, 0.0412);
-    $setuphold(posedge CLK, negedge D, 0.3917, -0.1686);
-    $setuphold(posedge CLK, posedge SI, 0.1456, 0.0434);
-    $setuphold(posedge CLK, negedge SI, 0.3919, -0.1686);
-    $setuphold(posedge CLK, posedge SE, 0.2306, 0.0268);
-    $setuphold(posedge CLK, negedge SE, 0.3531, -0.0433);
-    $width(posedge CLK, 0.1106);
-    $width(negedge CLK, 0.1817);
+    $setuphold(posedge CLK, posedge D, 0.1457, 0.0410);
+    $setuphold(posedge CLK, negedge D, 0.3845, -0.1686);
+    $setuphold(posedge CLK, posedge SI, 0.1457, 0.0410);
+    $setuphold(posedge CLK, negedge SI, 0.3918, -0.1686);
+    $setuphold(posedge CLK, posedge SE, 0.2306, 0.0297);
+    $setuphold(posedge CLK, negedge SE, 0.3228, -0.0656);
+    $width(posedge CLK, 0.1107);
+    $width(negedge CLK, 0.1818);
   endspecify
 endmodule
 

@@ -15,14 +15,14 @@ module ulv_sdff_iso_1 (CLK, D, SI, SE, Q);
   // Each figure is the middle entry of its table in the tt_025C_1v80 Liberty.
   specify
     (posedge CLK => (Q +: SE ? SI : D)) = (0.2376, 0.2265);
-    $setuphold(posedge CLK, posedge D, 0.1389, -0.1337);
-    $setuphold(posedge CLK, negedge D, 0.3785, -0.1841);
-    $setuphold(posedge CLK, posedge SI, 0.1390, -0.1492);
-    $setuphold(posedge CLK, negedge SI, 0.3865, -0.1776);
-    $setuphold(posedge CLK, posedge SE, 0.1838, -0.1187);
-    $setup(negedge SE, posedge CLK, 0.2916);
+    $setuphold(posedge CLK, posedge D, 0.1390, -0.1336);
+    $setuphold(posedge CLK, negedge D, 0.3865, -0.2127);
+    $setuphold(posedge CLK, posedge SI, 0.1391, -0.1491);
+    $setuphold(posedge CLK, negedge SI, 0.3865, -0.2186);
+    $setup(posedge SE, posedge CLK, 0.1840);
+    $setup(negedge SE, posedge CLK, 0.2915);
     $width(posedge CLK, 0.1018);
-    $width(negedge CLK, 0.1835);
+    $width(negedge CLK, 0.1836);
   endspecify
 endmodule
 

@@ -19,7 +19,7 @@ None.
 
 ## Runs
 
-- ulv_sdff_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_sdff_1` at commit a4f19c73e844+changes, seed none, no random draw.
-- ulv_sdff_iso_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_sdff_iso_1` at commit a4f19c73e844+changes, seed none, no random draw.
+- ulv_sdff_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_sdff_1` at commit c8fa4dd4ef10, seed none, no random draw.
+- ulv_sdff_iso_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_sdff_iso_1` at commit c8fa4dd4ef10, seed none, no random draw.
 - Judged by `python -m ifclockstudy judge --corner tt_025C_1v80` on the written Liberty.
 - The runner takes a run folder's figures again only where a hash of all the run read (deck, netlist with its includes, model files and ngspice version) is unchanged, so a rerun at a later commit repeats only the decks whose inputs changed.
