@@ -60,7 +60,7 @@ The same engine runs on four kit cells, sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __
 
 | corner | median error of delays and transitions | median error of setup and hold | state |
 |---|---|---|---|
-| tt_025C_1v80 | 6.1% | 6.9% | written |
+| tt_025C_1v80 | 6.1% | 7.4% | written |
 | ss_n40C_1v28 | 13.3% | not built | left out, on the pending list |
 
 The setup and hold median is a figure and no gate, since the kit may define setup and hold otherwise. The kit reference report gives both per arc kind and names the run. `make kitref` rebuilds the tt_025C_1v80 library and `python -m ifclockstudy all --library kitref --corner ss_n40C_1v28` the other corner.
@@ -127,12 +127,12 @@ Setup and hold dominate a flip-flop's cost. With plots destroyed, searches seede
 
 | cell at tt_025C_1v80 | ngspice core-seconds, all stages | of which setup and hold tables | setup and hold tables written |
 |---|---|---|---|
-| ulv_sdff_1 | 3,254 | 2,928 | 12 of 12 |
-| ulv_sdff_iso_1 | 3,606 | 3,263 | 11 of 12 |
-| sky130_fd_sc_hd__dfxtp_1 | 363 | 277 | 4 of 4 |
-| sky130_fd_sc_hd__sdfxtp_1 | 2,276 | 1,995 | 12 of 12 |
+| ulv_sdff_1 | 2,494 | 2,198 | 12 of 12 |
+| ulv_sdff_iso_1 | 3,033 | 2,718 | 10 of 12 |
+| sky130_fd_sc_hd__dfxtp_1 | 278 | 188 | 4 of 4 |
+| sky130_fd_sc_hd__sdfxtp_1 | 1,913 | 1,651 | 12 of 12 |
 
-The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `make study` with IFCLOCKSTUDY_JOBS=6 and `make kitref` with IFCLOCKSTUDY_JOBS=2, run side by side from empty build folders at commit c6ffae3 on 8 cores (no random draw). A halving test at 0.6 V held three more cores for most of that time, and core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan, the midpoint rounds and the edge searches of missed cells. Characterise took 1,144 s of wall time for the two flip-flops and 1,263 s for the kit cells. The one table left out stands on signoff/pending with its error.
+The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `python -m ifclockstudy all` on the two flip-flops with IFCLOCKSTUDY_JOBS=5 and on the kit library with IFCLOCKSTUDY_JOBS=3, run side by side from empty build folders at commit a4f19c7 on 8 cores (no random draw). The halving test at 0.6 V took three more cores for the last part of that time, and core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan, the midpoint rounds and the edge searches of missed cells. Characterise took 1,137 s of wall time for the two flip-flops and 743 s for the kit cells. The two tables left out stand on signoff/pending with their errors.
 
 reports/benchmark.md compares one table row run in one ngspice session with the same searches run one ngspice process per transient.
 

@@ -6,15 +6,15 @@ Our characteriser ran on sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __clkbuf_1 and __
 
 | corner | entries | median of the absolute error (%) | worst (%) | cell furthest off | its median (%) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 700 | 6.1 | 20.0 | sky130_fd_sc_hd__clkbuf_1 | 10.3 |
+| tt_025C_1v80 | 700 | 6.1 | 20.1 | sky130_fd_sc_hd__clkbuf_1 | 10.3 |
 
 ### By arc kind
 
 | corner | arc kind | entries | median error (%) | median of the absolute error (%) | worst (%) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | cell_rise | 175 | 1.3 | 6.4 | 17.4 |
-| tt_025C_1v80 | cell_fall | 175 | 3.8 | 4.2 | 15.1 |
-| tt_025C_1v80 | rise_transition | 175 | 12.6 | 14.8 | 20.0 |
+| tt_025C_1v80 | cell_rise | 175 | 1.3 | 6.4 | 17.3 |
+| tt_025C_1v80 | cell_fall | 175 | 3.8 | 4.2 | 15.0 |
+| tt_025C_1v80 | rise_transition | 175 | 12.5 | 14.8 | 20.1 |
 | tt_025C_1v80 | fall_transition | 175 | -0.6 | 4.3 | 11.4 |
 
 ## Constraints
@@ -23,13 +23,13 @@ The kit's setup and hold may be defined otherwise than ours (10% CLK-to-Q push-o
 
 | corner | timing_type | table | entries | median error (ps) | median of the absolute error (ps) | median of the absolute error (%) | worst (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | hold_rising | fall_constraint | 148 | 10.04 | 12.55 | 7.8 | 36.70 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 184 | -12.33 | 12.79 | 9.0 | 34.18 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 197 | -3.73 | 12.76 | 5.1 | 48.18 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 152 | 10.11 | 10.32 | 6.6 | 43.52 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 136 | 9.06 | 12.39 | 7.8 | 36.70 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 203 | -12.90 | 12.98 | 9.2 | 34.21 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 172 | -3.16 | 14.17 | 5.4 | 48.25 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 152 | 10.54 | 10.61 | 7.8 | 43.55 |
 
-Signoff's figure kit_median_error_tt_025C_1v80_constraints_pct is 6.9.
+Signoff's figure kit_median_error_tt_025C_1v80_constraints_pct is 7.4.
 
 ## Runs
 
-Figures from `signoff run signoff/kitref.toml` at commit 40023d9, on the Liberty that `make kitref` wrote at commit c6ffae3 (no random draw). Its report gave kit_median_error_tt_025C_1v80_extracted_pct 6.125 and kit_median_error_tt_025C_1v80_constraints_pct 6.917. That run holds no ss_n40C_1v28 Liberty, since the corner is left out; its median of 13.3% comes from the signoff run at commit 958f454 and stands in signoff/pending. We regenerate this file with `python -m ifclockstudy kitref-report --reports reports --note ...` after a signoff run.
+Figures from `signoff run signoff/kitref.toml` at commit e23ddd8, on the Liberty that `python -m ifclockstudy all --library kitref` wrote at commit a4f19c7 (no random draw). Its report gave kit_median_error_tt_025C_1v80_extracted_pct 6.122 and kit_median_error_tt_025C_1v80_constraints_pct 7.378. That run holds no ss_n40C_1v28 Liberty, since the corner is left out; its median of 13.3% comes from the signoff run at commit 958f454 and stands in signoff/pending. We regenerate this file with `python -m ifclockstudy kitref-report --reports reports --note ...` after a signoff run.

@@ -35,7 +35,7 @@ Run `python -m ifclockstudy timestep --corner ss_n40C_1v28 --cells sky130_fd_sc_
 
 ## tt_025C_0v60
 
-Run `python -m ifclockstudy timestep --corner tt_025C_0v60 --cells ulv_sdff_1` at commit 9d5b9cb867a6, on ulv_sdff_1, seed none, no random draw. The probe's CLK-to-Q was 110,225 ps.
+Run `python -m ifclockstudy timestep --corner tt_025C_0v60 --cells ulv_sdff_1` at commit e23ddd858b94, on ulv_sdff_1, seed none, no random draw. The probe's CLK-to-Q was 110,225 ps.
 
 | deck kind | step (ps) | figures (ps, or fJ for energy) | moved by at half the step | three standard deviations of the repeats (ps) | settled |
 |---|---|---|---|---|---|
