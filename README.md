@@ -48,7 +48,7 @@ At tt_025C_0v60 the setup figures settle at no step. They still move by 10 to 36
 Each setup and hold table and each side state is one deck, and every search in it runs in the one ngspice session.
 
 - The long-offset capture puts the data ramp 8 times the cell's CLK-to-Q plus Q transition (from the pre-run) ahead of the clock. It runs once for each clock slew in a deck, and later searches with that slew take its CLK-to-Q.
-- A search starts from the nearest result already found in its deck, plus the step between the two points that the model predicts. The model is the pre-scan in the first round and the side state's own table in later ones. The first bracket is 1 ps either side, doubled until a pass and a fail are both simulated, and bisection then closes it to 0.25 ps within 24 steps.
+- A search starts from the nearest result already found in its deck, plus the step between the two points that the model predicts. The model is the pre-scan in the first round and the side state's own table in later ones. The first bracket is 1 ps either side, doubled at most 24 times until a pass and a fail are both simulated, and bisection then closes it to 0.25 ps within 24 steps of its own. At 0.6 V a clock slew step in the pre-scan moved setup by 63 ns, which took 6 doublings.
 - The deck runs `destroy all` after reading each transient, and sets the stored levels once, in its netlist, so it never resets.
 - Tables start from the pre-scan's points. Where a midpoint of the grid misses its bilinear value by more than half the constraint bound, the round adds a row or column through it, up to 15 points per axis and 5 rounds.
 - The axis comes from two more searches, at the missed cell's edge points halfway along index_1. The centre's miss is the mean index_1 miss along the cell's two index_2 lines plus the index_2 miss halfway between them, so each axis' share is measured. The larger share splits, and the other one too where it exceeds a quarter of the bound.
@@ -91,6 +91,8 @@ One cell, one corner, with the setup and hold tables read from the committed Lib
 .venv/bin/python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 \
     --constraints-from libs/tt_025C_1v80/ulv_sdff.lib
 ```
+
+Adding `--rebuild D_setup_rise SE_hold_fall` searches those tables afresh and reads the rest from the Liberty.
 
 `python -m ifclockstudy STAGE --help` describes each stage and its options. A table that the Liberty given to `--constraints-from` lacks fails the run by name, unless signoff/pending lists it as left out. Any user error (a missing netlist, Liberty file or model library, an unknown cell or corner) is one line on stderr and a non-zero exit. A failed ngspice run quotes the first error line of its log and names the netlist.
 
