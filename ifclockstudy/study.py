@@ -175,7 +175,6 @@ def committed_constraints(cell_name, corner_name, paths, pending=PENDING):
 
 
 def characterise(corner_name, cell_names, constraints_from=None, rebuild=()):
-    preflight(corner_name, cell_names)
     if rebuild and not constraints_from:
         raise RunError("--rebuild names tables to search among those read with --constraints-from; give both")
     sequential = [cells.get(name) for name in cell_names if cells.get(name).sequential]
@@ -184,6 +183,7 @@ def characterise(corner_name, cell_names, constraints_from=None, rebuild=()):
     if unknown:
         raise RunError(f"no such setup or hold table to rebuild: {', '.join(unknown)}; tables are named as "
                        f"PIN_KIND_EDGE, such as D_setup_rise")
+    preflight(corner_name, cell_names)
     corner = corners.parse(corner_name)
     tmax = steps(corner_name)
     library = library_of(cell_names)
