@@ -82,7 +82,7 @@ Cases of the second review
      - Midpoint misses of 30 to 140 ps on a 3 by 3 table need far more than 6 intervals to reach 3 ps, so a 7 by 7 cap leaves the 0.6 V constraints out for good.
      - high
      - Midpoint rounds add rows and columns up to 15 points per axis, a limit by count, and the gate still judges what is written.
-     - POINT_LIMIT in ifclockstudy/measure.py. The 0.6 V runs close it (pending row ulv:liberty:tt_025C_0v60/present).
+     - POINT_LIMIT in ifclockstudy/measure.py. The first round at 0.6 V (commit 7cee978) started every table at 7 by 7 from the pre-scan, and their worst midpoints missed by 0.6 to 6.5 ns, so 15 points per axis leave them out as well. Open (pending row ulv:liberty:tt_025C_0v60/present).
    * - 2 SE searched in one side state
      - With SE rising, D=0 and SI=1 store 1 while D=1 and SI=0 store 0, and the two need different setup and hold.
      - high
