@@ -97,8 +97,8 @@ def window(slew, load, estimate):
 
 # PRE-RUN
 
-# The probe's window starts at PROBE_START and grows fourfold up to PROBE_LIMIT times, so it reaches
-# 13 ms, past any cell that works at 0.15 V.
+# The probe tries up to PROBE_LIMIT windows, from PROBE_START and each four times the last, so the last
+# is 3.4 ms, past any cell that works at 0.15 V.
 PROBE_START = 50e-12
 PROBE_LIMIT = 14
 PROBE_POINTS = 400
@@ -123,7 +123,7 @@ def probe(cell_names, corner):
     for run, figures in zip(runs, runner.run_all(runs)):
         for edge in run.context["edges"]:
             if figures[f"unsettled_{edge['name']}"] != 0:
-                raise RunError(f"{run.folder}: {run.cell} did not switch within {PROBE_LIMIT} widenings")
+                raise RunError(f"{run.folder}: {run.cell} did not switch within {PROBE_LIMIT} windows")
         delays = [figures.get(f"delay_{edge['name']}") for edge in run.context["edges"]]
         if None in delays:
             raise RunError(f"{run.folder}: a settled edge printed no delay")
@@ -452,7 +452,6 @@ def constraint_tables(cell, corner, index, tmax, only=None):
 
     # table and midpoints, then added rows and columns
     for round_number in range(ROUND_LIMIT):
-        jobs = []
         for name, table in tables.items():
             if table.get("done"):
                 table["wanted"] = []
@@ -460,22 +459,9 @@ def constraint_tables(cell, corner, index, tmax, only=None):
             grid = [(rs, cs) for rs in table["index_1"] for cs in table["index_2"]]
             centres = [(x, y) for x in midpoints(table["index_1"]) for y in midpoints(table["index_2"])]
             table["wanted"] = [p for p in grid + centres if p not in table["entries"]]
-            for s, state in enumerate(table["spec"]["states"]):
-                rows = [search(cell, vdd, table["spec"]["pin"], table["spec"]["kind"], table["spec"]["edge"], state,
-                               rs, cs, table["seed"](rs, cs, s), BRACKET, guess, chain=1, delay=delay)
-                        for rs, cs in table["wanted"]]
-                if rows:
-                    jobs.append((f"r{round_number}_{name}_s{s}", rows))
-        if not jobs:
+        if not search_wanted(f"constraint{round_number}", f"r{round_number}", cell, corner, tables, tmax, load,
+                             guess, delay):
             break
-        outcome = run_searches(f"constraint{round_number}", cell, corner, jobs, tmax, load)
-        for name, table in tables.items():
-            for s, _ in enumerate(table["spec"]["states"]):
-                results = outcome.get(f"r{round_number}_{name}_s{s}", [])
-                for point, result in zip(table["wanted"], results):
-                    entry = table["entries"].setdefault(point, dict(states=[], steps=0))
-                    entry["states"].append(result["value"])
-                    entry["steps"] += result["steps"]
 
         # judge every midpoint
         for name, table in tables.items():
@@ -502,24 +488,11 @@ def constraint_tables(cell, corner, index, tmax, only=None):
             table["seed"] = lambda rs, cs, s, i1=judged_1, i2=judged_2, v=by_state: interpolate2(i1, i2, v[s], rs, cs)
 
         # edge points of the missed cells
-        jobs = []
         for name, table in tables.items():
             missed = [] if table.get("done") else table["missed"]
             table["wanted"] = sorted({edge for x, y in missed for edge in edge_points(table["index_2"], x, y)}
                                      - set(table["entries"]))
-            for s, state in enumerate(table["spec"]["states"]):
-                rows = [search(cell, vdd, table["spec"]["pin"], table["spec"]["kind"], table["spec"]["edge"], state,
-                               rs, cs, table["seed"](rs, cs, s), BRACKET, guess, chain=1, delay=delay)
-                        for rs, cs in table["wanted"]]
-                if rows:
-                    jobs.append((f"e{round_number}_{name}_s{s}", rows))
-        outcome = run_searches(f"edges{round_number}", cell, corner, jobs, tmax, load) if jobs else {}
-        for name, table in tables.items():
-            for s, _ in enumerate(table["spec"]["states"]):
-                for point, result in zip(table["wanted"], outcome.get(f"e{round_number}_{name}_s{s}", [])):
-                    entry = table["entries"].setdefault(point, dict(states=[], steps=0))
-                    entry["states"].append(result["value"])
-                    entry["steps"] += result["steps"]
+        search_wanted(f"edges{round_number}", f"e{round_number}", cell, corner, tables, tmax, load, guess, delay)
 
         # split each missed cell
         for name, table in tables.items():
@@ -542,6 +515,30 @@ def constraint_tables(cell, corner, index, tmax, only=None):
                              midpoints=table["midpoints"],
                              searches=sum(e["steps"] for e in table["entries"].values()))
     return dict(tables=results, load=load)
+
+
+def search_wanted(stage, prefix, cell, corner, tables, tmax, load, guess, delay):
+    """Searches each table's wanted points in every side state, one deck per table and state, and adds the
+    results to its entries. Returns whether anything was wanted."""
+    jobs = []
+    for name, table in tables.items():
+        spec = table["spec"]
+        for s, state in enumerate(spec["states"]):
+            rows = [search(cell, corner.vdd, spec["pin"], spec["kind"], spec["edge"], state, rs, cs,
+                           table["seed"](rs, cs, s), BRACKET, guess, chain=1, delay=delay)
+                    for rs, cs in table["wanted"]]
+            if rows:
+                jobs.append((f"{prefix}_{name}_s{s}", rows))
+    if not jobs:
+        return False
+    outcome = run_searches(stage, cell, corner, jobs, tmax, load)
+    for name, table in tables.items():
+        for s, _ in enumerate(table["spec"]["states"]):
+            for point, result in zip(table["wanted"], outcome.get(f"{prefix}_{name}_s{s}", [])):
+                entry = table["entries"].setdefault(point, dict(states=[], steps=0))
+                entry["states"].append(result["value"])
+                entry["steps"] += result["steps"]
+    return True
 
 
 def edge_points(index_2, x, y):

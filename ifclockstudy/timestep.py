@@ -1,7 +1,7 @@
+import statistics
+
 from . import cells, corners, measure, runner
 from .spiceout import RunError
-
-import statistics
 
 HALVINGS = 9
 KINDS = ("delay", "constraint", "power")

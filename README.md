@@ -31,7 +31,7 @@ The definitions are the usual ones. Delay runs from 50% to 50%, transition from 
 
 ## Time steps and first guess
 
-- A probe deck finds each cell's CLK-to-Q, or a buffer's delay, at the light load after a 1 ps clock edge. Its window starts at 50 ps and grows fourfold until Q settles, at most 14 times, with the step a 400th of the window. The slowest cell of the library gives the corner's first guess, which places the edges and sizes the windows of every later deck.
+- A probe deck finds each cell's CLK-to-Q, or a buffer's delay, at the light load after a 1 ps clock edge. Its window starts at 50 ps and grows fourfold until Q settles, through at most 14 windows, with the step a 400th of the window. The slowest cell of the library gives the corner's first guess, which places the edges and sizes the windows of every later deck.
 - The halving test starts at half the first guess and halves the maximum step of each deck kind until a figure moves by less than a tenth of its bound when the step is halved once more. Each setup search of the test is repeated six times with its edges shifted by a further sixth of the step, and a constraint step settles only where three standard deviations of the repeats lie under 1.5 ps.
 - Every source edge reaches ngspice as a composed vector. Times substituted with `$&` keep 6 significant digits, which is a 1 ps grid at 100 ns.
 
