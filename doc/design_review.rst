@@ -29,7 +29,7 @@ Findings of the first review
      - A 1 ns step put about 100 ps of noise on setup, and a 3 by 3 table missed its midpoints by 32 to 139 ps.
      - high
      - An absolute maximum step per deck kind and corner from a halving test, a curvature pre-scan, midpoint rounds that add rows and columns, and every table written judged at 3 ps.
-     - The time-step halving report at tt_025C_1v80, the constraint gate report at tt_025C_1v80, tests/test_tables.py and tests/test_gates.py. The halving test at tt_025C_0v60 (commit 8acf950) chose 430.6 ps for constraint decks, where six shifted repeats of a setup search lie within 0.72 ps at three standard deviations, and setup still moves by 10.1 ps per halving there (pending row study:timestep:tt_025C_0v60/constraint). The 0.6 V tables close the rest (pending row ulv:liberty:tt_025C_0v60/present).
+     - The time-step halving report at tt_025C_1v80, the constraint gate report at tt_025C_1v80, tests/test_tables.py and tests/test_gates.py. The halving test at tt_025C_0v60 (commit e23ddd8) chose 430.6 ps for constraint decks, where six shifted repeats of a setup search lie within 0.72 ps at three standard deviations, and setup still moves by 10.1 ps per halving there (pending row study:timestep:tt_025C_0v60/constraint). The 0.6 V tables close the rest (pending row ulv:liberty:tt_025C_0v60/present).
    * - 4 CI over 60 minutes on 2 cores
      - The plan's own figures gave about 135 core-minutes before signoff.
      - high

@@ -38,7 +38,7 @@ The definitions are the usual ones. Delay runs from 50% to 50%, transition from 
 | corner | delay | constraint | power | run |
 |---|---|---|---|---|
 | tt_025C_1v80 | 75 ps | 75 ps | 75 ps | halving at commit c3606cf, first guess 150 ps from a table of supplies, no repeats |
-| tt_025C_0v60 | 55.1 ns | 430.6 ps | 55.1 ns | halving at commit 8acf950, probe 110.2 ns |
+| tt_025C_0v60 | 55.1 ns | 430.6 ps | 55.1 ns | halving at commit e23ddd8, probe 110.2 ns |
 | ss_n40C_1v28 | 750 ps | 750 ps | 750 ps | halving at commit c3606cf on the kit's dfxtp_1, no repeats |
 
 At tt_025C_0v60 the setup figures settle at no step. They still move by 10 to 36 ps per halving down to 215 ps, while their repeats lie within 0.72 ps at 430.6 ps. We stop at the first step whose repeats hold, since the tables and the gate's fresh searches run at the same step, and list the move as unmet on signoff/pending. reports/timestep.md gives every step.
