@@ -75,6 +75,8 @@ STAGES = {
     "judge": "The gates again, on the Liberty as written; a written entry that misses fails. Writes the gate "
              "reports to the report folder.",
     "pending": "Prints signoff/pending, and fails on an accuracy row or on an entry left out but not listed.",
+    "account": "Each setup and hold arc that a cell's function implies is written in the Liberty of libs/ and "
+               "build/lib or listed as left out on signoff/pending, and never both.",
     "verilog": "Verilog models with a specify block of middle table entries, from the committed Liberty of "
                "each corner in libs/, as min:typ:max triplets where there are two. Writes cells/verilog/CELL.v.",
     "times": "Core-seconds per stage and cell, summed from build/run/times.tsv.",
@@ -92,6 +94,7 @@ OPTIONS = {
     "liberty": (CORNER, CELLS),
     "judge": (CORNER, CELLS, REPORTS),
     "pending": (),
+    "account": (),
     "verilog": (CELLS,),
     "times": (),
     "kitref-report": (NOTE, REPORTS),
@@ -160,6 +163,8 @@ def run_stage(stage, args):
         study.print_times()
     elif stage == "pending":
         return study.pending_check()
+    elif stage == "account":
+        return study.account()
     return True
 
 

@@ -225,7 +225,20 @@ def write_pin(text, cell, name, pin, templates):
             text.attribute("timing_type", arc["timing_type"])
             if "timing_sense" in arc:
                 text.attribute("timing_sense", arc["timing_sense"])
+            if "when" in arc:
+                text.attribute("when", f'"{arc["when"]}"')
+                text.attribute("sdf_cond", f'"{sdf_condition(arc["when"])}"')
             write_tables(text, arc["tables"], templates)
+
+
+def sdf_condition(when):
+    """A Liberty condition in SDF's form, as OpenSTA writes and reads COND."""
+    terms = []
+    for term in when.split("&"):
+        if not re.fullmatch(r"!?[A-Za-z_]\w*", term):
+            raise ValueError(f"{when!r} is not a product of pin levels")
+        terms.append(f"{term[1:]} == 1'b0" if term.startswith("!") else f"{term} == 1'b1")
+    return " && ".join(terms)
 
 
 def write_tables(text, tables, templates):
@@ -372,7 +385,7 @@ def validate_timing(where, arcs, pins):
     seen = set()
     for k, arc in enumerate(arcs):
         place = f"{where}: timing[{k}]"
-        keys(place, arc, ("pin", "related_pin", "timing_type", "tables"), ("timing_sense",))
+        keys(place, arc, ("pin", "related_pin", "timing_type", "tables"), ("timing_sense", "when"))
         kind = arc["timing_type"]
         if kind not in TIMING_TYPES:
             raise ValueError(f"{place}: unknown timing_type {kind!r}")
@@ -383,9 +396,15 @@ def validate_timing(where, arcs, pins):
         if "timing_sense" in arc and (kind not in ("rising_edge", "combinational")
                                       or arc["timing_sense"] not in TIMING_SENSES):
             raise ValueError(f"{place}: timing_sense {arc['timing_sense']!r} on {kind}")
-        if (arc["pin"], arc["related_pin"], kind) in seen:
+        if "when" in arc:
+            if kind not in ("setup_rising", "hold_rising"):
+                raise ValueError(f"{place}: a when condition on {kind}")
+            expression(f"{place}.when", arc["when"], set(pins))
+            sdf_condition(arc["when"])
+        arc_key = (arc["pin"], arc["related_pin"], kind, arc.get("when", ""))
+        if arc_key in seen:
             raise ValueError(f"{place}: {kind} {arc['related_pin']} -> {arc['pin']} given twice")
-        seen.add((arc["pin"], arc["related_pin"], kind))
+        seen.add(arc_key)
         checked.append(dict(arc, tables=validate_tables(place, arc["tables"], names, variables)))
     return checked
 

@@ -439,47 +439,67 @@ def constraint_tables(cell, corner, index, tmax, only=None):
         name = spec_name(spec)
         along_related = [r["value"] for r in prescan[f"prescan_{name}_related"]]
         along_constrained = [r["value"] for r in prescan[f"prescan_{name}_constrained"]]
-        index_1 = [slews[i] for i in choose_points(slews, along_related, CONSTRAINT_BOUND)]
-        index_2 = [slews[i] for i in choose_points(slews, along_constrained, CONSTRAINT_BOUND)]
+        index_1 = [slews[i] for i in choose_points(slews, along_related, CONSTRAINT_BOUND, most=3)]
+        index_2 = [slews[i] for i in choose_points(slews, along_constrained, CONSTRAINT_BOUND, most=3)]
         centre = along_related[middle]
 
         # The pre-scan ran the first side state only, and seeds the others until their own grid exists.
         def seed(rs, cs, state, along_related=along_related, along_constrained=along_constrained, centre=centre):
             return (interpolate1(slews, along_related, rs) + interpolate1(slews, along_constrained, cs) - centre)
 
-        tables[name] = dict(spec=spec, index_1=index_1, index_2=index_2, seed=seed, entries={}, rounds=[],
+        tables[name] = dict(spec=spec, index_1=index_1, index_2=index_2, seed=seed,
                             prescan=dict(related=along_related, constrained=along_constrained))
 
-    # table and midpoints, then added rows and columns
+    def evaluate(stage, prefix, tables):
+        return search_wanted(stage, prefix, cell, corner, tables, tmax, load, guess, delay)
+
+    grow(tables, evaluate)
+    results = {}
+    for name, table in tables.items():
+        results[name] = dict(pin=table["spec"]["pin"], kind=table["spec"]["kind"], edge=table["spec"]["edge"],
+                             states=table["spec"]["states"], index_1=table["index_1"], index_2=table["index_2"],
+                             values=grid_values(table), prescan=table["prescan"], rounds=table["rounds"],
+                             midpoints=table["midpoints"],
+                             searches=sum(sum(e["steps"]) for e in table["entries"].values()))
+        if "when" in table:
+            results[name]["when"] = table["when"]
+    return dict(tables=results, load=load)
+
+
+def grow(tables, evaluate):
+    """Grows each table from its index by midpoint rounds. evaluate(stage, prefix, tables) searches every
+    table's wanted points in each of its side states and returns whether anything was wanted."""
+    for table in tables.values():
+        table.update(entries={}, rounds=[], origins={1: {}, 2: {}}, midpoints=[])
     for round_number in range(ROUND_LIMIT):
-        for name, table in tables.items():
-            if table.get("done"):
-                table["wanted"] = []
-                continue
-            grid = [(rs, cs) for rs in table["index_1"] for cs in table["index_2"]]
-            centres = [(x, y) for x in midpoints(table["index_1"]) for y in midpoints(table["index_2"])]
-            table["wanted"] = [p for p in grid + centres if p not in table["entries"]]
-        if not search_wanted(f"constraint{round_number}", f"r{round_number}", cell, corner, tables, tmax, load,
-                             guess, delay):
+        if all(table.get("done") for table in tables.values()):
             break
+        for table in tables.values():
+            table["wanted"] = [] if table.get("done") else [
+                p for p in ([(x, y) for x in table["index_1"] for y in table["index_2"]]
+                            + [(x, y) for x in midpoints(table["index_1"]) for y in midpoints(table["index_2"])])
+                if p not in table["entries"]]
+        if not evaluate(f"constraint{round_number}", f"r{round_number}", tables):
+            break
+        separate_side_states(tables)
 
         # judge every midpoint
-        for name, table in tables.items():
+        for table in tables.values():
             if table.get("done"):
                 continue
             values = grid_values(table)
-            missed, probes = [], []
+            probes = []
             for x in midpoints(table["index_1"]):
                 for y in midpoints(table["index_2"]):
                     simulated = max(table["entries"][(x, y)]["states"])
                     miss = abs(interpolate2(table["index_1"], table["index_2"], values, x, y) - simulated)
                     probes.append([x, y, simulated, miss])
-                    if miss > MIDPOINT_BOUND:
-                        missed.append((x, y))
             table["midpoints"] = [p[:3] for p in probes]
+            table["missed"] = [(x, y, miss) for x, y, _, miss in probes if miss > MIDPOINT_BOUND]
             table["rounds"].append(dict(size=[len(table["index_1"]), len(table["index_2"])],
-                                        worst_midpoint=max(p[3] for p in probes), misses=len(missed)))
-            table["missed"] = missed if round_number < ROUND_LIMIT - 1 else []
+                                        worst_midpoint=max(p[3] for p in probes), misses=len(table["missed"])))
+            if not table["missed"] or round_number == ROUND_LIMIT - 1:
+                table["done"] = True
 
             # Later rounds add points inside this grid, so each side state's own grid seeds them.
             judged_1, judged_2 = list(table["index_1"]), list(table["index_2"])
@@ -488,33 +508,105 @@ def constraint_tables(cell, corner, index, tmax, only=None):
             table["seed"] = lambda rs, cs, s, i1=judged_1, i2=judged_2, v=by_state: interpolate2(i1, i2, v[s], rs, cs)
 
         # edge points of the missed cells
-        for name, table in tables.items():
+        for table in tables.values():
             missed = [] if table.get("done") else table["missed"]
-            table["wanted"] = sorted({edge for x, y in missed for edge in edge_points(table["index_2"], x, y)}
+            table["wanted"] = sorted({edge for x, y, _ in missed for edge in edge_points(table["index_2"], x, y)}
                                      - set(table["entries"]))
-        search_wanted(f"edges{round_number}", f"e{round_number}", cell, corner, tables, tmax, load, guess, delay)
+        evaluate(f"edges{round_number}", f"e{round_number}", tables)
 
-        # split each missed cell
-        for name, table in tables.items():
+        # split each missed interval by its need
+        for table in tables.values():
             if table.get("done"):
                 continue
-            shares = [(x, y, edge_shares(table, x, y)) for x, y in table["missed"]]
-            grown = False
-            for x, y, along in shares:
-                for axis in split_axes(*along):
-                    grown |= split(table, axis, x, y)
             table["rounds"][-1]["edge_points"] = len(table["wanted"])
-            table["done"] = not grown
+            needs = interval_needs(table)
+            for axis, name in ((1, "index_1"), (2, "index_2")):
+                wanted = len(table[name]) - 1 - len(needs[axis]) + sum(k for k, _ in needs[axis].values())
+                if wanted > POINT_LIMIT - 1:
+                    table["rounds"][-1]["stopped"] = f"{name} needs {wanted} intervals, more than {POINT_LIMIT - 1}"
+                    table["done"] = True
+            if table.get("done"):
+                continue
+            for axis in (1, 2):
+                for lower, (parts, miss) in sorted(needs[axis].items(), reverse=True):
+                    split_interval(table, axis, lower, parts, miss)
 
-    results = {}
-    for name, table in tables.items():
-        values = grid_values(table)
-        results[name] = dict(pin=table["spec"]["pin"], kind=table["spec"]["kind"], edge=table["spec"]["edge"],
-                             states=table["spec"]["states"], index_1=table["index_1"], index_2=table["index_2"],
-                             values=values, prescan=table["prescan"], rounds=table["rounds"],
-                             midpoints=table["midpoints"],
-                             searches=sum(e["steps"] for e in table["entries"].values()))
-    return dict(tables=results, load=load)
+
+def separate_side_states(tables):
+    """Replaces each table whose larger side state changes inside it by one table per side state, each with
+    its when condition, since the larger of two smooth surfaces has a crease that no grid follows."""
+    for name in list(tables):
+        table = tables[name]
+        states = table["spec"]["states"]
+        if len(states) < 2 or table.get("done") or len(leaders(table["entries"].values()) - {None}) < 2:
+            continue
+        del tables[name]
+        for s, state in enumerate(states):
+            own = dict(table, spec=dict(table["spec"], states=[state]), when=when(state),
+                       entries={p: dict(states=[e["states"][s]], steps=[e["steps"][s]])
+                                for p, e in table["entries"].items()},
+                       rounds=list(table["rounds"]), origins={1: {}, 2: {}},
+                       seed=lambda rs, cs, _, seed=table["seed"], s=s: seed(rs, cs, s))
+            tables[f"{name}_{state_label(state)}"] = own
+
+
+def leaders(entries):
+    """The side state that is largest at each point by more than a search's resolution, or None where no
+    state stands clear of the others."""
+    found = set()
+    for entry in entries:
+        ordered = sorted(range(len(entry["states"])), key=lambda s: entry["states"][s], reverse=True)
+        top, second = entry["states"][ordered[0]], entry["states"][ordered[1]]
+        found.add(ordered[0] if top - second > TOLERANCE else None)
+    return found
+
+
+def state_label(levels):
+    return "_".join(f"{pin}{level}" for pin, level in levels.items())
+
+
+def parts_needed(miss, origin=None):
+    """Equal parts that bring an interval's midpoint miss within half the bound, on a smooth surface where
+    k parts divide it by k squared. Where the split that made this interval gained less than half of that,
+    the next k follows the gain it measured, and an interval that gained nothing needs infinitely many."""
+    if origin is None:
+        return math.ceil(math.sqrt(miss / MIDPOINT_BOUND))
+    before, parts = origin
+    gain = before / miss
+    if gain >= parts * parts / 2:
+        return math.ceil(math.sqrt(miss / MIDPOINT_BOUND))
+    if gain <= 1:
+        return math.inf
+    exponent = math.log(miss / MIDPOINT_BOUND) * math.log(parts) / math.log(gain)
+    return math.ceil(math.exp(exponent)) if exponent < 700 else math.inf
+
+
+def interval_needs(table):
+    """Parts wanted for each interval that a missed cell holds responsible, by axis and the interval's lower
+    index, with the worst miss that asked for them."""
+    needs = {1: {}, 2: {}}
+    for x, y, miss in table["missed"]:
+        along = edge_shares(table, x, y)
+        for axis in split_axes(*along):
+            index = table["index_1" if axis == 1 else "index_2"]
+            value = x if axis == 1 else y
+            lower = max(i for i, a in enumerate(index) if a < value)
+            origin = table["origins"][axis].get((index[lower], index[lower + 1]))
+            parts = parts_needed(miss, origin)
+            if parts > needs[axis].get(lower, (0, 0.0))[0]:
+                needs[axis][lower] = (parts, miss)
+    return needs
+
+
+def split_interval(table, axis, lower, parts, miss):
+    """Splits one interval into equal parts and records what each new interval came from."""
+    name = "index_1" if axis == 1 else "index_2"
+    a, b = table[name][lower], table[name][lower + 1]
+    points = [a + (b - a) * m / parts for m in range(1, parts)]
+    table[name] = table[name][:lower + 1] + points + table[name][lower + 1:]
+    edges = [a] + points + [b]
+    for low, high in zip(edges, edges[1:]):
+        table["origins"][axis][(low, high)] = (miss, parts)
 
 
 def search_wanted(stage, prefix, cell, corner, tables, tmax, load, guess, delay):
@@ -535,9 +627,9 @@ def search_wanted(stage, prefix, cell, corner, tables, tmax, load, guess, delay)
     for name, table in tables.items():
         for s, _ in enumerate(table["spec"]["states"]):
             for point, result in zip(table["wanted"], outcome.get(f"{prefix}_{name}_s{s}", [])):
-                entry = table["entries"].setdefault(point, dict(states=[], steps=0))
+                entry = table["entries"].setdefault(point, dict(states=[], steps=[]))
                 entry["states"].append(result["value"])
-                entry["steps"] += result["steps"]
+                entry["steps"].append(result["steps"])
     return True
 
 
@@ -566,24 +658,11 @@ def edge_shares(table, x, y):
 
 
 def split_axes(along_1, along_2):
-    """The axis with the larger share, and the other one too where its own share would keep the halved cell
-    past half the bound."""
+    """The axis with the larger share, and the other one too where its own share exceeds a quarter of the
+    bound."""
     first = 1 if abs(along_1) >= abs(along_2) else 2
     weaker = abs(along_2) if first == 1 else abs(along_1)
     return [first, 3 - first] if weaker > MIDPOINT_BOUND / 2 else [first]
-
-
-def split(table, axis, x, y):
-    """Adds the missed midpoint to the bent axis, or to the other axis once the bent one holds POINT_LIMIT
-    points, since both axes add to a midpoint's error. Returns whether the table grew."""
-    for choice in (axis, 3 - axis):
-        name, point = ("index_1", x) if choice == 1 else ("index_2", y)
-        if point in table[name]:
-            return False
-        if len(table[name]) < POINT_LIMIT:
-            table[name] = sorted(table[name] + [point])
-            return True
-    return False
 
 
 def write_rule(table):

@@ -59,18 +59,21 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
     timing.append(dict(pin=output, related_pin=driver, timing_type=arc[0], timing_sense=arc[1],
                        tables={name: table2(slews, loads, delay["tables"][name], delay_variables, (NS, PF, NS))
                                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}))
-    for pin in [p for p in cell.inputs if p != cell.clock] if constraints else []:
-        for kind in ("setup", "hold"):
-            tables = {}
-            for edge in ("rise", "fall"):
-                found = constraints["tables"].get(f"{pin}_{kind}_{edge}")
-                if found is None:
-                    continue
-                tables[f"{edge}_constraint"] = table2(found["index_1"], found["index_2"], found["values"],
+    # one timing group for each pin, kind and side-state condition
+    groups = {}
+    for found in (constraints or {}).get("tables", {}).values():
+        group = groups.setdefault((found["pin"], found["kind"], found.get("when", "")), {})
+        group[f"{found['edge']}_constraint"] = table2(found["index_1"], found["index_2"], found["values"],
                                                       ("related_pin_transition", "constrained_pin_transition"),
                                                       (NS, NS, NS))
-            if tables:
-                timing.append(dict(pin=pin, related_pin=cell.clock, timing_type=f"{kind}_rising", tables=tables))
+    order = {pin: k for k, pin in enumerate(cell.inputs)}
+    for (pin, kind, condition), tables in sorted(groups.items(), key=lambda item: (
+            order[item[0][0]], ("setup", "hold").index(item[0][1]), item[0][2])):
+        entry = dict(pin=pin, related_pin=cell.clock, timing_type=f"{kind}_rising",
+                     tables={name: tables[name] for name in ("rise_constraint", "fall_constraint") if name in tables})
+        if condition:
+            entry["when"] = condition
+        timing.append(entry)
     if pulse:
         timing.append(dict(pin=cell.clock, related_pin=cell.clock, timing_type="min_pulse_width",
                            tables={name: table1(found["index_1"], found["values"], "related_pin_transition", NS)

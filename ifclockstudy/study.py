@@ -150,28 +150,51 @@ def committed_constraints(cell_name, corner_name, paths, pending=PENDING):
     for path in paths:
         found.update(read_liberty(path))
     listed = {key for key, _ in read_pending(pending)}
-    cell = cells.get(cell_name)
     tables = {}
     lacking = []
-    for spec in measure.constraint_specs(cell):
-        key = (cell_name, spec["pin"], cell.clock, f"{spec['kind']}_rising", f"{spec['edge']}_constraint")
-        if key not in found:
-            row = left_out_key(dict(key=list(key)), corner_name)
-            if row not in listed:
-                lacking.append("/".join(key))
-            else:
-                print(f"not in the committed Liberty and listed as left out: {'/'.join(key)}")
+    for spec, key, state, status in arc_status(cell_name, corner_name, found, listed):
+        if status == "listed":
+            print(f"not in the committed Liberty and listed as left out: {'/'.join(key)}")
+            continue
+        if status != "written":
+            lacking.append("/".join(key))
             continue
         table = found[key]
-        tables[measure.spec_name(spec)] = dict(
-            pin=spec["pin"], kind=spec["kind"], edge=spec["edge"], states=spec["states"],
+        name = measure.spec_name(spec) + (f"_{measure.state_label(state)}" if state else "")
+        tables[name] = dict(
+            pin=spec["pin"], kind=spec["kind"], edge=spec["edge"], states=[state] if state else spec["states"],
             index_1=[x / NS for x in table["index_1"]], index_2=[y / NS for y in table["index_2"]],
             values=[[v / NS for v in row] for row in table["values"]], source="committed Liberty")
+        if state:
+            tables[name]["when"] = measure.when(state)
     if lacking:
         shown = ", ".join(lacking[:3]) + (f" and {len(lacking) - 3} more" if len(lacking) > 3 else "")
         raise RunError(f"{' '.join(map(str, paths))} lacks {shown}: give the Liberty that holds {cell_name}, "
                        f"or list each table left out in {runner.shown(pending)}")
     return tables
+
+
+def arc_status(cell_name, corner_name, written, listed):
+    """Each setup and hold arc that the cell's function implies, with whether the Liberty holds it, the
+    pending list names it as left out, both or neither. An arc counts one per side state, each under its
+    when condition, once any of its conditional tables is written or listed.
+
+    Yields (spec, key, state, status), state being None for a table over all side states."""
+    cell = cells.get(cell_name)
+    for spec in measure.constraint_specs(cell):
+        key = (cell_name, spec["pin"], cell.clock, f"{spec['kind']}_rising", f"{spec['edge']}_constraint")
+        split = [(key + (measure.when(state),), state) for state in spec["states"]] if len(spec["states"]) > 1 else []
+        if any(k in written or left_out_key(dict(key=list(k)), corner_name) in listed for k, _ in split):
+            arcs = split
+            if key in written:
+                yield spec, key, None, "written whole and by side state"
+        else:
+            arcs = [(key, None)]
+        for k, state in arcs:
+            is_written, is_listed = k in written, left_out_key(dict(key=list(k)), corner_name) in listed
+            status = {(True, False): "written", (False, True): "listed", (True, True): "written and listed",
+                      (False, False): "neither written nor listed"}[(is_written, is_listed)]
+            yield spec, k, state, status
 
 
 def characterise(corner_name, cell_names, constraints_from=None, rebuild=()):
@@ -203,6 +226,10 @@ def characterise(corner_name, cell_names, constraints_from=None, rebuild=()):
             constraints = dict(tables=committed[name], load=index["loads"][len(index["loads"]) // 2])
             if rebuild:
                 built = measure.constraint_tables(cell, corner, index, tmax["constraint"], only=rebuild)
+                # A rebuilt arc may come out whole where the committed one was split by side state, or the
+                # other way round, so the committed tables of each rebuilt arc go first.
+                constraints["tables"] = {key: table for key, table in constraints["tables"].items()
+                                         if f"{table['pin']}_{table['kind']}_{table['edge']}" not in rebuild}
                 constraints["tables"].update(built["tables"])
         elif cell.sequential:
             constraints = measure.constraint_tables(cell, corner, index, tmax["constraint"])
@@ -270,6 +297,8 @@ def check(corner_name, cell_names):
             found[name_] = dict(pin=table["pin"], timing_type=f"{table['kind']}_rising",
                                 table=f"{table['edge']}_constraint", points=points, simulated=simulated,
                                 direct=len(where))
+            if table.get("when"):
+                found[name_]["when"] = table["when"]
         result = dict(provenance=provenance("check", corner_name, [name]), netlist=measured["netlist"],
                       unseen=unseen, constraints=found)
         save_json(out / f"{name}.json", result)
@@ -293,7 +322,8 @@ def judgements(cell_name, tables, direct):
                                   gates.DELAY_RELATIVE, gates.DELAY_ABSOLUTE)
             rows.append(dict(gate="unseen points", key=key, **verdict))
     for entry in direct.get("constraints", {}).values():
-        key = (cell_name, entry["pin"], "CLK", entry["timing_type"], entry["table"])
+        key = (cell_name, entry["pin"], "CLK", entry["timing_type"], entry["table"]) + \
+            ((entry["when"],) if entry.get("when") else ())
         if key in tables:
             verdict = gates.judge(tables[key], [tuple(p) for p in entry["points"]], entry["simulated"], 0.0,
                                   gates.CONSTRAINT_ABSOLUTE)
@@ -305,7 +335,8 @@ def record_tables(rec):
     found = {}
     for timing in rec["timing"]:
         for name, table in timing["tables"].items():
-            found[(rec["cell"], timing["pin"], timing["related_pin"], timing["timing_type"], name)] = table
+            key = (rec["cell"], timing["pin"], timing["related_pin"], timing["timing_type"], name)
+            found[key + ((timing["when"],) if "when" in timing else ())] = table
     return found
 
 
@@ -345,10 +376,12 @@ def liberty(corner_name, cell_names):
                         limit=row["worst"]["limit"]) for row in judgements(name, tables, direct) if not row["passed"]]
         dropped += unwritten(name, measured.get("constraints"), {tuple(row["key"]) for row in dropped})
         for row in dropped:
-            _, pin, related, kind, table = row["key"]
+            _, pin, related, kind, table = row["key"][:5]
+            condition = row["key"][5] if len(row["key"]) > 5 else None
             left_out.append(row)
             for timing in rec["timing"]:
-                if (timing["pin"], timing["related_pin"], timing["timing_type"]) == (pin, related, kind):
+                if (timing["pin"], timing["related_pin"], timing["timing_type"], timing.get("when")) == \
+                        (pin, related, kind, condition):
                     timing["tables"].pop(table, None)
         rec["timing"] = [t for t in rec["timing"] if t["tables"]]
         variants.setdefault(cells.get(name).variant, []).append(rec)
@@ -379,13 +412,14 @@ def unwritten(cell_name, constraints, already):
             passed, worst = measure.write_rule(table)
         except ValueError as error:
             raise RunError(f"{cell_name}: {error}") from None
-        key = (cell_name, table["pin"], cell.clock, f"{table['kind']}_rising", f"{table['edge']}_constraint")
+        key = (cell_name, table["pin"], cell.clock, f"{table['kind']}_rising", f"{table['edge']}_constraint") + \
+            ((table["when"],) if table.get("when") else ())
         if not passed and key not in already:
             rows.append(dict(key=list(key), gate="write rule", error=worst * NS, limit=measure.MIDPOINT_BOUND * NS))
     return rows
 
 
-def judge(corner_name, cell_names, report_folder):
+def judge(corner_name, cell_names, report_folder, pending=PENDING):
     """Judges the written Liberty, not the records, so a written entry that misses fails here."""
     lib_folder = BUILD / "lib" / corner_name
     tables = {}
@@ -418,7 +452,61 @@ def judge(corner_name, cell_names, report_folder):
               f"bound {row['worst']['limit']:.4g} ns")
     print(f"judged {len(rows)} written tables at {corner_name}: {len(failed)} missed, "
           f"{len(left_out)} left out")
-    return not failed
+    accounted = account_cells(corner_name, [n for n in cell_names if cells.get(n).sequential], tables, pending)
+    judged = sum(1 for row in rows if row["gate"] == "constraints")
+    print(f"constraint arcs at {corner_name}: {judged} judged, {accounted['listed']} listed")
+    return not failed and accounted["ok"]
+
+
+# ARC ACCOUNTING
+
+def account_cells(corner_name, cell_names, written, pending=PENDING):
+    """Counts each cell's expected constraint arcs as written or listed, and prints every arc that is both or
+    neither, or that stands both whole and by side state."""
+    listed = {key for key, _ in read_pending(pending)}
+    found = dict(written=0, listed=0, ok=True, keys=set())
+    for name in cell_names:
+        for _, key, _, status in arc_status(name, corner_name, written, listed):
+            found["keys"].add(left_out_key(dict(key=list(key)), corner_name))
+            if status in ("written", "listed"):
+                found[status] += 1
+            else:
+                print(f"FAIL constraint arc {'/'.join(key)} at {corner_name}: {status}")
+                found["ok"] = False
+    return found
+
+
+def account(folders=None, pending=PENDING):
+    """Accounts for the constraint arcs of every cell in each corner folder of the given Liberty folders, and
+    fails on a left-out row for such a cell and corner that names no expected arc."""
+    if folders is None:
+        folders = [ROOT / "libs"] + [BUILD / "lib"] * (BUILD / "lib").is_dir()
+        if len(folders) == 1:
+            print(f"{runner.shown(BUILD / 'lib')} is not built, so only the committed Liberty is accounted for")
+    folders = [Path(f) for f in folders]
+    listed = {key for key, _ in read_pending(pending)}
+    ok, covered, known = True, set(), set()
+    for folder in folders:
+        if not folder.is_dir():
+            raise RunError(f"{folder}: no such Liberty folder")
+        for corner_folder in sorted(p for p in folder.iterdir() if p.is_dir()):
+            written = {}
+            for path in sorted(corner_folder.glob("*.lib")):
+                written.update(read_liberty(path))
+            names = sorted({key[0] for key in written if cells.get(key[0]).sequential})
+            found = account_cells(corner_folder.name, names, written, pending)
+            ok &= found["ok"]
+            known |= found["keys"]
+            covered |= {f"{name}/{corner_folder.name}/" for name in names}
+            print(f"{runner.shown(corner_folder)}: constraint arcs of {len(names)} cells, {found['written']} written, "
+                  f"{found['listed']} listed")
+    for key in sorted(listed):
+        item = key.removeprefix("own:left_out:")
+        if item != key and any(item.startswith(c) for c in covered) and key not in known \
+                and ("/setup_rising/" in item or "/hold_rising/" in item):
+            print(f"FAIL {key} names no constraint arc that its cell's function implies")
+            ok = False
+    return ok
 
 
 def write_reports(corner_name, cell_names, rows, left_out, report_folder):
@@ -440,14 +528,15 @@ def write_reports(corner_name, cell_names, rows, left_out, report_folder):
             lines.append("Each written setup and hold table is judged against fresh searches at two grid points and "
                          "two points off the grid, and against the table method's own searches at the middle of every "
                          f"cell of the final grid, where the table method ran. The bound is {unit_note}.")
-        lines += ["", "| cell | pin | related | timing_type | table | points | worst error (ps) | at (index_1, index_2) | bound (ps) | verdict |",
-                  "|---|---|---|---|---|---|---|---|---|---|"]
+        lines += ["", "| cell | pin | related | timing_type | table | when | points | worst error (ps) | at (index_1, index_2) | bound (ps) | verdict |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
         for row in rows:
             if row["gate"] != gate:
                 continue
-            cell, pin, related, kind, table = row["key"]
+            cell, pin, related, kind, table = row["key"][:5]
+            condition = row["key"][5] if len(row["key"]) > 5 else "any"
             top = row["worst"]
-            lines.append(f"| {cell} | {pin} | {related} | {kind} | {table} | {len(row['points'])} | "
+            lines.append(f"| {cell} | {pin} | {related} | {kind} | {table} | {condition} | {len(row['points'])} | "
                          f"{top['error'] * 1000:.2f} | {top['x']:.4g}, {top['y']:.4g} | {top['limit'] * 1000:.2f} | "
                          f"{'pass' if row['passed'] else 'MISS'} |")
         dropped = [r for r in left_out if r["gate"] == gate or (gate == "constraints" and r["gate"] == "write rule")]
@@ -491,8 +580,9 @@ def read_pending(path=PENDING):
 
 
 def left_out_key(row, corner):
-    cell, pin, related, kind, table = row["key"]
-    return f"own:left_out:{cell}/{corner}/{pin}/{related}/{kind}/{table}"
+    cell, pin, related, kind, table = row["key"][:5]
+    condition = "".join(f"/{c}" for c in row["key"][5:])
+    return f"own:left_out:{cell}/{corner}/{pin}/{related}/{kind}/{table}{condition}"
 
 
 def pending_check(corner_name=None, path=PENDING, lib_root=None):

@@ -85,31 +85,126 @@ def test_a_built_table_without_rounds_fails_the_stage(tmp_path, monkeypatch, sta
 
 # GROWTH
 
-def grid(size_1, size_2):
-    return dict(index_1=[float(i) for i in range(size_1)], index_2=[float(j) for j in range(size_2)])
+def synthetic(functions, index=(0.0, 1.0, 2.0)):
+    """One table whose side states are the given surfaces, and an evaluator that stands in for the searches."""
+    spec = dict(pin="D", kind="setup", edge="rise", states=[dict(SI=s) for s in range(len(functions))])
+    tables = {"D_setup_rise": dict(spec=spec, index_1=list(index), index_2=list(index),
+                                   seed=lambda rs, cs, s: 0.0)}
+    calls = []
+
+    def evaluate(stage, prefix, tables):
+        calls.append(stage)
+        wanted = False
+        for table in tables.values():
+            for point in table["wanted"]:
+                wanted = True
+                entry = table["entries"].setdefault(point, dict(states=[], steps=[]))
+                for state in table["spec"]["states"]:
+                    entry["states"].append(functions[state["SI"]](*point))
+                    entry["steps"].append(7)
+        return wanted
+
+    return tables, evaluate, calls
 
 
-@pytest.mark.parametrize("axis, other", [(1, "index_2"), (2, "index_1")])
-def test_a_full_bent_axis_grows_the_other(monkeypatch, axis, other):
-    monkeypatch.setattr(measure, "POINT_LIMIT", 4)
-    full = grid(4, 3) if axis == 1 else grid(3, 4)
-    assert measure.split(full, axis, 1.5, 0.5)
-    assert full[other] == sorted(full[other]) and (0.5 if other == "index_2" else 1.5) in full[other]
+def bend(miss):
+    """A surface curved along index_1 alone, whose midpoints miss by the given amount at unit spacing."""
+    return lambda x, y: 4 * miss * x * x + 3e-12 * y
 
 
-def test_the_bent_axis_grows_while_it_has_room(monkeypatch):
-    monkeypatch.setattr(measure, "POINT_LIMIT", 4)
-    table = grid(3, 3)
-    assert measure.split(table, 1, 1.5, 0.5)
-    assert table["index_1"] == [0.0, 1.0, 1.5, 2.0] and table["index_2"] == [0.0, 1.0, 2.0]
+def test_a_smooth_table_missing_40_ps_is_written_at_13_points():
+    tables, evaluate, _ = synthetic([bend(40e-12)])
+    measure.grow(tables, evaluate)
+    table = tables["D_setup_rise"]
+    assert len(table["index_1"]) == 13 and len(table["index_2"]) == 3
+    assert [r["size"] for r in table["rounds"]] == [[3, 3], [13, 3]]
+    assert table["rounds"][-1]["worst_midpoint"] == pytest.approx(40e-12 / 36)
+    assert measure.write_rule(table)[0]
 
 
-def test_no_growth_when_both_axes_are_full_or_the_point_is_in(monkeypatch):
-    monkeypatch.setattr(measure, "POINT_LIMIT", 3)
-    assert not measure.split(grid(3, 3), 1, 1.5, 0.5)
-    table = grid(3, 2)
-    table["index_1"].append(1.5)
-    assert not measure.split(table, 1, 1.5, 0.5)
+def test_a_smooth_table_missing_80_ps_is_left_out_after_its_first_round():
+    tables, evaluate, calls = synthetic([bend(80e-12)])
+    measure.grow(tables, evaluate)
+    table = tables["D_setup_rise"]
+    assert len(table["rounds"]) == 1 and table["index_1"] == [0.0, 1.0, 2.0]
+    assert table["rounds"][0]["stopped"] == "index_1 needs 16 intervals, more than 14"
+    assert measure.write_rule(table) == (False, pytest.approx(80e-12))
+    assert calls == ["constraint0", "edges0"]
+
+
+@pytest.mark.parametrize("miss, written", [(73.4e-12, True), (73.6e-12, False)])
+def test_the_stopping_line_lies_at_seven_parts_an_interval(miss, written):
+    tables, evaluate, _ = synthetic([bend(miss)])
+    measure.grow(tables, evaluate)
+    table = tables["D_setup_rise"]
+    assert len(table["index_1"]) == (15 if written else 3)
+    assert measure.write_rule(table)[0] == written
+
+
+def test_parts_follow_the_square_root_of_the_miss():
+    assert measure.parts_needed(1.51e-12) == 2
+    assert measure.parts_needed(6.0e-12) == 2
+    assert measure.parts_needed(6.01e-12) == 3
+    assert measure.parts_needed(40e-12) == 6
+
+
+def test_a_split_that_gained_less_than_half_of_k_squared_takes_k_from_its_gain():
+    assert measure.parts_needed(10.0e-12, (45e-12, 3)) == 3
+    assert measure.parts_needed(10.1e-12, (45e-12, 3)) == 5
+    assert measure.parts_needed(4e-12, (12e-12, 3)) == 3
+    assert measure.parts_needed(12e-12, (12e-12, 3)) == math.inf
+    assert measure.parts_needed(13e-12, (12e-12, 3)) == math.inf
+
+
+def test_an_interval_that_gains_nothing_stops_the_table():
+    step = lambda x, y: (10e-12 if x > 0.55 else 0.0) + 1e-12 * y
+    tables, evaluate, _ = synthetic([step])
+    measure.grow(tables, evaluate)
+    table = tables["D_setup_rise"]
+    assert not measure.write_rule(table)[0]
+    assert [r["size"] for r in table["rounds"]] == [[3, 3], [4, 3]]
+    assert table["rounds"][-1]["stopped"] == "index_1 needs inf intervals, more than 14"
+
+
+# SIDE STATES
+
+def crossing(lead):
+    """Two planes that cross along the diagonal, so the larger side state swaps inside the table."""
+    return [lambda x, y: 10e-12 * (x - y) * lead, lambda x, y: 10e-12 * (y - x) * lead]
+
+
+def test_a_table_whose_larger_state_changes_splits_by_state():
+    tables, evaluate, _ = synthetic(crossing(1))
+    measure.grow(tables, evaluate)
+    assert sorted(tables) == ["D_setup_rise_SI0", "D_setup_rise_SI1"]
+    assert [tables[n]["when"] for n in sorted(tables)] == ["!SI", "SI"]
+    for table in tables.values():
+        assert len(table["spec"]["states"]) == 1 and measure.write_rule(table)[0]
+        assert all(len(e["states"]) == 1 == len(e["steps"]) for e in table["entries"].values())
+    low = tables["D_setup_rise_SI0"]["entries"][(2.0, 0.0)]["states"]
+    assert low == [pytest.approx(20e-12)]
+
+
+def test_states_apart_by_no_more_than_a_search_step_stay_one_table():
+    near = [lambda x, y: 2e-12 * x, lambda x, y: 2e-12 * x + 0.2e-12 * (y - 1)]
+    tables, evaluate, _ = synthetic(near)
+    measure.grow(tables, evaluate)
+    assert list(tables) == ["D_setup_rise"] and "when" not in tables["D_setup_rise"]
+
+
+def test_one_state_always_larger_stays_one_table_in_either_order():
+    above = [lambda x, y: 5e-12 + x * 1e-12, lambda x, y: x * 1e-12]
+    for functions in (above, above[::-1]):
+        tables, evaluate, _ = synthetic(functions)
+        measure.grow(tables, evaluate)
+        assert list(tables) == ["D_setup_rise"]
+        assert tables["D_setup_rise"]["rounds"][-1]["worst_midpoint"] == pytest.approx(0.0, abs=1e-24)
+
+
+def test_leaders_name_the_state_that_stands_clear():
+    entries = [dict(states=[1e-12, 0.0]), dict(states=[0.0, 1e-12]), dict(states=[0.1e-12, 0.0])]
+    assert measure.leaders(entries) == {0, 1, None}
+    assert measure.leaders(entries[::-1]) == {0, 1, None}
 
 
 def test_the_larger_share_splits_and_the_other_only_past_half_the_rule():

@@ -127,15 +127,17 @@ def table(group):
 
 
 def timing_tables(library):
-    """Every timing table of every cell, keyed by (cell, pin, related_pin, timing_type, table)."""
+    """Every timing table of every cell, keyed by (cell, pin, related_pin, timing_type, table), with the
+    group's when condition as a sixth element where it has one."""
     found = {}
     for cell in library.find("cell"):
         for pin in cell.find("pin"):
             for timing in pin.find("timing"):
                 related = timing.attributes.get("related_pin", "")
                 kind = timing.attributes.get("timing_type", "combinational")
+                condition = timing.attributes.get("when")
                 for group in timing.groups:
-                    key = (cell.args[0], pin.args[0], related, kind, group.kind)
+                    key = (cell.args[0], pin.args[0], related, kind, group.kind) + ((condition,) if condition else ())
                     if key in found:
                         raise LibertyError(f"table {key} written twice")
                     found[key] = table(group)
