@@ -45,6 +45,7 @@ bench: setup
 
 signoff:
 	$(PYTHON) -m ifclockstudy pending
+	$(PYTHON) -m ifclockstudy account
 	@start=$$(date +%s); signoff run signoff/ulv.toml; status=$$?; \
 	echo "stage signoff ulv: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/kitref.toml; status=$$?; \

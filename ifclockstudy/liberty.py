@@ -399,7 +399,8 @@ def validate_timing(where, arcs, pins):
         if "when" in arc:
             if kind not in ("setup_rising", "hold_rising"):
                 raise ValueError(f"{place}: a when condition on {kind}")
-            expression(f"{place}.when", arc["when"], set(pins))
+            expression(f"{place}.when", arc["when"], {name for name, pin in pins.items()
+                                                       if pin.get("direction") == "input"})
             sdf_condition(arc["when"])
         arc_key = (arc["pin"], arc["related_pin"], kind, arc.get("when", ""))
         if arc_key in seen:

@@ -599,10 +599,16 @@ def interval_needs(table):
 
 
 def split_interval(table, axis, lower, parts, miss):
-    """Splits one interval into equal parts and records what each new interval came from."""
+    """Splits one interval into parts of equal ratio and records what each new interval came from.
+
+    Setup and hold curve evenly in the logarithm of a transition, as the geometric slew index does, so parts
+    equal in it divide the midpoint miss by about k squared where equal widths left most of the bend in the
+    first part."""
     name = "index_1" if axis == 1 else "index_2"
     a, b = table[name][lower], table[name][lower + 1]
-    points = [a + (b - a) * m / parts for m in range(1, parts)]
+    if not 0 < a < b:
+        raise ValueError(f"{name} interval {a} to {b} is not a span of positive transitions")
+    points = [a * (b / a) ** (m / parts) for m in range(1, parts)]
     table[name] = table[name][:lower + 1] + points + table[name][lower + 1:]
     edges = [a] + points + [b]
     for low, high in zip(edges, edges[1:]):

@@ -25,6 +25,26 @@ def next_state_types(cell):
     return {data: "data", scan_in: "scan_in", scan_enable: "scan_enable"}
 
 
+def constraint_timing(cell, constraints):
+    """One setup or hold timing group for each pin, kind and side-state condition."""
+    groups = {}
+    for found in (constraints or {}).get("tables", {}).values():
+        group = groups.setdefault((found["pin"], found["kind"], found.get("when", "")), {})
+        group[f"{found['edge']}_constraint"] = table2(found["index_1"], found["index_2"], found["values"],
+                                                      ("related_pin_transition", "constrained_pin_transition"),
+                                                      (NS, NS, NS))
+    order = {pin: k for k, pin in enumerate(cell.inputs)}
+    timing = []
+    for (pin, kind, condition), tables in sorted(groups.items(), key=lambda item: (
+            order[item[0][0]], ("setup", "hold").index(item[0][1]), item[0][2])):
+        entry = dict(pin=pin, related_pin=cell.clock, timing_type=f"{kind}_rising",
+                     tables={name: tables[name] for name in ("rise_constraint", "fall_constraint") if name in tables})
+        if condition:
+            entry["when"] = condition
+        timing.append(entry)
+    return timing
+
+
 def build(cell_name, corner_name, index, delay, constraints, pulse, power):
     cell = cells.get(cell_name)
     corner = corners.parse(corner_name)
@@ -59,21 +79,7 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
     timing.append(dict(pin=output, related_pin=driver, timing_type=arc[0], timing_sense=arc[1],
                        tables={name: table2(slews, loads, delay["tables"][name], delay_variables, (NS, PF, NS))
                                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}))
-    # one timing group for each pin, kind and side-state condition
-    groups = {}
-    for found in (constraints or {}).get("tables", {}).values():
-        group = groups.setdefault((found["pin"], found["kind"], found.get("when", "")), {})
-        group[f"{found['edge']}_constraint"] = table2(found["index_1"], found["index_2"], found["values"],
-                                                      ("related_pin_transition", "constrained_pin_transition"),
-                                                      (NS, NS, NS))
-    order = {pin: k for k, pin in enumerate(cell.inputs)}
-    for (pin, kind, condition), tables in sorted(groups.items(), key=lambda item: (
-            order[item[0][0]], ("setup", "hold").index(item[0][1]), item[0][2])):
-        entry = dict(pin=pin, related_pin=cell.clock, timing_type=f"{kind}_rising",
-                     tables={name: tables[name] for name in ("rise_constraint", "fall_constraint") if name in tables})
-        if condition:
-            entry["when"] = condition
-        timing.append(entry)
+    timing += constraint_timing(cell, constraints)
     if pulse:
         timing.append(dict(pin=cell.clock, related_pin=cell.clock, timing_type="min_pulse_width",
                            tables={name: table1(found["index_1"], found["values"], "related_pin_transition", NS)

@@ -32,3 +32,28 @@ def test_written_tables_with_no_direct_runs_fail(tmp_path, monkeypatch):
     build(tmp_path, monkeypatch, drop_constraints=True)
     with pytest.raises(RunError):
         study.judge(CORNER, ["ulv_sdff_1"], tmp_path / "reports")
+
+
+def test_the_gate_counts_arcs_judged_and_listed(tmp_path, monkeypatch, capsys):
+    build(tmp_path, monkeypatch)
+    empty = tmp_path / "pending"
+    empty.write_text("")
+    assert study.judge(CORNER, ["ulv_sdff_1"], tmp_path / "reports", pending=empty)
+    assert "constraint arcs at tt_025C_1v80: 12 judged, 0 listed" in capsys.readouterr().out
+
+
+def test_a_gate_with_nothing_to_judge_counts_what_is_listed(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(study, "BUILD", tmp_path)
+    record = write_stand_in(tmp_path, drop_constraints=True)
+    record["timing"] = [a for a in record["timing"] if a["timing_type"] not in ("setup_rising", "hold_rising")]
+    (tmp_path / "lib" / CORNER).mkdir(parents=True)
+    liberty.write_library([record], "sdff", CORNER, tmp_path / "lib" / CORNER / "ulv_sdff.lib")
+    (tmp_path / "lib" / CORNER / "left_out_ulv.json").write_text("[]")
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"own:left_out:ulv_sdff_1/{CORNER}/{pin}/CLK/{kind}_rising/{edge}_constraint  "
+                               "left out: 3.10 ps against 1.5 ps\n"
+                               for pin in ("D", "SI", "SE") for kind in ("setup", "hold") for edge in ("rise", "fall")))
+    assert study.judge(CORNER, ["ulv_sdff_1"], tmp_path / "reports", pending=pending)
+    assert "constraint arcs at tt_025C_1v80: 0 judged, 12 listed" in capsys.readouterr().out
+    pending.write_text("\n".join(pending.read_text().splitlines()[1:]) + "\n")
+    assert not study.judge(CORNER, ["ulv_sdff_1"], tmp_path / "reports", pending=pending)

@@ -85,7 +85,7 @@ def test_a_built_table_without_rounds_fails_the_stage(tmp_path, monkeypatch, sta
 
 # GROWTH
 
-def synthetic(functions, index=(0.0, 1.0, 2.0)):
+def synthetic(functions, index=(1.0, 4.0, 16.0)):
     """One table whose side states are the given surfaces, and an evaluator that stands in for the searches."""
     spec = dict(pin="D", kind="setup", edge="rise", states=[dict(SI=s) for s in range(len(functions))])
     tables = {"D_setup_rise": dict(spec=spec, index_1=list(index), index_2=list(index),
@@ -108,8 +108,9 @@ def synthetic(functions, index=(0.0, 1.0, 2.0)):
 
 
 def bend(miss):
-    """A surface curved along index_1 alone, whose midpoints miss by the given amount at unit spacing."""
-    return lambda x, y: 4 * miss * x * x + 3e-12 * y
+    """A surface that follows the logarithm of index_1 and is straight along index_2, like setup against a
+    transition, whose midpoints miss by the given amount on the 3 by 3 grid."""
+    return lambda x, y: miss / math.log(5 / 4) * math.log(x) + 3e-12 * y
 
 
 def test_a_smooth_table_missing_40_ps_is_written_at_13_points():
@@ -118,7 +119,8 @@ def test_a_smooth_table_missing_40_ps_is_written_at_13_points():
     table = tables["D_setup_rise"]
     assert len(table["index_1"]) == 13 and len(table["index_2"]) == 3
     assert [r["size"] for r in table["rounds"]] == [[3, 3], [13, 3]]
-    assert table["rounds"][-1]["worst_midpoint"] == pytest.approx(40e-12 / 36)
+    assert table["index_1"][1] == pytest.approx(4 ** (1 / 6)) and table["index_1"][6] == 4.0
+    assert table["rounds"][-1]["worst_midpoint"] == pytest.approx(1.19e-12, abs=0.01e-12)
     assert measure.write_rule(table)[0]
 
 
@@ -126,19 +128,19 @@ def test_a_smooth_table_missing_80_ps_is_left_out_after_its_first_round():
     tables, evaluate, calls = synthetic([bend(80e-12)])
     measure.grow(tables, evaluate)
     table = tables["D_setup_rise"]
-    assert len(table["rounds"]) == 1 and table["index_1"] == [0.0, 1.0, 2.0]
+    assert len(table["rounds"]) == 1 and table["index_1"] == [1.0, 4.0, 16.0]
     assert table["rounds"][0]["stopped"] == "index_1 needs 16 intervals, more than 14"
     assert measure.write_rule(table) == (False, pytest.approx(80e-12))
     assert calls == ["constraint0", "edges0"]
 
 
-@pytest.mark.parametrize("miss, written", [(73.4e-12, True), (73.6e-12, False)])
-def test_the_stopping_line_lies_at_seven_parts_an_interval(miss, written):
+@pytest.mark.parametrize("miss, grown", [(73.4e-12, True), (73.6e-12, False)])
+def test_the_stopping_line_lies_at_seven_parts_an_interval(miss, grown):
     tables, evaluate, _ = synthetic([bend(miss)])
     measure.grow(tables, evaluate)
-    table = tables["D_setup_rise"]
-    assert len(table["index_1"]) == (15 if written else 3)
-    assert measure.write_rule(table)[0] == written
+    first = tables["D_setup_rise"]["rounds"][0]
+    assert ("stopped" not in first) == grown
+    assert tables["D_setup_rise"]["rounds"][-1]["size"][0] == (15 if grown else 3)
 
 
 def test_parts_follow_the_square_root_of_the_miss():
@@ -157,7 +159,7 @@ def test_a_split_that_gained_less_than_half_of_k_squared_takes_k_from_its_gain()
 
 
 def test_an_interval_that_gains_nothing_stops_the_table():
-    step = lambda x, y: (10e-12 if x > 0.55 else 0.0) + 1e-12 * y
+    step = lambda x, y: (10e-12 if x > 2.2 else 0.0) + 1e-12 * y
     tables, evaluate, _ = synthetic([step])
     measure.grow(tables, evaluate)
     table = tables["D_setup_rise"]
@@ -181,12 +183,12 @@ def test_a_table_whose_larger_state_changes_splits_by_state():
     for table in tables.values():
         assert len(table["spec"]["states"]) == 1 and measure.write_rule(table)[0]
         assert all(len(e["states"]) == 1 == len(e["steps"]) for e in table["entries"].values())
-    low = tables["D_setup_rise_SI0"]["entries"][(2.0, 0.0)]["states"]
-    assert low == [pytest.approx(20e-12)]
+    low = tables["D_setup_rise_SI0"]["entries"][(16.0, 1.0)]["states"]
+    assert low == [pytest.approx(150e-12)]
 
 
 def test_states_apart_by_no_more_than_a_search_step_stay_one_table():
-    near = [lambda x, y: 2e-12 * x, lambda x, y: 2e-12 * x + 0.2e-12 * (y - 1)]
+    near = [lambda x, y: 2e-12 * x, lambda x, y: 2e-12 * x + 0.2e-12 * (y - 8.5) / 7.5]
     tables, evaluate, _ = synthetic(near)
     measure.grow(tables, evaluate)
     assert list(tables) == ["D_setup_rise"] and "when" not in tables["D_setup_rise"]
@@ -254,3 +256,12 @@ def test_a_missing_edge_point_or_side_state_fails():
 def test_edge_points_lie_on_the_lines_that_bound_the_cell():
     assert measure.edge_points([0.0, 1.0, 3.0, 7.0], 0.25, 5.0) == [(0.25, 3.0), (0.25, 7.0)]
     assert measure.edge_points([0.0, 1.0, 3.0, 7.0], 0.25, 0.5) == [(0.25, 0.0), (0.25, 1.0)]
+
+
+def test_a_split_keeps_equal_ratios_and_refuses_a_span_through_zero():
+    table = dict(index_1=[1.0, 8.0, 27.0], index_2=[1.0, 2.0], origins={1: {}, 2: {}})
+    measure.split_interval(table, 1, 0, 3, 4e-12)
+    assert table["index_1"] == [1.0, pytest.approx(2.0), pytest.approx(4.0), 8.0, 27.0]
+    assert table["origins"][1][(table["index_1"][1], table["index_1"][2])] == (4e-12, 3)
+    with pytest.raises(ValueError):
+        measure.split_interval(dict(index_1=[0.0, 1.0], origins={1: {}}), 1, 0, 2, 4e-12)

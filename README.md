@@ -50,8 +50,12 @@ Each setup and hold table and each side state is one deck, and every search in i
 - The long-offset capture puts the data ramp 8 times the cell's CLK-to-Q plus Q transition (from the pre-run) ahead of the clock. It runs once for each clock slew in a deck, and later searches with that slew take its CLK-to-Q.
 - A search starts from the nearest result already found in its deck, plus the step between the two points that the model predicts. The model is the pre-scan in the first round and the side state's own table in later ones. The first bracket is 1 ps either side, doubled at most 24 times until a pass and a fail are both simulated, and bisection then closes it to 0.25 ps within 24 steps of its own. At 0.6 V a clock slew step in the pre-scan moved setup by 63 ns, which took 6 doublings.
 - The deck runs `destroy all` after reading each transient, and sets the stored levels once, in its netlist, so it never resets.
-- Tables start from the pre-scan's points. Where a midpoint of the grid misses its bilinear value by more than half the constraint bound, the round adds a row or column through it, up to 15 points per axis and 5 rounds.
+- Tables start at 3 by 3. On each axis the pre-scan places the middle point where a straight line through the end points misses the scanned curve most.
+- Where a midpoint misses its bilinear value by more than half the constraint bound (1.5 ps), the interval responsible is split into k = ceil(sqrt(miss / 1.5 ps)) equal parts at once, since k parts divide a smooth surface's midpoint miss by k squared.
 - The axis comes from two more searches, at the missed cell's edge points halfway along index_1. The centre's miss is the mean index_1 miss along the cell's two index_2 lines plus the index_2 miss halfway between them, so each axis' share is measured. The larger share splits, and the other one too where it exceeds a quarter of the bound.
+- A split that gained less than half of k squared shows a surface that is not smooth there. The interval's next k then follows the gain g that was measured, k = (miss / 1.5 ps)^(ln k' / ln g) for the k' parts that gained it, and an interval that gained nothing needs infinitely many parts.
+- Growth stops at 15 points per axis and 5 rounds. When the parts that an axis needs, summed over its intervals, exceed its 14 intervals, the table stops after that round with its measured miss, and the write rule keeps it out of the Liberty.
+- Where the larger side state changes inside a table, the arc is written as one table per side state under its `when` and `sdf_cond`. A state leads at a point where it stands clear of the other by more than the 0.25 ps search resolution, and the arc splits once each state leads somewhere. Each table grows on its own, and the gate judges it against fresh searches in its own side state. OpenSTA takes the larger at every point (tests/test_conditional_checks.py), and the Verilog model takes the larger middle entry.
 - Only the new rows and columns are searched in the next round.
 
 ## Kit reference library
@@ -72,8 +76,11 @@ The setup and hold median is a figure and no gate, since the kit may define setu
 | unseen points | the larger of 5% and 2 ps | every delay and transition table written, 12 points off the grid in both axes |
 | constraints | 3 ps | every setup and hold table written, 2 grid points and 2 off the grid, and the table's own final midpoints |
 | write rule | 1.5 ps | the worst final midpoint of every setup and hold table built, before it is written |
+| arc accounting | written or listed, never both | every setup and hold arc that a cell's function implies, in libs/ and build/lib at every corner |
 
-An entry that misses is left out of the Liberty and must stand in signoff/pending as `own:left_out:CELL/CORNER/PIN/RELATED/TIMING_TYPE/TABLE` with its measured error. A written entry that misses fails the run.
+An entry that misses is left out of the Liberty and must stand in signoff/pending as `own:left_out:CELL/CORNER/PIN/RELATED/TIMING_TYPE/TABLE` with its measured error, followed by `/WHEN` for a table of one side state. A written entry that misses fails the run.
+
+The expected arcs are setup and hold, rising and falling, of every data pin (D, SI and SE of a scan flip-flop), or of each side state under its `when` once any of an arc's tables is split. `python -m ifclockstudy account` fails on an arc that is neither written nor listed, one that is both, one written whole and by side state, and a left-out row that names no expected arc. The judge stage prints the same count for the cells it judged, as `N judged, M listed`, and fails on the same faults.
 
 ## Commands
 
