@@ -565,15 +565,11 @@ def state_label(levels):
     return "_".join(f"{pin}{level}" for pin, level in levels.items())
 
 
-def parts_needed(miss, origin=None):
+def parts_needed(miss, gain=None, parts=None):
     """Equal parts that bring an interval's midpoint miss within half the bound, on a smooth surface where
     k parts divide it by k squared. Where the split that made this interval gained less than half of that,
     the next k follows the gain it measured, and an interval that gained nothing needs infinitely many."""
-    if origin is None:
-        return math.ceil(math.sqrt(miss / MIDPOINT_BOUND))
-    before, parts = origin
-    gain = before / miss
-    if gain >= parts * parts / 2:
+    if gain is None or gain >= parts * parts / 2:
         return math.ceil(math.sqrt(miss / MIDPOINT_BOUND))
     if gain <= 1:
         return math.inf
@@ -583,22 +579,28 @@ def parts_needed(miss, origin=None):
 
 def interval_needs(table):
     """Parts wanted for each interval that a missed cell holds responsible, by axis and the interval's lower
-    index, with the worst miss that asked for them."""
+    index, with that axis' share of the miss that asked for them.
+
+    Both axes of a cell take k from the sum of their shares, so that each closes its part of the bound. A
+    split's gain compares one axis' share before and after, since a new cell's miss may come from the other
+    axis."""
     needs = {1: {}, 2: {}}
-    for x, y, miss in table["missed"]:
+    for x, y, _ in table["missed"]:
         along = edge_shares(table, x, y)
+        total = abs(along[0]) + abs(along[1])
         for axis in split_axes(*along):
             index = table["index_1" if axis == 1 else "index_2"]
             value = x if axis == 1 else y
             lower = max(i for i, a in enumerate(index) if a < value)
+            share = abs(along[axis - 1])
             origin = table["origins"][axis].get((index[lower], index[lower + 1]))
-            parts = parts_needed(miss, origin)
+            parts = parts_needed(total, origin[0] / share, origin[1]) if origin else parts_needed(total)
             if parts > needs[axis].get(lower, (0, 0.0))[0]:
-                needs[axis][lower] = (parts, miss)
+                needs[axis][lower] = (parts, share)
     return needs
 
 
-def split_interval(table, axis, lower, parts, miss):
+def split_interval(table, axis, lower, parts, share):
     """Splits one interval into parts of equal ratio and records what each new interval came from.
 
     Setup and hold curve evenly in the logarithm of a transition, as the geometric slew index does, so parts
@@ -612,7 +614,7 @@ def split_interval(table, axis, lower, parts, miss):
     table[name] = table[name][:lower + 1] + points + table[name][lower + 1:]
     edges = [a] + points + [b]
     for low, high in zip(edges, edges[1:]):
-        table["origins"][axis][(low, high)] = (miss, parts)
+        table["origins"][axis][(low, high)] = (share, parts)
 
 
 def search_wanted(stage, prefix, cell, corner, tables, tmax, load, guess, delay):

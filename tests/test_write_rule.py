@@ -151,11 +151,23 @@ def test_parts_follow_the_square_root_of_the_miss():
 
 
 def test_a_split_that_gained_less_than_half_of_k_squared_takes_k_from_its_gain():
-    assert measure.parts_needed(10.0e-12, (45e-12, 3)) == 3
-    assert measure.parts_needed(10.1e-12, (45e-12, 3)) == 5
-    assert measure.parts_needed(4e-12, (12e-12, 3)) == 3
-    assert measure.parts_needed(12e-12, (12e-12, 3)) == math.inf
-    assert measure.parts_needed(13e-12, (12e-12, 3)) == math.inf
+    assert measure.parts_needed(10.0e-12, 4.5, 3) == 3
+    assert measure.parts_needed(10.0e-12, 4.49, 3) == 5
+    assert measure.parts_needed(4e-12, 3.0, 3) == 3
+    assert measure.parts_needed(12e-12, 1.0, 3) == math.inf
+    assert measure.parts_needed(13e-12, 12 / 13, 3) == math.inf
+
+
+@pytest.mark.parametrize("along, axis_1", [((0.8e-12, 2.2e-12), (2, 0.8e-12)), ((4e-12, 0.2e-12), (6, 4e-12)),
+                                            ((6.5e-12, 0.2e-12), (math.inf, 6.5e-12))])
+def test_the_gain_compares_one_axis_share_before_and_after(monkeypatch, along, axis_1):
+    table = dict(index_1=[1.0, 2.0, 4.0], index_2=[1.0, 4.0], origins={1: {(1.0, 2.0): (6e-12, 2)}, 2: {}},
+                 missed=[(1.5, 2.5, 3e-12)])
+    monkeypatch.setattr(measure, "edge_shares", lambda table, x, y: along)
+    needs = measure.interval_needs(table)
+    assert needs[1] == {0: axis_1}
+    if along[1] > measure.MIDPOINT_BOUND / 2:
+        assert needs[2] == {0: (2, along[1])}
 
 
 def test_an_interval_that_gains_nothing_stops_the_table():

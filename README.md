@@ -23,11 +23,12 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 | liberty | one library per variant, with every entry that missed its gate left out, and the left-out list merged by cell so that cells run one at a time keep each other's rows | build/lib/CORNER/ulv_VARIANT.lib, build/lib/CORNER/left_out_ulv.json |
 | judge | the gates again, on the Liberty as written | gate reports |
 | pending | prints signoff/pending and fails on an accuracy row or an unlisted left-out entry | |
+| account | every setup and hold arc of each cell in libs/ and build/lib is written or listed as left out, never both | |
 | verilog | Verilog models with a specify block of middle table entries, from the committed Liberty of each corner, as min:typ:max triplets (tt_025C_1v80 twice, then tt_025C_0v60) where both are committed | cells/verilog/ |
 | kitref-report | medians against the kit's tables, from a signoff run on signoff/kitref.toml | reports/kitref.md |
 | times | core-seconds per stage and cell from the runner's log | |
 
-The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state, and the larger value is written.
+The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state. A table holds the larger value, or where the larger state changes inside it, one table per side state carries its own (see Constraint tables).
 
 ## Time steps and first guess
 
