@@ -594,7 +594,10 @@ def interval_needs(table):
             lower = max(i for i, a in enumerate(index) if a < value)
             share = abs(along[axis - 1])
             origin = table["origins"][axis].get((index[lower], index[lower + 1]))
-            parts = parts_needed(total, origin[0] / share, origin[1]) if origin else parts_needed(total)
+            # A share that was within the write rule before its split lies within a few times the search's
+            # noise, so its gain measures nothing about the surface.
+            measured = origin is not None and origin[0] > MIDPOINT_BOUND
+            parts = parts_needed(total, origin[0] / share, origin[1]) if measured else parts_needed(total)
             if parts > needs[axis].get(lower, (0, 0.0))[0]:
                 needs[axis][lower] = (parts, share)
     return needs

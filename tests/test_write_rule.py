@@ -170,6 +170,15 @@ def test_the_gain_compares_one_axis_share_before_and_after(monkeypatch, along, a
         assert needs[2] == {0: (2, along[1])}
 
 
+def test_no_gain_is_measured_on_a_share_within_the_rule_before_its_split(monkeypatch):
+    table = dict(index_1=[1.0, 2.0, 4.0], index_2=[1.0, 4.0], origins={1: {(1.0, 2.0): (1.5e-12, 2)}, 2: {}},
+                 missed=[(1.5, 2.5, 3e-12)])
+    monkeypatch.setattr(measure, "edge_shares", lambda table, x, y: (3e-12, 0.0))
+    assert measure.interval_needs(table)[1] == {0: (2, 3e-12)}
+    table["origins"][1][(1.0, 2.0)] = (1.51e-12, 2)
+    assert measure.interval_needs(table)[1] == {0: (math.inf, 3e-12)}
+
+
 def test_an_interval_that_gains_nothing_stops_the_table():
     step = lambda x, y: (10e-12 if x > 2.2 else 0.0) + 1e-12 * y
     tables, evaluate, _ = synthetic([step])
