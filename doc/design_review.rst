@@ -141,3 +141,41 @@ Findings of the review after the first landing
      - medium
      - Derates at 1.80, 0.90 and 0.60 V and at the lowest grid supply with no failure in 2,222 samples.
      - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo).
+
+Findings of the review of the 0.6 V table rule
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16 Bisection leaves out tables that the count could carry
+     - A table missing 40 ps at 3 by 3 reaches 9 points at 2.5 ps by bisection, with too few points left for its eight intervals.
+     - high
+     - A missed interval splits into k = ceil(sqrt(miss / 1.5 ps)) parts at once, and a table stops once the parts an axis needs exceed its 14 intervals. The parts are of equal ratio, since the first 1.8 V build with equal widths (commit 7839fec) left most of the bend at small transitions in the first part and 26 of the two flip-flops' 37 arcs out.
+     - tests/test_write_rule.py (40 ps written at 13 points, 80 ps left out after its first round, 73.4 and 73.6 ps either side of the stopping line) and the 1.8 V rebuild named in the README's budget.
+   * - 17 A side-state crease is never closed
+     - The isolated flip-flop's SE hold is the larger of two side states that cross along a diagonal, so its midpoint miss halves instead of quartering per split.
+     - high
+     - Where the larger side state changes inside a table, each side state gets its own table under its `when`, grown and judged in that state. A split that gained less than half of k squared takes its next k from the gain it measured.
+     - tests/test_conditional_checks.py (OpenSTA takes the larger of two conditional hold tables, in either order), tests/test_write_rule.py and tests/test_accounting.py, and the constraint gate report at tt_025C_1v80.
+   * - 18 The 0.6 V first round does not fit CI
+     - A 7 by 7 first round at 4.3 s a search is 2.4 core-hours for ulv_sdff_1, against 120 core-minutes for all of CI.
+     - high
+     - Tables start at 3 by 3 at every corner, and at 0.6 V CI rebuilds one named table and side state.
+     - Open. The 0.6 V corner closes it (pending row ulv:liberty:tt_025C_0v60/present).
+   * - 19 An arc can vanish from the library without a row
+     - A hold table whose final miss moves from 1.4 to 1.6 ps is left out, and a gate that judges only what was written still passes.
+     - high
+     - Every setup and hold arc that a cell's function implies is written or listed, never both, and a gate with nothing to judge reports 0 judged.
+     - tests/test_accounting.py and tests/test_judge.py, and `python -m ifclockstudy account` in `make check` on libs/ and build/lib.
+   * - 20 The 0.6 V constraint step is not settled
+     - Halving the 430.6 ps step at tt_025C_0v60 moves setup by 10 ps, while the repeats lie within 0.72 ps.
+     - medium
+     - Every 0.6 V constraint and pulse-width figure carries the step's measured shift until the halving test settles it.
+     - Open. The time-step report at tt_025C_0v60 gives the shift (pending rows study:timestep:tt_025C_0v60/constraint and ulv:liberty:tt_025C_0v60/present).

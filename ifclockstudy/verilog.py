@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import cells
+from . import cells, measure
 from .checks import libparse
 
 TEMPLATE = """// {sentence}
@@ -41,13 +41,15 @@ def middle(table):
     return values[len(values) // 2][len(values[0]) // 2]
 
 
-def figure_at(tables, key):
-    """The middle entry of a table, or the larger of its side states' tables where it is written one per when
-    condition, which is the value that STA takes."""
+def figure_at(tables, key, conditions=()):
+    """The middle entry of a table, or where the check is written one table per side state, the larger of
+    their middle entries, which is the value that STA takes. A check with a side state's table missing has
+    no figure, as a check left out whole has none."""
     if key in tables:
         return middle(tables[key])
-    conditional = [middle(table) for found, table in tables.items() if found[:5] == key and len(found) == 6]
-    return max(conditional) if conditional else None
+    if conditions and all(key + (c,) in tables for c in conditions):
+        return max(middle(tables[key + (c,)]) for c in conditions)
+    return None
 
 
 def figure(values):
@@ -73,7 +75,9 @@ def render(cell_name, tables_by_corner):
 
     def entry(pin, kind, name, needed=True):
         key = (cell_name, pin, "CLK", kind, name)
-        found = [figure_at(tables_by_corner[corner], key) for corner in corners]
+        states = measure.constraint_states(cells.get(cell_name), pin) if pin in measure.data_pins(cells.get(cell_name)) else []
+        conditions = [measure.when(state) for state in states]
+        found = [figure_at(tables_by_corner[corner], key, conditions) for corner in corners]
         if None in found:
             if needed:
                 lacking = corners[found.index(None)]

@@ -161,7 +161,7 @@ def test_the_model_takes_the_larger_side_state_in_either_order(record):
         tables = libparse.timing_tables(libparse.parse(text))
         key = ("ulv_sdff_1", "SE", "CLK", "hold_rising", "fall_constraint")
         larger = max(verilog.middle(tables[key + (c,)]) for c in ("D&!SI", "!D&SI"))
-        assert verilog.figure_at(tables, key) == pytest.approx(larger)
+        assert verilog.figure_at(tables, key, ["D&!SI", "!D&SI"]) == pytest.approx(larger)
         assert "the larger one where a check has a table per side state" in verilog.render("ulv_sdff_1", {CORNER: tables})
 
 
@@ -175,3 +175,15 @@ def test_record_groups_tables_by_condition():
     assert [(t["timing_type"], t.get("when"), list(t["tables"])) for t in timing] == [
         ("hold_rising", None, ["rise_constraint"]), ("hold_rising", "!D&SI", ["fall_constraint"]),
         ("hold_rising", "D&!SI", ["fall_constraint"])]
+
+
+def test_the_model_gives_no_figure_where_a_side_state_table_is_left_out(record):
+    split = split_se_hold(record)
+    lifted = next(a for a in split["timing"] if a.get("when") == "!D&SI")
+    del lifted["tables"]["fall_constraint"]
+    tables = libparse.timing_tables(libparse.parse(liberty.render_library([split], "sdff", CORNER)))
+    key = ("ulv_sdff_1", "SE", "CLK", "hold_rising", "fall_constraint")
+    assert verilog.figure_at(tables, key, ["D&!SI", "!D&SI"]) is None
+    model = verilog.render("ulv_sdff_1", {CORNER: tables})
+    assert "$setuphold(posedge CLK, posedge SE," in model
+    assert "CLK, negedge SE," not in model

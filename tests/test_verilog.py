@@ -40,10 +40,15 @@ def test_each_specify_figure_is_the_middle_entry():
     cell_fall = found[("ulv_sdff_1", "Q", "CLK", "rising_edge", "cell_fall")]
     assert float(rise) == pytest.approx(cell_rise["values"][3][3], abs=1e-4)
     assert float(fall) == pytest.approx(cell_fall["values"][3][3], abs=1e-4)
-    setup, hold = re.search(r"\$setuphold\(posedge CLK, negedge SE, ([-\d.]+), ([-\d.]+)\);", text).groups()
-    table = found[("ulv_sdff_1", "SE", "CLK", "setup_rising", "fall_constraint")]
+    setup, hold = re.search(r"\$setuphold\(posedge CLK, posedge SE, ([-\d.]+), ([-\d.]+)\);", text).groups()
+    table = found[("ulv_sdff_1", "SE", "CLK", "setup_rising", "rise_constraint")]
     assert float(setup) == pytest.approx(table["values"][len(table["index_1"]) // 2][len(table["index_2"]) // 2],
                                          abs=1e-4)
+
+    # D setup is written one table per side state, and the model takes the larger middle entry
+    setup = re.search(r"\$setuphold\(posedge CLK, posedge D, ([-\d.]+), ([-\d.]+)\);", text).group(1)
+    states = [found[("ulv_sdff_1", "D", "CLK", "setup_rising", "rise_constraint", c)] for c in ("!SI&!SE", "SI&!SE")]
+    assert float(setup) == pytest.approx(max(verilog.middle(table) for table in states), abs=1e-4)
 
 
 def test_two_corners_give_the_fast_figure_as_min_and_typ_and_the_slow_one_as_max():
@@ -55,8 +60,8 @@ def test_two_corners_give_the_fast_figure_as_min_and_typ_and_the_slow_one_as_max
     width = fast[("ulv_sdff_1", "CLK", "CLK", "min_pulse_width", "rise_constraint")]["values"]
     assert low == typical == pytest.approx(width[len(width) // 2], abs=1e-4)
     assert high == pytest.approx(400.0 * width[len(width) // 2], abs=1e-4)
-    setup = re.search(rf"\$setuphold\(posedge CLK, negedge SE, {triplet}, {triplet}\);", text).groups()
-    table = fast[("ulv_sdff_1", "SE", "CLK", "setup_rising", "fall_constraint")]
+    setup = re.search(rf"\$setuphold\(posedge CLK, posedge SE, {triplet}, {triplet}\);", text).groups()
+    table = fast[("ulv_sdff_1", "SE", "CLK", "setup_rising", "rise_constraint")]
     value = table["values"][len(table["index_1"]) // 2][len(table["index_2"]) // 2]
     assert float(setup[0]) == float(setup[1]) == pytest.approx(value, abs=1e-4)
     assert float(setup[2]) == pytest.approx(400.0 * value, abs=1e-3)

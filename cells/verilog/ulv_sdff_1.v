@@ -12,15 +12,13 @@ module ulv_sdff_1 (CLK, D, SI, SE, Q);
   always @(posedge CLK)
     Q <= SE ? SI : D;
 
-  // Each figure is the middle entry of its table in the tt_025C_1v80 Liberty.
+  // Each figure is the middle entry of its table in the tt_025C_1v80 Liberty, the larger one where a check has a table per side state.
   specify
     (posedge CLK => (Q +: SE ? SI : D)) = (0.2543, 0.2337);
-    $setuphold(posedge CLK, posedge D, 0.1457, 0.0410);
-    $setuphold(posedge CLK, negedge D, 0.3845, -0.1686);
-    $setuphold(posedge CLK, posedge SI, 0.1457, 0.0410);
-    $setuphold(posedge CLK, negedge SI, 0.3918, -0.1686);
-    $setuphold(posedge CLK, posedge SE, 0.2306, 0.0297);
-    $setuphold(posedge CLK, negedge SE, 0.3228, -0.0656);
+    $setuphold(posedge CLK, posedge D, 0.1128, 0.0432);
+    $setuphold(posedge CLK, posedge SI, 0.1128, 0.0432);
+    $setuphold(posedge CLK, posedge SE, 0.2289, 0.0339);
+    $setup(negedge SE, posedge CLK, 0.3308);
     $width(posedge CLK, 0.1107);
     $width(negedge CLK, 0.1818);
   endspecify

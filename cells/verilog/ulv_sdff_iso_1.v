@@ -12,15 +12,14 @@ module ulv_sdff_iso_1 (CLK, D, SI, SE, Q);
   always @(posedge CLK)
     Q <= SE ? SI : D;
 
-  // Each figure is the middle entry of its table in the tt_025C_1v80 Liberty.
+  // Each figure is the middle entry of its table in the tt_025C_1v80 Liberty, the larger one where a check has a table per side state.
   specify
     (posedge CLK => (Q +: SE ? SI : D)) = (0.2376, 0.2265);
-    $setuphold(posedge CLK, posedge D, 0.1390, -0.1336);
-    $setuphold(posedge CLK, negedge D, 0.3865, -0.2127);
-    $setuphold(posedge CLK, posedge SI, 0.1391, -0.1491);
-    $setuphold(posedge CLK, negedge SI, 0.3865, -0.2186);
-    $setup(posedge SE, posedge CLK, 0.1840);
-    $setup(negedge SE, posedge CLK, 0.2915);
+    $setuphold(posedge CLK, posedge D, 0.1275, -0.1131);
+    $setup(negedge D, posedge CLK, 0.3681);
+    $setuphold(posedge CLK, posedge SI, 0.1272, -0.1131);
+    $setup(negedge SI, posedge CLK, 0.2566);
+    $setuphold(posedge CLK, posedge SE, 0.1899, -0.1261);
     $width(posedge CLK, 0.1018);
     $width(negedge CLK, 0.1836);
   endspecify
