@@ -5,7 +5,7 @@ CI_CELLS ?= ulv_sdff_1
 CI_TABLES ?= D_setup_rise D_hold_fall SI_setup_fall SI_hold_rise SE_setup_fall SE_hold_fall
 KIT_CI_CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_1
 
-.PHONY: setup study kitref libs test sample signoff check bench
+.PHONY: setup study reports kitref libs test sample signoff check bench
 
 setup: .venv/done
 
@@ -16,14 +16,18 @@ setup: .venv/done
 
 # STUDY
 study: setup
-	$(PYTHON) -m ifclockstudy all --corner $(CORNER) --cells $(CELLS) --reports reports
+	$(PYTHON) -m ifclockstudy all --corner $(CORNER) --cells $(CELLS) --reports build/reports
+
+reports:
+	mkdir -p reports
+	cp build/reports/*.md reports/
 
 build/extracted/done:
 	signoff extract signoff/kitref.toml --to build/extracted --out build/signoff/extract
 	touch $@
 
 kitref: setup build/extracted/done
-	$(PYTHON) -m ifclockstudy all --corner tt_025C_1v80 --library kitref --reports reports
+	$(PYTHON) -m ifclockstudy all --corner tt_025C_1v80 --library kitref --reports build/reports
 
 libs:
 	mkdir -p libs/$(CORNER)

@@ -187,7 +187,9 @@ def main(argv=None):
             study.cells.get(name)
         for stage in stages:
             started = time.monotonic()
+            runner.progress.start(stage)
             ok = run_stage(stage, args) and ok
+            runner.progress.close()
             where = f" at {args.corner}" if hasattr(args, "corner") else ""
             print(f"stage {stage}{where}: {time.monotonic() - started:.0f} s", flush=True)
     except runner.Interrupted as error:
@@ -199,6 +201,7 @@ def main(argv=None):
         print(f"error: {message(error)}", file=sys.stderr)
         return 1
     finally:
+        runner.progress.close()
         for number, handler in handlers.items():
             signal.signal(number, handler)
         runner.reopen()

@@ -7,6 +7,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import CancelledError, ProcessPoolExecutor
 from concurrent.futures.process import BrokenProcessPool
@@ -99,6 +100,10 @@ def included(text, folder, found, section=None, source="deck"):
         if match.group(1).lower() == "lib" and wanted is None:
             continue
         path = Path(os.path.normpath(Path(folder) / name))
+        # ngspice follows the links of a .lib file and reads its section's includes beside the real file,
+        # while an .include keeps its path as written, so each file is hashed where ngspice reads it.
+        if wanted is not None:
+            path = Path(os.path.realpath(path))
         if not path.is_file():
             raise RunError(f"{source}: {path} is missing")
         key = (str(path), (wanted or "").lower())
@@ -292,11 +297,55 @@ def reopen():
     _stopped = False
 
 
+# PROGRESS
+
+class Progress:
+    """Decks done of decks queued and their core-seconds in one stage, over every thread that queues decks.
+
+    A terminal gets one line that updates in place, and a log a plain line every EVERY decks and at the
+    last deck queued so far."""
+    EVERY = 25
+
+    def __init__(self, out=None):
+        self.lock = threading.Lock()
+        self.out = out
+        self.start("")
+
+    def start(self, stage):
+        self.stage, self.queued, self.done, self.seconds, self.shown = stage, 0, 0, 0.0, False
+
+    def queue(self, count):
+        with self.lock:
+            self.queued += count
+
+    def finish(self, seconds):
+        with self.lock:
+            self.done += 1
+            self.seconds += seconds
+            out = self.out or sys.stderr
+            line = f"{self.stage}: {self.done} of {self.queued} decks, {self.seconds:.0f} core-seconds"
+            if out.isatty():
+                print(f"\r{line}", end="", file=out, flush=True)
+                self.shown = True
+            elif self.done % self.EVERY == 0 or self.done == self.queued:
+                print(line, file=out, flush=True)
+
+    def close(self):
+        with self.lock:
+            if self.shown:
+                print(file=self.out or sys.stderr, flush=True)
+            self.shown = False
+
+
+progress = Progress()
+
+
 def run_all(runs):
     """Runs every deck, one ngspice thread each, and returns their figures in the order given."""
     names = [str(r.folder) for r in runs]
     if len(set(names)) != len(names):
         raise ValueError("two runs share a folder")
+    progress.queue(len(runs))
     futures = [pool().submit(execute, run) for run in runs]
     results = []
     try:
@@ -311,6 +360,7 @@ def run_all(runs):
                 raise RunError(f"a worker process died while running {run.folder}") from None
             results.append(figures)
             log_time(run, seconds)
+            progress.finish(seconds)
     finally:
         for future in futures:
             future.cancel()

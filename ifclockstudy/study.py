@@ -419,7 +419,7 @@ def unwritten(cell_name, constraints, already):
     return rows
 
 
-def judge(corner_name, cell_names, report_folder, pending=PENDING):
+def judge(corner_name, cell_names, report_folder, pending=None):
     """Judges the written Liberty, not the records, so a written entry that misses fails here."""
     lib_folder = BUILD / "lib" / corner_name
     tables = {}
@@ -452,7 +452,8 @@ def judge(corner_name, cell_names, report_folder, pending=PENDING):
               f"bound {row['worst']['limit']:.4g} ns")
     print(f"judged {len(rows)} written tables at {corner_name}: {len(failed)} missed, "
           f"{len(left_out)} left out")
-    accounted = account_cells(corner_name, [n for n in cell_names if cells.get(n).sequential], tables, pending)
+    accounted = account_cells(corner_name, [n for n in cell_names if cells.get(n).sequential], tables,
+                              pending or PENDING)
     judged = sum(1 for row in rows if row["gate"] == "constraints")
     print(f"constraint arcs at {corner_name}: {judged} judged, {accounted['listed']} listed")
     return not failed and accounted["ok"]

@@ -1,4 +1,5 @@
 import json
+import shutil
 from pathlib import Path
 
 import pytest
@@ -45,3 +46,16 @@ def write_stand_in(build, name="ulv_sdff_1", variant="sdff", scale=1.0, drop_con
 @pytest.fixture
 def stand_in():
     return write_stand_in
+
+
+def require(tool, version):
+    """A tool a test runs; its absence fails the test by name rather than skipping it."""
+    path = shutil.which(tool)
+    if path is None:
+        pytest.fail(f"{tool} is not on PATH: install {version}, which this test runs")
+    return path
+
+
+@pytest.fixture
+def ngspice():
+    return require("ngspice", "ngspice 45")

@@ -12,6 +12,8 @@ def build(tmp_path, monkeypatch, scale=1.0, drop_constraints=False):
     (tmp_path / "lib" / CORNER).mkdir(parents=True)
     liberty.write_library([record], "sdff", CORNER, tmp_path / "lib" / CORNER / "ulv_sdff.lib")
     (tmp_path / "lib" / CORNER / "left_out_ulv.json").write_text("[]")
+    (tmp_path / "pending").write_text("")
+    monkeypatch.setattr(study, "PENDING", tmp_path / "pending")
 
 
 def test_written_tables_that_agree_pass(tmp_path, monkeypatch):

@@ -1,4 +1,5 @@
 import dataclasses
+import io
 import json
 import os
 import shutil
@@ -118,7 +119,7 @@ def test_a_missing_include_fails(fake, tmp_path):
         runner.execute(one_run(netlist))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+@pytest.mark.usefixtures("ngspice")
 def test_a_netlist_cut_short_fails_with_the_first_error(tmp_path, monkeypatch):
     monkeypatch.setattr(runner, "BUILD", tmp_path / "build")
     netlist = tmp_path / "ulv_sdff_1.spice"
@@ -240,10 +241,14 @@ def test_tables_listed_as_left_out_may_be_absent(tmp_path):
         study.committed_constraints("ulv_sdff_1", "tt_025C_1v80", [other], pending)
 
 
-def test_the_cells_own_liberty_gives_all_twelve_tables():
+def test_the_cells_own_liberty_gives_every_table_it_writes():
     own = ROOT / "libs" / "tt_025C_1v80" / "ulv_sdff.lib"
     tables = study.committed_constraints("ulv_sdff_1", "tt_025C_1v80", [own])
-    assert len(tables) == 12
+    written = study.read_liberty(own)
+    listed = {key for key, _ in study.read_pending()}
+    statuses = [status for *_, status in study.arc_status("ulv_sdff_1", "tt_025C_1v80", written, listed)]
+    assert len(tables) == statuses.count("written") and set(statuses) <= {"written", "listed"}
+    assert all(len(table["states"]) == (1 if "when" in table else 2) for table in tables.values())
 
 
 # LEFT-OUT LIST
@@ -329,3 +334,85 @@ def test_each_stage_describes_itself(stage, capsys):
     shown = " ".join(capsys.readouterr().out.split())
     assert " ".join(cli.STAGES[stage].split()) in shown
     assert "IFCLOCKSTUDY_BUILD" in shown
+
+
+# MODEL LIBRARIES BEHIND LINKS
+
+@pytest.mark.usefixtures("ngspice")
+def test_an_edited_include_beside_a_linked_model_library_runs_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "BUILD", tmp_path / "build")
+    kit = corners.model_library().parent
+    real = tmp_path / "real" / "sky130A" / "libs.tech" / "combined"
+    linked = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
+
+    # The linked tree holds its own copies of the includes, which ngspice does not read. The device models
+    # that both include by a relative path stay in the kit.
+    for tree in (real, linked):
+        shutil.copytree(kit, tree)
+        (tree.parent.parent / "libs.ref").symlink_to(kit.parent.parent / "libs.ref")
+    (linked / "sky130.lib.spice").unlink()
+    (linked / "sky130.lib.spice").symlink_to(real / "sky130.lib.spice")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+    cell = cells.get("ulv_sdff_1")
+    points = [dict(slew=20e-12, load=1e-15, window=1e-9)]
+    edges = measure.clock_edges(cell, CORNER.vdd, state=measure.first_states(cell))
+    run = measure.delay_run("test", cell, CORNER, "linked", points, edges, 10e-12, 1e-10)
+    before, _ = runner.execute(run)
+    again, seconds = runner.execute(run)
+    assert seconds == 0.0 and again == before
+
+    parameters = real / "continuous" / "parameters_fet_tt.spice"
+    text = parameters.read_text()
+    assert ".param sw_vth0_sky130_fd_pr__nfet_01v8 = {0.0+" in text
+    parameters.write_text(text.replace(".param sw_vth0_sky130_fd_pr__nfet_01v8 = {0.0+",
+                                       ".param sw_vth0_sky130_fd_pr__nfet_01v8 = {0.05+"))
+    after, seconds = runner.execute(run)
+    assert seconds > 0.0
+    delays = [key for key in before if key.startswith("delay_")]
+    assert delays and any(abs(after[key] - before[key]) > 0.01 * abs(before[key]) for key in delays)
+
+
+def test_a_test_that_runs_ngspice_fails_by_name_without_it(monkeypatch):
+    from conftest import require
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(pytest.fail.Exception, match="ngspice is not on PATH"):
+        require("ngspice", "ngspice 45")
+
+
+# PROGRESS
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def test_a_log_gets_a_plain_line_every_25_decks_and_at_the_last_one():
+    out = io.StringIO()
+    progress = runner.Progress(out)
+    progress.start("characterise")
+    progress.queue(30)
+    for _ in range(30):
+        progress.finish(1.5)
+    assert out.getvalue().splitlines() == ["characterise: 25 of 30 decks, 38 core-seconds",
+                                           "characterise: 30 of 30 decks, 45 core-seconds"]
+
+
+def test_a_terminal_gets_one_line_that_updates():
+    out = Terminal()
+    progress = runner.Progress(out)
+    progress.start("check")
+    progress.queue(3)
+    for _ in range(3):
+        progress.finish(2.0)
+    progress.close()
+    assert out.getvalue() == ("\rcheck: 1 of 3 decks, 2 core-seconds\rcheck: 2 of 3 decks, 4 core-seconds"
+                              "\rcheck: 3 of 3 decks, 6 core-seconds\n")
+
+
+def test_decks_run_through_the_pool_are_counted(fake, monkeypatch):
+    out = io.StringIO()
+    monkeypatch.setattr(runner, "progress", runner.Progress(out))
+    runner.progress.start("test")
+    runner.run_all([one_run(NETLIST, name=f"counted{k}") for k in range(2)])
+    assert out.getvalue().splitlines()[-1].startswith("test: 2 of 2 decks, ")

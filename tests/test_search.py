@@ -1,11 +1,9 @@
-import shutil
-
 import pytest
 
 from ifclockstudy import cells, corners, measure
 from ifclockstudy.spiceout import RunError
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+pytestmark = pytest.mark.usefixtures("ngspice")
 
 CORNER = corners.parse("tt_025C_1v80")
 CELL = cells.get("ulv_sdff_1")

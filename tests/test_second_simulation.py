@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -23,7 +22,7 @@ def pin(name):
     return cell.find("pin", name)[0]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+@pytest.mark.usefixtures("ngspice")
 def test_d_capacitance_against_small_signal(tmp_path):
     # D sits at mid-rail, so the small-signal figure lies between the two charge-over-swing ones;
     # a factor of 2 or the wrong pin falls far outside 35%.

@@ -88,10 +88,16 @@ The expected arcs are setup and hold, rising and falling, of every data pin (D, 
 On a fresh machine, from the repository root:
 
 ```
+make setup
+```
+
+makes .venv with the pinned packages and nothing else. Every other target depends on it.
+
+```
 make study
 ```
 
-sets up .venv with the pinned packages and runs the study's main job on its default, the two flip-flops at tt_025C_1v80, writing Liberty to build/lib/ and the gate reports to reports/. `make libs` then copies the Liberty to libs/ as the committed sample.
+runs the study's main job on its default, the two flip-flops at tt_025C_1v80, writing Liberty to build/lib/ and the gate reports to build/reports/. Nothing committed changes. `make reports` then copies those reports over the committed ones in reports/, and `make libs` copies the Liberty to libs/ and writes the Verilog models from it.
 
 One cell, one corner, with the setup and hold tables read from the committed Liberty instead of searched:
 
@@ -109,9 +115,11 @@ Adding `--rebuild D_setup_rise SE_hold_fall` searches those tables afresh and re
 | IFCLOCKSTUDY_JOBS | worker processes, each running one single-threaded ngspice | the CPUs the process may use |
 | IFCLOCKSTUDY_BUILD | folder of the run folders and stage results | build/ |
 | IFCLOCKSTUDY_VERBOSE | any value prints each deck's time as it ends | unset |
+
+A stage that runs decks prints how many are done of those queued so far, with their core-seconds. A terminal gets one line that updates in place, and a log, as in CI, a plain line every 25 decks and at the last deck queued.
 | PDK_ROOT | folder that holds sky130A | /opt/pdk |
 
-Each deck runs in its own folder, build/run/STAGE/CELL/CORNER/NAME/. A finished folder is taken again only when a hash of everything the run read matches, that is the deck, the netlist with the files it includes, every model file of the section loaded and the ngspice version (the folder's inputs.txt lists them). The hash is written after the run's figures have been read, so a run that was stopped or failed is always run again. SIGINT or SIGTERM ends the worker processes and their ngspice at once, starts no queued deck and exits with 128 plus the signal number. Stage results are written beside their target and renamed, so a stopped stage leaves the earlier file or the new one, never half of one.
+Each deck runs in its own folder, build/run/STAGE/CELL/CORNER/NAME/. A finished folder is taken again only when a hash of everything the run read matches, that is the deck, the netlist with the files it includes, every model file of the section loaded and the ngspice version (the folder's inputs.txt lists them). Each file is hashed at the path ngspice reads. ngspice follows the links of a `.lib` file and reads its section's includes beside the real file, while an `.include` keeps its path as written, so a PDK_ROOT on a tree of links is hashed as ngspice sees it. The hash is written after the run's figures have been read, so a run that was stopped or failed is always run again. SIGINT or SIGTERM ends the worker processes and their ngspice at once, starts no queued deck and exits with 128 plus the signal number. Stage results are written beside their target and renamed, so a stopped stage leaves the earlier file or the new one, never half of one.
 
 ```
 make check
@@ -133,24 +141,27 @@ We also need `signoff`, the project's sign-off command. `signoff run signoff/ulv
 
 ## Budget
 
-Setup and hold dominate a flip-flop's cost. With plots destroyed, searches seeded from their neighbours and one reference capture per clock slew, they cost about a tenth of the 22,700 core-seconds that ulv_sdff_1's tables took with the first deck.
+Setup and hold dominate a flip-flop's cost. With plots destroyed, searches seeded from their neighbours and one reference capture per clock slew, they cost about a seventh of the 22,700 core-seconds that ulv_sdff_1's tables took with the first deck.
 
-| cell at tt_025C_1v80 | ngspice core-seconds, all stages | of which setup and hold tables | setup and hold tables written |
+| cell at tt_025C_1v80 | ngspice core-seconds, all stages with check | of which setup and hold tables | setup and hold tables written |
 |---|---|---|---|
-| ulv_sdff_1 | 2,494 | 2,198 | 12 of 12 |
-| ulv_sdff_iso_1 | 3,033 | 2,718 | 10 of 12 |
-| sky130_fd_sc_hd__dfxtp_1 | 278 | 188 | 4 of 4 |
-| sky130_fd_sc_hd__sdfxtp_1 | 1,913 | 1,651 | 12 of 12 |
+| ulv_sdff_1 | 3,545 | 3,187 | 15 of 18 |
+| ulv_sdff_iso_1 | 3,318 | 2,928 | 15 of 19 |
+| sky130_fd_sc_hd__dfxtp_1 | 408 | 293 | 3 of 4 |
+| sky130_fd_sc_hd__sdfxtp_1 | 2,812 | 2,509 | 14 of 15 |
 
-The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `python -m ifclockstudy all` on the two flip-flops with IFCLOCKSTUDY_JOBS=5 and on the kit library with IFCLOCKSTUDY_JOBS=3, run side by side from empty build folders at commit a4f19c7 on 8 cores (no random draw). The halving test at 0.6 V took three more cores for the last part of that time, and core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan, the midpoint rounds and the edge searches of missed cells. Characterise took 1,137 s of wall time for the two flip-flops and 743 s for the kit cells. The two tables left out stand on signoff/pending with their errors.
+The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `python -m ifclockstudy all` on the two flip-flops with IFCLOCKSTUDY_JOBS=5 and on the kit library with IFCLOCKSTUDY_JOBS=3, run side by side from empty build folders at commit f1eb5c9 on 8 cores (no random draw). Core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan, the midpoint rounds and the edge searches of missed cells. A table counts once per side state where its arc is written by side state. Characterise took 1,324 s of wall time for the two flip-flops and 1,107 s for the kit cells. The tables left out stand on signoff/pending with their errors.
+
+Against the build at commit a4f19c7, whose tables started from the pre-scan's points and grew by bisection, the setup and hold tables cost 45% more for ulv_sdff_1 and 8% more for ulv_sdff_iso_1. Every table now starts at 3 by 3, and a table split by side state grows in each state on its own.
 
 reports/benchmark.md compares one table row run in one ngspice session with the same searches run one ngspice process per transient.
 
 ## CI sample
 
-CI rebuilds a fixed sample from scratch and reads the rest of the committed Liberty, which signoff simulates afresh.
+CI rebuilds a fixed sample and reads the rest of the committed Liberty, which signoff simulates afresh.
 
-- ulv_sdff_1 at tt_025C_1v80 is rebuilt in every stage, its setup and hold tables included, and compared with libs/ through signoff's rebuilt check.
+- ulv_sdff_1 at tt_025C_1v80 is rebuilt in every stage. Of its setup and hold arcs, CI searches one table of each pin and timing type afresh, D_setup_rise, D_hold_fall, SI_setup_fall, SI_hold_rise, SE_setup_fall and SE_hold_fall (CI_TABLES in the Makefile), and reads the other six from libs/. Signoff's rebuilt check compares the library with libs/.
+- The sample holds arcs written whole, arcs written by side state and arcs left out, so the write rule, the side-state split and the arc accounting all run on tables built in CI.
 - The committed ulv_sdff_iso_1 Liberty is read as it is. Signoff simulates it afresh, and the study run whose reports are committed gated it.
 - sky130_fd_sc_hd__dfxtp_1, setup and hold included, and __clkbuf_1 are rebuilt at tt_025C_1v80 and compared with libs/. The committed sdfxtp_1 and clkbuf_8 Liberty is read as it is.
 - CI prints each stage's wall time and the core-seconds per stage and cell.
