@@ -106,7 +106,7 @@ One cell, one corner, with the setup and hold tables read from the committed Lib
     --constraints-from libs/tt_025C_1v80/ulv_sdff.lib
 ```
 
-Adding `--rebuild D_setup_rise SE_hold_fall` searches those tables afresh and reads the rest from the Liberty.
+From an empty build folder on this machine (8 cores) it took 96 s of wall time, at commit 7f34d3d with no random draw. Adding `--rebuild D_setup_rise SE_hold_fall` searches those tables afresh and reads the rest from the Liberty.
 
 `python -m ifclockstudy STAGE --help` describes each stage and its options. A table that the Liberty given to `--constraints-from` lacks fails the run by name, unless signoff/pending lists it as left out. Any user error (a missing netlist, Liberty file or model library, an unknown cell or corner) is one line on stderr and a non-zero exit. A failed ngspice run quotes the first error line of its log and names the netlist.
 
