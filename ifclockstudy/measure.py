@@ -501,6 +501,15 @@ def grow(tables, evaluate):
             if not table["missed"] or round_number == ROUND_LIMIT - 1:
                 table["done"] = True
 
+            # A miss that one interval cannot close on either axis stops the table before its edge searches,
+            # since the parts it needs only grow once the edge shares are known.
+            least = parts_needed(table["rounds"][-1]["worst_midpoint"])
+            room = max(POINT_LIMIT - len(table[name]) + 1 for name in ("index_1", "index_2"))
+            if table["missed"] and least > room and not table.get("done"):
+                table["rounds"][-1]["stopped"] = (f"the worst midpoint needs {least} parts in one interval, more "
+                                                  f"than either axis has room for")
+                table["done"] = True
+
             # Later rounds add points inside this grid, so each side state's own grid seeds them.
             judged_1, judged_2 = list(table["index_1"]), list(table["index_2"])
             by_state = [[[table["entries"][(rs, cs)]["states"][s] for cs in judged_2] for rs in judged_1]

@@ -93,7 +93,6 @@ def synthetic(functions, index=(1.0, 4.0, 16.0)):
     calls = []
 
     def evaluate(stage, prefix, tables):
-        calls.append(stage)
         wanted = False
         for table in tables.values():
             for point in table["wanted"]:
@@ -102,6 +101,8 @@ def synthetic(functions, index=(1.0, 4.0, 16.0)):
                 for state in table["spec"]["states"]:
                     entry["states"].append(functions[state["SI"]](*point))
                     entry["steps"].append(7)
+        if wanted:
+            calls.append(stage)
         return wanted
 
     return tables, evaluate, calls
@@ -132,6 +133,31 @@ def test_a_smooth_table_missing_80_ps_is_left_out_after_its_first_round():
     assert table["rounds"][0]["stopped"] == "index_1 needs 16 intervals, more than 14"
     assert measure.write_rule(table) == (False, pytest.approx(80e-12))
     assert calls == ["constraint0", "edges0"]
+
+
+def test_a_miss_no_interval_can_close_stops_before_the_edge_searches():
+    tables, evaluate, calls = synthetic([bend(6.5e-9)])
+    measure.grow(tables, evaluate)
+    table = tables["D_setup_rise"]
+    assert calls == ["constraint0"] and len(table["entries"]) == 13
+    assert table["rounds"][0]["stopped"] == ("the worst midpoint needs 66 parts in one interval, more than either "
+                                            "axis has room for")
+    assert not measure.write_rule(table)[0]
+
+
+@pytest.mark.parametrize("miss, searched", [(253.5e-12, True), (253.6e-12, False)])
+def test_the_early_stop_lies_at_thirteen_parts(miss, searched):
+    tables, evaluate, calls = synthetic([bend(miss)])
+    measure.grow(tables, evaluate)
+    assert ("edges0" in calls) == searched
+
+
+def test_the_early_stop_needs_both_axes_short_of_room():
+    along_2 = bend(40e-12)
+    tables, evaluate, calls = synthetic([lambda x, y: along_2(y, x)])
+    tables["D_setup_rise"]["index_1"] = [4.0 ** (k / 6) for k in range(13)]
+    measure.grow(tables, evaluate)
+    assert "edges0" in calls and len(tables["D_setup_rise"]["index_2"]) == 13
 
 
 @pytest.mark.parametrize("miss, grown", [(73.4e-12, True), (73.6e-12, False)])
