@@ -7,6 +7,7 @@ import signal
 import subprocess
 import sys
 import time
+from concurrent.futures import Future
 from pathlib import Path
 
 import pytest
@@ -410,8 +411,18 @@ def test_a_terminal_gets_one_line_that_updates():
                               "\rcheck: 3 of 3 decks, 6 core-seconds\n")
 
 
+class Inline:
+    """Runs each deck in this process, so that no worker outlives the test with its fake ngspice."""
+
+    def submit(self, function, *args):
+        future = Future()
+        future.set_result(function(*args))
+        return future
+
+
 def test_decks_run_through_the_pool_are_counted(fake, monkeypatch):
     out = io.StringIO()
+    monkeypatch.setattr(runner, "pool", Inline)
     monkeypatch.setattr(runner, "progress", runner.Progress(out))
     runner.progress.start("test")
     runner.run_all([one_run(NETLIST, name=f"counted{k}") for k in range(2)])
