@@ -23,13 +23,13 @@ The kit's setup and hold may be defined otherwise than ours (10% CLK-to-Q push-o
 
 | corner | timing_type | table | entries | median error (ps) | median of the absolute error (ps) | median of the absolute error (%) | worst (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | hold_rising | fall_constraint | 136 | 9.06 | 12.39 | 7.8 | 36.70 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 203 | -12.90 | 12.98 | 9.2 | 34.21 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 172 | -3.16 | 14.17 | 5.4 | 48.25 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 152 | 10.54 | 10.61 | 7.8 | 43.55 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 165 | 16.69 | 16.76 | 8.5 | 36.24 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 375 | -14.08 | 14.08 | 11.0 | 93.47 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 182 | -1.86 | 9.35 | 4.1 | 30.79 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 368 | 12.10 | 12.10 | 9.8 | 43.55 |
 
-Signoff's figure kit_median_error_tt_025C_1v80_constraints_pct is 7.4.
+Signoff's figure kit_median_error_tt_025C_1v80_constraints_pct is 8.5.
 
 ## Runs
 
-Figures from `signoff run signoff/kitref.toml` at commit e23ddd8, on the Liberty that `python -m ifclockstudy all --library kitref` wrote at commit a4f19c7 (no random draw). Its report gave kit_median_error_tt_025C_1v80_extracted_pct 6.122 and kit_median_error_tt_025C_1v80_constraints_pct 7.378. That run holds no ss_n40C_1v28 Liberty, since the corner is left out; its median of 13.3% comes from the signoff run at commit 958f454 and stands in signoff/pending. We regenerate this file with `python -m ifclockstudy kitref-report --reports reports --note ...` after a signoff run.
+Figures from `signoff run signoff/kitref.toml` at commit 9cfa1f0, on the Liberty that `python -m ifclockstudy all --library kitref` wrote at commit f1eb5c9 (no random draw), committed in libs/tt_025C_1v80 and copied to build/lib for the run. Its report gave kit_median_error_tt_025C_1v80_extracted_pct 6.122 and kit_median_error_tt_025C_1v80_constraints_pct 8.463. That run holds no ss_n40C_1v28 Liberty, since the corner is left out; its median of 13.3% comes from the signoff run at commit 958f454 and stands in signoff/pending. We regenerate this file with `python -m ifclockstudy kitref-report --reports reports --note ...` after a signoff run.
