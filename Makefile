@@ -3,6 +3,7 @@ CORNER ?= tt_025C_1v80
 CELLS ?= ulv_sdff_1 ulv_sdff_iso_1
 CI_CELLS ?= ulv_sdff_1
 CI_TABLES ?= D_setup_rise D_hold_fall SI_setup_fall SI_hold_rise SE_setup_fall SE_hold_fall
+CI_TABLES_0V60 ?= D_setup_rise
 KIT_CI_CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_1
 
 .PHONY: setup study reports kitref libs test sample signoff check bench
@@ -42,6 +43,8 @@ test: setup
 sample: setup build/extracted/done
 	$(PYTHON) -m ifclockstudy all --corner $(CORNER) --cells $(CI_CELLS) \
 	    --constraints-from libs/$(CORNER)/ulv_sdff.lib --rebuild $(CI_TABLES)
+	$(PYTHON) -m ifclockstudy all --corner tt_025C_0v60 --cells $(CI_CELLS) \
+	    --constraints-from libs/tt_025C_0v60/ulv_sdff.lib --rebuild $(CI_TABLES_0V60)
 	$(PYTHON) -m ifclockstudy all --corner tt_025C_1v80 --cells $(KIT_CI_CELLS)
 	$(PYTHON) -m ifclockstudy times
 

@@ -12,15 +12,11 @@ module ulv_sdff_1 (CLK, D, SI, SE, Q);
   always @(posedge CLK)
     Q <= SE ? SI : D;
 
-  // Each figure is the middle entry of its table in the tt_025C_1v80 Liberty, the larger one where a check has a table per side state.
+  // Each figure is the middle entry of its table, the larger one where a check has a table per side state, min and typ in the tt_025C_1v80 Liberty and max in the tt_025C_0v60 one.
   specify
-    (posedge CLK => (Q +: SE ? SI : D)) = (0.2543, 0.2337);
-    $setuphold(posedge CLK, posedge D, 0.1128, 0.0432);
-    $setuphold(posedge CLK, posedge SI, 0.1128, 0.0432);
-    $setuphold(posedge CLK, posedge SE, 0.2289, 0.0339);
-    $setup(negedge SE, posedge CLK, 0.3308);
-    $width(posedge CLK, 0.1107);
-    $width(negedge CLK, 0.1818);
+    (posedge CLK => (Q +: SE ? SI : D)) = (0.2543:0.2543:172.1770, 0.2337:0.2337:122.9030);
+    $width(posedge CLK, 0.1107:0.1107:89.6723);
+    $width(negedge CLK, 0.1818:0.1818:80.9115);
   endspecify
 endmodule
 

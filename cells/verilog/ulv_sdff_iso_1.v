@@ -12,16 +12,11 @@ module ulv_sdff_iso_1 (CLK, D, SI, SE, Q);
   always @(posedge CLK)
     Q <= SE ? SI : D;
 
-  // Each figure is the middle entry of its table in the tt_025C_1v80 Liberty, the larger one where a check has a table per side state.
+  // Each figure is the middle entry of its table, the larger one where a check has a table per side state, min and typ in the tt_025C_1v80 Liberty and max in the tt_025C_0v60 one.
   specify
-    (posedge CLK => (Q +: SE ? SI : D)) = (0.2376, 0.2265);
-    $setuphold(posedge CLK, posedge D, 0.1275, -0.1131);
-    $setup(negedge D, posedge CLK, 0.3681);
-    $setuphold(posedge CLK, posedge SI, 0.1272, -0.1131);
-    $setup(negedge SI, posedge CLK, 0.2566);
-    $setuphold(posedge CLK, posedge SE, 0.1899, -0.1261);
-    $width(posedge CLK, 0.1018);
-    $width(negedge CLK, 0.1836);
+    (posedge CLK => (Q +: SE ? SI : D)) = (0.2376:0.2376:113.2130, 0.2265:0.2265:132.7790);
+    $width(posedge CLK, 0.1018:0.1018:83.7173);
+    $width(negedge CLK, 0.1836:0.1836:82.6528);
   endspecify
 endmodule
 

@@ -59,6 +59,15 @@ Each setup and hold table and each side state is one deck, and every search in i
 - Where the larger side state changes inside a table, the arc is written as one table per side state under its `when` and `sdf_cond`. A state leads at a point where it stands clear of the other by more than the 0.25 ps search resolution, and the arc splits once each state leads somewhere. Each table grows on its own, and the gate judges it against fresh searches in its own side state. OpenSTA takes the larger at every point (tests/test_conditional_checks.py), and the Verilog model takes the larger middle entry.
 - Only the new rows and columns are searched in the next round.
 
+## The 0.6 V corner
+
+Both flip-flops have Liberty at tt_025C_0v60 in libs/tt_025C_0v60, with delay, transition, min_pulse_width, capacitance, leakage and internal power, and no setup or hold table. The pre-run puts the slew index at 6.88 to 301 ns and the loads at 0.5 to 50 fF.
+
+- Every setup and hold table stops after its 3 by 3 round. The worst midpoints miss by 0.64 to 17.5 ns against the 1.5 ps write rule, which would need 21 to 108 parts in one interval, more than an axis holds. Each of the 31 arcs (by side state where the larger state changes) stands on signoff/pending with its miss.
+- The gate reports at this corner print `0 judged, 31 listed` for the constraint arcs. Every delay and transition table passes its unseen points.
+- Every 0.6 V constraint figure also carries the 10.1 ps that halving the constraint step still moves setup by (see Time steps and first guess), so a direct 0.6 V setup or hold figure is good to about 10 ps and not to its 0.72 ps repeatability.
+- The Verilog models carry both corners as triplets, so they hold no setup or hold check while the 0.6 V tables are left out.
+
 ## Kit reference library
 
 The same engine runs on four kit cells, sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __clkbuf_1 and __clkbuf_8, on the netlist that `signoff extract` writes from the kit's layout with C-only parasitics. Nothing in the engine is special to them beyond their pin lists and the extracted names of their storage nodes in ifclockstudy/cells.py. Their Liberty holds delay, transition, capacitance, leakage, internal power, and for the flip-flops setup and hold, one file per cell (libs/CORNER/kitref_CELL.lib). The kit flip-flops' pulse widths are not searched. The characteriser never reads the kit's Liberty. Signoff's reference check compares ours with it.
@@ -154,6 +163,21 @@ The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `pytho
 
 Against the build at commit a4f19c7, whose tables started from the pre-scan's points and grew by bisection, the setup and hold tables cost 45% more for ulv_sdff_1 and 8% more for ulv_sdff_iso_1. Every table now starts at 3 by 3, and a table split by side state grows in each state on its own.
 
+At tt_025C_0v60, in ngspice core-seconds by stage:
+
+| stage | ulv_sdff_1 | ulv_sdff_iso_1 |
+|---|---|---|
+| probe, pre-run and side-state check | 27 | 25 |
+| delay and transition | 47 | 41 |
+| setup and hold pre-scan | 856 | 907 |
+| setup and hold 3 by 3 round | 2,212 | 2,376 |
+| min_pulse_width | 197 | 200 |
+| power, capacitance, leakage | 20 | 25 |
+| check (unseen points and fresh constraint searches) | 799 | 808 |
+| all | 4,158 | 4,382 |
+
+These sum build/run/times.tsv over `python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1 ulv_sdff_iso_1` with IFCLOCKSTUDY_JOBS=4 on 4 of the 8 cores, from an empty build folder, while CI ran on the other 4. Its records name commit 6bf0020 (no random draw). Characterise took 1,777 s of wall time and check 407 s. A search took 5 to 7 s at this corner.
+
 reports/benchmark.md compares one table row run in one ngspice session with the same searches run one ngspice process per transient.
 
 ## CI sample
@@ -162,6 +186,7 @@ CI rebuilds a fixed sample and reads the rest of the committed Liberty, which si
 
 - ulv_sdff_1 at tt_025C_1v80 is rebuilt in every stage. Of its setup and hold arcs, CI searches one table of each pin and timing type afresh, D_setup_rise, D_hold_fall, SI_setup_fall, SI_hold_rise, SE_setup_fall and SE_hold_fall (CI_TABLES in the Makefile), and reads the other six from libs/. Signoff's rebuilt check compares the library with libs/.
 - The sample holds arcs written whole, arcs written by side state and arcs left out, so the write rule, the side-state split and the arc accounting all run on tables built in CI.
+- ulv_sdff_1 at tt_025C_0v60 is rebuilt in every stage with one setup table searched afresh, D_setup_rise in both its side states (CI_TABLES_0V60 in the Makefile), which its 3 by 3 round leaves out again. The other arcs are listed as left out, and signoff's rebuilt check compares the library with libs/.
 - The committed ulv_sdff_iso_1 Liberty is read as it is. Signoff simulates it afresh, and the study run whose reports are committed gated it.
 - sky130_fd_sc_hd__dfxtp_1, setup and hold included, and __clkbuf_1 are rebuilt at tt_025C_1v80 and compared with libs/. The committed sdfxtp_1 and clkbuf_8 Liberty is read as it is.
 - CI prints each stage's wall time and the core-seconds per stage and cell.
