@@ -52,10 +52,10 @@ Each setup and hold table and each side state is one deck, and every search in i
 - A search starts from the nearest result already found in its deck, plus the step between the two points that the model predicts. The model is the pre-scan in the first round and the side state's own table in later ones. The first bracket is 1 ps either side, doubled at most 24 times until a pass and a fail are both simulated, and bisection then closes it to 0.25 ps within 24 steps of its own. At 0.6 V a clock slew step in the pre-scan moved setup by 63 ns, which took 6 doublings.
 - The deck runs `destroy all` after reading each transient, and sets the stored levels once, in its netlist, so it never resets.
 - Tables start at 3 by 3. On each axis the pre-scan places the middle point where a straight line through the end points misses the scanned curve most.
-- Where a midpoint misses its bilinear value by more than half the constraint bound (1.5 ps), the interval responsible is split into k = ceil(sqrt(miss / 1.5 ps)) equal parts at once, since k parts divide a smooth surface's midpoint miss by k squared.
-- The axis comes from two more searches, at the missed cell's edge points halfway along index_1. The centre's miss is the mean index_1 miss along the cell's two index_2 lines plus the index_2 miss halfway between them, so each axis' share is measured. The larger share splits, and the other one too where it exceeds a quarter of the bound.
-- A split that gained less than half of k squared shows a surface that is not smooth there. The interval's next k then follows the gain g that was measured, k = (miss / 1.5 ps)^(ln k' / ln g) for the k' parts that gained it, and an interval that gained nothing needs infinitely many parts.
-- Growth stops at 15 points per axis and 5 rounds. When the parts that an axis needs, summed over its intervals, exceed its 14 intervals, the table stops after that round with its measured miss, and the write rule keeps it out of the Liberty.
+- Where a midpoint misses its bilinear value by more than half the constraint bound (1.5 ps), the interval responsible is split into k = ceil(sqrt(miss / 1.5 ps)) parts of equal ratio at once. Setup and hold curve evenly in the logarithm of a transition, as the geometric slew index does, so k such parts divide a smooth surface's midpoint miss by about k squared. Parts of equal width left most of the bend at small transitions in the first part, and the first 1.8 V build with them (commit 7839fec) left out 26 of the two flip-flops' 37 arcs.
+- The axis comes from two more searches, at the missed cell's edge points halfway along index_1. The centre's miss is the mean index_1 miss along the cell's two index_2 lines plus the index_2 miss halfway between them, so each axis' share is measured. The larger share splits, and the other one too where it exceeds a quarter of the bound. Both take k from the sum of the two shares.
+- A split that gained less than half of k squared shows a surface that is not smooth there. The interval's next k then follows the gain g that was measured on that axis' share, k = (miss / 1.5 ps)^(ln k' / ln g) for the k' parts that gained it, and an interval that gained nothing needs infinitely many parts. A share that was within 1.5 ps before its split lies within a few times the search's noise, so no gain is taken from it.
+- Growth stops at 15 points per axis and 5 rounds. When the parts that an axis needs, summed over its intervals, exceed its 14 intervals, the table stops after that round with its measured miss, and the write rule keeps it out of the Liberty. A worst miss that needs more parts than one interval of either axis has room for stops the table before its edge searches.
 - Where the larger side state changes inside a table, the arc is written as one table per side state under its `when` and `sdf_cond`. A state leads at a point where it stands clear of the other by more than the 0.25 ps search resolution, and the arc splits once each state leads somewhere. Each table grows on its own, and the gate judges it against fresh searches in its own side state. OpenSTA takes the larger at every point (tests/test_conditional_checks.py), and the Verilog model takes the larger middle entry.
 - Only the new rows and columns are searched in the next round.
 
@@ -64,7 +64,7 @@ Each setup and hold table and each side state is one deck, and every search in i
 Both flip-flops have Liberty at tt_025C_0v60 in libs/tt_025C_0v60, with delay, transition, min_pulse_width, capacitance, leakage and internal power, and no setup or hold table. The pre-run puts the slew index at 6.88 to 301 ns and the loads at 0.5 to 50 fF.
 
 - Every setup and hold table stops after its 3 by 3 round. The worst midpoints miss by 0.64 to 17.5 ns against the 1.5 ps write rule, which would need 21 to 108 parts in one interval, more than an axis holds. Each of the 31 arcs (by side state where the larger state changes) stands on signoff/pending with its miss.
-- The gate reports at this corner print `0 judged, 31 listed` for the constraint arcs. Every delay and transition table passes its unseen points.
+- The judge stage prints `constraint arcs at tt_025C_0v60: 0 judged, 31 listed`. Every delay and transition table passes its unseen points.
 - Every 0.6 V constraint figure also carries the 10.1 ps that halving the constraint step still moves setup by (see Time steps and first guess), so a direct 0.6 V setup or hold figure is good to about 10 ps and not to its 0.72 ps repeatability.
 - The Verilog models carry both corners as triplets, so they hold no setup or hold check while the 0.6 V tables are left out.
 
