@@ -537,8 +537,8 @@ def grow(tables, evaluate):
             if table.get("done"):
                 continue
             for axis in (1, 2):
-                for lower, (parts, miss) in sorted(needs[axis].items(), reverse=True):
-                    split_interval(table, axis, lower, parts, miss)
+                for lower, (parts, share) in sorted(needs[axis].items(), reverse=True):
+                    split_interval(table, axis, lower, parts, share)
 
 
 def separate_side_states(tables):
@@ -575,7 +575,7 @@ def state_label(levels):
 
 
 def parts_needed(miss, gain=None, parts=None):
-    """Equal parts that bring an interval's midpoint miss within half the bound, on a smooth surface where
+    """Parts that bring an interval's midpoint miss within half the bound, on a smooth surface where
     k parts divide it by k squared. Where the split that made this interval gained less than half of that,
     the next k follows the gain it measured, and an interval that gained nothing needs infinitely many."""
     if gain is None or gain >= parts * parts / 2:

@@ -322,8 +322,7 @@ def judgements(cell_name, tables, direct):
                                   gates.DELAY_RELATIVE, gates.DELAY_ABSOLUTE)
             rows.append(dict(gate="unseen points", key=key, **verdict))
     for entry in direct.get("constraints", {}).values():
-        key = (cell_name, entry["pin"], "CLK", entry["timing_type"], entry["table"]) + \
-            ((entry["when"],) if entry.get("when") else ())
+        key = arc_key(cell_name, entry["pin"], "CLK", entry["timing_type"], entry["table"], entry.get("when"))
         if key in tables:
             verdict = gates.judge(tables[key], [tuple(p) for p in entry["points"]], entry["simulated"], 0.0,
                                   gates.CONSTRAINT_ABSOLUTE)
@@ -331,12 +330,17 @@ def judgements(cell_name, tables, direct):
     return rows
 
 
+def arc_key(cell, pin, related, kind, table, when=None):
+    """A timing table's key as libparse.timing_tables gives it, with the when condition last where there is one."""
+    return (cell, pin, related, kind, table) + ((when,) if when else ())
+
+
 def record_tables(rec):
     found = {}
     for timing in rec["timing"]:
         for name, table in timing["tables"].items():
-            key = (rec["cell"], timing["pin"], timing["related_pin"], timing["timing_type"], name)
-            found[key + ((timing["when"],) if "when" in timing else ())] = table
+            found[arc_key(rec["cell"], timing["pin"], timing["related_pin"], timing["timing_type"], name,
+                          timing.get("when"))] = table
     return found
 
 
@@ -412,8 +416,8 @@ def unwritten(cell_name, constraints, already):
             passed, worst = measure.write_rule(table)
         except ValueError as error:
             raise RunError(f"{cell_name}: {error}") from None
-        key = (cell_name, table["pin"], cell.clock, f"{table['kind']}_rising", f"{table['edge']}_constraint") + \
-            ((table["when"],) if table.get("when") else ())
+        key = arc_key(cell_name, table["pin"], cell.clock, f"{table['kind']}_rising", f"{table['edge']}_constraint",
+                      table.get("when"))
         if not passed and key not in already:
             rows.append(dict(key=list(key), gate="write rule", error=worst * NS, limit=measure.MIDPOINT_BOUND * NS))
     return rows
