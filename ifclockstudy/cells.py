@@ -96,9 +96,14 @@ def evaluate(expression, levels):
 SDFF = dict(kind="sdff", inputs=("CLK", "D", "SI", "SE"), outputs=("Q",), clock="CLK",
             next_state="(SE&SI)|(!SE&D)")
 
+CLKBUF = dict(kind="buf", inputs=("A",), outputs=("X",), function="A")
+
+# Drive 8 has eight times the output device of drive 1, and so eight times its max_capacitance.
 CELLS = {cell.name: cell for cell in (
     Cell("ulv_sdff_1", "sdff", master={"m1": 1}, slave={"s1": 1}, **SDFF),
     Cell("ulv_sdff_iso_1", "sdff_iso", master={"m1": 1}, slave={"s1": 0}, **SDFF),
+    *(Cell(f"ulv_clkbuf_{beta}_{drive}", f"clkbuf_{beta}", max_capacitance=50e-15 * drive, **CLKBUF)
+      for beta in ("b10", "b15", "b20") for drive in (1, 8)),
 )}
 
 # KIT CELLS

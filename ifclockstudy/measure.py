@@ -159,10 +159,18 @@ def prerun(cell_names, corner, tmax):
     light = min(v["transition"] for (_, load), v in seen.items() if load == LIGHT_LOAD)
     heavy = max(v["transition"] for (_, load), v in seen.items() if load != LIGHT_LOAD)
     slews = [rounded(s * 1e9) * 1e-9 for s in geometric(light, heavy, SLEW_POINTS)]
-    heaviest = max(cells.get(n).max_capacitance for n in cell_names)
-    loads = [rounded(c * 1e12) * 1e-12 for c in geometric(LIGHT_LOAD, heaviest, LOAD_POINTS)]
+    loads = {n: [rounded(c * 1e12) * 1e-12 for c in geometric(LIGHT_LOAD, cells.get(n).max_capacitance, LOAD_POINTS)]
+             for n in cell_names}
     outputs = [dict(cell=c, load=l, **v) for (c, l), v in sorted(seen.items())]
     return dict(corner=corner.name, slews=slews, loads=loads, outputs=outputs, guess=guess, probe=probed)
+
+
+def loads_of(index, cell_name):
+    """The load index of one cell, which ends at that cell's own max_capacitance."""
+    try:
+        return index["loads"][cell_name]
+    except KeyError:
+        raise RunError(f"the pre-run of {index['corner']} has no load index for {cell_name}") from None
 
 
 def estimator(index, cell_name):
@@ -178,7 +186,7 @@ def estimator(index, cell_name):
 
 def delay_tables(cell, corner, index, tmax):
     vdd = corner.vdd
-    slews, loads = index["slews"], index["loads"]
+    slews, loads = index["slews"], loads_of(index, cell.name)
     estimate = estimator(index, cell.name)
     lead = max(slews) / 1.2 + index["guess"] / 2
 
@@ -413,7 +421,8 @@ def first_seed(kind, guess):
 def constraint_tables(cell, corner, index, tmax, only=None):
     vdd = corner.vdd
     slews = index["slews"]
-    load = index["loads"][len(index["loads"]) // 2]
+    loads = loads_of(index, cell.name)
+    load = loads[len(loads) // 2]
     guess = index["guess"]
     wide, narrow = 0.1 * guess, 0.02 * guess
     delay = estimator(index, cell.name)(load)
@@ -723,7 +732,8 @@ def direct_constraints(cell, corner, load, tmax, requests, guess, delay=None):
 def pulse_tables(cell, corner, index, tmax):
     vdd = corner.vdd
     slews = index["slews"]
-    load = index["loads"][len(index["loads"]) // 2]
+    loads = loads_of(index, cell.name)
+    load = loads[len(loads) // 2]
     guess = index["guess"]
     jobs = []
     for high in (True, False):
@@ -817,7 +827,7 @@ def buffer_power_items(cell, vdd, slews, guess):
 def power_tables(cell, corner, index, tmax):
     vdd = corner.vdd
     slews = index["slews"]
-    load = index["loads"][0]
+    load = loads_of(index, cell.name)[0]
     items, labels = power_items(cell, vdd, slews, index["guess"])
     columns = list(items[0])
     groups = {"leakage": [], "events": []}

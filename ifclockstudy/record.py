@@ -1,4 +1,4 @@
-from . import cells, corners
+from . import cells, corners, measure
 
 NS = 1e9
 PF = 1e12
@@ -48,7 +48,7 @@ def constraint_timing(cell, constraints):
 def build(cell_name, corner_name, index, delay, constraints, pulse, power):
     cell = cells.get(cell_name)
     corner = corners.parse(corner_name)
-    slews, loads = index["slews"], index["loads"]
+    slews, loads = index["slews"], measure.loads_of(index, cell_name)
     output = cell.outputs[0]
     middle = slews[len(slews) // 2]
 

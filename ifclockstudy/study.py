@@ -223,7 +223,8 @@ def characterise(corner_name, cell_names, constraints_from=None, rebuild=()):
         delay = measure.delay_tables(cell, corner, index, tmax["delay"])
         constraints = pulse = None
         if name in committed:
-            constraints = dict(tables=committed[name], load=index["loads"][len(index["loads"]) // 2])
+            loads = measure.loads_of(index, name)
+            constraints = dict(tables=committed[name], load=loads[len(loads) // 2])
             if rebuild:
                 built = measure.constraint_tables(cell, corner, index, tmax["constraint"], only=rebuild)
                 # A rebuilt arc may come out whole where the committed one was split by side state, or the
@@ -273,7 +274,7 @@ def check(corner_name, cell_names):
         cell = cells.get(name)
         measured = current(source / f"{name}.json", cell)
         index = measured["index"]
-        points = gates.unseen_points(index["slews"], index["loads"])
+        points = gates.unseen_points(index["slews"], measure.loads_of(index, name))
         direct = measure.direct_delays(cell, corner, index, tmax["delay"], measured["delay"]["side_states"], points)
         unseen = dict(points=[[x * NS, y * 1e12] for x, y in points],
                       simulated={table: [d[table] * NS for d in direct] for table in gates.DELAY_TABLES})

@@ -9,7 +9,7 @@ GUESS = 150e-12
 def test_no_multiplier_on_our_cells():
     for cell in cells.CELLS.values():
         if cell.library == "ulv":
-            assert len(cell.devices()) >= 30
+            assert len(cell.devices()) >= (30 if cell.sequential else 4)
 
 
 def test_a_multiplier_is_refused(tmp_path):
