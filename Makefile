@@ -1,7 +1,8 @@
 PYTHON ?= .venv/bin/python
 CORNER ?= tt_025C_1v80
-CELLS ?= ulv_sdff_1 ulv_sdff_iso_1
-CI_CELLS ?= ulv_sdff_1
+CELLS ?= ulv_sdff_1 ulv_sdff_iso_1 ulv_clkbuf_b10_1 ulv_clkbuf_b10_8 ulv_clkbuf_b15_1 ulv_clkbuf_b15_8 \
+	ulv_clkbuf_b20_1 ulv_clkbuf_b20_8
+CI_CELLS ?= ulv_sdff_1 ulv_clkbuf_b15_1 ulv_clkbuf_b15_8
 CI_TABLES ?= D_setup_rise D_hold_fall SI_setup_fall SI_hold_rise SE_setup_fall SE_hold_fall
 CI_TABLES_0V60 ?= D_setup_rise
 KIT_CI_CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_1

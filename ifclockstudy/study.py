@@ -16,7 +16,7 @@ BUILD = runner.BUILD
 TIMESTEP = ROOT / "decks" / "timestep.toml"
 PENDING = ROOT / "signoff" / "pending"
 DEFAULT_CORNER = "tt_025C_1v80"
-DEFAULT_CELLS = ("ulv_sdff_1", "ulv_sdff_iso_1")
+DEFAULT_CELLS = tuple(name for name, cell in cells.CELLS.items() if cell.library == "ulv")
 LIBRARIES = ("ulv", "kitref")
 NS = 1e9
 

@@ -242,17 +242,17 @@ def judge_entry(entry, slew, high, folder):
 
 
 def test_committed_high_pulse_against_a_second_simulation(tmp_path):
-    entry = committed_entry("rise_constraint", 0.135)
-    wider, narrower = judge_entry(entry * 1e-9, 0.135e-9, True, tmp_path)
+    entry = committed_entry("rise_constraint", 0.101)
+    wider, narrower = judge_entry(entry * 1e-9, 0.101e-9, True, tmp_path)
     assert wider, f"a CLK high pulse {MARGIN:.0%} wider than {entry} ns loses the stored value"
     assert not narrower, f"a CLK high pulse {MARGIN:.0%} narrower than {entry} ns still stores the value"
 
 
 def test_entry_outside_the_index_is_refused():
     with pytest.raises(ValueError):
-        committed_entry("rise_constraint", 0.136)
+        committed_entry("rise_constraint", 0.102)
     with pytest.raises(KeyError):
-        committed_entry("rise_transition", 0.135)
+        committed_entry("rise_transition", 0.101)
 
 
 # EDGE PRECISION

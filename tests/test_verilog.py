@@ -3,19 +3,18 @@ from pathlib import Path
 
 import pytest
 
-from ifclockstudy import verilog
+from ifclockstudy import cells, verilog
 from ifclockstudy.checks import libparse
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBS = sorted((ROOT / "libs" / "tt_025C_1v80").glob("*.lib"))
+# A 1.8 V build of ulv_sdff_1 (commit f1eb5c9) in which D, SI and SE each have setup and hold on both edges,
+# kept so that these tests do not follow which tables a rebuild leaves out.
+SAMPLE = ROOT / "tests" / "cases" / "ulv_sdff_sample.lib"
 FAST, SLOW = verilog.CORNERS
 
 
 def tables():
-    found = {}
-    for path in LIBS:
-        found.update(libparse.timing_tables(libparse.parse(path.read_text())))
-    return found
+    return libparse.timing_tables(libparse.parse(SAMPLE.read_text()))
 
 
 def scaled(found, factor):
@@ -25,7 +24,7 @@ def scaled(found, factor):
             for key, table in found.items()}
 
 
-@pytest.mark.parametrize("cell", ["ulv_sdff_1", "ulv_sdff_iso_1"])
+@pytest.mark.parametrize("cell", [name for name, cell in cells.CELLS.items() if cell.library == "ulv"])
 def test_committed_model_is_what_the_generator_writes(cell):
     committed = verilog.read_corners(ROOT / "libs")
     assert list(committed) == [c for c in verilog.CORNERS if (ROOT / "libs" / c).is_dir()]
@@ -88,3 +87,19 @@ def test_a_missing_delay_fails_and_a_missing_constraint_is_not_claimed():
     text = verilog.render("ulv_sdff_1", {FAST: found})
     assert "$setuphold(posedge CLK, posedge D" not in text
     assert "$setuphold(posedge CLK, posedge SI" in text
+
+
+def test_buffer_model_takes_rise_and_fall_middle_entries_at_both_corners():
+    def table(base):
+        return dict(index_1=[0.01 * (i + 1) for i in range(7)], index_2=[0.001 * (j + 1) for j in range(7)],
+                    values=[[base + i + 0.1 * j for j in range(7)] for i in range(7)])
+
+    def corner(scale):
+        return {("ulv_clkbuf_b15_8", "X", "A", "combinational", "cell_rise"): table(1.0 * scale),
+                ("ulv_clkbuf_b15_8", "X", "A", "combinational", "cell_fall"): table(20.0 * scale)}
+
+    text = verilog.render("ulv_clkbuf_b15_8", {FAST: corner(1), SLOW: corner(100)})
+    assert "(A => X) = (4.3000:4.3000:103.3000, 23.3000:23.3000:2003.3000);" in text
+    assert "beta ratio 1.5 and drive 8" in text
+    with pytest.raises(KeyError, match="cell_fall"):
+        verilog.render("ulv_clkbuf_b15_8", {FAST: {k: v for k, v in corner(1).items() if k[4] == "cell_rise"}})

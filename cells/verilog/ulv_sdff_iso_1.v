@@ -14,9 +14,9 @@ module ulv_sdff_iso_1 (CLK, D, SI, SE, Q);
 
   // Each figure is the middle entry of its table, the larger one where a check has a table per side state, min and typ in the tt_025C_1v80 Liberty and max in the tt_025C_0v60 one.
   specify
-    (posedge CLK => (Q +: SE ? SI : D)) = (0.2376:0.2376:113.2130, 0.2265:0.2265:132.7790);
-    $width(posedge CLK, 0.1018:0.1018:83.7173);
-    $width(negedge CLK, 0.1836:0.1836:82.6528);
+    (posedge CLK => (Q +: SE ? SI : D)) = (0.2297:0.2297:110.1390, 0.2189:0.2189:129.7120);
+    $width(posedge CLK, 0.0921:0.0921:77.8728);
+    $width(negedge CLK, 0.1668:0.1668:79.3648);
   endspecify
 endmodule
 

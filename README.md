@@ -8,8 +8,19 @@ We characterise ultra-low-voltage sequential cells drawn as sky130_fd_pr transis
 |---|---|---|
 | ulv_sdff_1 | pass-gate master-slave scan flip-flop, master storage node drives the slave pass-gate | CLK, D, SI, SE, Q |
 | ulv_sdff_iso_1 | the same with an inverter between master latch and slave pass-gate | CLK, D, SI, SE, Q |
+| ulv_clkbuf_b10_1, _b15_1, _b20_1 | two equal inverters at beta ratio 1.0, 1.5 and 2.0 | A, X |
+| ulv_clkbuf_b10_8, _b15_8, _b20_8 | a small first inverter and an output stage four times its width, at the same three ratios | A, X |
 
-Both have next state (SE & SI) | (!SE & D) on CLK rising, every device at 0.42/0.15 um, and two local clock inverters. Each has a netlist in cells/ and a Verilog model in cells/verilog/. Their Liberty marks D, SI and SE with nextstate_type data, scan_in and scan_enable, as the kit's scan flip-flops do, beside the test_cell that names the scan pins.
+Both flip-flops have next state (SE & SI) | (!SE & D) on CLK rising, every device at 0.42/0.15 um, and two local clock inverters. Their Liberty marks D, SI and SE with nextstate_type data, scan_in and scan_enable, as the kit's scan flip-flops do, beside the test_cell that names the scan pins.
+
+The clock buffers give X = A. The beta ratio is the pMOS width over the nMOS width, and every length is 0.15 um.
+
+| buffer | first stage nMOS (um) | output nMOS (um) | max_capacitance (fF) |
+|---|---|---|---|
+| drive 1 | 0.42 | 0.42 | 50 |
+| drive 8 | 0.84 | 4 fingers of 0.84 | 400 |
+
+The drive-8 output stage is four repeated instances, never an m= multiplier. Its small first stage makes the rise and fall paths unequal, which two equal inverters would hide from a duty-cycle measurement. Each cell has a netlist in cells/ and a Verilog model in cells/verilog/, and each buffer variant is one library holding both drives (ulv_clkbuf_b15.lib holds ulv_clkbuf_b15_1 and ulv_clkbuf_b15_8).
 
 ## Method
 
@@ -29,6 +40,8 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 | times | core-seconds per stage and cell from the runner's log | |
 
 The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state. A table holds the larger value, or where the larger state changes inside it, one table per side state carries its own (see Constraint tables).
+
+The pre-run measures the lightest and heaviest output transitions of every cell of the library, flip-flops and buffers together, and the slew index spans them geometrically in seven points. Each cell's loads run from 0.5 fF to its own max_capacitance in seven points, so a drive-8 buffer's tables reach 400 fF and a flip-flop's 50 fF.
 
 ## Time steps and first guess
 
@@ -61,9 +74,9 @@ Each setup and hold table and each side state is one deck, and every search in i
 
 ## The 0.6 V corner
 
-Both flip-flops have Liberty at tt_025C_0v60 in libs/tt_025C_0v60, with delay, transition, min_pulse_width, capacitance, leakage and internal power, and no setup or hold table. The pre-run puts the slew index at 6.88 to 301 ns and the loads at 0.5 to 50 fF.
+Every cell has Liberty at tt_025C_0v60 in libs/tt_025C_0v60. The flip-flops have delay, transition, min_pulse_width, capacitance, leakage and internal power, and no setup or hold table. The pre-run puts the slew index at 5.63 to 301 ns, and the loads at 0.5 fF to each cell's max_capacitance.
 
-- Every setup and hold table stops after its 3 by 3 round. The worst midpoints miss by 0.64 to 17.5 ns against the 1.5 ps write rule, which would need 21 to 108 parts in one interval, more than an axis holds. Each of the 31 arcs (by side state where the larger state changes) stands on signoff/pending with its miss.
+- Every setup and hold table stops after its 3 by 3 round. The worst midpoints miss by 0.69 to 17.1 ns against the 1.5 ps write rule, which would need 22 to 107 parts in one interval, more than an axis holds. Each of the 31 arcs (by side state where the larger state changes) stands on signoff/pending with its miss.
 - The judge stage prints `constraint arcs at tt_025C_0v60: 0 judged, 31 listed`. Every delay and transition table passes its unseen points.
 - Every 0.6 V constraint figure also carries the 10.1 ps that halving the constraint step still moves setup by (see Time steps and first guess), so a direct 0.6 V setup or hold figure is good to about 10 ps and not to its 0.72 ps repeatability.
 - The Verilog models carry both corners as triplets, so they hold no setup or hold check while the 0.6 V tables are left out.
@@ -106,7 +119,7 @@ makes .venv with the pinned packages and nothing else. Every other target depend
 make study
 ```
 
-runs the study's main job on its default, the two flip-flops at tt_025C_1v80, writing Liberty to build/lib/ and the gate reports to build/reports/. Nothing committed changes. `make reports` then copies those reports over the committed ones in reports/, and `make libs` copies the Liberty to libs/ and writes the Verilog models from it.
+runs the study's main job on its default, every cell of ours at tt_025C_1v80, writing Liberty to build/lib/ and the gate reports to build/reports/. Nothing committed changes. `make reports` then copies those reports over the committed ones in reports/, and `make libs` copies the Liberty to libs/ and writes the Verilog models from it.
 
 One cell, one corner, with the setup and hold tables read from the committed Liberty instead of searched:
 
@@ -154,12 +167,14 @@ Setup and hold dominate a flip-flop's cost. With plots destroyed, searches seede
 
 | cell at tt_025C_1v80 | ngspice core-seconds, all stages with check | of which setup and hold tables | setup and hold tables written |
 |---|---|---|---|
-| ulv_sdff_1 | 3,545 | 3,187 | 15 of 18 |
-| ulv_sdff_iso_1 | 3,318 | 2,928 | 15 of 19 |
-| sky130_fd_sc_hd__dfxtp_1 | 408 | 293 | 3 of 4 |
-| sky130_fd_sc_hd__sdfxtp_1 | 2,812 | 2,509 | 14 of 15 |
+| ulv_sdff_1 | 3,264 | 2,982 | 12 of 18 |
+| ulv_sdff_iso_1 | 2,871 | 2,579 | 15 of 19 |
+| sky130_fd_sc_hd__dfxtp_1 | 371 | 285 | 4 of 4 |
+| sky130_fd_sc_hd__sdfxtp_1 | 2,261 | 2,004 | 12 of 15 |
 
-The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `python -m ifclockstudy all` on the two flip-flops with IFCLOCKSTUDY_JOBS=5 and on the kit library with IFCLOCKSTUDY_JOBS=3, run side by side from empty build folders at commit f1eb5c9 on 8 cores (no random draw). Core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan, the midpoint rounds and the edge searches of missed cells. A table counts once per side state where its arc is written by side state. Characterise took 1,324 s of wall time for the two flip-flops and 1,107 s for the kit cells. The tables left out stand on signoff/pending with their errors.
+The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `python -m ifclockstudy all --corner tt_025C_1v80` on the eight ulv cells with IFCLOCKSTUDY_JOBS=3, and over the same with `--library kitref` and IFCLOCKSTUDY_JOBS=2, run side by side with the 0.6 V build from empty build folders on 8 cores, at commit 6517a33 (no random draw). The records say 6517a331def4+changes, since the README, the Verilog writer, the Makefile and signoff/ulv.toml were edited while the runs went on, and none of them is read by a stage that runs decks. Core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan, the midpoint rounds and the edge searches of missed cells. A table counts once per side state where its arc is written by side state. Characterise took 2,065 s of wall time for the eight ulv cells and 1,265 s for the kit cells. The tables left out stand on signoff/pending with their errors.
+
+Each clock buffer costs 52 to 57 core-seconds at tt_025C_1v80 and 53 to 59 at tt_025C_0v60, all stages with check, of which the probe, pre-run and side-state check take 15.
 
 Against the build at commit a4f19c7, whose tables started from the pre-scan's points and grew by bisection, the setup and hold tables cost 45% more for ulv_sdff_1 and 8% more for ulv_sdff_iso_1. Every table now starts at 3 by 3, and a table split by side state grows in each state on its own.
 
@@ -167,16 +182,16 @@ At tt_025C_0v60, in ngspice core-seconds by stage:
 
 | stage | ulv_sdff_1 | ulv_sdff_iso_1 |
 |---|---|---|
-| probe, pre-run and side-state check | 27 | 25 |
-| delay and transition | 47 | 41 |
-| setup and hold pre-scan | 856 | 907 |
-| setup and hold 3 by 3 round | 2,212 | 2,376 |
-| min_pulse_width | 197 | 200 |
-| power, capacitance, leakage | 20 | 25 |
-| check (unseen points and fresh constraint searches) | 799 | 808 |
-| all | 4,158 | 4,382 |
+| probe, pre-run and side-state check | 18 | 18 |
+| delay and transition | 32 | 31 |
+| setup and hold pre-scan | 785 | 792 |
+| setup and hold 3 by 3 round | 2,164 | 2,202 |
+| min_pulse_width | 176 | 178 |
+| power, capacitance, leakage | 20 | 21 |
+| check (unseen points and fresh constraint searches) | 749 | 766 |
+| all | 3,944 | 4,008 |
 
-These sum build/run/times.tsv over `python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1 ulv_sdff_iso_1` with IFCLOCKSTUDY_JOBS=4 on 4 of the 8 cores, from an empty build folder, while CI ran on the other 4. Its records name commit 6bf0020 (no random draw). Characterise took 1,777 s of wall time and check 407 s. A search took 5 to 7 s at this corner.
+These sum build/run/times.tsv over `python -m ifclockstudy all --corner tt_025C_0v60` on the eight ulv cells with IFCLOCKSTUDY_JOBS=3 on 3 of the 8 cores, from an empty build folder, beside the 1.8 V builds named above and at the same commit. Characterise took 2,264 s of wall time and check 519 s. A search took 5 to 7 s at this corner.
 
 reports/benchmark.md compares one table row run in one ngspice session with the same searches run one ngspice process per transient.
 
@@ -187,6 +202,8 @@ CI rebuilds a fixed sample and reads the rest of the committed Liberty, which si
 - ulv_sdff_1 at tt_025C_1v80 is rebuilt in every stage. Of its setup and hold arcs, CI searches one table of each pin and timing type afresh, D_setup_rise, D_hold_fall, SI_setup_fall, SI_hold_rise, SE_setup_fall and SE_hold_fall (CI_TABLES in the Makefile), and reads the other six from libs/. Signoff's rebuilt check compares the library with libs/.
 - The sample holds arcs written whole, arcs written by side state and arcs left out, so the write rule, the side-state split and the arc accounting all run on tables built in CI.
 - ulv_sdff_1 at tt_025C_0v60 is rebuilt in every stage with one setup table searched afresh, D_setup_rise in both its side states (CI_TABLES_0V60 in the Makefile), which its 3 by 3 round leaves out again. The other arcs are listed as left out, and signoff's rebuilt check compares the library with libs/.
-- The committed ulv_sdff_iso_1 Liberty is read as it is. Signoff simulates it afresh, and the study run whose reports are committed gated it.
+- The clock-buffer library ulv_clkbuf_b15 is rebuilt in every stage at both corners, and signoff's rebuilt check compares it with libs/. CI builds both of its drives, since the check compares whole libraries and a library of ulv_clkbuf_b15_1 alone would differ from the committed one.
+- The committed ulv_sdff_iso_1, ulv_clkbuf_b10 and ulv_clkbuf_b20 Liberty is read as it is. Signoff simulates it afresh, and the study run whose reports are committed gated it.
+- The pre-run that sets each corner's slew index runs on every cell of the library, flip-flops and buffers together, so the CI sample and the full study share one index.
 - sky130_fd_sc_hd__dfxtp_1, setup and hold included, and __clkbuf_1 are rebuilt at tt_025C_1v80 and compared with libs/. The committed sdfxtp_1 and clkbuf_8 Liberty is read as it is.
 - CI prints each stage's wall time and the core-seconds per stage and cell.
