@@ -6,16 +6,16 @@ Our characteriser ran on sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __clkbuf_1 and __
 
 | corner | entries | median of the absolute error (%) | worst (%) | cell furthest off | its median (%) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 700 | 6.1 | 20.1 | sky130_fd_sc_hd__clkbuf_1 | 10.3 |
+| tt_025C_1v80 | 784 | 6.1 | 20.1 | sky130_fd_sc_hd__clkbuf_1 | 10.3 |
 
 ### By arc kind
 
 | corner | arc kind | entries | median error (%) | median of the absolute error (%) | worst (%) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | cell_rise | 175 | 1.3 | 6.4 | 17.3 |
-| tt_025C_1v80 | cell_fall | 175 | 3.8 | 4.2 | 15.0 |
-| tt_025C_1v80 | rise_transition | 175 | 12.5 | 14.8 | 20.1 |
-| tt_025C_1v80 | fall_transition | 175 | -0.6 | 4.3 | 11.4 |
+| tt_025C_1v80 | cell_rise | 196 | 1.3 | 5.1 | 17.3 |
+| tt_025C_1v80 | cell_fall | 196 | 5.3 | 5.5 | 15.0 |
+| tt_025C_1v80 | rise_transition | 196 | 12.6 | 14.7 | 20.1 |
+| tt_025C_1v80 | fall_transition | 196 | 0.6 | 3.6 | 11.4 |
 
 ## Constraints
 
@@ -23,13 +23,13 @@ The kit's setup and hold may be defined otherwise than ours (10% CLK-to-Q push-o
 
 | corner | timing_type | table | entries | median error (ps) | median of the absolute error (ps) | median of the absolute error (%) | worst (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | hold_rising | fall_constraint | 165 | 16.69 | 16.76 | 8.5 | 36.24 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 375 | -14.08 | 14.08 | 11.0 | 93.47 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 182 | -1.86 | 9.35 | 4.1 | 30.79 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 368 | 12.10 | 12.10 | 9.8 | 43.55 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 233 | 15.15 | 15.48 | 11.4 | 45.22 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 170 | -21.48 | 21.48 | 18.1 | 82.80 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 182 | -0.76 | 9.18 | 3.8 | 31.72 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 385 | 14.83 | 14.83 | 11.4 | 49.72 |
 
-Signoff's figure kit_median_error_tt_025C_1v80_constraints_pct is 8.5.
+Signoff's figure kit_median_error_tt_025C_1v80_constraints_pct is 10.1.
 
 ## Runs
 
-Figures from `signoff run signoff/kitref.toml` at commit 9cfa1f0, on the Liberty that `python -m ifclockstudy all --library kitref` wrote at commit f1eb5c9 (no random draw), committed in libs/tt_025C_1v80 and copied to build/lib for the run. Its report gave kit_median_error_tt_025C_1v80_extracted_pct 6.122 and kit_median_error_tt_025C_1v80_constraints_pct 8.463. That run holds no ss_n40C_1v28 Liberty, since the corner is left out; its median of 13.3% comes from the signoff run at commit 958f454 and stands in signoff/pending. We regenerate this file with `python -m ifclockstudy kitref-report --reports reports --note ...` after a signoff run.
+Figures from `signoff run signoff/kitref.toml` at commit 5796807, on the Liberty that `python -m ifclockstudy all --corner tt_025C_1v80 --library kitref` wrote at commit 6517a33 (no random draw), committed in libs/tt_025C_1v80 and copied to build/lib for the run. Its report gave kit_median_error_tt_025C_1v80_extracted_pct 6.054 and kit_median_error_tt_025C_1v80_constraints_pct 10.084. Against the build at commit f1eb5c9 (8.5%), the constraint tables of dfxtp_1 and sdfxtp_1 are now searched at 5 fF, the middle of loads that end at their own 50 fF max_capacitance, where they were searched at 14.1 fF on loads that ran to clkbuf_8's 400 fF. That run holds no ss_n40C_1v28 Liberty, since the corner is left out; its median of 13.3% comes from the signoff run at commit 958f454 and stands in signoff/pending. We regenerate this file with `python -m ifclockstudy kitref-report --reports reports --note ...` after a signoff run.
