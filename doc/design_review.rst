@@ -29,12 +29,12 @@ Findings of the first review
      - A 1 ns step put about 100 ps of noise on setup, and a 3 by 3 table missed its midpoints by 32 to 139 ps.
      - high
      - An absolute maximum step per deck kind and corner from a halving test, a curvature pre-scan, midpoint rounds that add rows and columns, and every table written judged at 3 ps.
-     - The time-step halving report at tt_025C_1v80, the constraint gate report at tt_025C_1v80, tests/test_tables.py and tests/test_gates.py. The halving test at tt_025C_0v60 (commit e23ddd8) chose 430.6 ps for constraint decks, where six shifted repeats of a setup search lie within 0.72 ps at three standard deviations, and setup still moves by 10.1 ps per halving there (pending row study:timestep:tt_025C_0v60/constraint). In the 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1 ulv_sdff_iso_1`, records at commit 6bf0020) every setup and hold table stopped after its 3 by 3 round with worst midpoints of 0.64 to 17.5 ns, so the 0.6 V Liberty holds no constraint table and each arc stands on signoff/pending with its miss.
+     - The time-step halving report at tt_025C_1v80, the constraint gate report at tt_025C_1v80, tests/test_tables.py and tests/test_gates.py. The halving test at tt_025C_0v60 (commit e23ddd8) chose 430.6 ps for constraint decks, where six shifted repeats of a setup search lie within 0.72 ps at three standard deviations, and setup still moves by 10.1 ps per halving there (pending row study:timestep:tt_025C_0v60/constraint). In the 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60` on the eight ulv cells, at commit 6517a33) every setup and hold table stopped after its 3 by 3 round with worst midpoints of 0.69 to 17.1 ns, so the 0.6 V Liberty holds no constraint table and each arc stands on signoff/pending with its miss.
    * - 4 CI over 60 minutes on 2 cores
      - The plan's own figures gave about 135 core-minutes before signoff.
      - high
-     - CI rebuilds a fixed sample (ulv_sdff_1 at tt_025C_1v80 so far) and reads the other committed Liberty, which signoff simulates afresh. Searches start from a seeded bracket, one capture edge per transient.
-     - The stage times that .ci/run prints, and the README's budget at both corners. CI rebuilds ulv_sdff_1 at tt_025C_0v60 with one setup table searched afresh, using the stage costs of the 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1 ulv_sdff_iso_1`, records at commit 6bf0020).
+     - CI rebuilds a fixed sample (ulv_sdff_1 and the ulv_clkbuf_b15 library at both corners, and two kit cells) and reads the other committed Liberty, which signoff simulates afresh. Searches start from a seeded bracket, one capture edge per transient.
+     - The stage times that .ci/run prints, and the README's budget at both corners. CI rebuilds ulv_sdff_1 at tt_025C_0v60 with one setup table searched afresh, using the stage costs of the 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60` on the eight ulv cells, at commit 6517a33).
    * - 5 Yosys could not map the flip-flop library
      - dfflibmap left every $_DFF_P_ unmapped, since next_state is no single pin.
      - high
@@ -54,12 +54,12 @@ Findings of the first review
      - A bound of 2 ps or 5% on a figure derived from Liberty would fail a correct library.
      - high
      - Distortion is simulated directly at the sinks of a clock tree and checked by a second simulation.
-     - Open. The clock buffers and the distortion stage close it (pending rows study:parts:clkbuf and study:parts:dcd).
+     - The six clock buffers have Liberty at both corners (`python -m ifclockstudy all` on the eight ulv cells at each corner, commit 6517a33). Open until the distortion stage (pending row study:parts:dcd).
    * - 9 Deck options short of signoff's accuracy
      - Without trtol the kit's dfxtp_1 read 16.08 ps of Q rise transition at 0.5 fF against 14.75 ps.
      - medium
      - Every deck has trtol=0.15 and an absolute maximum step from the halving test.
-     - decks/_header.sp.j2, the time-step halving report, signoff's arcs check on ulv and kitref, and the kit reference report (median 6.1% at tt_025C_1v80). The ss_n40C_1v28 corner misses the kit's tables by a median of 13.3% and is left out (pending row kitref:liberty:ss_n40C_1v28/present). At tt_025C_0v60 signoff's arcs check passes on the 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1 ulv_sdff_iso_1`, records at commit 6bf0020).
+     - decks/_header.sp.j2, the time-step halving report, signoff's arcs check on ulv and kitref, and the kit reference report (median 6.1% at tt_025C_1v80). The ss_n40C_1v28 corner misses the kit's tables by a median of 13.3% and is left out (pending row kitref:liberty:ss_n40C_1v28/present). At tt_025C_0v60 signoff's arcs check passes on the 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60` on the eight ulv cells, at commit 6517a33).
    * - 10 Sample counts too small for a 3-sigma quantile
      - 0.27 of 200 samples lie beyond the 0.99865 quantile, and no failure in 200 bounds the rate only below 1.5%.
      - medium
@@ -82,7 +82,7 @@ Cases of the second review
      - Midpoint misses of 30 to 140 ps on a 3 by 3 table need far more than 6 intervals to reach 3 ps, so a 7 by 7 cap leaves the 0.6 V constraints out for good.
      - high
      - Midpoint rounds add rows and columns up to 15 points per axis, a limit by count, and the gate still judges what is written.
-     - POINT_LIMIT in ifclockstudy/measure.py. The first round at 0.6 V (commit 7cee978) started every table at 7 by 7 from the pre-scan, and their worst midpoints missed by 0.6 to 6.5 ns, so 15 points per axis leave them out as well. The 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1 ulv_sdff_iso_1`, records at commit 6bf0020) started each table at 3 by 3 and stopped it there, and every arc is listed on signoff/pending.
+     - POINT_LIMIT in ifclockstudy/measure.py. The first round at 0.6 V (commit 7cee978) started every table at 7 by 7 from the pre-scan, and their worst midpoints missed by 0.6 to 6.5 ns, so 15 points per axis leave them out as well. The 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60` on the eight ulv cells, at commit 6517a33) started each table at 3 by 3 and stopped it there, and every arc is listed on signoff/pending.
    * - 2 SE searched in one side state
      - With SE rising, D=0 and SI=1 store 1 while D=1 and SI=0 store 0, and the two need different setup and hold.
      - high
@@ -130,12 +130,12 @@ Findings of the review after the first landing
      - At about 15 points per axis, 0.6 V setup and hold are up to 5,400 searches for one flip-flop.
      - high
      - Each table and side state is its own run folder, plots are destroyed after each transient, searches bisect from the nearest result, and budgets are restated from measured runs.
-     - The budget table in the README at tt_025C_1v80, and the stage times that CI prints. At 0.6 V the first round measured 4.3 s a search (commit 7cee978), which puts full 15 by 15 tables at about 14 core-hours a flip-flop, against the 63 core-minutes the review expected at 0.7 s a search. The README times the 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1 ulv_sdff_iso_1`, records at commit 6bf0020) stage by stage, at 4,158 core-seconds for ulv_sdff_1 with its setup and hold stopped after the 3 by 3 round.
+     - The budget table in the README at tt_025C_1v80, and the stage times that CI prints. At 0.6 V the first round measured 4.3 s a search (commit 7cee978), which puts full 15 by 15 tables at about 14 core-hours a flip-flop, against the 63 core-minutes the review expected at 0.7 s a search. The README times the 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60` on the eight ulv cells, at commit 6517a33) stage by stage, at 3,944 core-seconds for ulv_sdff_1 with its setup and hold stopped after the 3 by 3 round.
    * - 14 A table written at its full bound failed the gate on search noise
      - A table whose worst final midpoint missed by 2.86 ps passed the build and then failed the gate's fresh searches about 4 times in 10.
      - medium
      - A table is written only when its worst final midpoint misses by at most 1.5 ps. What misses is left out and listed with its error.
-     - tests/test_write_rule.py, the constraint gate reports at tt_025C_1v80, and the repeats of the halving test at tt_025C_0v60 in the time-step report (0.72 ps at three standard deviations at the chosen step). In the 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1 ulv_sdff_iso_1`, records at commit 6bf0020) no 0.6 V table met the rule, and all 31 arcs are listed.
+     - tests/test_write_rule.py, the constraint gate reports at tt_025C_1v80, and the repeats of the halving test at tt_025C_0v60 in the time-step report (0.72 ps at three standard deviations at the chosen step). In the 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60` on the eight ulv cells, at commit 6517a33) no 0.6 V table met the rule, and all 31 arcs are listed.
    * - 15 No cell could get a derate at its Vmin at yield
      - Vmin at yield is the highest of 200 samples' own Vmin, so about 1 in 200 of the population fails there.
      - medium
@@ -168,7 +168,7 @@ Findings of the review of the 0.6 V table rule
      - A 7 by 7 first round at 4.3 s a search is 2.4 core-hours for ulv_sdff_1, against 120 core-minutes for all of CI.
      - high
      - Tables start at 3 by 3 at every corner, a table whose worst miss no interval can close stops before its edge searches, and at 0.6 V CI rebuilds one named table.
-     - tests/test_write_rule.py, the README's 0.6 V budget from the 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1 ulv_sdff_iso_1`, records at commit 6bf0020), and the stage times that CI prints. CI searches D_setup_rise afresh in both of its side states, where the plan names one table and one side state.
+     - tests/test_write_rule.py, the README's 0.6 V budget from the 0.6 V build (`python -m ifclockstudy all --corner tt_025C_0v60` on the eight ulv cells, at commit 6517a33), and the stage times that CI prints. CI searches D_setup_rise afresh in both of its side states, where the plan names one table and one side state.
    * - 19 An arc can vanish from the library without a row
      - A hold table whose final miss moves from 1.4 to 1.6 ps is left out, and a gate that judges only what was written still passes.
      - high
