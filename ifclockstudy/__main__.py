@@ -82,11 +82,15 @@ STAGES = {
     "times": "Core-seconds per stage and cell, summed from build/run/times.tsv.",
     "kitref-report": "Medians against the kit's tables from a signoff run on signoff/kitref.toml. Writes "
                      "kitref.md to the report folder.",
+    "mapping": "Yosys maps a counter and a register bank with each flip-flop library, and the register bank's "
+               "clock through each clock buffer, and OpenSTA reads every netlist with its libraries. Fails on any "
+               "flip-flop left unmapped, a library that maps to no cell of its own, a tool's error or warning. "
+               "Writes build/mapping/CORNER/.",
     "all": "characterise, check, liberty and judge in turn.",
 }
 
 # Options each stage takes
-CORNER, CELLS, REPORTS, COMMITTED, NOTE = "corner", "cells", "reports", "committed", "note"
+CORNER, CELLS, REPORTS, COMMITTED, NOTE, LIBERTY = "corner", "cells", "reports", "committed", "note", "liberty"
 OPTIONS = {
     "timestep": (CORNER, CELLS, REPORTS),
     "characterise": (CORNER, CELLS, COMMITTED),
@@ -98,6 +102,7 @@ OPTIONS = {
     "verilog": (CELLS,),
     "times": (),
     "kitref-report": (NOTE, REPORTS),
+    "mapping": (LIBERTY,),
     "all": (CORNER, CELLS, COMMITTED, REPORTS),
 }
 
@@ -133,6 +138,10 @@ def parser():
             sub.add_argument("--rebuild", nargs="+", metavar="TABLE", default=[],
                              help="with --constraints-from, search these tables afresh all the same, named as "
                                   "PIN_KIND_EDGE (D_setup_rise)")
+        if LIBERTY in options:
+            sub.add_argument("--liberty", type=Path, nargs="+", metavar="FOLDER",
+                             help="folders that hold one folder of Liberty per corner (default libs/, and "
+                                  "build/lib where it exists)")
         if NOTE in options:
             sub.add_argument("--note", default="", help="the run that made the signoff figures, for the report")
         if REPORTS in options:
@@ -165,6 +174,9 @@ def run_stage(stage, args):
         return study.pending_check()
     elif stage == "account":
         return study.account()
+    elif stage == "mapping":
+        from . import mapping
+        return mapping.run(args.liberty)
     return True
 
 

@@ -38,6 +38,7 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 | verilog | Verilog models with a specify block of middle table entries, from the committed Liberty of each corner, as min:typ:max triplets (tt_025C_1v80 twice, then tt_025C_0v60) where both are committed | cells/verilog/ |
 | kitref-report | medians against the kit's tables, from a signoff run on signoff/kitref.toml | reports/kitref.md |
 | times | core-seconds per stage and cell from the runner's log | |
+| mapping | Yosys maps two small designs with every Liberty file in libs/ and build/lib, and OpenSTA reads each netlist (see Mapping gate) | build/mapping/CORNER/ |
 
 The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state. A table holds the larger value, or where the larger state changes inside it, one table per side state carries its own (see Constraint tables).
 
@@ -100,10 +101,69 @@ The setup and hold median is a figure and no gate, since the kit may define setu
 | constraints | 3 ps | every setup and hold table written, 2 grid points and 2 off the grid, and the table's own final midpoints |
 | write rule | 1.5 ps | the worst final midpoint of every setup and hold table built, before it is written |
 | arc accounting | written or listed, never both | every setup and hold arc that a cell's function implies, in libs/ and build/lib at every corner |
+| mapping | every flip-flop a cell of the library, every clock buffer on the clock ours, no tool warning | every Liberty file in libs/ and build/lib, on two small designs |
 
 An entry that misses is left out of the Liberty and must stand in signoff/pending as `own:left_out:CELL/CORNER/PIN/RELATED/TIMING_TYPE/TABLE` with its measured error, followed by `/WHEN` for a table of one side state. A written entry that misses fails the run.
 
 The expected arcs are setup and hold, rising and falling, of every data pin (D, SI and SE of a scan flip-flop), or of each side state under its `when` once any of an arc's tables is split. `python -m ifclockstudy account` fails on an arc that is neither written nor listed, one that is both, one written whole and by side state, and a left-out row that names no expected arc. The judge stage prints the same count for the cells it judged, as `N judged, M listed`, and fails on the same faults.
+
+## Mapping gate
+
+Yosys maps two small designs in synth/ with every Liberty file we write, and OpenSTA reads each mapped netlist with the same libraries.
+
+| design | what it holds |
+|---|---|
+| counter | a 4-bit counter with a synchronous enable |
+| register_bank | four 8-bit registers on one clock, with a write enable and a read port without a clock |
+
+A flip-flop library maps both designs. A clock-buffer library maps the register bank once for each buffer cell it holds, with the flip-flop library of its own family at the same corner, ulv_sdff.lib for ulv and kitref_dfxtp_1.lib for kitref. Cells, pins and roles come from the Liberty itself. The data pin, scan input and scan enable of a scan flip-flop come from its next_state, checked over every input state, with nextstate_type telling data from scan input.
+
+### Flow
+
+synth/map.tcl runs these steps, and sta/read_mapped.tcl then does read_liberty, read_verilog and link_design and prints the library cell of every instance.
+
+| step | Yosys command |
+|---|---|
+| generic synthesis | `synth -top DESIGN` |
+| enables into logic | `dfflegalize -cell $_DFF_P_ 01` |
+| scan flip-flop | `techmap` with synth/scan_flop_map.v, the scan enable and scan input tied off |
+| plain flip-flop (kit dfxtp_1) | `dfflibmap -liberty` |
+| clock buffer | `clkbufmap -buf CELL X:A` on the register bank |
+| logic | `abc -liberty` into sky130_fd_sc_hd |
+| netlist | `rename -enumerate`, `check -assert`, `write_verilog`, `write_json` |
+
+Without the techmap, `dfflibmap` on ulv_sdff.lib or ulv_sdff_iso.lib maps nothing and gives no reason beyond a list of unmapped cell types, since the next state (SE & SI) | (!SE & D) is no single pin. Synthesis then stops at `$_DFFE_PP_ cannot be legalized`. The techmap holds SE and SI (SCE and SCD on the kit's sdfxtp_1) low, and dfflegalize has already turned the enables into logic ahead of it.
+
+clkbufmap only buffers a net that reaches a black-box port carrying the clkbuf_sink attribute. Yosys's own $_DFF_ cells are never such ports, and read_liberty marks no pin, so in trials before dfflegalize, after the techmap and after abc it inserted nothing. We mark the clock pin of the flip-flop cell with setattr and run clkbufmap once the flip-flops are library cells, before abc.
+
+### Logic cells
+
+The logic comes from the kit's Liberty of the corner. The kit ships no tt_025C_0v60 Liberty, so at that corner the logic is mapped into tt_025C_1v80 cells and every result line says so. We write a copy of the kit's Liberty without three groups of cells to build/mapping/logic/, and both abc and OpenSTA read it.
+
+- The cells that the kit's no_synth.cells and drc_exclude.cells list (libs.tech/openlane/sky130_fd_sc_hd).
+- Cells with more than one output, which abc cannot use and warns about.
+- Cells that the libraries under test define. The kitref cells carry the kit's names, and OpenSTA warns on every difference between two cells of one name in two libraries.
+
+### Pass and fail
+
+A run passes only when all of these hold.
+
+- Every flip-flop of the netlist is a cell of the flip-flop library, as OpenSTA links it.
+- Every cell between a flip-flop's clock pin and the input port is a clock buffer of the library under test, and in a clock-buffer run every flip-flop has one.
+- The library under test contributes at least one cell.
+- Yosys and OpenSTA end without an error or a warning, and OpenSTA's list of linked instances is complete and readable.
+
+Any flip-flop or cell that Yosys leaves as its own type ($_DFF_, $dff, $_FF_ and the like) fails the run, as does a library with no flip-flop and no clock buffer, a buffer library without its flip-flop library, a missing tool, design or Liberty file, and a Liberty file that does not parse. ABC prints "The network is combinational" whenever it is handed logic without flip-flops, which is always the case here, so that one note does not fail a run.
+
+### Running it
+
+```
+make mapping
+```
+
+runs `python -m ifclockstudy mapping`, which maps every Liberty file under libs/ and under build/lib where it exists. `--liberty FOLDER ...` names other folders, each holding one folder per corner. It prints one line per library and design with its verdict and the cells it mapped to, and exits non-zero on any failure. Each run leaves its netlist (.v and .json), its setup file and both tools' logs in build/mapping/CORNER/FOLDER/. `MAPPING_SETUP=FILE yosys -c synth/map.tcl` repeats a run by hand, and `MAPPING_SETUP=FILE sta -no_init -exit sta/read_mapped.tcl` its reading.
+
+On this machine the stage mapped 26 runs in libs/ and the same 26 in build/lib, all passing, in 18 s of wall time with two jobs (Yosys 0.69, OpenSTA 3.1.0). libs/ alone took 10 s from an empty build folder.
 
 ## Commands
 
@@ -147,7 +207,7 @@ Each deck runs in its own folder, build/run/STAGE/CELL/CORNER/NAME/. A finished 
 make check
 ```
 
-runs the tests: unit tests, the CI sample below with its gates, the pending list, and signoff on both configurations. .ci/run installs the system packages and calls it.
+runs the tests: unit tests, the CI sample below with its gates, the mapping gate, the pending list, and signoff on both configurations. .ci/run installs the system packages and calls it.
 
 ```
 make bench
