@@ -39,7 +39,7 @@ Findings of the first review
      - dfflibmap left every $_DFF_P_ unmapped, since next_state is no single pin.
      - high
      - A techmap rule maps $_DFF_P_ to ulv_sdff with SE and SI low, and a library that maps to no cell of its own fails.
-     - Open. The mapping gate closes it (pending row study:parts:mapping).
+     - `python -m ifclockstudy mapping` in `make check` on every Liberty file in libs/ and build/lib, 26 passing runs on libs/ at commit 21a5325, and tests/test_mapping.py, where an asynchronous reset, a latch, a register on the global clock, a clock through a kit AND gate, a design with no flip-flop and a library without its flip-flop all fail. Latches and clock gates are mapped once they are built (pending row study:parts:mapping).
    * - 6 The slip-through detector was a hold test
      - At 0.6 V hold grows from 7.6 ns to 143 ns with clock slew, so a fixed offset reports slip-through on a healthy cell.
      - medium
