@@ -7,7 +7,7 @@ CI_TABLES ?= D_setup_rise D_hold_fall SI_setup_fall SI_hold_rise SE_setup_fall S
 CI_TABLES_0V60 ?= D_setup_rise
 KIT_CI_CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_1
 
-.PHONY: setup study reports kitref libs test sample mapping signoff check bench
+.PHONY: setup study reports kitref libs test sample mapping paths signoff check bench
 
 setup: .venv/done
 
@@ -52,6 +52,9 @@ sample: setup build/extracted/done
 mapping: setup
 	$(PYTHON) -m ifclockstudy mapping
 
+paths: setup
+	$(PYTHON) -m ifclockstudy paths --reports build/reports
+
 # BENCHMARK
 bench: setup
 	$(PYTHON) bench/constraint_sessions.py --report reports/benchmark.md
@@ -64,4 +67,4 @@ signoff:
 	@start=$$(date +%s); signoff run signoff/kitref.toml; status=$$?; \
 	echo "stage signoff kitref: $$(( $$(date +%s) - start )) s"; exit $$status
 
-check: test sample mapping signoff
+check: test sample mapping paths signoff

@@ -86,6 +86,9 @@ STAGES = {
                "clock through each clock buffer, and OpenSTA reads every netlist with its libraries. Fails on any "
                "flip-flop left unmapped, a library that maps to no cell of its own, a tool's error or warning. "
                "Writes build/mapping/CORNER/.",
+    "paths": "The timed-path gate: OpenSTA with our Liberty against ngspice over a clock tree of drive-8 buffers "
+             "into two flip-flops, at tt_025C_1v80 and tt_025C_0v60. Fails on a figure past 10%, a figure that "
+             "moves by 1% at half the step, or any OpenSTA warning. Writes timed_paths.md in the report folder.",
     "all": "characterise, check, liberty and judge in turn.",
 }
 
@@ -103,6 +106,7 @@ OPTIONS = {
     "times": (),
     "kitref-report": (NOTE, REPORTS),
     "mapping": (LIBERTY,),
+    "paths": (REPORTS,),
     "all": (CORNER, CELLS, COMMITTED, REPORTS),
 }
 
@@ -177,6 +181,9 @@ def run_stage(stage, args):
     elif stage == "mapping":
         from . import mapping
         return mapping.run(args.liberty)
+    elif stage == "paths":
+        from . import paths
+        return paths.run(paths.CORNERS, args.reports)
     return True
 
 

@@ -39,6 +39,7 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 | kitref-report | medians against the kit's tables, from a signoff run on signoff/kitref.toml | reports/kitref.md |
 | times | core-seconds per stage and cell from the runner's log | |
 | mapping | Yosys maps two small designs with every Liberty file in libs/ and build/lib, and OpenSTA reads each netlist (see Mapping gate) | build/mapping/CORNER/ |
+| paths | OpenSTA times one clock-tree path with our Liberty, and ngspice simulates it at both corners (see Timed-path gate) | timed_paths.md in the report folder |
 
 The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state. A table holds the larger value, or where the larger state changes inside it, one table per side state carries its own (see Constraint tables).
 
@@ -165,6 +166,17 @@ runs `python -m ifclockstudy mapping`, which maps every Liberty file under libs/
 
 At commit 21a5325 the stage mapped the 26 runs of libs/, all passing, in 10 s of wall time from an empty build folder with IFCLOCKSTUDY_JOBS=2 on 2 cores (Yosys 0.69, OpenSTA 3.1.0, no random draw).
 
+## Timed-path gate
+
+We time one path in OpenSTA with our Liberty and simulate it in ngspice at tt_025C_1v80 and tt_025C_0v60. A clock tree of ulv_clkbuf_b15_8 reaches the launching ulv_sdff_1 through three levels and the capturing one through two, with four ulv_clkbuf_b15_1 between Q and D (sta/timed_path.v). Both tools see the lumped capacitance of sta/timed_path.spef.
+
+| figure | bound |
+|---|---|
+| launch clock, CLK-to-Q, data arrival, capture clock (max and min, rising and falling data) | 10% of ngspice |
+| move of each simulated figure when the step is halved | 1% |
+
+OpenSTA writes and reads back the path's SDF, and any warning fails the gate. Setup and hold slack are reported beside the slack on the simulated arrivals, and are not gated. Each load pin is joined to its net by a 1 milliohm link in the SPEF, since OpenSTA times a net whose pins no resistance joins on its wire capacitance alone, without a warning. `make paths` runs it in about 15 core-seconds and writes build/reports/timed_paths.md, which `make reports` copies to reports/.
+
 ## Commands
 
 On a fresh machine, from the repository root:
@@ -207,7 +219,7 @@ Each deck runs in its own folder, build/run/STAGE/CELL/CORNER/NAME/. A finished 
 make check
 ```
 
-runs the tests: unit tests, the CI sample below with its gates, the mapping gate, the pending list, and signoff on both configurations. .ci/run installs the system packages and calls it.
+runs the tests: unit tests, the CI sample below with its gates, the mapping gate, the timed-path gate, the pending list, and signoff on both configurations. .ci/run installs the system packages and calls it.
 
 ```
 make bench
