@@ -1,10 +1,8 @@
-import argparse
 import math
 import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -620,30 +618,8 @@ def run(corner_names=CORNERS, report_folder=None, liberty=None, command="python 
         top = worst(result["rows"])
         print(f"timed path {result['corner']}: {len(result['rows'])} figures, worst {top.error * 100:+.2f}% "
               f"({top.figure}), {'fail' if faults(result) else 'pass'}", flush=True)
-    provenance = dict(study.provenance("paths", corner_names[0], [TOP]),
-                      command=f"{command} --corner {' '.join(corner_names)}")
+    provenance = dict(study.provenance("paths", corner_names[0], [TOP]), command=command)
     if report_folder is not None:
         report(results, provenance, seconds, Path(report_folder) / "timed_paths.md")
     return ok
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ifclockstudy.paths", description=(
-        "The timed-path gate: OpenSTA with our Liberty against ngspice over the same path at each corner."))
-    parser.add_argument("--corner", nargs="+", default=list(CORNERS), choices=CORNERS)
-    parser.add_argument("--reports", type=Path, default=runner.BUILD / "reports")
-    args = parser.parse_args(argv)
-    runner.progress.start("paths")
-    try:
-        ok = run(args.corner, args.reports, command="python -m ifclockstudy.paths")
-    except RunError as error:
-        runner.stop()
-        print(f"error: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    finally:
-        runner.progress.close()
-    return 0 if ok else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())
