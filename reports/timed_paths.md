@@ -2,7 +2,7 @@
 
 We time one path in OpenSTA with our Liberty and simulate the same path at transistor level in ngspice. The path is a clock tree of ulv_clkbuf_b15_8 into two ulv_sdff_1, with three levels to the launching flip-flop and two to the capturing one, and four ulv_clkbuf_b15_1 between Q and D (sta/timed_path.v). Every net carries the lumped capacitance of sta/timed_path.spef in both tools.
 
-Run `python -m ifclockstudy paths` at commit 760fd998d3d1, seed none, no random draw.
+Run `python -m ifclockstudy paths` at commit 88a51c74ef8a, seed none, no random draw.
 
 ## Design
 
@@ -103,4 +103,4 @@ Halving the step to 27.56 ns moves the simulated figures by at most 0.008% (fall
 
 ## Cost
 
-0.0 core-seconds of ngspice, where a deck reused from an earlier run counts none, 0.1 s of OpenSTA and 0.2 s of wall time.
+13.2 core-seconds of ngspice, where a deck reused from an earlier run counts none, 0.1 s of OpenSTA and 7.2 s of wall time.
