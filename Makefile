@@ -1,7 +1,6 @@
 PYTHON ?= .venv/bin/python
 CORNER ?= tt_025C_1v80
-CELLS ?= ulv_sdff_1 ulv_sdff_iso_1 ulv_clkbuf_b10_1 ulv_clkbuf_b10_8 ulv_clkbuf_b15_1 ulv_clkbuf_b15_8 \
-	ulv_clkbuf_b20_1 ulv_clkbuf_b20_8
+CELLS ?=
 CI_CELLS ?= ulv_sdff_1 ulv_clkbuf_b15_1 ulv_clkbuf_b15_8
 CI_TABLES ?= D_setup_rise D_hold_fall SI_setup_fall SI_hold_rise SE_setup_fall SE_hold_fall
 CI_TABLES_0V60 ?= D_setup_rise
@@ -18,7 +17,7 @@ setup: .venv/done
 
 # STUDY
 study: setup
-	$(PYTHON) -m ifclockstudy all --corner $(CORNER) --cells $(CELLS) --reports build/reports
+	$(PYTHON) -m ifclockstudy all --corner $(CORNER) $(if $(CELLS),--cells $(CELLS)) --reports build/reports
 
 reports:
 	mkdir -p reports
@@ -34,7 +33,7 @@ kitref: setup build/extracted/done
 libs:
 	mkdir -p libs/$(CORNER)
 	cp build/lib/$(CORNER)/*.lib libs/$(CORNER)/
-	$(PYTHON) -m ifclockstudy verilog --cells $(CELLS)
+	$(PYTHON) -m ifclockstudy verilog $(if $(CELLS),--cells $(CELLS))
 
 # TESTS
 test: setup

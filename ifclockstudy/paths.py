@@ -8,7 +8,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, corners, runner, study
-from .checks import libparse
 from .spiceout import RunError
 
 STA = runner.ROOT / "sta"
@@ -217,16 +216,9 @@ def library_paths(corner, liberty=None):
     return paths
 
 
-def read_library(path):
-    try:
-        return libparse.parse(Path(path).read_text())
-    except libparse.LibertyError as error:
-        raise PathError(f"{runner.shown(path)}: {error}") from None
-
-
 def clock_transition(buffer_library):
     """The middle entry of the root buffer's input slew index, in seconds."""
-    tables = libparse.timing_tables(read_library(buffer_library))
+    tables = study.read_liberty(buffer_library)
     for key, table in tables.items():
         if key[0] == ROOT_BUFFER and key[3] == "combinational" and key[4] == "cell_rise":
             index = table["index_1"]
@@ -237,7 +229,7 @@ def clock_transition(buffer_library):
 def expected_checks(flop_library):
     """The setup and hold edges of D that the Liberty holds with SI and SE low."""
     found = set()
-    for key in libparse.timing_tables(read_library(flop_library)):
+    for key in study.read_liberty(flop_library):
         cell, pin, related, kind, table = key[:5]
         when = key[5] if len(key) > 5 else ""
         if (cell, pin, related) != (FLOP, "D", "CLK") or when not in ("", "!SI&!SE"):

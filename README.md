@@ -162,7 +162,7 @@ Any flip-flop or cell that Yosys leaves as its own type ($_DFF_, $dff, $_FF_ and
 make mapping
 ```
 
-runs `python -m ifclockstudy mapping`, which maps every Liberty file under libs/ and under build/lib where it exists. `--liberty FOLDER ...` names other folders, each holding one folder per corner. It prints one line per library and design with its verdict and the cells it mapped to, and exits non-zero on any failure. Each run leaves its netlist (.v and .json), its setup file and both tools' logs in build/mapping/CORNER/FOLDER/. `MAPPING_SETUP=FILE yosys -c synth/map.tcl` repeats a run by hand, and `MAPPING_SETUP=FILE sta -no_init -exit sta/read_mapped.tcl` its reading.
+runs `python -m ifclockstudy mapping`, which maps every Liberty file under libs/ and under build/lib where it exists. `--liberty FOLDER ...` names other folders, each holding one folder per corner. It prints one line per library and design with its verdict and the cells it mapped to, and exits non-zero on any failure. Each run leaves its netlist (.v and .json), its setup file and both tools' logs in build/mapping/CORNER/FOLDER/. `MAPPING_SETUP=FILE yosys -c synth/map.tcl` runs one mapping again outside the stage, and `MAPPING_SETUP=FILE sta -no_init -exit sta/read_mapped.tcl` its reading.
 
 At commit 21a5325 the stage mapped the 26 runs of libs/, all passing, in 10 s of wall time from an empty build folder with IFCLOCKSTUDY_JOBS=2 on 2 cores (Yosys 0.69, OpenSTA 3.1.0, no random draw).
 
