@@ -68,8 +68,8 @@ Each setup and hold table and each side state is one deck, and every search in i
 - The deck runs `destroy all` after reading each transient, and sets the stored levels once, in its netlist, so it never resets.
 - Tables start at 3 by 3. On each axis the pre-scan places the middle point where a straight line through the end points misses the scanned curve most.
 - Where a midpoint misses its bilinear value by more than half the constraint bound (1.5 ps), the interval responsible is split into k = ceil(sqrt(miss / 1.5 ps)) parts of equal ratio at once. Setup and hold curve evenly in the logarithm of a transition, as the geometric slew index does, so k such parts divide a smooth surface's midpoint miss by about k squared. Parts of equal width left most of the bend at small transitions in the first part, and the first 1.8 V build with them (commit 7839fec) left out 26 of the two flip-flops' 37 arcs.
-- The axis comes from two more searches, at the missed cell's edge points halfway along index_1. The centre's miss is the mean index_1 miss along the cell's two index_2 lines plus the index_2 miss halfway between them, so each axis' share is measured. The larger share splits, and the other one too where it exceeds a quarter of the bound. Both take k from the sum of the two shares.
-- A split that gained less than half of k squared shows a surface that is not smooth there. The interval's next k then follows the gain g that was measured on that axis' share, k = (miss / 1.5 ps)^(ln k' / ln g) for the k' parts that gained it, and an interval that gained nothing needs infinitely many parts. A share that was within 1.5 ps before its split lies within a few times the search's noise, so no gain is taken from it.
+- The axis comes from two more searches, at the missed cell's edge points halfway along index_1. The centre's miss is the mean index_1 miss along the cell's two index_2 lines plus the index_2 miss halfway between them, so each axis' share is measured. The larger share splits, and the other one too where it exceeds a quarter of the bound. Each axis closes its own share. Where both split, each brings its share within 0.75 ps, and an axis that splits alone brings its share within 1.5 ps less the other axis' share. The 1.8 V builds up to commit 6517a33 took both axes' k from the sum of the two shares, so a small share whose split had gained little asked for thousands of parts and stopped a table whose miss lay along the other axis.
+- A split that gained less than half of k squared shows a surface that is not smooth there. The interval's next k then follows the gain g that was measured on that axis' share, k = (share / target)^(ln k' / ln g) for the target above and the k' parts that gained it, and an interval that gained nothing needs infinitely many parts. A share that was within 1.5 ps before its split lies within a few times the search's noise, so no gain is taken from it.
 - Growth stops at 15 points per axis and 5 rounds. When the parts that an axis needs, summed over its intervals, exceed its 14 intervals, the table stops after that round with its measured miss, and the write rule keeps it out of the Liberty. A worst miss that needs more parts than one interval of either axis has room for stops the table before its edge searches.
 - Where the larger side state changes inside a table, the arc is written as one table per side state under its `when` and `sdf_cond`. A state leads at a point where it stands clear of the other by more than the 0.25 ps search resolution, and the arc splits once each state leads somewhere. Each table grows on its own, and the gate judges it against fresh searches in its own side state. OpenSTA takes the larger at every point (tests/test_conditional_checks.py), and the Verilog model takes the larger middle entry.
 - Only the new rows and columns are searched in the next round.
