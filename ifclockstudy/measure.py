@@ -583,16 +583,15 @@ def state_label(levels):
     return "_".join(f"{pin}{level}" for pin, level in levels.items())
 
 
-def parts_needed(miss, gain=None, parts=None, bound=MIDPOINT_BOUND):
-    """Parts that bring an interval's midpoint miss within the bound, half the constraint bound unless
-    told, on a smooth surface where k parts divide it by k squared. Where the split that made this interval
-    gained less than half of that, the next k follows the gain it measured, and an interval that gained
-    nothing needs infinitely many."""
+def parts_needed(miss, gain=None, parts=None):
+    """Parts that bring an interval's midpoint miss within half the bound, on a smooth surface where
+    k parts divide it by k squared. Where the split that made this interval gained less than half of that,
+    the next k follows the gain it measured, and an interval that gained nothing needs infinitely many."""
     if gain is None or gain >= parts * parts / 2:
-        return math.ceil(math.sqrt(miss / bound))
+        return math.ceil(math.sqrt(miss / MIDPOINT_BOUND))
     if gain <= 1:
         return math.inf
-    exponent = math.log(miss / bound) * math.log(parts) / math.log(gain)
+    exponent = math.log(miss / MIDPOINT_BOUND) * math.log(parts) / math.log(gain)
     return math.ceil(math.exp(exponent)) if exponent < 700 else math.inf
 
 
@@ -600,25 +599,23 @@ def interval_needs(table):
     """Parts wanted for each interval that a missed cell holds responsible, by axis and the interval's lower
     index, with that axis' share of the miss that asked for them.
 
-    Each axis closes its own share. Where both axes split, each brings its share within half the write rule,
-    and an axis that splits alone brings its share within the rule less the other axis' share. A split's gain
-    compares one axis' share before and after, since a new cell's miss may come from the other axis."""
+    Both axes of a cell take k from the sum of their shares, so that each closes its part of the bound. A
+    split's gain compares one axis' share before and after, since a new cell's miss may come from the other
+    axis."""
     needs = {1: {}, 2: {}}
     for x, y, _ in table["missed"]:
         along = edge_shares(table, x, y)
-        axes = split_axes(*along)
-        for axis in axes:
+        total = abs(along[0]) + abs(along[1])
+        for axis in split_axes(*along):
             index = table["index_1" if axis == 1 else "index_2"]
             value = x if axis == 1 else y
             lower = max(i for i, a in enumerate(index) if a < value)
             share = abs(along[axis - 1])
-            target = MIDPOINT_BOUND / 2 if len(axes) == 2 else MIDPOINT_BOUND - abs(along[2 - axis])
             origin = table["origins"][axis].get((index[lower], index[lower + 1]))
             # A share that was within the write rule before its split lies within a few times the search's
             # noise, so its gain measures nothing about the surface.
             measured = origin is not None and origin[0] > MIDPOINT_BOUND
-            parts = (parts_needed(share, origin[0] / share, origin[1], target) if measured
-                     else parts_needed(share, bound=target))
+            parts = parts_needed(total, origin[0] / share, origin[1]) if measured else parts_needed(total)
             if parts > needs[axis].get(lower, (0, 0.0))[0]:
                 needs[axis][lower] = (parts, share)
     return needs

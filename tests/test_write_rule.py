@@ -184,7 +184,7 @@ def test_a_split_that_gained_less_than_half_of_k_squared_takes_k_from_its_gain()
     assert measure.parts_needed(13e-12, 12 / 13, 3) == math.inf
 
 
-@pytest.mark.parametrize("along, axis_1", [((0.8e-12, 2.2e-12), (2, 0.8e-12)), ((4e-12, 0.2e-12), (7, 4e-12)),
+@pytest.mark.parametrize("along, axis_1", [((0.8e-12, 2.2e-12), (2, 0.8e-12)), ((4e-12, 0.2e-12), (6, 4e-12)),
                                             ((6.5e-12, 0.2e-12), (math.inf, 6.5e-12))])
 def test_the_gain_compares_one_axis_share_before_and_after(monkeypatch, along, axis_1):
     table = dict(index_1=[1.0, 2.0, 4.0], index_2=[1.0, 4.0], origins={1: {(1.0, 2.0): (6e-12, 2)}, 2: {}},
@@ -194,32 +194,6 @@ def test_the_gain_compares_one_axis_share_before_and_after(monkeypatch, along, a
     assert needs[1] == {0: axis_1}
     if along[1] > measure.MIDPOINT_BOUND / 2:
         assert needs[2] == {0: (2, along[1])}
-
-
-def needs_of(monkeypatch, along, origins=None):
-    table = dict(index_1=[1.0, 4.0], index_2=[1.0, 4.0], origins=origins or {1: {}, 2: {}},
-                 missed=[(2.0, 2.0, sum(along))])
-    monkeypatch.setattr(measure, "edge_shares", lambda table, x, y: along)
-    return measure.interval_needs(table)
-
-
-@pytest.mark.parametrize("share, parts", [(3.2e-12, 2), (3.21e-12, 3)])
-def test_an_axis_split_alone_closes_its_share_to_the_rule_less_the_other(monkeypatch, share, parts):
-    assert needs_of(monkeypatch, (share, 0.7e-12)) == {1: {0: (parts, share)}, 2: {}}
-    assert needs_of(monkeypatch, (0.7e-12, share)) == {1: {}, 2: {0: (parts, share)}}
-
-
-@pytest.mark.parametrize("share, parts", [(3.0e-12, 2), (3.01e-12, 3)])
-def test_axes_split_together_each_close_their_share_to_half_the_rule(monkeypatch, share, parts):
-    assert needs_of(monkeypatch, (share, 0.76e-12)) == {1: {0: (parts, share)}, 2: {0: (2, 0.76e-12)}}
-    assert needs_of(monkeypatch, (0.76e-12, share)) == {1: {0: (2, 0.76e-12)}, 2: {0: (parts, share)}}
-
-
-def test_a_small_share_with_a_poor_gain_asks_only_for_its_own_share(monkeypatch):
-    # Taking k from both shares with index_2's gain of 1.78 asked for 12 parts here, and for tens of
-    # thousands at gains nearer 1, although the miss lies along index_1.
-    needs = needs_of(monkeypatch, (10.1e-12, 0.9e-12), {1: {}, 2: {(1.0, 4.0): (1.6e-12, 2)}})
-    assert needs == {1: {0: (4, 10.1e-12)}, 2: {0: (2, 0.9e-12)}}
 
 
 def test_no_gain_is_measured_on_a_share_within_the_rule_before_its_split(monkeypatch):

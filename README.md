@@ -68,11 +68,13 @@ Each setup and hold table and each side state is one deck, and every search in i
 - The deck runs `destroy all` after reading each transient, and sets the stored levels once, in its netlist, so it never resets.
 - Tables start at 3 by 3. On each axis the pre-scan places the middle point where a straight line through the end points misses the scanned curve most.
 - Where a midpoint misses its bilinear value by more than half the constraint bound (1.5 ps), the interval responsible is split into k = ceil(sqrt(miss / 1.5 ps)) parts of equal ratio at once. Setup and hold curve evenly in the logarithm of a transition, as the geometric slew index does, so k such parts divide a smooth surface's midpoint miss by about k squared. Parts of equal width left most of the bend at small transitions in the first part, and the first 1.8 V build with them (commit 7839fec) left out 26 of the two flip-flops' 37 arcs.
-- The axis comes from two more searches, at the missed cell's edge points halfway along index_1. The centre's miss is the mean index_1 miss along the cell's two index_2 lines plus the index_2 miss halfway between them, so each axis' share is measured. The larger share splits, and the other one too where it exceeds a quarter of the bound. Each axis closes its own share. Where both split, each brings its share within 0.75 ps, and an axis that splits alone brings its share within 1.5 ps less the other axis' share. The 1.8 V builds up to commit 6517a33 took both axes' k from the sum of the two shares, so a small share whose split had gained little asked for thousands of parts and stopped a table whose miss lay along the other axis.
-- A split that gained less than half of k squared shows a surface that is not smooth there. The interval's next k then follows the gain g that was measured on that axis' share, k = (share / target)^(ln k' / ln g) for the target above and the k' parts that gained it, and an interval that gained nothing needs infinitely many parts. A share that was within 1.5 ps before its split lies within a few times the search's noise, so no gain is taken from it.
+- The axis comes from two more searches, at the missed cell's edge points halfway along index_1. The centre's miss is the mean index_1 miss along the cell's two index_2 lines plus the index_2 miss halfway between them, so each axis' share is measured. The larger share splits, and the other one too where it exceeds a quarter of the bound. Both take k from the sum of the two shares.
+- A split that gained less than half of k squared shows a surface that is not smooth there. The interval's next k then follows the gain g that was measured on that axis' share, k = (miss / 1.5 ps)^(ln k' / ln g) for the k' parts that gained it, and an interval that gained nothing needs infinitely many parts. A share that was within 1.5 ps before its split lies within a few times the search's noise, so no gain is taken from it.
 - Growth stops at 15 points per axis and 5 rounds. When the parts that an axis needs, summed over its intervals, exceed its 14 intervals, the table stops after that round with its measured miss, and the write rule keeps it out of the Liberty. A worst miss that needs more parts than one interval of either axis has room for stops the table before its edge searches.
 - Where the larger side state changes inside a table, the arc is written as one table per side state under its `when` and `sdf_cond`. A state leads at a point where it stands clear of the other by more than the 0.25 ps search resolution, and the arc splits once each state leads somewhere. Each table grows on its own, and the gate judges it against fresh searches in its own side state. OpenSTA takes the larger at every point (tests/test_conditional_checks.py), and the Verilog model takes the larger middle entry.
 - Only the new rows and columns are searched in the next round.
+
+We tried a rule in which each axis closes its own share, each within 0.75 ps where both split, at commit e490216 (`python -m ifclockstudy all --corner tt_025C_1v80` on the eight ulv cells from an empty build folder, no random draw). It wrote ulv_sdff_1's D_setup_fall in SI&!SE and ulv_sdff_iso_1's SI_setup_fall, but left out both SE hold tables of ulv_sdff_1, whose index_1 then needed 16 and 18 intervals, so 11 arcs of the two flip-flops stood out against 10. The hold-fall tables of both flip-flops stopped as before, after a first split that raised their worst midpoint (ulv_sdff_1's D_hold_fall from 5.87 to 10.53 ps). We kept the sum rule.
 
 ## The 0.6 V corner
 
@@ -177,6 +179,20 @@ We time one path in OpenSTA with our Liberty and simulate it in ngspice at tt_02
 
 OpenSTA writes and reads back the path's SDF, and any warning fails the gate. Setup and hold slack are reported beside the slack on the simulated arrivals, and are not gated. Each load pin is joined to its net by a 1 milliohm link in the SPEF, since OpenSTA times a net whose pins no resistance joins on its wire capacitance alone, without a warning. `make paths` runs it in about 15 core-seconds and writes build/reports/timed_paths.md, which `make reports` copies to reports/.
 
+## Duty-cycle distortion
+
+We build a clock tree of one variant's drive-8 buffer, four levels at fanout four. One more buffer of the same kind drives the root from a straight ramp, so the root carries a real buffer edge. Each of the 256 sinks carries 5 fF of wire. One leaf net drives four whole ulv_sdff_1 cells, and every other sink is the flip-flop's own clock input stage with its internal load (decks/ulv_sdff_1_clock_input.spice), which keeps a deck near 4.2 GB where 256 whole flip-flops would need about 8 GB. Distortion is the sink's high time less the root's high time of a 50% clock whose edges take the root's own transition.
+
+| run | what it does | bound |
+|---|---|---|
+| `python -m ifclockstudy.dcd sweep --reports DIR` | each beta over 1.80, 1.20, 0.90, 0.70, 0.60 and 0.50 V, then down the supply grid to the first collapse, with the pMOS and nMOS on currents | writes dcd.md and dcd.png |
+| second simulation, each variant at 1.80 V | fall delay less rise delay of single edges against the high-time figure | 1 ps plus 2% of the distortion |
+| the same with the two delays swapped | must fail | |
+| halving, ulv_clkbuf_b15_8 at 1.80 V | distortion at half the step | 0.1 ps |
+| `python -m ifclockstudy.dcd check` (`make dcd`, in `make check`) | the second simulation and its swap at ulv_clkbuf_b15_8 and 1.80 V alone | as above |
+
+The second simulation runs at every supply, and a miss below 1.80 V is reported and listed on signoff/pending. Each sweep deck holds 4.2 GB, so IFCLOCKSTUDY_JOBS stays at 4 or fewer on a 24 GB machine.
+
 ## Commands
 
 On a fresh machine, from the repository root:
@@ -219,7 +235,7 @@ Each deck runs in its own folder, build/run/STAGE/CELL/CORNER/NAME/. A finished 
 make check
 ```
 
-runs the tests: unit tests, the CI sample below with its gates, the mapping gate, the timed-path gate, the pending list, and signoff on both configurations. .ci/run installs the system packages and calls it.
+runs the tests: unit tests, the CI sample below with its gates, the mapping gate, the timed-path gate, the distortion check, the pending list, and signoff on both configurations. .ci/run installs the system packages and calls it.
 
 ```
 make bench
@@ -229,7 +245,7 @@ runs the benchmark in bench/ and rewrites reports/benchmark.md. It is a measurem
 
 ## Tools
 
-We need ngspice 45, OpenSTA (`sta`), Yosys, the sky130A kit under $PDK_ROOT (default /opt/pdk), make, git and Python 3.11. The Python packages (jinja2, numpy, pytest) come from PyPI at the versions pinned in pyproject.toml.
+We need ngspice 45, OpenSTA (`sta`), Yosys, the sky130A kit under $PDK_ROOT (default /opt/pdk), make, git and Python 3.11. The Python packages (jinja2, matplotlib, numpy, pytest) come from PyPI at the versions pinned in pyproject.toml.
 
 We also need `signoff`, the project's sign-off command. `signoff run signoff/ulv.toml` simulates the Liberty again against the transistors. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every part of the plan not built yet.
 
