@@ -6,7 +6,7 @@ CI_TABLES ?= D_setup_rise D_hold_fall SI_setup_fall SI_hold_rise SE_setup_fall S
 CI_TABLES_0V60 ?= D_setup_rise
 KIT_CI_CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_1
 
-.PHONY: setup study reports kitref libs test sample mapping paths dcd dcd-sweep signoff check bench
+.PHONY: setup study reports kitref libs test sample mapping paths dcd dcd-sweep vmin vmin-search signoff check bench
 
 setup: .venv/done
 
@@ -61,6 +61,14 @@ dcd: setup
 dcd-sweep: setup
 	$(PYTHON) -m ifclockstudy.dcd sweep --reports build/reports
 
+vmin: setup
+	@start=$$(date +%s); $(PYTHON) -m ifclockstudy.vmin detectors && \
+	    $(PYTHON) -m ifclockstudy.vmin search --cells ulv_sdff_1; status=$$?; \
+	echo "stage vmin: $$(( $$(date +%s) - start )) s"; exit $$status
+
+vmin-search: setup
+	$(PYTHON) -m ifclockstudy.vmin search --reports build/reports
+
 # BENCHMARK
 bench: setup
 	$(PYTHON) bench/constraint_sessions.py --report reports/benchmark.md
@@ -73,4 +81,4 @@ signoff:
 	@start=$$(date +%s); signoff run signoff/kitref.toml; status=$$?; \
 	echo "stage signoff kitref: $$(( $$(date +%s) - start )) s"; exit $$status
 
-check: test sample mapping paths dcd signoff
+check: test sample mapping paths dcd vmin signoff

@@ -54,7 +54,7 @@ Findings of the first review
      - A bound of 2 ps or 5% on a figure derived from Liberty would fail a correct library.
      - high
      - Distortion is simulated directly at the sinks of a clock tree and checked by a second simulation.
-     - The six clock buffers have Liberty at both corners (`python -m ifclockstudy all` on the eight ulv cells at each corner, commit 6517a33). Open until the distortion stage (pending row study:parts:dcd).
+     - The distortion report from `python -m ifclockstudy.dcd sweep --betas b10 b15 b20 --reports reports` at commit 02dfd2b (no random draw), where each variant's second simulation at 1.80 V agrees within 0.02 ps and its swapped edges fail, and `make dcd` in `make check`, which repeats that check at ulv_clkbuf_b15_8. At 0.60 V ulv_clkbuf_b20_8 misses the second simulation by 20.8 ps against 9.0 ps, which is reported and listed (pending row own:dcd:ulv_clkbuf_b20_8/0.60V/second_simulation).
    * - 9 Deck options short of signoff's accuracy
      - Without trtol the kit's dfxtp_1 read 16.08 ps of Q rise transition at 0.5 fF against 14.75 ps.
      - medium

@@ -557,7 +557,9 @@ def report(result, check, run, plot_name):
                       f"rail).{crossing}", "",
                   "| supply (V) | " + " | ".join(f"{float(v):.2f}" for v in ratios) + " |",
                   "|---|" + "---|" * len(ratios),
-                  "| pMOS over nMOS | " + " | ".join(f"{r:.2f}" for r in ratios.values()) + " |"]
+                  "| pMOS over nMOS | " + " | ".join(f"{r:.2f}" for r in ratios.values()) + " |", "",
+                  "tests/test_dcd.py drives each device's on current at 0.50 V back into it, and its node must "
+                  "return to the supply within 1 mV."]
         device_run = result.get("device_run", run)
         if device_run != run:
             lines += ["", f"These ratios come from `{device_run['command']}` at commit {device_run['commit']}, "
@@ -604,8 +606,8 @@ def report(result, check, run, plot_name):
               f"{check['miss'] * PS:.3f} ps against {check['bound'] * PS:.3f} ps. With the two delays swapped the "
               f"miss is {check['swapped_miss'] * PS:.1f} ps and the check fails, as it must, and the check itself "
               "fails where a swap would pass. The deck took "
-              f"{check['core_seconds']:.0f} core-seconds and, like each sweep deck, 4.2 GB of memory (the "
-              "largest resident set that `/usr/bin/time -v` saw over the run).", ""]
+              f"{check['core_seconds']:.0f} core-seconds. It holds the sweep's whole tree, and a sweep deck "
+              "held about 4.2 GB of resident memory.", ""]
 
     lines += ["## Time-step halving", "",
               f"The beta {beta_label(HALVING_BETA)} deck repeats "
@@ -637,8 +639,9 @@ def report(result, check, run, plot_name):
                   "read to a nanosecond or so.", ""]
 
     seconds = result["core_seconds"]
+    aside = ", the device ratios aside," if result.get("device_run", run) != run else ""
     lines += ["## Run", "",
-              f"Every figure here and the plot, the device ratios aside, come from `{run['command']}` at "
+              f"Every figure here and the plot{aside} come from `{run['command']}` at "
               f"commit {run['commit']}, "
               f"{run['seed']}, with IFCLOCKSTUDY_JOBS={run['jobs']} on {run['cores']}. '+changes' marks a run "
               "whose own files were not yet committed. The run took "

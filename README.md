@@ -193,6 +193,29 @@ We build a clock tree of one variant's drive-8 buffer, four levels at fanout fou
 
 The second simulation runs at every supply, and a miss below 1.80 V is reported and listed on signoff/pending. Each sweep deck holds 4.2 GB, so IFCLOCKSTUDY_JOBS stays at 4 or fewer on a 24 GB machine.
 
+## Vmin and failures
+
+Each cell runs decks/function.sp.j2 at one supply a deck. A flip-flop deck holds two copies in a chain, Q of the first into D and SI of the second, and a clock-buffer deck a chain of eight. Every window, ramp and slow clock is a multiple of what the deck's own probe measured at that supply, so the supplies without a Liberty corner get their clock from the cell itself. The stage names each failure that a sequence shows.
+
+| failure | cells | planted case in tests/cases/vmin/ |
+|---|---|---|
+| data slip-through | flip-flops, D chain and SI chain on one slow clock | ulv_sdff_1_slave_overlap |
+| reverse conduction | flip-flops | ulv_sdff_1_weak_master_keeper |
+| write failure | flip-flops | ulv_sdff_1_starved_pass_gate |
+| retention loss | flip-flops, clock stopped in each phase for 1,000 cell delays | ulv_sdff_iso_1_no_slave_keeper |
+| output level | every cell | ulv_clkbuf_b15_1_leaky_output |
+| pulse collapse | clock buffers | ulv_clkbuf_b15_1_skewed |
+
+The planted netlists are test inputs and no cells of the library. Each must fire its own failure, and the real cell it was drawn from must stay quiet at the same supply. reports/vmin.md gives each case's supply and the reason for it.
+
+The search steps down the supply grid from 1.80 V until a supply fails and bisects to 10 mV between that failure and the pass above it. The rest of the grid below also runs, so that each failure has the supply where it first appears. A cell that still passes at 0.15 V fails the stage.
+
+| command | what it does |
+|---|---|
+| `python -m ifclockstudy.vmin detectors` | every planted and healthy case |
+| `python -m ifclockstudy.vmin search --reports DIR` | Vmin of every ulv cell, its failures and its delays down the grid, with vmin.md and vmin.png |
+| `make vmin` (in `make check`) | the detectors and the search of ulv_sdff_1 |
+
 ## Commands
 
 On a fresh machine, from the repository root:
@@ -235,7 +258,7 @@ Each deck runs in its own folder, build/run/STAGE/CELL/CORNER/NAME/. A finished 
 make check
 ```
 
-runs the tests: unit tests, the CI sample below with its gates, the mapping gate, the timed-path gate, the distortion check, the pending list, and signoff on both configurations. .ci/run installs the system packages and calls it.
+runs the tests: unit tests, the CI sample below with its gates, the mapping gate, the timed-path gate, the distortion check, the failure detectors with the Vmin search of ulv_sdff_1, the pending list, and signoff on both configurations. .ci/run installs the system packages and calls it.
 
 ```
 make bench
