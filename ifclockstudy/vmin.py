@@ -263,23 +263,74 @@ def sdff_retention(cell):
     return sequence("retention", line, sources, stop, f"{HOLD_STEP} * dc", measures)
 
 
+STATIC_PINS = ("d", "si", "se")
+GRAY = tuple(k ^ (k >> 1) for k in range(2 ** len(STATIC_PINS)))
+
+
+def static_states():
+    """The 32 static states in the order the deck visits them. For each stored value the clock stands high and
+    then low, and D, SI and SE step through their 8 levels in Gray order from where they stand, one pin a step."""
+    states, bits = [], 0
+    for value in (0, 1):
+        bits = (bits & 1) | (0b110 if value else 0)
+        for clock in (1, 0):
+            start = bits
+            for gray in GRAY:
+                bits = start ^ gray
+                states.append(dict(value=value, clk=clock, d=bits >> 2 & 1, si=bits >> 1 & 1, se=bits & 1))
+    return states
+
+
+def state_key(state):
+    return "".join(str(state[pin]) for pin in ("value", "clk", *STATIC_PINS))
+
+
+def state_name(state):
+    return (f"Q = {state['value']}, CLK {'high' if state['clk'] else 'low'}, D = {state['d']}, SI = {state['si']}, "
+            f"SE = {state['se']}")
+
+
+def sdff_static():
+    """D and SI both select the value ahead of each storing edge, whatever SE is. After that edge no pin
+    change may move Q, and each state ends with a level of Q after the static hold."""
+    line = Timeline("st")
+    sources = {pin: [("0", 0)] for pin in ("clk", *STATIC_PINS)}
+    measures, now, previous = [], "0", None
+    for state in static_states():
+        if previous is None or state["value"] != previous["value"]:
+            for pin in ("d", "si"):
+                if sources[pin][-1][1] != state[pin]:
+                    edge(line, sources[pin], now, "rn", state[pin])
+            now = edge(line, sources["clk"], line.at(f"{now} + rn + m"), "rn", 1)
+        elif state["clk"] != previous["clk"]:
+            now = edge(line, sources["clk"], now, "rn", 0)
+        else:
+            pin = next(p for p in STATIC_PINS if state[p] != previous[p])
+            now = edge(line, sources[pin], now, "rn", state[pin])
+        now = line.at(f"{now} + hs")
+        measures.append(level(f"q_{state_key(state)}", "q", now))
+        previous = state
+    stop = line.at(f"{now} + m")
+    return sequence("static", line, sources, stop, f"{HOLD_STEP} * dc", measures)
+
+
 def sdff_plan(cell):
     probes = [sdff_probe(cell, "probe", LIGHT_LOAD, PROBE_START),
               sdff_probe(cell, "heavy", cell.max_capacitance, "w")]
     units = [("dc", larger("k_probe_delay_rise", "k_probe_delay_fall")),
              ("rn", f"{larger('k_probe_transition_rise', 'k_probe_transition_fall')} / 0.6"),
              ("rs", f"{larger('k_heavy_transition_rise', 'k_heavy_transition_fall')} / 0.6"),
-             ("m", f"{MARGIN} * dc"), ("h", f"{HOLD} * dc")]
+             ("m", f"{MARGIN} * dc"), ("h", f"{HOLD} * dc"), ("hs", larger("m", "probe_window"))]
     write, _ = sdff_write(cell)
     chain_d, _ = sdff_chain(cell, 0)
     chain_si, _ = sdff_chain(cell, 1)
     reverse, _ = sdff_reverse(cell)
-    # Every sequence after the probes runs with Q at the light load.
-    for found in (write, chain_d, chain_si, reverse):
-        found["load"] = LIGHT_LOAD
     retention = sdff_retention(cell)
-    retention["load"] = LIGHT_LOAD
-    return probes, units, [write, chain_d, chain_si, reverse, retention]
+    static = sdff_static()
+    # Every sequence after the probes runs with Q at the light load.
+    for found in (write, chain_d, chain_si, reverse, retention, static):
+        found["load"] = LIGHT_LOAD
+    return probes, units, [write, chain_d, chain_si, reverse, retention, static]
 
 
 def chain_outputs():
@@ -381,15 +432,19 @@ def check_probes(cell):
 def deck_variables(probes, units, sequences):
     names = {"w", "tries", "settled", "tstop", "tmax", "reached", "e_end", "e_before", "at_before"}
     names.update(name for name, _ in units)
+    names.update(f"{found['name']}_window" for found in probes if found["widen"])
     for found in probes + sequences:
         names.update(name for name, _ in found["times"])
         names.update(f"k_{found['name']}_{m['name']}" for m in found["measures"] if m["kind"] in ("delay", "transition"))
     return sorted(names)
 
 
-def function_run(cell, vdd):
+def function_run(cell, vdd, halved=False):
     check_probes(cell)
     probes, units, sequences = plan(cell)
+    if halved:
+        for found in probes + sequences:
+            found["tmax"] = f"({found['tmax']}) / 2"
     if cell.kind == "sdff":
         saved = ["clk", "d", "si", "se", "q", "q2"] + [node for node, _ in storage(cell, "xdut", "master")
                                                        + storage(cell, "xdut", "slave")
@@ -398,12 +453,14 @@ def function_run(cell, vdd):
     else:
         outputs = chain_outputs()
         saved = ["a"] + outputs
-    context = dict(title=f"function {cell.name} at {vdd:.2f} V", cell=cell.name, netlist=str(cell.path),
+    title = f"function {cell.name} at {vdd:.2f} V" + (", every maximum step halved" if halved else "")
+    context = dict(title=title, cell=cell.name, netlist=str(cell.path),
                    ports=cell.ports(), kind="sdff" if cell.kind == "sdff" else "buf", load=LIGHT_LOAD,
                    outputs=outputs, saved=saved, probes=probes, units=units, sequences=sequences,
                    variables=deck_variables(probes, units, sequences))
     expect = [f"{probes[0]['name']}_{suffix}" for suffix in ("stop", "reached", "settled")]
-    return runner.Run(STAGE, cell.name, corner_of(vdd), "function", "function.sp.j2", context, expect)
+    name = "function_half" if halved else "function"
+    return runner.Run(STAGE, cell.name, corner_of(vdd), name, "function.sp.j2", context, expect)
 
 
 # FIGURES
@@ -540,9 +597,9 @@ def judge_sdff(cell, vdd, figures, source, outcome):
     if not read_probes((("probe", delays), ("heavy", delays)), figures, source, outcome, WRITE,
                        "Q after a 1 ps clock edge (light load, then max_capacitance)", RETENTION):
         return
-    if not read_units(("dc", "rn", "rs", "m", "h"), figures, source, outcome, "Q"):
+    if not read_units(("dc", "rn", "rs", "m", "h", "hs"), figures, source, outcome, "Q"):
         return
-    for name in ("write", "chain_d", "chain_si", "reverse", "retention"):
+    for name in ("write", "chain_d", "chain_si", "reverse", "retention", "static"):
         ran_through(figures, name, source)
 
     # WRITE
@@ -636,6 +693,18 @@ def judge_sdff(cell, vdd, figures, source, outcome):
             if off_rail(q, value, vdd):
                 outcome.fail(LEVEL, f"clock {phase}, Q = {value}: Q at {q:.4g} V, more than {RAIL:.0%} of the swing "
                                     "from its rail")
+
+    # STATIC STATES
+    states = static_states()
+    off = []
+    for state in states:
+        q = figure(figures, f"static_q_{state_key(state)}", source)
+        if off_rail(q, state["value"], vdd):
+            off.append((abs(q - state["value"] * vdd), state, q))
+    if off:
+        _, state, q = max(off, key=lambda item: item[0])
+        outcome.fail(LEVEL, f"{state_name(state)}: Q at {q:.4g} V, more than {RAIL:.0%} of the swing from its rail, "
+                            f"the worst of {len(off)} of {len(states)} static states off")
 
     if outcome.passed and (outcome.delay_rise is None or outcome.delay_fall is None):
         raise RunError(f"{source}: a passing cell has no CLK-to-Q")
@@ -932,6 +1001,8 @@ def search_stage(names, reports, command):
                   errors={name: str(error) for name, error in failures}, contrasts=contrasts, run=run,
                   core_seconds=core_seconds(mark), wall=time.monotonic() - start)
     saved("search.json").parent.mkdir(parents=True, exist_ok=True)
+    # A halving test belongs to the search whose Vmin it ran at, so a new search drops the old test.
+    saved("halving.json").unlink(missing_ok=True)
     study.save_json(saved("search.json"), result)
     for name, error in failures:
         print(f"vmin search: FAIL, {name}: {error}", file=sys.stderr)
@@ -940,6 +1011,110 @@ def search_stage(names, reports, command):
         write_report(result, reports)
         print(f"vmin search: report {reports / 'vmin.md'}")
     return not failures
+
+
+# HALVING
+
+HALVING_CELLS = ("ulv_sdff_1", "ulv_clkbuf_b15_1")
+HALVING_SUPPLIES = (1.80, 0.60)
+# A tenth of the 10% CLK-to-Q push-out that judges setup and hold, so that the step cannot move a constraint
+# verdict.
+HALVING_BOUND = 0.01
+
+
+def searched_points(name, found):
+    """Vmin and the supply just below it from a search, refused where either is missing or they do not lie one
+    lattice step apart."""
+    try:
+        vmin_, below = float(found["vmin"]), float(found["below"])
+    except (KeyError, TypeError, ValueError):
+        raise RunError(f"the search of {name} gives no Vmin or no supply just below it") from None
+    if millivolts(vmin_) - millivolts(below) != millivolts(RESOLUTION):
+        raise RunError(f"the search of {name} gives Vmin {vmin_:.3f} V and {below:.3f} V below it, not "
+                       f"{RESOLUTION * 1000:.0f} mV apart")
+    return vmin_, below
+
+
+def halving_supplies(vmin_, below):
+    return sorted({*HALVING_SUPPLIES, vmin_, below}, reverse=True)
+
+
+def step_figures(outcome):
+    return dict(passed=outcome.passed, failures=list(outcome.failures), delay_rise=outcome.delay_rise,
+                delay_fall=outcome.delay_fall)
+
+
+def step_move(full, half):
+    """The larger relative move of the two edges' delays at half the step. None where neither step has a delay
+    for either edge, and infinite where one step has a delay that the other lacks."""
+    moves = []
+    for name in ("delay_rise", "delay_fall"):
+        before, after = full[name], half[name]
+        if before is None and after is None:
+            continue
+        if before is None or after is None:
+            return math.inf
+        moves.append(abs(after - before) / before)
+    return max(moves) if moves else None
+
+
+def unsettled(full, half, bound=HALVING_BOUND):
+    """Why the deck's step is not settled at one cell and supply, or None where it is."""
+    if full["passed"] != half["passed"]:
+        return "the verdict changes"
+    if sorted(full["failures"]) != sorted(half["failures"]):
+        return "the failure names change"
+    move = step_move(full, half)
+    if move is not None and math.isinf(move):
+        return "only one step gives a delay"
+    if move is not None and move >= bound:
+        return f"the delay moves by {move:.2%}"
+    return None
+
+
+def halving_stage(reports, command):
+    run = provenance(command)
+    mark, start = times_mark(), time.monotonic()
+    searched = {}
+    if saved("search.json").is_file():
+        searched = study.load_json(saved("search.json")).get("cells")
+        if not isinstance(searched, dict):
+            raise RunError(f"{saved('search.json')}: no cells")
+    points = {}
+    for name in HALVING_CELLS:
+        source = "the saved search"
+        if name not in searched:
+            searched[name] = cell_search(name, runner.jobs())
+            source = "a search run by this command"
+        points[name] = (*searched_points(name, searched[name]), source)
+
+    pairs = [(cells.get(name), vdd) for name, (vmin_, below, _) in points.items()
+             for vdd in halving_supplies(vmin_, below)]
+    runs = [function_run(cell, vdd, halved) for cell, vdd in pairs for halved in (False, True)]
+    results = runner.run_all(runs)
+    rows = []
+    for k, (cell, vdd) in enumerate(pairs):
+        full, half = (step_figures(read_outcome(cell, vdd, results[j], str(runs[j].folder / "run.log")))
+                      for j in (2 * k, 2 * k + 1))
+        move = step_move(full, half)
+        rows.append(dict(cell=cell.name, vdd=vdd, full=full, half=half,
+                         move=None if move is None or math.isinf(move) else move, why=unsettled(full, half)))
+    result = dict(rows=rows, bound=HALVING_BOUND, run=run, core_seconds=core_seconds(mark),
+                  wall=time.monotonic() - start,
+                  searched={name: dict(vmin=v, below=b, source=source) for name, (v, b, source) in points.items()})
+    study.save_json(saved("halving.json"), result)
+
+    good = True
+    for row in rows:
+        verdict = "settled" if row["why"] is None else f"UNSETTLED, {row['why']}"
+        print(f"vmin halving: {row['cell']} at {row['vdd']:.2f} V: {verdict}")
+        good = good and row["why"] is None
+    print(f"vmin halving: {'PASS' if good else 'FAIL'}, {result['core_seconds']:.0f} core-seconds, "
+          f"{result['wall']:.0f} s wall")
+    if reports is not None:
+        write_report(study.load_json(saved("search.json")), reports)
+        print(f"vmin halving: report {reports / 'vmin.md'}")
+    return good
 
 
 # REPORT
@@ -991,19 +1166,21 @@ def plot(result, path):
     pyplot.close(figure_)
 
 
-def write_report(result, folder, cases=None):
+def write_report(result, folder, cases=None, halving=None):
     folder = Path(folder)
     if cases is None and saved("detectors.json").is_file():
         cases = study.load_json(saved("detectors.json"))
+    if halving is None and saved("halving.json").is_file():
+        halving = study.load_json(saved("halving.json"))
     plot(result, folder / "vmin.png")
-    study.write_whole(folder / "vmin.md", report(result, cases, "vmin.png"))
+    study.write_whole(folder / "vmin.md", report(result, cases, "vmin.png", halving))
 
 
 def volts(vdd):
     return f"{vdd:.2f} V"
 
 
-def report(result, cases, plot_name):
+def report(result, cases, plot_name, halving=None):
     found = result["cells"]
     run = result["run"]
     lines = ["# Vmin and failure modes", ""]
@@ -1026,6 +1203,9 @@ def report(result, cases, plot_name):
         "second and third rising edges |",
         f"| flip-flop | retention | 1 and then 0 stored, the clock stopped high and then low for {HOLD:,} cell "
         "delays each, with D at the other value |",
+        f"| flip-flop | static | 0 and then 1 stored, and for each the clock high and then low while D, SI and SE "
+        f"step one pin at a time through their 8 levels, {len(static_states())} states, each held for the static "
+        "hold |",
         "| clock buffer | static | operating point with A low and with A high |",
         "| clock buffer | probe | a 1 ps rising and falling edge into the chain, window grown as above |",
         f"| clock buffer | pulse | {PULSES} periods of a 50% clock, the last measured at the chain's end |", ""]
@@ -1042,9 +1222,11 @@ def report(result, cases, plot_name):
         "itself at each supply |",
         f"| margins | {MARGIN} cell delays ahead of and past each clock edge |",
         f"| retention hold | {HOLD:,} cell delays |",
+        "| static hold | the margin, or the probe's window at 0.5 fF where that is longer. Q settled inside that "
+        "window after the probe's clock edge |",
         f"| pulse period | {PERIOD_FACTOR} times the chain delay |",
-        f"| maximum step | the cell delay over {STEPS_PER_DELAY}, {HOLD_STEP} cell delays in the retention "
-        f"sequence, the window over {PROBE_POINTS} in the probes |", ""]
+        f"| maximum step | the cell delay over {STEPS_PER_DELAY}, {HOLD_STEP} cell delays in the retention and "
+        f"static sequences, the window over {PROBE_POINTS} in the probes |", ""]
     lines += [
         "A failure is named as follows. Mid-rail is half the swing.", "",
         "| failure | fires when |", "|---|---|",
@@ -1057,21 +1239,28 @@ def report(result, cases, plot_name):
         "end of a clock phase, or the probe's Q never settles |",
         f"| {RETENTION} | a held storage node crosses mid-rail during a hold, or the probe's Q leaves its level "
         "before the next edge |",
-        f"| {LEVEL} | Q at the end of a retention hold, or any X of the buffer chain at its operating point, lies "
-        f"more than {RAIL:.0%} of the swing from its rail, or the probe's output never crosses 20% and 80% |",
+        f"| {LEVEL} | Q at the end of a retention hold or of any static state, or any X of the buffer chain at its "
+        f"operating point, lies more than {RAIL:.0%} of the swing from its rail, or the probe's output never "
+        "crosses 20% and 80%. The worst static state is named |",
         f"| {COLLAPSE} | the chain's last output has no rising and falling crossing in the measured period, or "
         f"is high for less than {HIGH_FLOOR:.0%} of it, or the probe's edge never reaches the chain's end |", ""]
     lines += [
         "The stage steps down the supply grid, from 1.80 V to 0.15 V, until a supply fails, and bisects on a "
-        f"{RESOLUTION * 1000:.0f} mV lattice between that failure and the pass above it. Vmin is the last pass. The "
-        "rest of the grid below the first failure also runs, so that each failure name has the supply where it "
-        "first appears. A cell that passes at 0.15 V fails the stage.", ""]
+        f"{RESOLUTION * 1000:.0f} mV lattice between that failure and the pass above it. The rest of the grid below "
+        "the first failure also runs, so that each failure name has the supply where it first appears. A cell "
+        "that passes at 0.15 V fails the stage.", ""]
 
-    lines += ["## Vmin", "", "| cell | Vmin | just below | failures just below |", "|---|---|---|---|"]
+    lines += ["## Vmin", "",
+              "Vmin is taken from the top of the grid. It is the lowest supply of the passing run from 1.80 V down, "
+              "so a pass further below the first failure does not lower it.", "",
+              "| cell | Vmin | just below | failures just below |", "|---|---|---|---|"]
     for name, cell in found.items():
         below = cell["outcomes"][f"{cell['below']:.2f}"]["failures"]
         lines.append(f"| {name} | {volts(cell['vmin'])} | {volts(cell['below'])} | "
                      f"{'; '.join(f'{k}: {v[0]}' for k, v in below.items())} |")
+    again = [sentence for sentence in (passes_again(name, cell) for name, cell in found.items()) if sentence]
+    if again:
+        lines += [""] + [f"- {sentence}" for sentence in again]
     lines += ["", "Each failure name and the highest supply at which it was seen. Below Vmin the grid steps by "
                   "50 mV, so a name that first appears there is placed to that step.", "",
               "| cell | " + " | ".join(FAILURES) + " |", "|---|" + "---|" * len(FAILURES)]
@@ -1095,6 +1284,8 @@ def report(result, cases, plot_name):
                                                      for n in delays) + " |")
     lines += ["", f"![Delay against supply]({plot_name})", "",
               "Delay against supply, delay on a log scale.", ""]
+
+    lines += halving_section(halving, found)
 
     lines += claim(result)
 
@@ -1125,10 +1316,88 @@ def report(result, cases, plot_name):
               "whose own files were not yet committed. The run took "
               f"{result['core_seconds']:,.0f} ngspice core-seconds and {result['wall']:,.0f} s of wall time. A deck "
               "whose inputs matched an earlier run was read again and counts no core-seconds here.", "",
-              "Not run: Vmin at yield (the Monte Carlo stage), the ss corner, any temperature but 25 C, and a "
-              "halving test of the function deck's step. The delays above carry the step of a tenth of a cell "
-              "delay, not a settled one.", ""]
+              "Not run: Vmin at yield (the Monte Carlo stage), the ss corner and any temperature but 25 C."
+              + (" The halving test covers two cells at four supplies, so the delays of the other cells and "
+                 "supplies carry the deck's step with no halving of their own." if halving else
+                 " Nor a halving test of the function deck's step, so the delays above carry the step of a tenth of "
+                 "a cell delay, not a settled one."), ""]
     return "\n".join(lines)
+
+
+def supply_span(high, low):
+    return volts(high) if abs(high - low) < 1e-9 else f"from {volts(high)} to {volts(low)}"
+
+
+def passes_again(name, cell):
+    """A sentence for a cell that passes again somewhere below its first failure, or None."""
+    ordered = sorted(((float(v), o) for v, o in cell["outcomes"].items()), key=lambda item: -item[0])
+    first = next((k for k, (_, o) in enumerate(ordered) if o["failures"]), None)
+    if first is None:
+        raise RunError(f"the search of {name} holds no failing supply")
+    runs = []
+    for vdd, outcome in ordered[first:]:
+        passed = not outcome["failures"]
+        if runs and runs[-1]["passed"] == passed:
+            runs[-1]["low"] = vdd
+        else:
+            runs.append(dict(passed=passed, high=vdd, low=vdd, names=[]))
+        runs[-1]["names"] += [f for f in FAILURES if f in outcome["failures"] and f not in runs[-1]["names"]]
+    if len(runs) < 2:
+        return None
+    parts = []
+    for run in runs:
+        span = ("at " if run["high"] == run["low"] else "") + supply_span(run["high"], run["low"])
+        parts.append(f"passes again {span}" if run["passed"] else f"fails by {' and '.join(run['names'])} {span}")
+    return (f"Below its Vmin of {volts(cell['vmin'])}, {name} " + ", ".join(parts[:-1]) + f", and {parts[-1]}. Its "
+            f"Vmin stays {volts(cell['vmin'])}.")
+
+
+def shown_delay(seconds):
+    return "none" if seconds is None else shown_time(seconds)
+
+
+def halving_section(halving, found):
+    lines = ["## Time-step halving", ""]
+    if not halving:
+        return lines + ["Not run for this search. `python -m ifclockstudy.vmin halving` runs it.", ""]
+    for name, point in halving["searched"].items():
+        if name in found and (abs(point["vmin"] - found[name]["vmin"]) > 1e-9
+                              or abs(point["below"] - found[name]["below"]) > 1e-9):
+            raise RunError(f"the halving test ran {name} at Vmin {point['vmin']:.2f} V, and this search gives "
+                           f"{found[name]['vmin']:.2f} V: run the halving test again")
+    bound = halving["bound"]
+    lines += [
+        "The function deck of " + " and ".join(halving["searched"]) + " ran at "
+        + ", ".join(volts(v) for v in HALVING_SUPPLIES) + ", Vmin and the supply just below it, once at its "
+        "maximum steps and once with every one of them halved (probes, sequences, and the retention and static "
+        "step). A point is settled where the verdict and every failure name are the same at both steps and the "
+        f"delay of each edge moves by less than {bound:.0%}. That bound is a tenth of the 10% CLK-to-Q push-out "
+        "by which setup and hold are judged, so the step cannot move a constraint verdict. The CLK-to-Q or A-to-X "
+        "below is the worse edge, and the move is the larger of the two edges'.", "",
+        "| cell | supply | verdict | at half the step | failures at both steps | CLK-to-Q or A-to-X "
+        "| at half the step | move | settled |", "|---|---|---|---|---|---|---|---|---|"]
+    for row in halving["rows"]:
+        full, half = row["full"], row["half"]
+        names = ", ".join(full["failures"]) if sorted(full["failures"]) == sorted(half["failures"]) else \
+            f"{', '.join(full['failures']) or 'none'} against {', '.join(half['failures']) or 'none'}"
+        worse = [max(d["delay_rise"], d["delay_fall"]) if None not in (d["delay_rise"], d["delay_fall"]) else None
+                 for d in (full, half)]
+        move = "" if row["move"] is None else f"{row['move']:.3%}"
+        lines.append(f"| {row['cell']} | {volts(row['vdd'])} | {'pass' if full['passed'] else 'fail'} | "
+                     f"{'pass' if half['passed'] else 'fail'} | {names or 'none'} | {shown_delay(worse[0])} | "
+                     f"{shown_delay(worse[1])} | {move} | {'yes' if row['why'] is None else 'no, ' + row['why']} |")
+    bad = [row for row in halving["rows"] if row["why"] is not None]
+    lines += ["", "Every point settled at the deck's step." if not bad else
+              "Unsettled at the deck's step: " + "; ".join(f"{r['cell']} at {volts(r['vdd'])}, {r['why']}"
+                                                          for r in bad) + ".", ""]
+    hrun = halving["run"]
+    sources = sorted({p["source"] for p in halving["searched"].values()})
+    lines += [f"The halving comes from `{hrun['command']}` at commit {hrun['commit']}, {hrun['seed']}, with "
+              f"IFCLOCKSTUDY_JOBS={hrun['jobs']} on cores {hrun['cores']}, {halving['core_seconds']:,.0f} ngspice "
+              f"core-seconds and {halving['wall']:,.0f} s of wall time. Vmin comes from {' and '.join(sources)}. A "
+              "deck at the full step whose inputs matched the search's was read again and counts no core-seconds "
+              "here.", ""]
+    return lines
 
 
 def sequenced(cell):
@@ -1139,7 +1408,7 @@ def sequenced(cell):
 def claim(result):
     found = result["cells"]
     lines = ["## The inverter between master latch and pass-gate", "",
-             "A 28nm 0.6V Low-Power DSP for Mobile Applications (text on the ULV cell library, Figure 7.5.3) inserts "
+             "A 28nm 0.6V Low-Power DSP for Mobile Applications (text on the ULV cell library) inserts "
              "an inverter between the master latch and the pass-gate to delay the turn-on of the master stages and "
              "avoid reverse current, against data slip-through and reverse conduction. ulv_sdff_iso_1 is "
              "ulv_sdff_1 with that inverter and every shared device the same size.", ""]
@@ -1227,6 +1496,10 @@ def main(argv=None):
     search_ = commands.add_parser("search", help="Vmin of each cell, with the failures just below it")
     search_.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS), choices=DEFAULT_CELLS)
     search_.add_argument("--reports", type=Path, default=None, help="write vmin.md and vmin.png there")
+    halving = commands.add_parser("halving", help="the function deck of ulv_sdff_1 and ulv_clkbuf_b15_1 at its "
+                                                  "step and at half of it, at 1.80 V, 0.60 V, Vmin and just below")
+    halving.add_argument("--reports", type=Path, default=None, help="write vmin.md and vmin.png there again, "
+                                                                    "from the saved search and this test")
     rewrite = commands.add_parser("report", help="the report again from the last search's build/vmin/search.json")
     rewrite.add_argument("--reports", type=Path, default=runner.BUILD / "reports")
     arguments = parser.parse_args(argv)
@@ -1247,6 +1520,11 @@ def main(argv=None):
     try:
         if arguments.command == "detectors":
             good = detectors("python -m ifclockstudy.vmin detectors")
+        elif arguments.command == "halving":
+            command = "python -m ifclockstudy.vmin halving"
+            if arguments.reports is not None:
+                command += f" --reports {arguments.reports}"
+            good = halving_stage(arguments.reports, command)
         else:
             command = "python -m ifclockstudy.vmin search --cells " + " ".join(arguments.cells)
             if arguments.reports is not None:

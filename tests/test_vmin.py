@@ -232,12 +232,12 @@ def flop_figures():
         return value * VDD
 
     figures = {}
-    for name in ("probe", "heavy", "write", "chain_d", "chain_si", "reverse", "retention"):
+    for name in ("probe", "heavy", "write", "chain_d", "chain_si", "reverse", "retention", "static"):
         figures[f"{name}_stop"] = figures[f"{name}_reached"] = 1e-3
     for name in ("probe", "heavy"):
         figures.update({f"{name}_settled": 1.0, f"{name}_window": 1e-6, f"{name}_delay_rise_crossed": 1.0,
                         f"{name}_delay_fall_crossed": 1.0})
-    figures.update(unit_dc=1e-7, unit_rn=4e-8, unit_rs=5e-7, unit_m=5e-7, unit_h=1e-4)
+    figures.update(unit_dc=1e-7, unit_rn=4e-8, unit_rs=5e-7, unit_m=5e-7, unit_h=1e-4, unit_hs=5e-7)
     for k, cycle in enumerate(vmin.write_cycles()):
         value = vmin.stored(cycle)
         for phase in ("high", "low"):
@@ -267,6 +267,8 @@ def flop_figures():
             for phase in phases:
                 figures[f"retention_{node}_{phase}_{j}_min"] = figures[f"retention_{node}_{phase}_{j}_max"] = \
                     at(1 - value)
+    for state in vmin.static_states():
+        figures[f"static_q_{vmin.state_key(state)}"] = at(state["value"])
     return figures
 
 
@@ -313,6 +315,69 @@ def test_a_probe_that_lost_its_level_before_the_edge_is_retention_loss():
     assert list(outcome.failures) == [vmin.RETENTION] and outcome.skipped
 
 
+# STATIC STATES
+
+def inward(state, share):
+    """Q moved off its rail toward the other one by share of the swing."""
+    return (state["value"] + (-share if state["value"] else share)) * VDD
+
+
+def test_the_static_states_are_every_value_clock_level_and_pin_level_once():
+    states = vmin.static_states()
+    assert len(states) == 32
+    assert len({vmin.state_key(s) for s in states}) == 32
+    for before, after in zip(states, states[1:]):
+        changed = [pin for pin in ("clk", *vmin.STATIC_PINS) if before[pin] != after[pin]]
+        assert after["value"] != before["value"] or len(changed) == 1
+
+
+def test_each_stored_value_is_set_up_on_both_d_and_si():
+    states = vmin.static_states()
+    for state in (states[0], states[16]):
+        assert state["clk"] == 1 and state["d"] == state["si"] == state["value"]
+
+
+@pytest.mark.parametrize("picked", [3, 20], ids=["Q at 0", "Q at 1"])
+def test_q_just_past_a_tenth_of_the_swing_in_one_static_state_fails_and_names_it(picked):
+    state = vmin.static_states()[picked]
+    figures = flop_figures()
+    name = f"static_q_{vmin.state_key(state)}"
+    figures[name] = inward(state, vmin.RAIL + EPS)
+    outcome = vmin.read_outcome(FLOP, VDD, figures, "deck")
+    assert list(outcome.failures) == [vmin.LEVEL]
+    assert outcome.failures[vmin.LEVEL][0].startswith(vmin.state_name(state))
+    assert "1 of 32" in outcome.failures[vmin.LEVEL][0]
+    figures[name] = inward(state, vmin.RAIL - EPS)
+    assert vmin.read_outcome(FLOP, VDD, figures, "deck").passed
+
+
+@pytest.mark.parametrize("order", [(0.11, 0.15), (0.15, 0.11)], ids=["worse second", "worse first"])
+def test_the_worst_static_state_is_named(order):
+    states = vmin.static_states()
+    picked = (states[5], states[27])
+    figures = flop_figures()
+    for state, share in zip(picked, order):
+        figures[f"static_q_{vmin.state_key(state)}"] = inward(state, share)
+    detail = vmin.read_outcome(FLOP, VDD, figures, "deck").failures[vmin.LEVEL][0]
+    worst = picked[order.index(max(order))]
+    assert detail.startswith(vmin.state_name(worst)) and "2 of 32" in detail
+
+
+def test_a_missing_static_state_figure_fails():
+    figures = flop_figures()
+    key = vmin.state_key(vmin.static_states()[30])
+    del figures[f"static_q_{key}"]
+    with pytest.raises(RunError, match=f"static_q_{key}"):
+        vmin.read_outcome(FLOP, VDD, figures, "deck")
+
+
+def test_the_static_hold_is_read_as_a_unit():
+    figures = flop_figures()
+    del figures["unit_hs"]
+    with pytest.raises(RunError, match="unit_hs"):
+        vmin.read_outcome(FLOP, VDD, figures, "deck")
+
+
 def test_a_probe_node_the_cell_lacks_fails(tmp_path):
     netlist = tmp_path / "ulv_sdff_1.spice"
     netlist.write_text(FLOP.path.read_text().replace(" m1 ", " mA "))
@@ -357,3 +422,80 @@ def test_each_planted_case_fires_and_its_healthy_cell_stays_quiet(case, case_row
     healthy = next(r for r in case_rows if r["role"] == "healthy" and r["failure"] == case.failure)
     assert case.failure in planted["failures"], planted["failures"]
     assert healthy["failures"] == {}, healthy["failures"]
+
+
+# TIME-STEP HALVING
+
+def step(passed=True, failures=(), rise=1e-9, fall=2e-9):
+    return dict(passed=passed, failures=list(failures), delay_rise=rise, delay_fall=fall)
+
+
+def test_a_delay_that_moves_just_under_the_bound_is_settled():
+    bound = vmin.HALVING_BOUND
+    assert vmin.unsettled(step(), step(rise=1e-9 * (1 + bound - 1e-6))) is None
+    assert vmin.unsettled(step(), step(fall=2e-9 * (1 - bound + 1e-6))) is None
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["slower", "faster"])
+def test_a_delay_that_moves_just_past_the_bound_is_unsettled(sign):
+    half = step(rise=1e-9 * (1 + sign * (vmin.HALVING_BOUND + 1e-6)))
+    assert "moves by" in vmin.unsettled(step(), half)
+
+
+@pytest.mark.parametrize("moves", [(0.002, 0.03), (0.03, 0.002)], ids=["fall worse", "rise worse"])
+def test_the_move_is_the_larger_of_the_two_edges(moves):
+    half = step(rise=1e-9 * (1 + moves[0]), fall=2e-9 * (1 + moves[1]))
+    assert vmin.step_move(step(), half) == pytest.approx(0.03)
+    assert vmin.unsettled(step(), half) is not None
+
+
+def test_a_changed_verdict_or_failure_name_is_unsettled():
+    assert vmin.unsettled(step(), step(passed=False, failures=[vmin.LEVEL])) == "the verdict changes"
+    failing = step(passed=False, failures=[vmin.REVERSE])
+    assert vmin.unsettled(failing, step(passed=False, failures=[vmin.REVERSE, vmin.WRITE])) == \
+        "the failure names change"
+    assert vmin.unsettled(failing, dict(failing, failures=[vmin.REVERSE])) is None
+
+
+def test_a_delay_at_one_step_only_is_unsettled():
+    assert vmin.unsettled(step(), step(fall=None)) == "only one step gives a delay"
+    failing = step(passed=False, failures=[vmin.WRITE], rise=None, fall=None)
+    assert vmin.step_move(failing, dict(failing)) is None
+    assert vmin.unsettled(failing, dict(failing)) is None
+
+
+def test_the_halving_supplies_hold_vmin_and_the_supply_below_once():
+    assert vmin.halving_supplies(0.56, 0.55) == [1.80, 0.60, 0.56, 0.55]
+    assert vmin.halving_supplies(0.61, 0.60) == [1.80, 0.61, 0.60]
+
+
+@pytest.mark.parametrize("found", [{}, {"vmin": 0.56}, {"vmin": "x", "below": 0.55}, {"vmin": 0.56, "below": 0.50}],
+                         ids=["nothing", "no supply below", "garbled", "not one step apart"])
+def test_a_search_without_a_usable_vmin_fails_the_halving(found):
+    with pytest.raises(RunError, match="ulv_sdff_1"):
+        vmin.searched_points("ulv_sdff_1", found)
+
+
+# REPORT
+
+def searched(failures_by_supply, vmin_, below):
+    return dict(vmin=vmin_, below=below, outcomes={f"{v:.2f}": dict(failures={f: ["x"] for f in names})
+                                                   for v, names in failures_by_supply.items()})
+
+
+def test_a_pass_below_the_first_failure_is_said_plainly():
+    cell = searched({0.60: [], 0.56: [], 0.55: [vmin.REVERSE], 0.35: [vmin.REVERSE], 0.30: [],
+                     0.25: [vmin.WRITE], 0.15: [vmin.WRITE]}, 0.56, 0.55)
+    assert vmin.passes_again("ulv_sdff_1", cell) == (
+        "Below its Vmin of 0.56 V, ulv_sdff_1 fails by reverse conduction from 0.55 V to 0.35 V, passes again at "
+        "0.30 V, and fails by write failure from 0.25 V to 0.15 V. Its Vmin stays 0.56 V.")
+
+
+def test_no_sentence_where_every_supply_below_the_first_failure_fails():
+    cell = searched({0.30: [], 0.29: [], 0.28: [vmin.LEVEL], 0.15: [vmin.LEVEL, vmin.COLLAPSE]}, 0.29, 0.28)
+    assert vmin.passes_again("c", cell) is None
+
+
+def test_a_search_with_no_failure_fails_the_sentence():
+    with pytest.raises(RunError, match="no failing supply"):
+        vmin.passes_again("c", searched({0.30: [], 0.15: []}, 0.15, 0.14))
