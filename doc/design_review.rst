@@ -19,7 +19,7 @@ Findings of the first review
      - A minimum-size pass-gate flip-flop stored correctly down to 0.25 V, so a grid ending at 0.40 V never simulated a failure and reported the floor as Vmin.
      - high
      - The supply grid runs to 0.15 V, Vmin is bisected only between a simulated pass and a simulated failure, and a cell that passes at the floor fails the stage.
-     - Open. The supply grid is in ifclockstudy/corners.py. The Vmin stage closes it (pending row study:parts:vmin).
+     - `python -m ifclockstudy.vmin search --reports reports` on the eight ulv cells at commit e9ac899 (no random draw), whose Vmin report shows a simulated failure under every cell's Vmin (ulv_sdff_1 passes at 0.56 V and fails by reverse conduction at 0.55 V), and `make vmin` in `make check`, which repeats the search of ulv_sdff_1. tests/test_vmin.py fails the stage on a stand-in that passes at 0.15 V. Vmin at yield comes with the Monte Carlo (pending row study:parts:vmin).
    * - 2 Mismatch samples that fail at 0.6 V
      - At tt_mm and 0.6 V, 2 of 24 flip-flop samples never stored a 1, a buffer left its output at 0.35 V, and a 200 ns window read push-out as delay.
      - high
@@ -44,7 +44,7 @@ Findings of the first review
      - At 0.6 V hold grows from 7.6 ns to 143 ns with clock slew, so a fixed offset reports slip-through on a healthy cell.
      - medium
      - Slip-through is a race between two cells in a chain on one slow clock, with a planted case and a healthy case.
-     - Open. The failure detectors close it (pending row study:parts:vmin).
+     - decks/function.sp.j2 races two cells in a D chain and an SI chain on the cell's own slow clock. `python -m ifclockstudy.vmin detectors` (in `make vmin`) fires on the planted tests/cases/vmin/ulv_sdff_1_slave_overlap.spice and stays quiet on ulv_sdff_1 at 0.90 V, at commit e9ac899 as in the Vmin report.
    * - 7 Monte Carlo hand calculation four times short for nMOS
      - The Pelgrom area term alone gives 13.4 mV for a 0.42/0.15 nfet_01v8, against about 55 mV with the model's geometry factors.
      - medium
