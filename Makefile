@@ -54,8 +54,9 @@ mapping: setup
 paths: setup
 	$(PYTHON) -m ifclockstudy paths --reports build/reports
 
+# The check keeps a build folder of its own, so that it can run beside another stage.
 dcd: setup
-	@start=$$(date +%s); $(PYTHON) -m ifclockstudy.dcd check; status=$$?; \
+	@start=$$(date +%s); IFCLOCKSTUDY_BUILD=$(CURDIR)/build/dcd $(PYTHON) -m ifclockstudy.dcd check; status=$$?; \
 	echo "stage dcd check: $$(( $$(date +%s) - start )) s"; exit $$status
 
 dcd-sweep: setup
@@ -81,4 +82,8 @@ signoff:
 	@start=$$(date +%s); signoff run signoff/kitref.toml; status=$$?; \
 	echo "stage signoff kitref: $$(( $$(date +%s) - start )) s"; exit $$status
 
-check: test sample mapping paths dcd vmin signoff
+# The distortion check holds one core for about nine minutes and the unit tests mostly one, so the two run
+# side by side.
+check: setup
+	$(MAKE) --no-print-directory -j2 test dcd
+	$(MAKE) --no-print-directory sample mapping paths vmin signoff

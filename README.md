@@ -214,6 +214,7 @@ The search steps down the supply grid from 1.80 V until a supply fails and bisec
 |---|---|
 | `python -m ifclockstudy.vmin detectors` | every planted and healthy case |
 | `python -m ifclockstudy.vmin search --reports DIR` | Vmin of every ulv cell, its failures and its delays down the grid, with vmin.md and vmin.png |
+| `python -m ifclockstudy.vmin halving --reports DIR` | ulv_sdff_1 and ulv_clkbuf_b15_1 at 1.80 V, 0.60 V, Vmin and just below, again at half the step |
 | `make vmin` (in `make check`) | the detectors and the search of ulv_sdff_1 |
 
 ## Commands
@@ -305,6 +306,8 @@ At tt_025C_0v60, in ngspice core-seconds by stage:
 These sum build/run/times.tsv over `python -m ifclockstudy all --corner tt_025C_0v60` on the eight ulv cells with IFCLOCKSTUDY_JOBS=3 on 3 of the 8 cores, from an empty build folder, beside the 1.8 V builds named above and at the same commit. Characterise took 2,264 s of wall time and check 519 s. A search took 5 to 7 s at this corner.
 
 reports/benchmark.md compares one table row run in one ngspice session with the same searches run one ngspice process per transient.
+
+CI's other stages, from its log on 2 cores (`taskset -c 0,1`, a clean clone of commit 680ae16 with an empty HOME): the unit tests took 270 s, the distortion check 552 s (551 core-seconds), the failure detectors and the Vmin search of ulv_sdff_1 116 s (201 core-seconds, the detectors' decks read again from the unit tests' run), the mapping gate 16 s and the timed paths 10 s. make check took 3,196 s in all, with every stage in turn. Since then the distortion check runs beside the unit tests.
 
 ## CI sample
 
