@@ -3,7 +3,6 @@ import json
 import math
 import os
 import signal
-import subprocess
 import sys
 import time
 from dataclasses import asdict, dataclass
@@ -276,22 +275,6 @@ def judged(point):
 
 # RUNS
 
-def times_mark():
-    path = runner.BUILD / "run" / "times.tsv"
-    return len(path.read_text().splitlines()) if path.is_file() else 0
-
-
-def core_seconds(mark, stage="dcd"):
-    path = runner.BUILD / "run" / "times.tsv"
-    rows = path.read_text().splitlines()[mark:] if path.is_file() else []
-    per_run = {}
-    for row in rows:
-        fields = row.split("\t")
-        if fields[0] == stage:
-            per_run[(fields[1], fields[2], fields[3])] = float(fields[4])
-    return per_run
-
-
 def check_run():
     beta, vdd = CHECK
     return tree_run(beta, [Supply(vdd)], "check")
@@ -324,10 +307,10 @@ def run_decks(betas):
     sweeps = {beta: tree_run(beta, sweep_supplies(beta), "sweep") for beta in betas}
     devices = [devices_run()] if betas else []
     runs = [check, *sweeps.values(), *devices]
-    mark, start = times_mark(), time.monotonic()
+    mark, start = runner.times_mark(), time.monotonic()
     results = runner.run_all(runs)
     wall = time.monotonic() - start
-    seconds = core_seconds(mark)
+    seconds = runner.times_since(mark, "dcd")
     spent = {run.name if run is check else run.cell: seconds.get((run.cell, run.corner, run.name), 0.0)
              for run in runs}
     found = check_result(check, results[0], spent["check"])
@@ -643,7 +626,7 @@ def report(result, check, run, plot_name):
     lines += ["## Run", "",
               f"Every figure here and the plot{aside} come from `{run['command']}` at "
               f"commit {run['commit']}, "
-              f"{run['seed']}, with IFCLOCKSTUDY_JOBS={run['jobs']} on {run['cores']}. '+changes' marks a run "
+              f"{run['seed']}, with IFCLOCKSTUDY_JOBS={run['jobs']} on cores {run['cores']}. '+changes' marks a run "
               "whose own files were not yet committed. The run took "
               f"{sum(seconds.values()):,.0f} ngspice core-seconds "
               f"({', '.join(f'{name} {value:,.0f}' for name, value in seconds.items())}) and "
@@ -660,23 +643,8 @@ def write_report(result, folder):
 OWN_FILES = ("decks/dcd.sp.j2", "decks/ulv_sdff_1_clock_input.spice", "ifclockstudy/dcd.py")
 
 
-def commit():
-    """The commit, marked where this stage's own files differ from it or are not in it yet."""
-    found = study.commit()
-    if found == "no commit" or found.endswith("+changes"):
-        return found
-    try:
-        listed = subprocess.run(["git", "status", "--porcelain", "--", *OWN_FILES], cwd=runner.ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "no commit"
-    return found + ("+changes" if listed else "")
-
-
 def provenance(command):
-    return dict(command=command, commit=commit(), seed="no random draw",
-                jobs=os.environ.get("IFCLOCKSTUDY_JOBS", str(len(os.sched_getaffinity(0)))),
-                cores=f"cores {','.join(str(c) for c in sorted(os.sched_getaffinity(0)))}")
+    return study.run_provenance(command, OWN_FILES)
 
 
 # COMMAND

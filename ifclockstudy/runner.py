@@ -367,6 +367,25 @@ def run_all(runs):
     return results
 
 
+def times_mark():
+    path = BUILD / "run" / "times.tsv"
+    return len(path.read_text().splitlines()) if path.is_file() else 0
+
+
+def times_since(mark, stage):
+    """Core-seconds of each run of one stage logged after the mark, by cell, corner and run name."""
+    path = BUILD / "run" / "times.tsv"
+    rows = path.read_text().splitlines()[mark:] if path.is_file() else []
+    found = {}
+    for number, row in enumerate(rows, mark + 1):
+        fields = row.split("\t")
+        if len(fields) != 5:
+            raise RunError(f"{path}:{number}: not a time row")
+        if fields[0] == stage:
+            found[tuple(fields[1:4])] = float(fields[4])
+    return found
+
+
 def log_time(run, seconds):
     path = BUILD / "run" / "times.tsv"
     path.parent.mkdir(parents=True, exist_ok=True)

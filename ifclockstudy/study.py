@@ -21,15 +21,26 @@ LIBRARIES = ("ulv", "kitref")
 NS = 1e9
 
 
-def commit():
+def commit(own=()):
+    """HEAD, marked where a tracked file differs from it or where one of the stage's own files is not in it."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
+        if own and not dirty:
+            dirty = subprocess.run(["git", "status", "--porcelain", "--", *own], cwd=ROOT, capture_output=True,
+                                   text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "no commit"
     return head + ("+changes" if dirty else "")
+
+
+def run_provenance(command, own):
+    """The command, commit, seed, workers and cores of a stage run with its own command line."""
+    return dict(command=command, commit=commit(own), seed="no random draw",
+                jobs=os.environ.get("IFCLOCKSTUDY_JOBS", str(len(os.sched_getaffinity(0)))),
+                cores=",".join(str(c) for c in sorted(os.sched_getaffinity(0))))
 
 
 def provenance(stage, corner, cell_names):

@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import signal
-import subprocess
 import sys
 import textwrap
 import threading
@@ -930,37 +929,15 @@ def run_cases(cases=None):
 
 # RUNS
 
-def times_mark():
-    path = runner.BUILD / "run" / "times.tsv"
-    return len(path.read_text().splitlines()) if path.is_file() else 0
-
-
 def core_seconds(mark):
-    path = runner.BUILD / "run" / "times.tsv"
-    rows = path.read_text().splitlines()[mark:] if path.is_file() else []
-    return sum(float(row.split("\t")[4]) for row in rows if row.split("\t")[0] == STAGE)
+    return sum(runner.times_since(mark, STAGE).values())
 
 
 OWN_FILES = ("decks/function.sp.j2", "ifclockstudy/vmin.py", "tests/cases/vmin")
 
 
-def commit():
-    """The commit, marked where this stage's own files differ from it or are not in it yet."""
-    found = study.commit()
-    if found == "no commit" or found.endswith("+changes"):
-        return found
-    try:
-        listed = subprocess.run(["git", "status", "--porcelain", "--", *OWN_FILES], cwd=runner.ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "no commit"
-    return found + ("+changes" if listed else "")
-
-
 def provenance(command):
-    return dict(command=command, commit=commit(), seed="no random draw",
-                jobs=os.environ.get("IFCLOCKSTUDY_JOBS", str(len(os.sched_getaffinity(0)))),
-                cores=",".join(str(c) for c in sorted(os.sched_getaffinity(0))))
+    return study.run_provenance(command, OWN_FILES)
 
 
 def saved(name):
@@ -970,7 +947,7 @@ def saved(name):
 def detectors(command):
     """Every planted case must fire its detector and every healthy cell stay quiet; False otherwise."""
     run = provenance(command)
-    mark, start = times_mark(), time.monotonic()
+    mark, start = runner.times_mark(), time.monotonic()
     rows = run_cases()
     result = dict(rows=rows, run=run, core_seconds=core_seconds(mark), wall=time.monotonic() - start)
     saved("detectors.json").parent.mkdir(parents=True, exist_ok=True)
@@ -989,7 +966,7 @@ def detectors(command):
 
 def search_stage(names, reports, command):
     run = provenance(command)
-    mark, start = times_mark(), time.monotonic()
+    mark, start = runner.times_mark(), time.monotonic()
     found, failures = search_cells(names)
     contrasts = {}
     if not failures and "ulv_sdff_1" in names and "ulv_sdff_iso_1" in names:
@@ -1074,7 +1051,7 @@ def unsettled(full, half, bound=HALVING_BOUND):
 
 def halving_stage(reports, command):
     run = provenance(command)
-    mark, start = times_mark(), time.monotonic()
+    mark, start = runner.times_mark(), time.monotonic()
     searched = {}
     if saved("search.json").is_file():
         searched = study.load_json(saved("search.json")).get("cells")
