@@ -28,3 +28,8 @@ V{{ pin }} {{ pin|lower }} 0 {{ '{' }}{{ pin }}_v0{{ '}' }}
 compose {{ source }}_pwl values 0 {{ level0 }} {{ start }} {{ level0 }} {{ finish }} {{ level1 }}
 alter @v{{ source }}[pwl] = {{ source }}_pwl
 {% endmacro %}
+{# A source that moves from its start level to level0 between move_start and move_end, then steps to level1. #}
+{% macro moved(source, start_level, move_start, move_end, level0, start, finish, level1) %}
+compose {{ source }}_pwl values 0 {{ start_level }} {{ move_start }} {{ start_level }} {{ move_end }} {{ level0 }} {{ start }} {{ level0 }} {{ finish }} {{ level1 }}
+alter @v{{ source }}[pwl] = {{ source }}_pwl
+{% endmacro %}

@@ -1,9 +1,11 @@
 {% import "_ramp.sp.j2" as src %}
 {% import "_pulse.sp.j2" as pulse %}
+{% import "_judge.sp.j2" as judge %}
 {% include "_header.sp.j2" %}
 
 * SOURCES
-* Every source is a pwl that the control block rewrites with alter, so a step needs no reset.
+* Every source is a pwl that the control block rewrites with alter, so a step needs no reset. The stored
+* levels are those that the pins hold at the start of each transient, before its write.
 V{{ related }} {{ related|lower }} 0 pwl(0 0 1 0)
 {% for pin in pins %}
 V{{ pin }} {{ pin|lower }} 0 pwl(0 0 1 0)
@@ -44,12 +46,18 @@ let tend = 0
 let tdata = 0
 let pw = 0
 let tstop = 0
-let qend = 0
 let ok = 0
 let f = 0
-let tq = 0
-let switched = 0
-let disturbed = 0
+{{ judge.vectors()|trim }}
+let base = 0
+let ordered = 0
+let disordered = 0
+let ma = 0
+let mb = 0
+let wa = 0
+let wb = 0
+let wc = 0
+let wd = 0
 let da = 0
 let db = 0
 let ca = 0
@@ -71,9 +79,13 @@ while k < {{ searches|length }}
   let push = c_push[k]
   let xmin = c_xmin[k]
   let late = c_late[k]
+  let write = c_write[k]
+  let prior = c_prior[k]
+  let rest = c_rest[k]
   let clock0 = c_clock0[k]
   let clock1 = c_clock1[k]
 {% for pin in pins %}
+  let {{ pin }}_vs = c_{{ pin }}_vs[k]
   let {{ pin }}_v0 = c_{{ pin }}_v0[k]
   let {{ pin }}_v1 = c_{{ pin }}_v1[k]
 {% endfor %}
@@ -93,6 +105,7 @@ while k < {{ searches|length }}
   let hi = 0
   let tqref = 1
   let reused = 0
+  let disordered = 0
   if c_reuse[k] >= 0
     let reused = 1
     let tqref = references[c_reuse[k]]
@@ -114,8 +127,31 @@ while k < {{ searches|length }}
       let reused = 0
     else
 
+      * WRITE
+      * Each tran starts from its own operating point, so each one writes the stored value with a full clock
+      * pulse and moves the pins from their start levels to their pre-capture levels, before the pulse where
+      * prior is set and after it otherwise. A floating node of the input stage leaks away from where the
+      * pins' last edge left it, so the pins rest at their pre-capture levels for the row's rest, whatever
+      * the write takes, before the capture begins.
+      let ma = write / 2
+      let wa = write / 2
+      if prior > 0
+        let wa = ma + cs / 0.6 + write / 2
+      end
+      let wb = wa + rs / 0.6
+      let wc = wa + write
+      let wd = wc + rs / 0.6
+      if prior < 1
+        let ma = wd + write / 2
+      end
+      let mb = ma + cs / 0.6
+      let base = mb + rest
+      if base < wd
+        let base = wd
+      end
+
       * ONE CAPTURE
-      let lead = settle + rs / 1.2 + cs / 1.2
+      let lead = base + settle + rs / 1.2 + cs / 1.2
       if sg * x > 0
         let lead = lead + sg * x
       end
@@ -134,53 +170,40 @@ while k < {{ searches|length }}
       end
       let tdata = lead - sg * x
       if sg = 0
-{{ pulse.clock(related|lower, "lead", "x", "rs", "clock0", "clock1")|trim|indent(8, true) }}
+{{ pulse.clock(related|lower, "lead", "x", "rs", "clock0", "clock1", "wa clock0 wb clock1 wc clock1 wd clock0")|trim|indent(8, true) }}
       else
         let ca = lead - rs / 1.2
         let cb = lead + rs / 1.2
         let cc = lead + pw - rs / 1.2
         let cd = lead + pw + rs / 1.2
-        compose {{ related|lower }}_pwl values 0 clock0 ca clock0 cb clock1 cc clock1 cd clock0
+        compose {{ related|lower }}_pwl values 0 clock0 wa clock0 wb clock1 wc clock1 wd clock0 ca clock0 cb clock1 cc clock1 cd clock0
         alter @v{{ related|lower }}[pwl] = {{ related|lower }}_pwl
       end
       let da = tdata - cs / 1.2
       let db = tdata + cs / 1.2
 {% for pin in pins %}
-{{ src.step(pin|lower, pin ~ "_v0", "da", "db", pin ~ "_v1")|trim|indent(6, true) }}
+{{ src.moved(pin|lower, pin ~ "_vs", "ma", "mb", pin ~ "_v0", "da", "db", pin ~ "_v1")|trim|indent(6, true) }}
 {% endfor %}
+
+      * ORDER
+      * ngspice takes a pwl whose times run backwards without a word, so each joint that the row's columns
+      * could reverse is checked, and a search that drew one fails.
+      let ordered = (wa gt 0) * (wc gt wb) * (ca gt wd) * (mb gt ma) * (da gt mb) * (db gt da)
+      if sg = 0
+        let ordered = ordered * (x gt 0)
+      else
+        let ordered = ordered * (cb gt ca) * (cc gt cb)
+      end
+      if ordered < 1
+        let disordered = disordered + 1
+      end
       let tstop = tend + {{ (2 * tmax)|spice }}
       tran {{ tmax|spice }} $&tstop 0 {{ tmax|spice }}
 
       * READ AND DESTROY
-      let qend = v({{ output|lower }})[length(time) - 1]
-      let tq = 0
-      let switched = 0
-      if qe > 0.5
-        if qend > {{ (0.95 * vdd)|spice }}
-          let switched = 1
-        end
-      else
-        if qend < {{ (0.05 * vdd)|spice }}
-          let switched = 1
-        end
-      end
-      if switched > 0
-        meas tran tcross when v({{ output|lower }})={{ (0.5 * vdd)|spice }} cross=LAST
-        let tq = tcross - tcap
-        let disturbed = 0
-        if qe > 0.5
-          meas tran tsettle when v({{ output|lower }})={{ (0.95 * vdd)|spice }} cross=LAST
-          meas tran extreme min v({{ output|lower }}) from=$&tsettle to=$&tend
-          if extreme < {{ (0.9 * vdd)|spice }}
-            let disturbed = 1
-          end
-        else
-          meas tran tsettle when v({{ output|lower }})={{ (0.05 * vdd)|spice }} cross=LAST
-          meas tran extreme max v({{ output|lower }}) from=$&tsettle to=$&tend
-          if extreme > {{ (0.1 * vdd)|spice }}
-            let disturbed = 1
-          end
-        end
+{{ judge.read(output|lower, vdd)|trim|indent(6, true) }}
+      let ok = 0
+      if switched + crossed > 1
         if disturbed < 1
           let ok = 1
           if push > 0
@@ -295,6 +318,7 @@ while k < {{ searches|length }}
   let failed_$&k = failed
   let floor_$&k = floor
   let reference_$&k = tqref
+  let disordered_$&k = disordered
   print result_$&k
   print lower_$&k
   print steps_$&k
@@ -302,6 +326,7 @@ while k < {{ searches|length }}
   print failed_$&k
   print floor_$&k
   print reference_$&k
+  print disordered_$&k
   let k = k + 1
 end
 .endc

@@ -66,6 +66,10 @@ def render_library(records, variant, corner, prefix="ulv"):
 
     text = Text()
     text.line(BANNER)
+    loads = sorted({c["constraint_load"] for c in cells if "constraint_load" in c})
+    if loads:
+        shown = " or ".join(f"{number(load * 1000)} fF" for load in loads)
+        text.line(f"/* Setup, hold and min_pulse_width are searched with {shown} on the output. */")
     with text.group(f'library ("{name}")'):
         text.line("technology (cmos);")
         text.attribute("delay_model", "table_lookup")
@@ -293,8 +297,12 @@ def validate(records, variant, corner):
 
 def validate_record(record, variant, corner, point):
     where = record.get("cell", "record") if isinstance(record, dict) else "record"
-    keys(where, record, RECORD_KEYS, ("ff", "test_cell"))
+    keys(where, record, RECORD_KEYS, ("ff", "test_cell", "constraint_load"))
     cell = dict(record)
+    if "constraint_load" in record:
+        cell["constraint_load"] = real(f"{where}: constraint_load", record["constraint_load"])
+        if cell["constraint_load"] <= 0:
+            raise ValueError(f"{where}: constraint_load must be positive")
     if not isinstance(record["cell"], str) or not IDENTIFIER.fullmatch(record["cell"]):
         raise ValueError(f"{where}: not a cell name")
     if record["variant"] != variant:

@@ -2,7 +2,9 @@ import itertools
 import math
 
 from . import cells, corners, runner
-from .tables import choose_points, interpolate1, interpolate2, midpoints
+from . import growth
+from .growth import CONSTRAINT_BOUND, MIDPOINT_BOUND, grid_values, grow, state_label, when, write_rule
+from .tables import choose_points, interpolate1
 from .spiceout import RunError
 
 SLEW_POINTS = 7
@@ -274,8 +276,12 @@ def constraint_states(cell, pin):
 
 def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, seed, width, guess, chain=1,
            delay=None):
-    """One search row; delay, CLK-to-Q plus Q transition at the load, sizes the capture window and the
-    reference offset, and the corner's first guess stands in for it where the pre-run has not measured it."""
+    """One search row; delay, CLK-to-Q plus Q transition at the load, sizes the capture window, the write pulse
+    and the reference offset, and the corner's first guess stands in for it where the pre-run has not measured it.
+
+    Each transient starts with pin at its post-capture level and the value that level stores, and writes the
+    value that Q leaves at the capture: a setup row moves pin to its pre-capture level and then writes, a hold
+    row writes and then moves it."""
     delay = delay or guess
     new = 1 if edge == "rise" else 0
     before = cell.next_value(dict(levels, **{pin: 1 - new}))
@@ -283,43 +289,51 @@ def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, s
     if before == after:
         raise ValueError(f"{cell.name}: an edge on {pin} in state {levels} changes nothing")
     if kind == "setup":
-        sign, expect, master, slave = 1, after, before, before
+        sign, expect, prior = 1, after, 1
     elif kind == "hold":
-        sign, expect, master, slave = -1, before, before, 1 - before
+        sign, expect, prior = -1, before, 0
     else:
         raise ValueError(f"not a constraint kind: {kind}")
     row = dict(related_slew=related_slew, constrained_slew=constrained_slew, sign=sign, expect=expect,
                settle=guess / 2, window=4 * delay, push=1, xmin=-1.0, late=0, clock0=0.0, clock1=vdd,
+               write=2 * delay + related_slew / 0.6, prior=prior, rest=LONG_OFFSET * delay + constrained_slew,
                seed=seed, chain=chain, width=width, long=LONG_OFFSET * delay + constrained_slew)
     for other in data_pins(cell):
         if other == pin:
-            row[f"{other}_v0"], row[f"{other}_v1"] = vdd * (1 - new), vdd * new
+            row[f"{other}_vs"], row[f"{other}_v0"], row[f"{other}_v1"] = vdd * new, vdd * (1 - new), vdd * new
         else:
-            row[f"{other}_v0"] = row[f"{other}_v1"] = vdd * levels[other]
-    for node, level in cell.storage_levels(master, slave, vdd).items():
+            row[f"{other}_vs"] = row[f"{other}_v0"] = row[f"{other}_v1"] = vdd * levels[other]
+    for node, level in cell.storage_levels(after, after, vdd).items():
         row[f"ic_{node}"] = level
     return row
 
 
 def pulse_search(cell, vdd, high, value, related_slew, seed, width, guess, chain=1):
-    """A CLK pulse after which the stored value must be new; high pulses open the slave, low ones the master."""
+    """A CLK pulse after which the stored value must be new; high pulses open the slave, low ones the master.
+
+    Each transient writes the old value with a full clock pulse and then moves the first pin that decides the
+    next state to the new one, which leaves master and slave as the pulse finds them in use."""
     if not related_slew > 0:
         raise ValueError(f"{cell.name}: a pulse search needs a positive CLK slew, not {related_slew}")
     state = cell.side_states(value)[0]
+    deciding = next(p for p in data_pins(cell) if cell.next_value(dict(state, **{p: 1 - state[p]})) != value)
     row = dict(related_slew=related_slew, constrained_slew=related_slew, sign=0, expect=value,
                settle=guess / 2, window=4 * guess, push=0, xmin=PULSE_FLOOR,
                late=0 if high else 1, clock0=0.0 if high else vdd, clock1=vdd if high else 0.0,
+               write=2 * guess + related_slew / 0.6, prior=0, rest=LONG_OFFSET * guess + related_slew,
                seed=seed, chain=chain, width=width, long=4 * guess + related_slew / 0.6)
     for pin in data_pins(cell):
-        row[f"{pin}_v0"] = row[f"{pin}_v1"] = vdd * state[pin]
-    master = value if high else 1 - value
-    for node, level in cell.storage_levels(master, 1 - value, vdd).items():
+        start = 1 - state[pin] if pin == deciding else state[pin]
+        row[f"{pin}_vs"], row[f"{pin}_v0"], row[f"{pin}_v1"] = vdd * start, vdd * state[pin], vdd * state[pin]
+    for node, level in cell.storage_levels(1 - value, 1 - value, vdd).items():
         row[f"ic_{node}"] = level
     return row
 
 
-# Columns a reference capture depends on; searches that agree in all of them share one.
-REFERENCE_KEYS = ("related_slew", "sign", "expect", "settle", "window", "push", "late", "clock0", "clock1")
+# Columns a reference capture depends on; searches that agree in all of them share one. The data slew and the
+# rest that follows from it move the reference's CLK-to-Q by far less than the search resolves.
+REFERENCE_KEYS = ("related_slew", "sign", "expect", "settle", "window", "push", "late", "clock0", "clock1",
+                  "write", "prior")
 
 
 def links(searches):
@@ -365,13 +379,16 @@ def constraint_run(stage, cell, corner, name, searches, tmax, load, tolerance=TO
                    output=cell.outputs[0], load=load, columns=list(rows[0]), searches=rows, storage=storage,
                    tmax=tmax, tolerance=tolerance, step_limit=STEP_LIMIT, widen_limit=BRACKET_LIMIT)
     expect = [f"{figure}_{k}" for k in range(len(searches))
-              for figure in ("result", "lower", "steps", "widened", "failed", "reference")]
+              for figure in ("result", "lower", "steps", "widened", "failed", "reference", "disordered")]
     return runner.Run(stage, cell.name, corner.name, name, "constraint.sp.j2", context, expect)
 
 
 def search_results(figures, searches, source):
     results = []
     for k, row in enumerate(searches):
+        if figures[f"disordered_{k}"] != 0:
+            raise RunError(f"{source}: search {k} drew a source whose times run backwards in "
+                           f"{int(figures[f'disordered_{k}'])} transients")
         if figures[f"failed_{k}"] != 0:
             floor = f" above its floor of {row['xmin']:.3g} s" if row["xmin"] > 0 else ""
             raise RunError(f"{source}: search {k} found no pass and fail within {BRACKET_LIMIT} doublings of its "
@@ -392,14 +409,6 @@ def run_searches(stage, cell, corner, jobs, tmax, load):
 
 
 # CONSTRAINT TABLES
-
-CONSTRAINT_BOUND = 3e-12
-# Rows are added where a midpoint misses by more than this, and a table whose worst final midpoint
-# still misses by more is not written, so that the gate's fresh searches keep the rest for search noise.
-MIDPOINT_BOUND = CONSTRAINT_BOUND / 2
-POINT_LIMIT = 15
-ROUND_LIMIT = 5
-
 
 def constraint_specs(cell):
     specs = []
@@ -457,10 +466,11 @@ def constraint_tables(cell, corner, index, tmax, only=None):
             return (interpolate1(slews, along_related, rs) + interpolate1(slews, along_constrained, cs) - centre)
 
         tables[name] = dict(spec=spec, index_1=index_1, index_2=index_2, seed=seed,
-                            prescan=dict(related=along_related, constrained=along_constrained))
+                            prescan=dict(related=along_related, constrained=along_constrained),
+                            curves={1: (list(slews), along_related), 2: (list(slews), along_constrained)})
 
-    def evaluate(stage, prefix, tables):
-        return search_wanted(stage, prefix, cell, corner, tables, tmax, load, guess, delay)
+    def evaluate(stage, prefix, tables, shift):
+        return search_wanted(stage, prefix, cell, corner, tables, tmax, load, guess, delay, shift)
 
     grow(tables, evaluate)
     results = {}
@@ -475,172 +485,9 @@ def constraint_tables(cell, corner, index, tmax, only=None):
     return dict(tables=results, load=load)
 
 
-def grow(tables, evaluate):
-    """Grows each table from its index by midpoint rounds. evaluate(stage, prefix, tables) searches every
-    table's wanted points in each of its side states and returns whether anything was wanted."""
-    for table in tables.values():
-        table.update(entries={}, rounds=[], origins={1: {}, 2: {}}, midpoints=[])
-    for round_number in range(ROUND_LIMIT):
-        if all(table.get("done") for table in tables.values()):
-            break
-        for table in tables.values():
-            table["wanted"] = [] if table.get("done") else [
-                p for p in ([(x, y) for x in table["index_1"] for y in table["index_2"]]
-                            + [(x, y) for x in midpoints(table["index_1"]) for y in midpoints(table["index_2"])])
-                if p not in table["entries"]]
-        if not evaluate(f"constraint{round_number}", f"r{round_number}", tables):
-            break
-        separate_side_states(tables)
-
-        # judge every midpoint
-        for table in tables.values():
-            if table.get("done"):
-                continue
-            values = grid_values(table)
-            probes = []
-            for x in midpoints(table["index_1"]):
-                for y in midpoints(table["index_2"]):
-                    simulated = max(table["entries"][(x, y)]["states"])
-                    miss = abs(interpolate2(table["index_1"], table["index_2"], values, x, y) - simulated)
-                    probes.append([x, y, simulated, miss])
-            table["midpoints"] = [p[:3] for p in probes]
-            table["missed"] = [(x, y, miss) for x, y, _, miss in probes if miss > MIDPOINT_BOUND]
-            table["rounds"].append(dict(size=[len(table["index_1"]), len(table["index_2"])],
-                                        worst_midpoint=max(p[3] for p in probes), misses=len(table["missed"])))
-            if not table["missed"] or round_number == ROUND_LIMIT - 1:
-                table["done"] = True
-
-            # A miss that one interval cannot close on either axis stops the table before its edge searches,
-            # since the parts it needs only grow once the edge shares are known.
-            least = parts_needed(table["rounds"][-1]["worst_midpoint"])
-            room = max(POINT_LIMIT - len(table[name]) + 1 for name in ("index_1", "index_2"))
-            if table["missed"] and least > room and not table.get("done"):
-                table["rounds"][-1]["stopped"] = (f"the worst midpoint needs {least} parts in one interval, more "
-                                                  f"than either axis has room for")
-                table["done"] = True
-
-            # Later rounds add points inside this grid, so each side state's own grid seeds them.
-            judged_1, judged_2 = list(table["index_1"]), list(table["index_2"])
-            by_state = [[[table["entries"][(rs, cs)]["states"][s] for cs in judged_2] for rs in judged_1]
-                        for s in range(len(table["spec"]["states"]))]
-            table["seed"] = lambda rs, cs, s, i1=judged_1, i2=judged_2, v=by_state: interpolate2(i1, i2, v[s], rs, cs)
-
-        # edge points of the missed cells
-        for table in tables.values():
-            missed = [] if table.get("done") else table["missed"]
-            table["wanted"] = sorted({edge for x, y, _ in missed for edge in edge_points(table["index_2"], x, y)}
-                                     - set(table["entries"]))
-        evaluate(f"edges{round_number}", f"e{round_number}", tables)
-
-        # split each missed interval by its need
-        for table in tables.values():
-            if table.get("done"):
-                continue
-            table["rounds"][-1]["edge_points"] = len(table["wanted"])
-            needs = interval_needs(table)
-            for axis, name in ((1, "index_1"), (2, "index_2")):
-                wanted = len(table[name]) - 1 - len(needs[axis]) + sum(k for k, _ in needs[axis].values())
-                if wanted > POINT_LIMIT - 1:
-                    table["rounds"][-1]["stopped"] = f"{name} needs {wanted} intervals, more than {POINT_LIMIT - 1}"
-                    table["done"] = True
-            if table.get("done"):
-                continue
-            for axis in (1, 2):
-                for lower, (parts, share) in sorted(needs[axis].items(), reverse=True):
-                    split_interval(table, axis, lower, parts, share)
-
-
-def separate_side_states(tables):
-    """Replaces each table whose larger side state changes inside it by one table per side state, each with
-    its when condition, since the larger of two smooth surfaces has a crease that no grid follows."""
-    for name in list(tables):
-        table = tables[name]
-        states = table["spec"]["states"]
-        if len(states) < 2 or table.get("done") or len(leaders(table["entries"].values()) - {None}) < 2:
-            continue
-        del tables[name]
-        for s, state in enumerate(states):
-            own = dict(table, spec=dict(table["spec"], states=[state]), when=when(state),
-                       entries={p: dict(states=[e["states"][s]], steps=[e["steps"][s]])
-                                for p, e in table["entries"].items()},
-                       rounds=list(table["rounds"]), origins={1: {}, 2: {}},
-                       seed=lambda rs, cs, _, seed=table["seed"], s=s: seed(rs, cs, s))
-            tables[f"{name}_{state_label(state)}"] = own
-
-
-def leaders(entries):
-    """The side state that is largest at each point by more than a search's resolution, or None where no
-    state stands clear of the others."""
-    found = set()
-    for entry in entries:
-        ordered = sorted(range(len(entry["states"])), key=lambda s: entry["states"][s], reverse=True)
-        top, second = entry["states"][ordered[0]], entry["states"][ordered[1]]
-        found.add(ordered[0] if top - second > TOLERANCE else None)
-    return found
-
-
-def state_label(levels):
-    return "_".join(f"{pin}{level}" for pin, level in levels.items())
-
-
-def parts_needed(miss, gain=None, parts=None):
-    """Parts that bring an interval's midpoint miss within half the bound, on a smooth surface where
-    k parts divide it by k squared. Where the split that made this interval gained less than half of that,
-    the next k follows the gain it measured, and an interval that gained nothing needs infinitely many."""
-    if gain is None or gain >= parts * parts / 2:
-        return math.ceil(math.sqrt(miss / MIDPOINT_BOUND))
-    if gain <= 1:
-        return math.inf
-    exponent = math.log(miss / MIDPOINT_BOUND) * math.log(parts) / math.log(gain)
-    return math.ceil(math.exp(exponent)) if exponent < 700 else math.inf
-
-
-def interval_needs(table):
-    """Parts wanted for each interval that a missed cell holds responsible, by axis and the interval's lower
-    index, with that axis' share of the miss that asked for them.
-
-    Both axes of a cell take k from the sum of their shares, so that each closes its part of the bound. A
-    split's gain compares one axis' share before and after, since a new cell's miss may come from the other
-    axis."""
-    needs = {1: {}, 2: {}}
-    for x, y, _ in table["missed"]:
-        along = edge_shares(table, x, y)
-        total = abs(along[0]) + abs(along[1])
-        for axis in split_axes(*along):
-            index = table["index_1" if axis == 1 else "index_2"]
-            value = x if axis == 1 else y
-            lower = max(i for i, a in enumerate(index) if a < value)
-            share = abs(along[axis - 1])
-            origin = table["origins"][axis].get((index[lower], index[lower + 1]))
-            # A share that was within the write rule before its split lies within a few times the search's
-            # noise, so its gain measures nothing about the surface.
-            measured = origin is not None and origin[0] > MIDPOINT_BOUND
-            parts = parts_needed(total, origin[0] / share, origin[1]) if measured else parts_needed(total)
-            if parts > needs[axis].get(lower, (0, 0.0))[0]:
-                needs[axis][lower] = (parts, share)
-    return needs
-
-
-def split_interval(table, axis, lower, parts, share):
-    """Splits one interval into parts of equal ratio and records what each new interval came from.
-
-    Setup and hold curve evenly in the logarithm of a transition, as the geometric slew index does, so parts
-    equal in it divide the midpoint miss by about k squared where equal widths left most of the bend in the
-    first part."""
-    name = "index_1" if axis == 1 else "index_2"
-    a, b = table[name][lower], table[name][lower + 1]
-    if not 0 < a < b:
-        raise ValueError(f"{name} interval {a} to {b} is not a span of positive transitions")
-    points = [a * (b / a) ** (m / parts) for m in range(1, parts)]
-    table[name] = table[name][:lower + 1] + points + table[name][lower + 1:]
-    edges = [a] + points + [b]
-    for low, high in zip(edges, edges[1:]):
-        table["origins"][axis][(low, high)] = (share, parts)
-
-
-def search_wanted(stage, prefix, cell, corner, tables, tmax, load, guess, delay):
-    """Searches each table's wanted points in every side state, one deck per table and state, and adds the
-    results to its entries. Returns whether anything was wanted."""
+def search_wanted(stage, prefix, cell, corner, tables, tmax, load, guess, delay, shift=0.0):
+    """Searches each table's wanted points in every side state, one deck per table and state, with every edge
+    shifted by shift times the maximum step. Returns {table name: {point: dict(states, steps)}}."""
     jobs = []
     for name, table in tables.items():
         spec = table["spec"]
@@ -648,65 +495,21 @@ def search_wanted(stage, prefix, cell, corner, tables, tmax, load, guess, delay)
             rows = [search(cell, corner.vdd, spec["pin"], spec["kind"], spec["edge"], state, rs, cs,
                            table["seed"](rs, cs, s), BRACKET, guess, chain=1, delay=delay)
                     for rs, cs in table["wanted"]]
+            for row in rows:
+                row["settle"] += shift * tmax
             if rows:
                 jobs.append((f"{prefix}_{name}_s{s}", rows))
     if not jobs:
-        return False
+        return {}
     outcome = run_searches(stage, cell, corner, jobs, tmax, load)
+    found = {}
     for name, table in tables.items():
         for s, _ in enumerate(table["spec"]["states"]):
             for point, result in zip(table["wanted"], outcome.get(f"{prefix}_{name}_s{s}", [])):
-                entry = table["entries"].setdefault(point, dict(states=[], steps=[]))
+                entry = found.setdefault(name, {}).setdefault(point, dict(states=[], steps=[]))
                 entry["states"].append(result["value"])
                 entry["steps"].append(result["steps"])
-    return True
-
-
-def edge_points(index_2, x, y):
-    """The two points halfway along index_1 on the index_2 lines that bound the cell centred at (x, y)."""
-    j = index_2.index(next(b for b in index_2 if b > y)) - 1
-    return [(x, index_2[j]), (x, index_2[j + 1])]
-
-
-def edge_shares(table, x, y):
-    """Each axis' share of the miss at the centre (x, y) of a cell, from its corners, its centre and its two
-    edge points (x, y0) and (x, y1). The centre's bilinear miss is exactly the mean index_1 miss along the
-    lines y0 and y1 plus the index_2 miss along the line x, so the two shares add up to it."""
-    i1, i2 = table["index_1"], table["index_2"]
-    i = i1.index(next(a for a in i1 if a > x)) - 1
-    j = i2.index(next(b for b in i2 if b > y)) - 1
-    corners = [(i1[i], i2[j]), (i1[i], i2[j + 1]), (i1[i + 1], i2[j]), (i1[i + 1], i2[j + 1])]
-    needed = corners + edge_points(i2, x, y) + [(x, y)]
-    lacking = [p for p in needed if len(table["entries"].get(p, {}).get("states", [])) != len(table["spec"]["states"])]
-    if lacking:
-        raise ValueError(f"no search result at {lacking[0]} to share the miss at ({x}, {y})")
-    f00, f01, f10, f11, edge_0, edge_1, centre = (max(table["entries"][p]["states"]) for p in needed)
-    along_1 = ((f00 + f10) / 2 - edge_0 + (f01 + f11) / 2 - edge_1) / 2
-    along_2 = (edge_0 + edge_1) / 2 - centre
-    return along_1, along_2
-
-
-def split_axes(along_1, along_2):
-    """The axis with the larger share, and the other one too where its own share exceeds a quarter of the
-    bound."""
-    first = 1 if abs(along_1) >= abs(along_2) else 2
-    weaker = abs(along_2) if first == 1 else abs(along_1)
-    return [first, 3 - first] if weaker > MIDPOINT_BOUND / 2 else [first]
-
-
-def write_rule(table):
-    """The worst midpoint miss of a built table's final grid, and whether the table may be written."""
-    rounds = table.get("rounds")
-    if not rounds:
-        raise ValueError(f"{table.get('pin')} {table.get('kind')} {table.get('edge')}: no midpoint rounds to judge")
-    worst = rounds[-1]["worst_midpoint"]
-    if not isinstance(worst, (int, float)) or worst != worst or worst < 0:
-        raise ValueError(f"not a midpoint miss: {worst!r}")
-    return worst <= MIDPOINT_BOUND, worst
-
-
-def grid_values(table):
-    return [[max(table["entries"][(rs, cs)]["states"]) for cs in table["index_2"]] for rs in table["index_1"]]
+    return found
 
 
 def direct_constraints(cell, corner, load, tmax, requests, guess, delay=None):
@@ -753,10 +556,6 @@ def pulse_tables(cell, corner, index, tmax):
 
 
 # POWER, CAPACITANCE AND LEAKAGE
-
-def when(levels):
-    return "&".join(name if value else f"!{name}" for name, value in levels.items())
-
 
 def power_item(cell, vdd, levels, switching, edge, slew, master, slave, duration, guess):
     item = dict(event=int(switching is not None), slew=slew, time=guess / 2 + slew / 1.2,

@@ -116,6 +116,8 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
     }
     if cell.sequential:
         result["ff"] = dict(clocked_on=cell.clock, next_state=cell.next_state)
+    if constraints:
+        result["constraint_load"] = constraints["load"] * PF
     if cell.kind == "sdff":
         scan = cell.inputs[2:4]
         result["test_cell"] = dict(next_state="D", clocked_on=cell.clock,

@@ -412,7 +412,9 @@ def liberty(corner_name, cell_names):
     kept = [row for row in earlier if row["key"][0] not in names]
     save_json(listing, sorted(kept + left_out, key=lambda row: row["key"]))
     for row in left_out:
-        print(f"left out {'/'.join(row['key'])}: {row['gate']} error {row['error']:.4g} ns, bound {row['limit']:.4g} ns")
+        detail = f" ({row['detail']})" if row.get("detail") else ""
+        print(f"left out {'/'.join(row['key'])}: {row['gate']} error {row['error']:.4g} ns, bound {row['limit']:.4g} ns"
+              f"{detail}")
 
 
 def unwritten(cell_name, constraints, already):
@@ -431,7 +433,8 @@ def unwritten(cell_name, constraints, already):
         key = arc_key(cell_name, table["pin"], cell.clock, f"{table['kind']}_rising", f"{table['edge']}_constraint",
                       table.get("when"))
         if not passed and key not in already:
-            rows.append(dict(key=list(key), gate="write rule", error=worst * NS, limit=measure.MIDPOINT_BOUND * NS))
+            rows.append(dict(key=list(key), gate="write rule", error=worst * NS, limit=measure.MIDPOINT_BOUND * NS,
+                             detail=measure.growth.describe(table)))
     return rows
 
 

@@ -1,4 +1,7 @@
 import bisect
+import math
+
+import numpy
 
 
 def _interval(index, x):
@@ -78,3 +81,42 @@ def worst(items, key):
         if key(item) > key(best):
             best = item
     return best
+
+
+def spline(index, values):
+    """A natural cubic spline through the points in the logarithm of the index, for shapes between a
+    pre-scan's points. Outside the index it runs straight on from the end points."""
+    if len(values) != len(index) or len(index) < 3:
+        raise ValueError("a spline needs three points and a value for each")
+    if any(a <= 0 for a in index) or any(b <= a for a, b in zip(index, index[1:])):
+        raise ValueError(f"index not positive and increasing: {index}")
+    if any(v != v for v in values):
+        raise ValueError(f"not a value: {values}")
+    u = [math.log(a) for a in index]
+    n = len(u)
+    h = [b - a for a, b in zip(u, u[1:])]
+
+    # second derivatives
+    matrix = numpy.zeros((n, n))
+    right = numpy.zeros(n)
+    matrix[0, 0] = matrix[n - 1, n - 1] = 1.0
+    for i in range(1, n - 1):
+        matrix[i, i - 1], matrix[i, i], matrix[i, i + 1] = h[i - 1], 2 * (h[i - 1] + h[i]), h[i]
+        right[i] = 6 * ((values[i + 1] - values[i]) / h[i] - (values[i] - values[i - 1]) / h[i - 1])
+    second = numpy.linalg.solve(matrix, right).tolist()
+
+    def curve(x):
+        if x <= 0:
+            raise ValueError(f"not a positive transition: {x}")
+        t = math.log(x)
+        if t <= u[0] or t >= u[-1]:
+            i, end = (0, 0) if t <= u[0] else (n - 2, n - 1)
+            slope = ((values[i + 1] - values[i]) / h[i] - h[i] * (2 * second[i] + second[i + 1]) / 6
+                     if end == 0 else (values[i + 1] - values[i]) / h[i] + h[i] * (second[i] + 2 * second[i + 1]) / 6)
+            return values[end] + slope * (t - u[end])
+        i = min(bisect.bisect_right(u, t) - 1, n - 2)
+        a, b = u[i + 1] - t, t - u[i]
+        return (second[i] * a ** 3 / (6 * h[i]) + second[i + 1] * b ** 3 / (6 * h[i])
+                + (values[i] / h[i] - second[i] * h[i] / 6) * a + (values[i + 1] / h[i] - second[i + 1] * h[i] / 6) * b)
+
+    return curve

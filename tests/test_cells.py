@@ -43,16 +43,21 @@ def test_select_pin_is_searched_storing_either_level():
 
 def test_a_table_entry_takes_the_greater_state_in_both_orders():
     for states in ([1e-12, 5e-12], [5e-12, 1e-12]):
-        table = dict(index_1=[1.0], index_2=[2.0], entries={(1.0, 2.0): dict(states=states)})
+        table = dict(index_1=[1.0], index_2=[2.0], entries={(1.0, 2.0): dict(states=states)},
+                     spec=dict(states=[{}, {}]))
         assert measure.grid_values(table) == [[5e-12]]
 
 
-def test_search_rows_store_the_old_value_for_setup_and_the_new_for_hold():
+def test_search_rows_start_from_what_the_post_capture_level_stores():
     cell = cells.get("ulv_sdff_1")
     setup = measure.search(cell, 1.8, "SE", "setup", "rise", dict(D=1, SI=0), 1e-11, 1e-11, 0.0, 1e-12, GUESS)
-    # s1 holds the inverse of the stored value in this cell
-    assert setup["expect"] == 0 and setup["ic_s1"] == 0.0
     hold = measure.search(cell, 1.8, "SE", "hold", "rise", dict(D=1, SI=0), 1e-11, 1e-11, 0.0, 1e-12, GUESS)
-    assert hold["expect"] == 1 and hold["sign"] == -1 and hold["ic_s1"] == pytest.approx(1.8)
+    # SE high stores SI, 0, and s1 holds the inverse of the stored value in this cell
+    for row in (setup, hold):
+        assert row["ic_s1"] == pytest.approx(1.8)
+        assert (row["SE_vs"], row["SE_v0"], row["SE_v1"]) == (1.8, 0.0, 1.8)
+    # setup moves SE low and then writes 1, hold writes 0 and then moves SE low
+    assert setup["expect"] == 0 and setup["prior"] == 1
+    assert hold["expect"] == 1 and hold["sign"] == -1 and hold["prior"] == 0
     with pytest.raises(ValueError):
         measure.search(cell, 1.8, "D", "setup", "rise", dict(SI=0, SE=1), 1e-11, 1e-11, 0.0, 1e-12, GUESS)

@@ -76,3 +76,18 @@ def test_roles_follow_the_pin_order_of_each_scan_cell():
     assert record_module.next_state_types(cells.get("sky130_fd_sc_hd__sdfxtp_1")) == dict(D="data", SCD="scan_in",
                                                                                           SCE="scan_enable")
     assert record_module.next_state_types(cells.get("sky130_fd_sc_hd__dfxtp_1")) == {}
+
+
+def test_the_header_names_the_load_of_the_constraint_searches(record):
+    assert "searched with" not in liberty.render_library([record], "sdff", CORNER)
+    record["constraint_load"] = 0.005
+    text = liberty.render_library([record], "sdff", CORNER)
+    assert text.splitlines()[1] == "/* Setup, hold and min_pulse_width are searched with 5 fF on the output. */"
+    libparse.parse(text)
+
+
+@pytest.mark.parametrize("load", [0.0, -0.005, "5f", float("nan")])
+def test_a_garbled_constraint_load_is_refused(record, load):
+    record["constraint_load"] = load
+    with pytest.raises(ValueError):
+        liberty.render_library([record], "sdff", CORNER)

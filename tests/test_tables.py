@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from ifclockstudy.tables import choose_points, interpolate1, interpolate2, midpoints, worst
+from ifclockstudy.tables import choose_points, interpolate1, interpolate2, midpoints, spline, worst
 
 # Every corner differs, and the surface is not bilinear, so a swapped axis shows.
 INDEX_1 = [1.0, 2.0, 4.0]
@@ -70,3 +72,34 @@ def test_worst_in_both_orders():
     assert worst(reversed(rows), key=lambda r: r["error"])["name"] == "b"
     with pytest.raises(ValueError):
         worst([], key=lambda r: r)
+
+
+def test_spline_passes_its_points_and_bends_between_them():
+    index = [1.0, 2.0, 4.0, 8.0]
+    values = [3.0, -1.0, 4.0, 10.0]
+    curve = spline(index, values)
+    assert [curve(x) for x in index] == pytest.approx(values)
+    assert curve(1.5) != pytest.approx(interpolate1(index, values, 1.5), abs=0.1)
+
+
+def test_spline_reproduces_a_straight_line_in_the_logarithm_off_the_grid_and_in_the_last_interval():
+    index = [1.0, 3.0, 5.0, 20.0]
+    curve = spline(index, [2.0 * math.log(x) + 1.0 for x in index])
+    for x in (2.0, 4.2, 12.0, 19.9):
+        assert curve(x) == pytest.approx(2.0 * math.log(x) + 1.0)
+
+
+def test_spline_runs_straight_beyond_its_ends():
+    index = [1.0, 2.0, 4.0]
+    curve = spline(index, [0.0, 1.0, 0.0])
+    below = [curve(x) for x in (0.25, 0.5)]
+    assert below[1] - below[0] == pytest.approx(curve(0.5) - curve(0.25))
+    assert (curve(16.0) - curve(8.0)) == pytest.approx(curve(8.0) - curve(4.0))
+
+
+@pytest.mark.parametrize("index, values", [([1.0, 2.0], [0.0, 1.0]), ([1.0, 0.5, 4.0], [0.0, 1.0, 2.0]),
+                                           ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0]), ([1.0, 2.0, 4.0], [0.0, float("nan"), 1.0]),
+                                           ([1.0, 2.0, 4.0], [0.0, 1.0])])
+def test_spline_refuses_garbled_points(index, values):
+    with pytest.raises(ValueError):
+        spline(index, values)

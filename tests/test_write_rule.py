@@ -85,25 +85,31 @@ def test_a_built_table_without_rounds_fails_the_stage(tmp_path, monkeypatch, sta
 
 # GROWTH
 
-def synthetic(functions, index=(1.0, 4.0, 16.0)):
-    """One table whose side states are the given surfaces, and an evaluator that stands in for the searches."""
+def prescan(function, index):
+    """Seven pre-scan points along each axis through the middle of the other, as constraint_tables takes them."""
+    slews = [index[0] * (index[-1] / index[0]) ** (k / 6) for k in range(7)]
+    middle = slews[3]
+    return {1: (slews, [function(s, middle) for s in slews]), 2: (slews, [function(middle, s) for s in slews])}
+
+
+def synthetic(functions, index=(1.0, 4.0, 16.0), noise=None, curves=None):
+    """One table whose side states are the given surfaces, and an evaluator that stands in for the searches.
+    noise maps (point, shift) to an error added to every side state there."""
     spec = dict(pin="D", kind="setup", edge="rise", states=[dict(SI=s) for s in range(len(functions))])
     tables = {"D_setup_rise": dict(spec=spec, index_1=list(index), index_2=list(index),
-                                   seed=lambda rs, cs, s: 0.0)}
+                                   seed=lambda rs, cs, s: 0.0, curves=curves or prescan(functions[0], index))}
     calls = []
 
-    def evaluate(stage, prefix, tables):
-        wanted = False
-        for table in tables.values():
+    def evaluate(stage, prefix, tables, shift):
+        found = {}
+        for name, table in tables.items():
             for point in table["wanted"]:
-                wanted = True
-                entry = table["entries"].setdefault(point, dict(states=[], steps=[]))
-                for state in table["spec"]["states"]:
-                    entry["states"].append(functions[state["SI"]](*point))
-                    entry["steps"].append(7)
-        if wanted:
-            calls.append(stage)
-        return wanted
+                error = (noise or {}).get((point, shift), 0.0)
+                found.setdefault(name, {})[point] = dict(
+                    states=[functions[state["SI"]](*point) + error for state in table["spec"]["states"]],
+                    steps=[7] * len(table["spec"]["states"]))
+        calls.append(stage)
+        return found
 
     return tables, evaluate, calls
 
@@ -115,7 +121,7 @@ def bend(miss):
 
 
 def test_a_smooth_table_missing_40_ps_is_written_at_13_points():
-    tables, evaluate, _ = synthetic([bend(40e-12)])
+    tables, evaluate, calls = synthetic([bend(40e-12)])
     measure.grow(tables, evaluate)
     table = tables["D_setup_rise"]
     assert len(table["index_1"]) == 13 and len(table["index_2"]) == 3
@@ -123,6 +129,7 @@ def test_a_smooth_table_missing_40_ps_is_written_at_13_points():
     assert table["index_1"][1] == pytest.approx(4 ** (1 / 6)) and table["index_1"][6] == 4.0
     assert table["rounds"][-1]["worst_midpoint"] == pytest.approx(1.19e-12, abs=0.01e-12)
     assert measure.write_rule(table)[0]
+    assert calls == ["constraint0", "edges0", "repeats0", "constraint1", "edges1"]
 
 
 def test_a_smooth_table_missing_80_ps_is_left_out_after_its_first_round():
@@ -132,7 +139,7 @@ def test_a_smooth_table_missing_80_ps_is_left_out_after_its_first_round():
     assert len(table["rounds"]) == 1 and table["index_1"] == [1.0, 4.0, 16.0]
     assert table["rounds"][0]["stopped"] == "index_1 needs 16 intervals, more than 14"
     assert measure.write_rule(table) == (False, pytest.approx(80e-12))
-    assert calls == ["constraint0", "edges0"]
+    assert calls == ["constraint0", "edges0", "repeats0"]
 
 
 def test_a_miss_no_interval_can_close_stops_before_the_edge_searches():
@@ -170,49 +177,238 @@ def test_the_stopping_line_lies_at_seven_parts_an_interval(miss, grown):
 
 
 def test_parts_follow_the_square_root_of_the_miss():
-    assert measure.parts_needed(1.51e-12) == 2
-    assert measure.parts_needed(6.0e-12) == 2
-    assert measure.parts_needed(6.01e-12) == 3
-    assert measure.parts_needed(40e-12) == 6
+    assert measure.growth.parts_needed(1.51e-12) == 2
+    assert measure.growth.parts_needed(6.0e-12) == 2
+    assert measure.growth.parts_needed(6.01e-12) == 3
+    assert measure.growth.parts_needed(40e-12) == 6
 
 
 def test_a_split_that_gained_less_than_half_of_k_squared_takes_k_from_its_gain():
-    assert measure.parts_needed(10.0e-12, 4.5, 3) == 3
-    assert measure.parts_needed(10.0e-12, 4.49, 3) == 5
-    assert measure.parts_needed(4e-12, 3.0, 3) == 3
-    assert measure.parts_needed(12e-12, 1.0, 3) == math.inf
-    assert measure.parts_needed(13e-12, 12 / 13, 3) == math.inf
+    parts_needed = measure.growth.parts_needed
+    assert parts_needed(10.0e-12, 4.5, 3) == 3
+    assert parts_needed(10.0e-12, 4.49, 3) == 5
+    assert parts_needed(4e-12, 3.0, 3) == 3
+    assert parts_needed(12e-12, 1.0, 3) == math.inf
+    assert parts_needed(13e-12, 12 / 13, 3) == math.inf
 
 
-@pytest.mark.parametrize("along, axis_1", [((0.8e-12, 2.2e-12), (2, 0.8e-12)), ((4e-12, 0.2e-12), (6, 4e-12)),
-                                            ((6.5e-12, 0.2e-12), (math.inf, 6.5e-12))])
-def test_the_gain_compares_one_axis_share_before_and_after(monkeypatch, along, axis_1):
-    table = dict(index_1=[1.0, 2.0, 4.0], index_2=[1.0, 4.0], origins={1: {(1.0, 2.0): (6e-12, 2)}, 2: {}},
-                 missed=[(1.5, 2.5, 3e-12)])
-    monkeypatch.setattr(measure, "edge_shares", lambda table, x, y: along)
-    needs = measure.interval_needs(table)
-    assert needs[1] == {0: axis_1}
-    if along[1] > measure.MIDPOINT_BOUND / 2:
-        assert needs[2] == {0: (2, along[1])}
+# EDGE MIDPOINTS
+
+def log_surface(a, b):
+    return lambda x, y: a * math.log(x) + b * math.log(y)
 
 
-def test_no_gain_is_measured_on_a_share_within_the_rule_before_its_split(monkeypatch):
-    table = dict(index_1=[1.0, 2.0, 4.0], index_2=[1.0, 4.0], origins={1: {(1.0, 2.0): (1.5e-12, 2)}, 2: {}},
-                 missed=[(1.5, 2.5, 3e-12)])
-    monkeypatch.setattr(measure, "edge_shares", lambda table, x, y: (3e-12, 0.0))
-    assert measure.interval_needs(table)[1] == {0: (2, 3e-12)}
-    table["origins"][1][(1.0, 2.0)] = (1.51e-12, 2)
-    assert measure.interval_needs(table)[1] == {0: (math.inf, 3e-12)}
+@pytest.mark.parametrize("signs", [(1, -1), (-1, 1)])
+def test_shares_that_cancel_at_the_centre_are_flagged_by_an_edge_midpoint(signs):
+    scale = 8e-12 / math.log(5 / 4)
+    tables, evaluate, _ = synthetic([log_surface(signs[0] * scale, signs[1] * scale)])
+    measure.grow(tables, evaluate)
+    table = tables["D_setup_rise"]
+    first = table["rounds"][0]
+    centre = tables["D_setup_rise"]["entries"][(2.5, 2.5)]["states"][0]
+    bilinear = sum(log_surface(signs[0] * scale, signs[1] * scale)(x, y) for x in (1.0, 4.0) for y in (1.0, 4.0)) / 4
+    assert abs(bilinear - centre) < 1e-18
+    assert first["worst_midpoint"] == pytest.approx(8e-12)
+    assert first["worst_interval"]["miss"] == pytest.approx(8e-12)
+    assert len(table["index_1"]) > 3 and len(table["index_2"]) > 3
+    assert measure.write_rule(table)[0]
 
 
-def test_an_interval_that_gains_nothing_stops_the_table():
-    step = lambda x, y: (10e-12 if x > 2.2 else 0.0) + 1e-12 * y
-    tables, evaluate, _ = synthetic([step])
+@pytest.mark.parametrize("signs", [(1, 1), (-1, -1)])
+def test_shares_of_one_sign_grow_the_table_alike(signs):
+    scale = 8e-12 / math.log(5 / 4)
+    tables, evaluate, _ = synthetic([log_surface(signs[0] * scale, signs[1] * scale)])
+    measure.grow(tables, evaluate)
+    table = tables["D_setup_rise"]
+    assert table["rounds"][0]["worst_midpoint"] == pytest.approx(16e-12)
+    assert table["index_1"] == pytest.approx(table["index_2"])
+    assert len(table["index_1"]) > 3 and measure.write_rule(table)[0]
+
+
+def test_an_interval_misses_on_its_worst_line():
+    table = dict(index_1=[1.0, 3.0], index_2=[1.0, 3.0, 5.0], spec=dict(states=[{}]),
+                 entries={p: dict(states=[0.0]) for p in [(x, y) for x in (1.0, 2.0, 3.0) for y in (1.0, 2.0, 3.0, 4.0, 5.0)]})
+    table["entries"][(2.0, 3.0)]["states"] = [-2e-12]
+    table["entries"][(2.0, 4.0)]["states"] = [1e-12]
+    found = measure.growth.interval_misses(table)
+    assert found[1][(1.0, 3.0)] == {1.0: 0.0, 3.0: pytest.approx(2e-12), 5.0: 0.0, 2.0: 0.0, 4.0: pytest.approx(-1e-12)}
+    needs = measure.growth.interval_needs(dict(table, origins={1: {}, 2: {}}), found, {}, {})
+    assert needs[1] == {0: dict(parts=2, miss=pytest.approx(2e-12), line=3.0, gain=None,
+                                total=pytest.approx(2e-12))}
+
+
+def test_a_centre_past_the_bound_splits_by_the_sum_of_its_shares():
+    scale = 1.2e-12 / math.log(5 / 4)
+    tables, evaluate, _ = synthetic([log_surface(scale, scale)])
+    measure.grow(tables, evaluate)
+    table = tables["D_setup_rise"]
+    first = table["rounds"][0]
+    assert first["worst_midpoint"] == pytest.approx(2.4e-12)
+    assert first["worst_interval"]["miss"] == pytest.approx(1.2e-12)
+    assert first["worst_interval"]["total"] == pytest.approx(2.4e-12)
+    assert len(table["index_1"]) == 5 and len(table["index_2"]) == 5
+    assert measure.write_rule(table)[0]
+
+
+def test_the_larger_share_splits_and_the_other_only_past_half_the_rule():
+    half = measure.MIDPOINT_BOUND / 2
+    split_axes = measure.growth.split_axes
+    assert split_axes(2e-12, 0.2e-12) == [1]
+    assert split_axes(0.2e-12, 2e-12) == [2]
+    assert split_axes(2e-12, -1.01 * half) == [1, 2]
+    assert split_axes(-1.01 * half, 2e-12) == [2, 1]
+    assert split_axes(2e-12, 0.99 * half) == [1]
+    assert split_axes(0.99 * half, -2e-12) == [2]
+
+
+def test_a_missing_edge_midpoint_or_side_state_fails():
+    table = dict(index_1=[1.0, 3.0], index_2=[1.0, 3.0], spec=dict(states=[{}]),
+                 entries={p: dict(states=[0.0]) for p in [(x, y) for x in (1.0, 2.0, 3.0) for y in (1.0, 2.0, 3.0)]})
+    del table["entries"][(1.0, 2.0)]
+    with pytest.raises(ValueError):
+        measure.growth.interval_misses(table)
+    table["entries"][(1.0, 2.0)] = dict(states=[0.0])
+    table["spec"]["states"] = [{}, {}]
+    with pytest.raises(ValueError):
+        measure.growth.interval_misses(table)
+
+
+# SPACING
+
+LOW, HIGH = 10.4e-12, 457e-12
+
+
+def test_a_logarithmic_curve_takes_parts_of_equal_ratio():
+    points, gain = measure.growth.spacing(math.log, LOW, HIGH, 3)
+    assert points == pytest.approx([LOW * (HIGH / LOW) ** (1 / 3), LOW * (HIGH / LOW) ** (2 / 3)])
+    assert gain == pytest.approx(6.54, abs=0.01)
+    widths = [LOW + (HIGH - LOW) / 3, LOW + 2 * (HIGH - LOW) / 3]
+    whole = measure.growth.curve_miss(math.log, LOW, HIGH)
+    assert whole / measure.growth.curve_miss(math.log, LOW, widths[0]) == pytest.approx(1.66, abs=0.01)
+
+
+def test_a_power_curve_takes_parts_of_equal_width():
+    square = lambda s: (s / 1e-12) ** 2
+    points, gain = measure.growth.spacing(square, LOW, HIGH, 3)
+    assert points == pytest.approx([LOW + (HIGH - LOW) / 3, LOW + 2 * (HIGH - LOW) / 3])
+    assert gain == pytest.approx(9.0)
+
+
+def test_the_spacing_follows_the_prescan_spline_of_each_shape():
+    slews = [LOW * (HIGH / LOW) ** (k / 6) for k in range(7)]
+    for shape, ratio in ((math.log, True), (lambda s: (s / 1e-12) ** 2, False)):
+        curve = measure.growth.spline(slews, [shape(s) for s in slews])
+        points, _ = measure.growth.spacing(curve, LOW, HIGH, 3)
+        expected = LOW * (HIGH / LOW) ** (1 / 3) if ratio else LOW + (HIGH - LOW) / 3
+        assert points[0] == pytest.approx(expected)
+
+
+def test_an_even_split_of_equal_width_lands_on_the_midpoint_exactly():
+    points, _ = measure.growth.spacing(lambda s: (s / 1e-12) ** 2, 0.1, 0.7, 6)
+    assert points[2] == (0.1 + 0.7) / 2
+
+
+def test_a_span_through_zero_is_refused():
+    with pytest.raises(ValueError):
+        measure.growth.spacing(math.log, 0.0, 1.0, 2)
+
+
+# GAINS
+
+def split_table(after_on_line, after_elsewhere, predicted=9.0):
+    """One index_1 interval 1 to 4 split into three parts, which missed by 9 ps on line 10 before the split."""
+    parts = [(1.0, 2.0), (2.0, 3.0), (3.0, 4.0)]
+    origins = {1: {part: dict(parent=(1.0, 4.0), line=10.0, miss=9e-12, parts=3, predicted=predicted)
+                   for part in parts}, 2: {}}
+    found = {1: {part: {10.0: after_on_line, 20.0: after_elsewhere} for part in parts}, 2: {}}
+    return dict(index_1=[1.0, 2.0, 3.0, 4.0], index_2=[10.0, 20.0], origins=origins), found
+
+
+def test_a_gain_is_read_on_the_line_where_the_interval_missed():
+    table, found = split_table(1e-12, 6e-12)
+    gains = measure.growth.measured_gains(table, found)
+    assert gains == {(1, (1.0, 4.0)): pytest.approx(9.0)}
+    needs = measure.growth.interval_needs(table, found, gains, {})
+    assert {k: n["parts"] for k, n in needs[1].items()} == {0: 2, 1: 2, 2: 2}
+
+
+def test_a_poor_gain_on_its_own_line_takes_parts_from_the_gain():
+    table, found = split_table(6e-12, 1e-12)
+    gains = measure.growth.measured_gains(table, found)
+    assert gains == {(1, (1.0, 4.0)): pytest.approx(1.5)}
+    needs = measure.growth.interval_needs(table, found, gains, {})
+    assert {n["parts"] for n in needs[1].values()} == {measure.growth.parts_needed(6e-12, 1.5, 3)}
+
+
+def test_a_poor_gain_that_the_prescan_foresaw_keeps_the_square_root_rule():
+    table, found = split_table(6e-12, 1e-12, predicted=1.66)
+    gains = measure.growth.measured_gains(table, found)
+    needs = measure.growth.interval_needs(table, found, gains, {})
+    assert {n["parts"] for n in needs[1].values()} == {2}
+
+
+def test_no_gain_is_read_where_a_part_lacks_the_line():
+    table, found = split_table(1e-12, 6e-12)
+    del found[1][(2.0, 3.0)][10.0]
+    assert measure.growth.measured_gains(table, found) == {}
+
+
+def step_surface(x, y):
+    return (10e-12 if x > 2.2 else 0.0) + 1e-12 * y
+
+
+def test_a_step_the_prescan_missed_stops_the_table_on_its_gain():
+    straight = {1: ([1.0, 16.0 ** (1 / 6), 16.0 ** (2 / 6), 4.0, 16.0 ** (4 / 6), 16.0 ** (5 / 6), 16.0],
+                    [0.0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12, 6e-12])}
+    straight[2] = straight[1]
+    tables, evaluate, _ = synthetic([step_surface], curves=straight)
     measure.grow(tables, evaluate)
     table = tables["D_setup_rise"]
     assert not measure.write_rule(table)[0]
     assert [r["size"] for r in table["rounds"]] == [[3, 3], [4, 3]]
-    assert table["rounds"][-1]["stopped"] == "index_1 needs inf intervals, more than 14"
+    assert table["rounds"][-1]["stopped"] == "index_1 needs infinitely many intervals, more than 14"
+    assert table["rounds"][-1]["worst_interval"]["gain"] == pytest.approx(1.0)
+
+
+# REPEATS
+
+def flat(x, y):
+    return 1e-12 * x + 2e-12 * y
+
+
+@pytest.mark.parametrize("point", [(2.5, 2.5), (2.5, 4.0), (4.0, 10.0)])
+def test_a_midpoint_that_misses_once_passes_on_its_repeat(point):
+    tables, evaluate, calls = synthetic([flat], noise={(point, 0.0): 2.5e-12, (point, 0.5): -1e-12})
+    measure.grow(tables, evaluate)
+    table = tables["D_setup_rise"]
+    assert calls == ["constraint0", "edges0", "repeats0"]
+    assert table["rounds"] == [dict(size=[3, 3], worst_midpoint=pytest.approx(0.75e-12), misses=0, repeats=1)]
+    assert table["entries"][point]["repeat"] == [pytest.approx(flat(*point) - 1e-12)]
+    assert measure.write_rule(table)[0]
+
+
+def test_a_midpoint_that_misses_on_both_searches_splits_its_interval():
+    point = (2.5, 4.0)
+    tables, evaluate, calls = synthetic([flat], noise={(point, 0.0): 2.5e-12, (point, 0.5): 2.5e-12})
+    measure.grow(tables, evaluate)
+    table = tables["D_setup_rise"]
+    first = table["rounds"][0]
+    assert first["worst_midpoint"] == pytest.approx(2.5e-12) and first["misses"] == 1 and first["repeats"] == 1
+    assert first["worst_interval"]["axis"] == 1 and first["worst_interval"]["line"] == 4.0
+    assert len(table["index_1"]) == 4 and table["index_2"] == [1.0, 4.0, 16.0]
+
+
+def test_a_repeat_that_returns_another_point_fails():
+    tables, evaluate, _ = synthetic([flat], noise={((2.5, 2.5), 0.0): 2.5e-12})
+
+    def short(stage, prefix, tables, shift):
+        found = evaluate(stage, prefix, tables, shift)
+        if shift:
+            found["D_setup_rise"].popitem()
+        return found
+
+    with pytest.raises(ValueError, match="searched 0 points of the 1 wanted"):
+        measure.grow(tables, short)
 
 
 # SIDE STATES
@@ -252,63 +448,17 @@ def test_one_state_always_larger_stays_one_table_in_either_order():
 
 def test_leaders_name_the_state_that_stands_clear():
     entries = [dict(states=[1e-12, 0.0]), dict(states=[0.0, 1e-12]), dict(states=[0.1e-12, 0.0])]
-    assert measure.leaders(entries) == {0, 1, None}
-    assert measure.leaders(entries[::-1]) == {0, 1, None}
+    assert measure.growth.leaders(entries) == {0, 1, None}
+    assert measure.growth.leaders(entries[::-1]) == {0, 1, None}
 
 
-def test_the_larger_share_splits_and_the_other_only_past_half_the_rule():
-    half = measure.MIDPOINT_BOUND / 2
-    assert measure.split_axes(2e-12, 0.2e-12) == [1]
-    assert measure.split_axes(0.2e-12, 2e-12) == [2]
-    assert measure.split_axes(2e-12, -1.01 * half) == [1, 2]
-    assert measure.split_axes(-1.01 * half, 2e-12) == [2, 1]
-    assert measure.split_axes(2e-12, 0.99 * half) == [1]
-    assert measure.split_axes(0.99 * half, -2e-12) == [2]
-
-
-def cell(function, states=1):
-    """A table of one cell on [0, 1] by [0, 10] with its centre and both edge points simulated."""
-    points = [(0.0, 0.0), (0.0, 10.0), (1.0, 0.0), (1.0, 10.0), (0.5, 0.0), (0.5, 10.0), (0.5, 5.0)]
-    entries = {p: dict(states=[function(*p) - k * 1e-12 for k in range(states)]) for p in points}
-    return dict(index_1=[0.0, 1.0], index_2=[0.0, 10.0], entries=entries,
-                spec=dict(states=[{}] * states))
-
-
-def test_a_bend_along_one_axis_is_that_axis_share():
-    along_1 = measure.edge_shares(cell(lambda x, y: 8e-12 * x * x + 0.1e-12 * y), 0.5, 5.0)
-    assert along_1 == (pytest.approx(2e-12), pytest.approx(0.0))
-    along_2 = measure.edge_shares(cell(lambda x, y: 8e-14 * y * y + 3e-12 * x), 0.5, 5.0)
-    assert along_2 == (pytest.approx(0.0, abs=1e-24), pytest.approx(2e-12))
-
-
-def test_the_shares_add_up_to_the_centre_miss():
-    bent = cell(lambda x, y: 1e-12 * abs(x - 0.3) * (1 + y) + 2e-12 * min(y, 4.0), states=2)
-    values = [[max(bent["entries"][(x, y)]["states"]) for y in (0.0, 10.0)] for x in (0.0, 1.0)]
-    miss = measure.interpolate2([0.0, 1.0], [0.0, 10.0], values, 0.5, 5.0) - max(bent["entries"][(0.5, 5.0)]["states"])
-    assert sum(measure.edge_shares(bent, 0.5, 5.0)) == pytest.approx(miss)
-    assert all(abs(share) > 0.1e-12 for share in measure.edge_shares(bent, 0.5, 5.0))
-
-
-def test_a_missing_edge_point_or_side_state_fails():
-    lacking = cell(lambda x, y: 0.0)
-    del lacking["entries"][(0.5, 10.0)]
-    with pytest.raises(ValueError):
-        measure.edge_shares(lacking, 0.5, 5.0)
-    one_state = cell(lambda x, y: 0.0)
-    one_state["spec"]["states"] = [{}, {}]
-    with pytest.raises(ValueError):
-        measure.edge_shares(one_state, 0.5, 5.0)
-
-
-def test_edge_points_lie_on_the_lines_that_bound_the_cell():
-    assert measure.edge_points([0.0, 1.0, 3.0, 7.0], 0.25, 5.0) == [(0.25, 3.0), (0.25, 7.0)]
-    assert measure.edge_points([0.0, 1.0, 3.0, 7.0], 0.25, 0.5) == [(0.25, 0.0), (0.25, 1.0)]
-
-
-def test_a_split_keeps_equal_ratios_and_refuses_a_span_through_zero():
-    table = dict(index_1=[1.0, 8.0, 27.0], index_2=[1.0, 2.0], origins={1: {}, 2: {}})
-    measure.split_interval(table, 1, 0, 3, 4e-12)
-    assert table["index_1"] == [1.0, pytest.approx(2.0), pytest.approx(4.0), 8.0, 27.0]
-    assert table["origins"][1][(table["index_1"][1], table["index_1"][2])] == (4e-12, 3)
-    with pytest.raises(ValueError):
-        measure.split_interval(dict(index_1=[0.0, 1.0], origins={1: {}}), 1, 0, 2, 4e-12)
+def test_a_left_out_table_is_described_by_its_worst_interval_and_gain():
+    tables, evaluate, _ = synthetic([step_surface], curves=None)
+    straight = {1: ([1.0, 16.0 ** (1 / 6), 16.0 ** (2 / 6), 4.0, 16.0 ** (4 / 6), 16.0 ** (5 / 6), 16.0],
+                    [0.0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12, 6e-12])}
+    tables["D_setup_rise"]["curves"] = {1: straight[1], 2: straight[1]}
+    measure.grow(tables, evaluate)
+    text = measure.growth.describe(tables["D_setup_rise"])
+    assert text.startswith("its worst final midpoint misses by 5.00 ps after 2 rounds at 4 by 3 points")
+    assert "its last split gained 1.00 on that line" in text
+    assert text.endswith("growth stopped because index_1 needs infinitely many intervals, more than 14")

@@ -67,12 +67,15 @@ Each setup and hold table and each side state is one deck, and every search in i
 - A search starts from the nearest result already found in its deck, plus the step between the two points that the model predicts. The model is the pre-scan in the first round and the side state's own table in later ones. The first bracket is 1 ps either side, doubled at most 24 times until a pass and a fail are both simulated, and bisection then closes it to 0.25 ps within 24 steps of its own. At 0.6 V a clock slew step in the pre-scan moved setup by 63 ns, which took 6 doublings.
 - The deck runs `destroy all` after reading each transient, and sets the stored levels once, in its netlist, so it never resets.
 - Tables start at 3 by 3. On each axis the pre-scan places the middle point where a straight line through the end points misses the scanned curve most.
-- Where a midpoint misses its bilinear value by more than half the constraint bound (1.5 ps), the interval responsible is split into k = ceil(sqrt(miss / 1.5 ps)) parts of equal ratio at once. Setup and hold curve evenly in the logarithm of a transition, as the geometric slew index does, so k such parts divide a smooth surface's midpoint miss by about k squared. Parts of equal width left most of the bend at small transitions in the first part, and the first 1.8 V build with them (commit 7839fec) left out 26 of the two flip-flops' 37 arcs.
-- The axis comes from two more searches, at the missed cell's edge points halfway along index_1. The centre's miss is the mean index_1 miss along the cell's two index_2 lines plus the index_2 miss halfway between them, so each axis' share is measured. The larger share splits, and the other one too where it exceeds a quarter of the bound. Both take k from the sum of the two shares.
-- A split that gained less than half of k squared shows a surface that is not smooth there. The interval's next k then follows the gain g that was measured on that axis' share, k = (miss / 1.5 ps)^(ln k' / ln g) for the k' parts that gained it, and an interval that gained nothing needs infinitely many parts. A share that was within 1.5 ps before its split lies within a few times the search's noise, so no gain is taken from it.
-- Growth stops at 15 points per axis and 5 rounds. When the parts that an axis needs, summed over its intervals, exceed its 14 intervals, the table stops after that round with its measured miss, and the write rule keeps it out of the Liberty. A worst miss that needs more parts than one interval of either axis has room for stops the table before its edge searches.
+- Each round searches every cell's centre and the middle of each of its four edges. An edge midpoint lies on a grid line, so its miss is the miss of one interval along that line. At a centre each axis has a share, the mean of the two edge midpoints across the cell less the centre. An interval's miss is the largest of its misses on every line of the other axis, shares included. The centre alone is not enough, since shares of opposite sign cancel there (ulv_sdff_1's D hold fall at 1.8 V missed its 3 by 3 centre by 0.48 ps from shares of -8.75 and +8.27 ps).
+- A midpoint that misses by more than half the constraint bound (1.5 ps) is searched once more with every edge shifted by half the maximum step, and the mean of the two is judged.
+- An interval that misses by more than 1.5 ps is split into k = ceil(sqrt(miss / 1.5 ps)) parts at once. Tables are read linearly in the transition, so the parts are of equal width or of equal ratio, whichever leaves the smaller worst part on a spline through the pre-scan's points along that axis. A curve that goes as the logarithm of the slew gains 6.5 from three parts of equal ratio and 1.66 from equal widths, and one that goes as a power of the slew the reverse.
+- A centre can miss by more than 1.5 ps while each share stays within it. There the axis with the larger share, and the other one too where its share exceeds a quarter of the bound, take k from the sum of both shares.
+- A split's gain is read on the same interval and the same line of the other axis, before and after. A split that gained less than half of k squared where the pre-scan had predicted at least that shows a surface that is not smooth there. The interval's next k then follows the measured gain g, k = (miss / 1.5 ps)^(ln k' / ln g) for the k' parts that gained it, and an interval that gained nothing needs infinitely many parts. A split whose parts are not all judged on that line has no gain.
+- Growth stops at 15 points per axis and 5 rounds. When the parts that an axis needs, summed over its intervals, exceed its 14 intervals, the table stops after that round with its measured miss, and the write rule keeps it out of the Liberty. A worst centre that needs more parts than one interval of either axis has room for stops the table before its edge searches, so a 0.6 V table stops after 13 searches a side state.
+- The write rule and the gate judge every centre and edge midpoint of the final grid.
 - Where the larger side state changes inside a table, the arc is written as one table per side state under its `when` and `sdf_cond`. A state leads at a point where it stands clear of the other by more than the 0.25 ps search resolution, and the arc splits once each state leads somewhere. Each table grows on its own, and the gate judges it against fresh searches in its own side state. OpenSTA takes the larger at every point (tests/test_conditional_checks.py), and the Verilog model takes the larger middle entry.
-- Only the new rows and columns are searched in the next round.
+- Only the new rows and columns and their midpoints are searched in the next round, and a midpoint that lands on a new grid line is taken as its grid value.
 
 We tried a rule in which each axis closes its own share, each within 0.75 ps where both split, at commit e490216 (`python -m ifclockstudy all --corner tt_025C_1v80` on the eight ulv cells from an empty build folder, no random draw). It wrote ulv_sdff_1's D_setup_fall in SI&!SE and ulv_sdff_iso_1's SI_setup_fall, but left out both SE hold tables of ulv_sdff_1, whose index_1 then needed 16 and 18 intervals, so 11 arcs of the two flip-flops stood out against 10. The hold-fall tables of both flip-flops stopped as before, after a first split that raised their worst midpoint (ulv_sdff_1's D_hold_fall from 5.87 to 10.53 ps). We kept the sum rule.
 
