@@ -63,6 +63,8 @@ def runs_for(cell, corner, kind, step, number, guess):
         def read(figures):
             if any(figures[f"failed_{k}"] != 0 for k in range(len(rows))):
                 raise RunError(f"{run.folder}: a setup search failed")
+            if any(figures[f"disordered_{k}"] != 0 for k in range(len(rows))):
+                raise RunError(f"{run.folder}: a setup search drew a source whose times run backwards")
             found = {}
             for number_, label in enumerate(("fast", "slow")):
                 results = [figures[f"result_{number_ * REPEATS + r}"] for r in range(REPEATS)]

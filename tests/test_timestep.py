@@ -1,6 +1,6 @@
 import pytest
 
-from ifclockstudy import timestep
+from ifclockstudy import cells, corners, timestep
 from ifclockstudy.spiceout import RunError
 
 PS = 1e-12
@@ -62,3 +62,16 @@ def test_three_standard_deviations_of_the_repeats():
         timestep.spread([1.0])
     with pytest.raises(ValueError):
         timestep.spread([1.0, float("nan")])
+
+
+def test_a_setup_search_that_drew_backward_times_fails_the_halving():
+    cell = cells.get("ulv_sdff_1")
+    corner = corners.parse("tt_025C_1v80")
+    _, read = timestep.runs_for(cell, corner, "constraint", 75e-12, 0, 150e-12)
+    rows = 2 * timestep.REPEATS
+    figures = {f"{name}_{k}": 0.0 for k in range(rows) for name in ("failed", "disordered")}
+    figures.update({f"result_{k}": 100e-12 + k * 1e-14 for k in range(rows)})
+    assert read(dict(figures))["setup_D_rise_fast"] == pytest.approx(100e-12)
+    figures[f"disordered_{rows - 1}"] = 1.0
+    with pytest.raises(RunError, match="backwards"):
+        read(figures)

@@ -65,7 +65,13 @@ Each setup and hold table and each side state is one deck, and every search in i
 
 - The long-offset capture puts the data ramp 8 times the cell's CLK-to-Q plus Q transition (from the pre-run) ahead of the clock. It runs once for each clock slew in a deck, and later searches with that slew take its CLK-to-Q.
 - A search starts from the nearest result already found in its deck, plus the step between the two points that the model predicts. The model is the pre-scan in the first round and the side state's own table in later ones. The first bracket is 1 ps either side, doubled at most 24 times until a pass and a fail are both simulated, and bisection then closes it to 0.25 ps within 24 steps of its own. At 0.6 V a clock slew step in the pre-scan moved setup by 63 ns, which took 6 doublings.
-- The deck runs `destroy all` after reading each transient, and sets the stored levels once, in its netlist, so it never resets.
+- The deck runs `destroy all` after reading each transient, so it never resets.
+- Every transient starts from what a real write leaves, since each `tran` computes its own operating point. The pins start at their post-capture levels, with the stored levels that those levels give set in the netlist. A setup row moves the constrained pin to its pre-capture level and then writes with a full clock pulse, a hold row writes and then moves the pin, so Q switches at the capture in both. A pulse-width row writes the old value and then moves the first pin that decides the new one. The write pulse is twice the CLK-to-Q plus Q transition wide.
+- The pins rest at their pre-capture levels for one long offset (8 times CLK-to-Q plus Q transition, plus the data slew) before the capture begins. A floating node of ulv_sdff_1's scan mux (muxs_p) leaks from where the last D edge left it, so hold depends on that rest. ulv_sdff_1's D hold fall at (233.7, 83.1) ps at tt_025C_1v80 reads -51.05 ps with no rest, -51.75 ps with ours and -52.45 ps from a DC start, and at 41.2 ns slews at tt_025C_0v60 -6,868 ps with no rest, -8,104 ps after 1 us and -8,243 ps from a DC start. tests/test_real_write.py holds our search within 0.25 ps of a deck written apart from the template, which writes and rests by the same rule.
+- A write and its rest cost time. One transient of a D hold fall search at the middle slews took 39 to 58 ms before and 115 to 130 ms after at 1.8 V, and 179 to 183 ms before and 895 to 953 ms after at 0.6 V (models' load left out).
+- ngspice 45 takes a pwl whose times run backwards without a warning, so the deck counts every transient whose sources it drew out of order, and a search with one fails.
+- The delay deck still starts from the DC point with its stored levels set. Against a real write with the same rest its CLK-to-Q moved by at most 0.049 ps (0.018%) in all eight side states, so it is left as it is, and tests/test_real_write.py holds that agreement.
+- Q is disturbed when it leaves the band within 10% of its rail after the watch opens, at the capture edge where Q is in the band there and at its first entry into the band otherwise, up to the end of the window. A capture must also leave Q within 5% of its rail at the end of the window, with its last 50% crossing after the capture edge. tests/test_disturbance.py plants dips of 28% and 5% in both starting states and in both orders in one session, and a wrapped ulv_sdff_1 whose Q is pulled toward mid-rail after every capture fails its hold search at 28% and keeps its hold within one step at 5%.
 - Tables start at 3 by 3. On each axis the pre-scan places the middle point where a straight line through the end points misses the scanned curve most.
 - Each round searches every cell's centre and the middle of each of its four edges. An edge midpoint lies on a grid line, so its miss is the miss of one interval along that line. At a centre each axis has a share, the mean of the two edge midpoints across the cell less the centre. An interval's miss is the largest of its misses on every line of the other axis, shares included. The centre alone is not enough, since shares of opposite sign cancel there (ulv_sdff_1's D hold fall at 1.8 V missed its 3 by 3 centre by 0.48 ps from shares of -8.75 and +8.27 ps).
 - A midpoint that misses by more than half the constraint bound (1.5 ps) is searched once more with every edge shifted by half the maximum step, and the mean of the two is judged.
