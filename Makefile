@@ -2,8 +2,8 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_025C_1v80
 CELLS ?=
 CI_CELLS ?= ulv_sdff_1 ulv_clkbuf_b15_1 ulv_clkbuf_b15_8
-CI_TABLES ?= D_setup_rise D_hold_fall SI_setup_fall SI_hold_rise SE_setup_fall SE_hold_fall
-CI_TABLES_0V60 ?= D_setup_rise
+CI_TABLES ?= D_hold_fall
+CI_TABLES_0V60 ?=
 KIT_CI_CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_1
 
 .PHONY: setup study reports kitref libs test sample mapping paths dcd dcd-sweep vmin vmin-search signoff check bench
@@ -44,8 +44,9 @@ sample: setup build/extracted/done
 	$(PYTHON) -m ifclockstudy all --corner $(CORNER) --cells $(CI_CELLS) \
 	    --constraints-from libs/$(CORNER)/ulv_sdff.lib --rebuild $(CI_TABLES)
 	$(PYTHON) -m ifclockstudy all --corner tt_025C_0v60 --cells $(CI_CELLS) \
-	    --constraints-from libs/tt_025C_0v60/ulv_sdff.lib --rebuild $(CI_TABLES_0V60)
-	$(PYTHON) -m ifclockstudy all --corner tt_025C_1v80 --cells $(KIT_CI_CELLS)
+	    --constraints-from libs/tt_025C_0v60/ulv_sdff.lib $(if $(CI_TABLES_0V60),--rebuild $(CI_TABLES_0V60))
+	$(PYTHON) -m ifclockstudy all --corner tt_025C_1v80 --cells $(KIT_CI_CELLS) \
+	    --constraints-from libs/tt_025C_1v80/kitref_dfxtp_1.lib
 	$(PYTHON) -m ifclockstudy times
 
 mapping: setup

@@ -157,7 +157,7 @@ Findings of the review of the 0.6 V table rule
    * - 16 Bisection leaves out tables that the count could carry
      - A table missing 40 ps at 3 by 3 reaches 9 points at 2.5 ps by bisection, with too few points left for its eight intervals.
      - high
-     - A missed interval splits into k = ceil(sqrt(miss / 1.5 ps)) parts at once, and a table stops once the parts an axis needs exceed its 14 intervals. The parts are of equal ratio, since the first 1.8 V build with equal widths (commit 7839fec) left most of the bend at small transitions in the first part and 26 of the two flip-flops' 37 arcs out.
+     - A missed interval splits into k = ceil(sqrt(miss / 1.5 ps)) parts at once, and a table stops once the parts an axis needs exceed its 14 intervals. The parts are of equal width or equal ratio, whichever the pre-scan's curve predicts to leave the smaller worst part (finding 22).
      - tests/test_write_rule.py (40 ps written at 13 points, 80 ps left out after its first round, 73.4 and 73.6 ps either side of the stopping line) and the 1.8 V rebuild named in the README's budget.
    * - 17 A side-state crease is never closed
      - The isolated flip-flop's SE hold is the larger of two side states that cross along a diagonal, so its midpoint miss halves instead of quartering per split.
@@ -179,3 +179,56 @@ Findings of the review of the 0.6 V table rule
      - medium
      - Every 0.6 V constraint and pulse-width figure carries the step's measured shift until the halving test settles it.
      - The time-step report at tt_025C_0v60 gives the shift, and the README's section on the 0.6 V corner states it beside the repeatability. Open while the step is unsettled (pending row study:timestep:tt_025C_0v60/constraint).
+
+Findings of the review of the constraint judges
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21 A miss that cancels at a cell's centre is never seen
+     - ulv_sdff_1's D hold fall at 1.8 V missed its 3 by 3 centre by 0.48 ps from axis shares of -8.75 and +8.27 ps, and was left out at 10.94 ps though its surface is smooth.
+     - high
+     - Every round searches each cell's centre and the midpoints of its four edges, and an interval's miss is its largest on any line of the other axis, shares at the centres included.
+     - tests/test_write_rule.py (shares that cancel, in both orders of sign, flagged by an edge midpoint, and shares of one sign grown alike), and the 1.8 V rebuild at commit 738ca99 (`python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1`), which wrote both flip-flops' D hold fall tables at 1.25 ps.
+   * - 22 Equal-ratio parts and a gain read across cells stop smooth tables
+     - Three parts of equal ratio kept 327 of 447 ps in the last part, and a gain read at two different cells looked like a surface that is not smooth.
+     - high
+     - Parts of equal width or equal ratio, whichever leaves the smaller worst part on a spline through the pre-scan, and a gain read on the same interval and line before and after.
+     - tests/test_write_rule.py (a logarithmic curve takes equal ratios and gains 6.5, a power curve equal widths, each on the pre-scan's spline; a gain on its own line against a poorer one on another line; no gain where a part lacks the line) and tests/test_tables.py for the spline.
+   * - 23 The disturbance check cannot fire
+     - Q's extreme was read after its last 95% crossing, so a dip from 1.8 to 1.3 V and back passed.
+     - high
+     - The band within 10% of the rail is watched from the capture edge, or from Q's first entry into it, to the end of the window.
+     - tests/test_disturbance.py (drawn dips of 28% and 5% in both starting states and both orders in one session, and a wrapped ulv_sdff_1 whose 28% dip fails its hold search while the 5% dip keeps its hold within one step).
+   * - 24 A DC start leaves a floating mux node where no real write leaves it
+     - muxs_p of ulv_sdff_1 sits at 0.29 V after a DC start and at 0.61 V after a real D edge, and the hold at (233.7, 83.1) ps moved by 0.9 ps.
+     - medium
+     - Every transient writes with a full clock pulse and moves the pins to their pre-capture levels, which rest there for one long offset before the capture.
+     - tests/test_real_write.py (the search at that point, -51.75 ps, within 0.25 ps of a deck written apart from the template, and the delay deck within 0.1 ps of a real write), and the rebuilds at commit 738ca99.
+   * - 26 Search noise would decide which tables are written
+     - With edges judged, an exact table would read a false miss over 1.5 ps in most builds at a search sigma of 0.5 ps.
+     - high
+     - A midpoint that misses by more than 1.5 ps is searched again with its edges shifted by half the maximum step, and the mean is judged.
+     - tests/test_write_rule.py (a planted miss that passes on its repeat and one that misses on both). The time-step report was not run again. Its bound on the repeats is still 1.5 ps at three sigma, its tt_025C_0v60 repeats (0.72 ps) meet the 0.9 ps target, and tt_025C_1v80 has no repeats measured (pending row study:timestep:repeatability).
+   * - 29 A write at the start of a supply does not reach its later transients
+     - Each `tran` computes its own operating point, so a deck that writes once starts its later transients from whatever DC state Newton reached.
+     - medium
+     - Every constraint and pulse-width transient begins with its own write. The Monte Carlo decks take the same rule when they are built.
+     - tests/test_real_write.py and the rebuilds at commit 738ca99. The Monte Carlo part is open (pending row study:parts:montecarlo).
+   * - 30 The hold wording excused a glitch on an output already in its band
+     - A latch's Q already in its band at the closing edge could dip to 39% of the swing and recover before a window that opened at Q's first entry.
+     - medium
+     - The watch opens at the capture edge where the output is in its band there.
+     - tests/test_disturbance.py, the drawn cases that start in the band.
+   * - 31 Two budget rows were stale
+     - Judging edge midpoints adds searches that the budget did not count.
+     - low
+     - Edge midpoints only where the centres have not stopped the table, and the budget restated from the rebuild.
+     - tests/test_write_rule.py (a table whose centre needs more parts than either axis holds stops before its edge searches) and the README's budget from the rebuilds at commit 738ca99.

@@ -390,7 +390,8 @@ def describe(table):
     measured there, and why growth stopped."""
     rounds = table["rounds"]
     last = rounds[-1]
-    text = (f"its worst final midpoint misses by {last['worst_midpoint'] * 1e12:.2f} ps after {len(rounds)} "
+    text = (f"its worst final midpoint misses by {last['worst_midpoint'] * 1e12:.2f} ps against the "
+            f"{MIDPOINT_BOUND * 1e12:.1f} ps write rule after {len(rounds)} "
             f"round{'s' if len(rounds) > 1 else ''} at {last['size'][0]} by {last['size'][1]} points")
     interval = last.get("worst_interval")
     if interval:

@@ -546,8 +546,9 @@ def write_reports(corner_name, cell_names, rows, left_out, report_folder):
                          f"that no index holds. The bound is {unit_note}.")
         else:
             lines.append("Each written setup and hold table is judged against fresh searches at two grid points and "
-                         "two points off the grid, and against the table method's own searches at the middle of every "
-                         f"cell of the final grid, where the table method ran. The bound is {unit_note}.")
+                         "two points off the grid, and against the table method's own searches at the centre and the "
+                         "edge midpoints of every cell of the final grid, where the table method ran. The bound is "
+                         f"{unit_note}.")
         lines += ["", "| cell | pin | related | timing_type | table | when | points | worst error (ps) | at (index_1, index_2) | bound (ps) | verdict |",
                   "|---|---|---|---|---|---|---|---|---|---|---|"]
         for row in rows:

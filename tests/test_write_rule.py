@@ -459,6 +459,7 @@ def test_a_left_out_table_is_described_by_its_worst_interval_and_gain():
     tables["D_setup_rise"]["curves"] = {1: straight[1], 2: straight[1]}
     measure.grow(tables, evaluate)
     text = measure.growth.describe(tables["D_setup_rise"])
-    assert text.startswith("its worst final midpoint misses by 5.00 ps after 2 rounds at 4 by 3 points")
+    assert text.startswith("its worst final midpoint misses by 5.00 ps against the 1.5 ps write rule after 2 rounds "
+                           "at 4 by 3 points")
     assert "its last split gained 1.00 on that line" in text
     assert text.endswith("growth stopped because index_1 needs infinitely many intervals, more than 14")

@@ -41,7 +41,7 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 | mapping | Yosys maps two small designs with every Liberty file in libs/ and build/lib, and OpenSTA reads each netlist (see Mapping gate) | build/mapping/CORNER/ |
 | paths | OpenSTA times one clock-tree path with our Liberty, and ngspice simulates it at both corners (see Timed-path gate) | timed_paths.md in the report folder |
 
-The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state. A table holds the larger value, or where the larger state changes inside it, one table per side state carries its own (see Constraint tables).
+The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state. Setup, hold and min_pulse_width are searched with the middle of the cell's seven loads on Q, 5 fF for both flip-flops and the kit's, since the load moves a constraint through CLK-to-Q. The second line of each Liberty file names that load. A table holds the larger value, or where the larger state changes inside it, one table per side state carries its own (see Constraint tables).
 
 The pre-run measures the lightest and heaviest output transitions of every cell of the library, flip-flops and buffers together, and the slew index spans them geometrically in seven points. Each cell's loads run from 0.5 fF to its own max_capacitance in seven points, so a drive-8 buffer's tables reach 400 fF and a flip-flop's 50 fF.
 
@@ -82,6 +82,8 @@ Each setup and hold table and each side state is one deck, and every search in i
 - The write rule and the gate judge every centre and edge midpoint of the final grid.
 - Where the larger side state changes inside a table, the arc is written as one table per side state under its `when` and `sdf_cond`. A state leads at a point where it stands clear of the other by more than the 0.25 ps search resolution, and the arc splits once each state leads somewhere. Each table grows on its own, and the gate judges it against fresh searches in its own side state. OpenSTA takes the larger at every point (tests/test_conditional_checks.py), and the Verilog model takes the larger middle entry.
 - Only the new rows and columns and their midpoints are searched in the next round, and a midpoint that lands on a new grid line is taken as its grid value.
+
+At commit 738ca99 the rule wrote 17 of ulv_sdff_1's 18 arcs and all 19 of ulv_sdff_iso_1's at tt_025C_1v80 (`python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1` from an empty build folder, no random draw). Both D hold fall tables are written, ulv_sdff_1's at 9 by 10 points and ulv_sdff_iso_1's at 10 by 10, each with its worst midpoint at 1.25 ps. The one arc left out is ulv_sdff_1's SE setup rise, whose index_1 would need 16 intervals after a split that gained 4.53 on its own line, and whose fresh searches miss it by 4.19 ps. It stands on signoff/pending.
 
 We tried a rule in which each axis closes its own share, each within 0.75 ps where both split, at commit e490216 (`python -m ifclockstudy all --corner tt_025C_1v80` on the eight ulv cells from an empty build folder, no random draw). It wrote ulv_sdff_1's D_setup_fall in SI&!SE and ulv_sdff_iso_1's SI_setup_fall, but left out both SE hold tables of ulv_sdff_1, whose index_1 then needed 16 and 18 intervals, so 11 arcs of the two flip-flops stood out against 10. The hold-fall tables of both flip-flops stopped as before, after a first split that raised their worst midpoint (ulv_sdff_1's D_hold_fall from 5.87 to 10.53 ps). We kept the sum rule.
 
@@ -322,11 +324,12 @@ CI's other stages, from its log on 2 cores (`taskset -c 0,1`, a clean clone of c
 
 CI rebuilds a fixed sample and reads the rest of the committed Liberty, which signoff simulates afresh.
 
-- ulv_sdff_1 at tt_025C_1v80 is rebuilt in every stage. Of its setup and hold arcs, CI searches one table of each pin and timing type afresh, D_setup_rise, D_hold_fall, SI_setup_fall, SI_hold_rise, SE_setup_fall and SE_hold_fall (CI_TABLES in the Makefile), and reads the other six from libs/. Signoff's rebuilt check compares the library with libs/.
-- The sample holds arcs written whole, arcs written by side state and arcs left out, so the write rule, the side-state split and the arc accounting all run on tables built in CI.
-- ulv_sdff_1 at tt_025C_0v60 is rebuilt in every stage with one setup table searched afresh, D_setup_rise in both its side states (CI_TABLES_0V60 in the Makefile), which its 3 by 3 round leaves out again. The other arcs are listed as left out, and signoff's rebuilt check compares the library with libs/.
+- ulv_sdff_1 at tt_025C_1v80 is rebuilt in every stage. Of its setup and hold arcs, CI searches D_hold_fall afresh in both its side states (CI_TABLES in the Makefile) and reads the other eleven from libs/. Signoff's rebuilt check compares the library with libs/.
+- ulv_sdff_1 at tt_025C_0v60 is rebuilt in every stage, its min_pulse_width search included, and its setup and hold arcs are read as listed (CI_TABLES_0V60 is empty). Signoff's rebuilt check compares the library with libs/.
+- CI searched six 1.8 V tables and D_setup_rise at 0.6 V until the edge midpoints and the write in every transient came in. Those made a 1.8 V table cost about three times as much and a 0.6 V table about four times (ulv_sdff_1's D_hold_fall 832 core-seconds, its 0.6 V D_setup_rise 737), so the old subset no longer fits 60 minutes on 2 cores. We kept D_hold_fall, the table whose centre hid its miss, and dropped the 0.6 V table, whose 3 by 3 round only lists it again. The 0.6 V pulse-width search runs the same deck with the same write at that supply.
+- D_hold_fall comes out whole, so no table built in CI is split by side state or left out. The side-state split, the write rule and the arc accounting on built tables run in the unit tests only (tests/test_write_rule.py, tests/test_accounting.py).
 - The clock-buffer library ulv_clkbuf_b15 is rebuilt in every stage at both corners, and signoff's rebuilt check compares it with libs/. CI builds both of its drives, since the check compares whole libraries and a library of ulv_clkbuf_b15_1 alone would differ from the committed one.
 - The committed ulv_sdff_iso_1, ulv_clkbuf_b10 and ulv_clkbuf_b20 Liberty is read as it is. Signoff simulates it afresh, and the study run whose reports are committed gated it.
 - The pre-run that sets each corner's slew index runs on every cell of the library, flip-flops and buffers together, so the CI sample and the full study share one index.
-- sky130_fd_sc_hd__dfxtp_1, setup and hold included, and __clkbuf_1 are rebuilt at tt_025C_1v80 and compared with libs/. The committed sdfxtp_1 and clkbuf_8 Liberty is read as it is.
+- sky130_fd_sc_hd__dfxtp_1 and __clkbuf_1 are rebuilt at tt_025C_1v80 in delay, transition and power, the tables the reference check judges, and compared with libs/. dfxtp_1's setup and hold tables are read from libs/. The committed sdfxtp_1 and clkbuf_8 Liberty is read as it is.
 - CI prints each stage's wall time and the core-seconds per stage and cell.
