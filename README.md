@@ -102,7 +102,7 @@ The same engine runs on four kit cells, sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __
 
 | corner | median error of delays and transitions | median error of setup and hold | state |
 |---|---|---|---|
-| tt_025C_1v80 | 6.1% | 10.1% | written |
+| tt_025C_1v80 | 6.1% | 8.5% | written |
 | ss_n40C_1v28 | 13.3% | not built | left out, on the pending list |
 
 The setup and hold median is a figure and no gate, since the kit may define setup and hold otherwise. The kit reference report gives both per arc kind and names the run. `make kitref` rebuilds the tt_025C_1v80 library and `python -m ifclockstudy all --library kitref --corner ss_n40C_1v28` the other corner.
@@ -286,20 +286,20 @@ We also need `signoff`, the project's sign-off command. `signoff run signoff/ulv
 
 ## Budget
 
-Setup and hold dominate a flip-flop's cost. With plots destroyed, searches seeded from their neighbours and one reference capture per clock slew, they cost about a seventh of the 22,700 core-seconds that ulv_sdff_1's tables took with the first deck.
+Setup and hold dominate a flip-flop's cost. With plots destroyed, searches seeded from their neighbours and one reference capture per clock slew, a search costs a fraction of what the first deck took, but every round now judges each cell's edges as well as its centre, repeats its missed midpoints and writes before every capture.
 
-| cell at tt_025C_1v80 | ngspice core-seconds, all stages with check | of which setup and hold tables | setup and hold tables written |
+| cell at tt_025C_1v80 | ngspice core-seconds, all stages with check | of which setup and hold tables | setup and hold arcs written |
 |---|---|---|---|
-| ulv_sdff_1 | 3,264 | 2,982 | 12 of 18 |
-| ulv_sdff_iso_1 | 2,871 | 2,579 | 15 of 19 |
-| sky130_fd_sc_hd__dfxtp_1 | 371 | 285 | 4 of 4 |
-| sky130_fd_sc_hd__sdfxtp_1 | 2,261 | 2,004 | 12 of 15 |
+| ulv_sdff_1 | 13,374 | 12,872 | 17 of 18 |
+| ulv_sdff_iso_1 | 11,420 | 10,881 | 19 of 19 |
+| sky130_fd_sc_hd__dfxtp_1 | 1,520 | 1,384 | 4 of 4 |
+| sky130_fd_sc_hd__sdfxtp_1 | 12,351 | 11,909 | 15 of 15 |
 
-The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `python -m ifclockstudy all --corner tt_025C_1v80` on the eight ulv cells with IFCLOCKSTUDY_JOBS=3, and over the same with `--library kitref` and IFCLOCKSTUDY_JOBS=2, run side by side with the 0.6 V build from empty build folders on 8 cores, at commit 6517a33 (no random draw). The records say 6517a331def4+changes, since the README, the Verilog writer, the Makefile and signoff/ulv.toml were edited while the runs went on, and none of them is read by a stage that runs decks. Core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan, the midpoint rounds and the edge searches of missed cells. A table counts once per side state where its arc is written by side state. Characterise took 2,065 s of wall time for the eight ulv cells and 1,265 s for the kit cells. The tables left out stand on signoff/pending with their errors.
+The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1` with IFCLOCKSTUDY_JOBS=4, and over the same with `--cells sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1` and IFCLOCKSTUDY_JOBS=2, from empty build folders at commit 738ca99 (no random draw), run side by side with the 0.6 V rebuilds on 8 cores. Core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan and every round's grid, centre, edge and repeat searches. An arc counts once per side state where it is written by side state. Characterise took 6,079 s of wall time for the two ulv flip-flops and 6,787 s for the two kit flip-flops.
+
+A 1.8 V flip-flop now costs 3.2 to 3.7 core-hours, where the plan expected 1.2 to 2.5. Against the build at commit 6517a33 (2,982 and 2,579 core-seconds of tables) that is 4.3 times for ulv_sdff_1 and 4.2 times for ulv_sdff_iso_1. The write makes each 1.8 V transient two to three times as long (see Constraint tables), and the edge midpoints and their repeats add the rest. ulv_sdff_1's rounds took 5,599 core-seconds of grids and centres, 5,623 of edge midpoints and 1,276 of repeats.
 
 Each clock buffer costs 52 to 57 core-seconds at tt_025C_1v80 and 53 to 59 at tt_025C_0v60, all stages with check, of which the probe, pre-run and side-state check take 15.
-
-Against the build at commit a4f19c7, whose tables started from the pre-scan's points and grew by bisection, the setup and hold tables cost 45% more for ulv_sdff_1 and 8% more for ulv_sdff_iso_1. Every table now starts at 3 by 3, and a table split by side state grows in each state on its own.
 
 At tt_025C_0v60, in ngspice core-seconds by stage:
 

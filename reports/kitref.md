@@ -23,13 +23,13 @@ The kit's setup and hold may be defined otherwise than ours (10% CLK-to-Q push-o
 
 | corner | timing_type | table | entries | median error (ps) | median of the absolute error (ps) | median of the absolute error (%) | worst (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | hold_rising | fall_constraint | 233 | 15.15 | 15.48 | 11.4 | 45.22 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 170 | -21.48 | 21.48 | 18.1 | 82.80 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 182 | -0.76 | 9.18 | 3.8 | 31.72 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 385 | 14.83 | 14.83 | 11.4 | 49.72 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 170 | 24.47 | 24.47 | 13.4 | 54.01 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 285 | -12.55 | 13.25 | 11.3 | 72.73 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 221 | 1.70 | 13.88 | 5.0 | 50.03 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 250 | 15.40 | 15.40 | 9.6 | 50.59 |
 
-Signoff's figure kit_median_error_tt_025C_1v80_constraints_pct is 10.1.
+Signoff's figure kit_median_error_tt_025C_1v80_constraints_pct is 8.5.
 
 ## Runs
 
-Figures from `signoff run signoff/kitref.toml` at commit 5796807, on the Liberty that `python -m ifclockstudy all --corner tt_025C_1v80 --library kitref` wrote at commit 6517a33 (no random draw), committed in libs/tt_025C_1v80 and copied to build/lib for the run. Its report gave kit_median_error_tt_025C_1v80_extracted_pct 6.054 and kit_median_error_tt_025C_1v80_constraints_pct 10.084. Against the build at commit f1eb5c9 (8.5%), the constraint tables of dfxtp_1 and sdfxtp_1 are now searched at 5 fF, the middle of loads that end at their own 50 fF max_capacitance, where they were searched at 14.1 fF on loads that ran to clkbuf_8's 400 fF. That run holds no ss_n40C_1v28 Liberty, since the corner is left out; its median of 13.3% comes from the signoff run at commit 958f454 and stands in signoff/pending. We regenerate this file with `python -m ifclockstudy kitref-report --reports reports --note ...` after a signoff run.
+Figures from `signoff run signoff/kitref.toml` at commit ab1dfa8, on the Liberty that `python -m ifclockstudy all --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1` wrote at commit 738ca99 for the two flip-flops and `python -m ifclockstudy all --corner tt_025C_1v80 --library kitref` wrote at commit 6517a33 for the two buffers (no random draw), committed in libs/tt_025C_1v80 and copied to build/lib for the run. Against the build at commit 6517a33 (10.1%), every setup and hold search now starts from a real write, and the tables are judged at their edge midpoints as well as their centres. That run holds no ss_n40C_1v28 Liberty, since the corner is left out; its median of 13.3% comes from the signoff run at commit 958f454 and stands in signoff/pending. We regenerate this file with `python -m ifclockstudy kitref-report --reports reports --note ...` after a signoff run.
