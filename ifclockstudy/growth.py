@@ -403,6 +403,8 @@ def describe(table):
         gain = interval.get("gain")
         text += ("; its last split was not measured on that line" if gain is None
                  else f"; its last split gained {gain:.2f} on that line")
+    elif "stopped" in last:
+        text += "; no interval was judged on its own, since the centres stopped the table before its edge searches"
     if "stopped" in last:
         text += f"; growth stopped because {last['stopped']}"
     elif len(rounds) == ROUND_LIMIT:

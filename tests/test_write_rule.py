@@ -463,3 +463,12 @@ def test_a_left_out_table_is_described_by_its_worst_interval_and_gain():
                            "at 4 by 3 points")
     assert "its last split gained 1.00 on that line" in text
     assert text.endswith("growth stopped because index_1 needs infinitely many intervals, more than 14")
+
+
+def test_a_table_stopped_at_its_centres_says_no_interval_was_judged():
+    tables, evaluate, _ = synthetic([bend(6.5e-9)])
+    measure.grow(tables, evaluate)
+    text = measure.growth.describe(tables["D_setup_rise"])
+    assert "no interval was judged on its own" in text
+    assert text.endswith("growth stopped because the worst midpoint needs 66 parts in one interval, more than either "
+                         "axis has room for")
