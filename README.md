@@ -91,8 +91,8 @@ We tried a rule in which each axis closes its own share, each within 0.75 ps whe
 
 Every cell has Liberty at tt_025C_0v60 in libs/tt_025C_0v60. The flip-flops have delay, transition, min_pulse_width, capacitance, leakage and internal power, and no setup or hold table. The pre-run puts the slew index at 5.63 to 301 ns, and the loads at 0.5 fF to each cell's max_capacitance.
 
-- Every setup and hold table stops after its 3 by 3 round. The worst midpoints miss by 0.69 to 17.1 ns against the 1.5 ps write rule, which would need 22 to 107 parts in one interval, more than an axis holds. Each of the 31 arcs (by side state where the larger state changes) stands on signoff/pending with its miss.
-- The judge stage prints `constraint arcs at tt_025C_0v60: 0 judged, 31 listed`. Every delay and transition table passes its unseen points.
+- Every setup and hold table stops after its 3 by 3 round, before its edge searches. The worst centres miss by 0.70 to 17.2 ns against the 1.5 ps write rule, which would need 22 to 108 parts in one interval, more than an axis holds. Each of the 33 arcs (by side state where the larger state changes) stands on signoff/pending with its miss, from the rebuilds of both flip-flops at commit 738ca99 (`python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1` and the same for ulv_sdff_iso_1, no random draw).
+- The judge stage prints `constraint arcs at tt_025C_0v60: 0 judged, 33 listed`. Every delay and transition table passes its unseen points.
 - Every 0.6 V constraint figure also carries the 10.1 ps that halving the constraint step still moves setup by (see Time steps and first guess), so a direct 0.6 V setup or hold figure is good to about 10 ps and not to its 0.72 ps repeatability.
 - The Verilog models carry both corners as triplets, so they hold no setup or hold check while the 0.6 V tables are left out.
 
@@ -305,20 +305,22 @@ At tt_025C_0v60, in ngspice core-seconds by stage:
 
 | stage | ulv_sdff_1 | ulv_sdff_iso_1 |
 |---|---|---|
-| probe, pre-run and side-state check | 18 | 18 |
+| probe, pre-run and side-state check | 39 | 33 |
 | delay and transition | 32 | 31 |
-| setup and hold pre-scan | 785 | 792 |
-| setup and hold 3 by 3 round | 2,164 | 2,202 |
-| min_pulse_width | 176 | 178 |
-| power, capacitance, leakage | 20 | 21 |
-| check (unseen points and fresh constraint searches) | 749 | 766 |
-| all | 3,944 | 4,008 |
+| setup and hold pre-scan | 3,540 | 3,075 |
+| setup and hold 3 by 3 round | 9,126 | 8,177 |
+| min_pulse_width | 559 | 591 |
+| power, capacitance, leakage | 26 | 24 |
+| check (unseen points and fresh constraint searches) | 2,891 | 2,742 |
+| all | 16,213 | 14,673 |
 
-These sum build/run/times.tsv over `python -m ifclockstudy all --corner tt_025C_0v60` on the eight ulv cells with IFCLOCKSTUDY_JOBS=3 on 3 of the 8 cores, from an empty build folder, beside the 1.8 V builds named above and at the same commit. Characterise took 2,264 s of wall time and check 519 s. A search took 5 to 7 s at this corner.
+These sum build/run/times.tsv over `python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1` with IFCLOCKSTUDY_JOBS=2 and the same for ulv_sdff_iso_1 with IFCLOCKSTUDY_JOBS=4, from empty build folders at commit 738ca99, beside the 1.8 V rebuilds. Characterise took 6,956 s and 3,277 s of wall time. A 0.6 V search now costs about four times what it did at commit 6517a33 (3,944 core-seconds for all of ulv_sdff_1), since every transient writes and then rests for a long offset of about 1 us at a 430.6 ps step.
 
 reports/benchmark.md compares one table row run in one ngspice session with the same searches run one ngspice process per transient.
 
-CI's other stages, from its log on 2 cores (`taskset -c 0,1`, a clean clone of commit 680ae16 with an empty HOME): the unit tests took 270 s, the distortion check 552 s (551 core-seconds), the failure detectors and the Vmin search of ulv_sdff_1 116 s (201 core-seconds, the detectors' decks read again from the unit tests' run), the mapping gate 16 s and the timed paths 10 s. make check took 3,196 s in all, with every stage in turn. Since then the distortion check runs beside the unit tests.
+The CI sample alone (`make sample` in a clean clone of commit accd842, `taskset -c 6,7`, beside other runs on the other cores) took 1,285 s: 751 s for ulv_sdff_1 and ulv_clkbuf_b15 at tt_025C_1v80 with D_hold_fall searched afresh, 436 s at tt_025C_0v60 and 97 s for the kit cells.
+
+Before the edge midpoints and the write came in, CI's other stages, from its log on 2 cores (`taskset -c 0,1`, a clean clone of commit 680ae16 with an empty HOME): the unit tests took 270 s, the distortion check 552 s (551 core-seconds), the failure detectors and the Vmin search of ulv_sdff_1 116 s (201 core-seconds, the detectors' decks read again from the unit tests' run), the mapping gate 16 s and the timed paths 10 s. make check took 3,196 s in all, with every stage in turn. Since then the distortion check runs beside the unit tests.
 
 ## CI sample
 
