@@ -400,6 +400,7 @@ def liberty(corner_name, cell_names):
                         (pin, related, kind, condition):
                     timing["tables"].pop(table, None)
         rec["timing"] = [t for t in rec["timing"] if t["tables"]]
+        left_out += unconditional_beside_conditional(rec, judgements(name, tables, direct))
         variants.setdefault(cells.get(name).variant, []).append(rec)
     for variant, records in variants.items():
         path = out / f"{library}_{variant}.lib"
@@ -415,6 +416,36 @@ def liberty(corner_name, cell_names):
         detail = f" ({row['detail']})" if row.get("detail") else ""
         print(f"left out {'/'.join(row['key'])}: {row['gate']} error {row['error']:.4g} ns, bound {row['limit']:.4g} ns"
               f"{detail}")
+
+
+def unconditional_beside_conditional(rec, verdicts):
+    """Takes out every setup or hold table written without a when where the same pin and timing type also has
+    tables with one, and returns their left-out rows. OpenSTA 3.1.0 then drops the unconditional check, so the
+    timed-path gate finds a check in the Liberty that OpenSTA does not report."""
+    groups = {}
+    for timing in rec["timing"]:
+        if timing["timing_type"] in ("setup_rising", "hold_rising"):
+            groups.setdefault((timing["pin"], timing["related_pin"], timing["timing_type"]), []).append(timing)
+    worst = {tuple(row["key"]): row["worst"] for row in verdicts}
+    rows = []
+    for (pin, related, kind), timings in groups.items():
+        if not any(t.get("when") for t in timings):
+            continue
+        for timing in timings:
+            if timing.get("when"):
+                continue
+            for table in list(timing["tables"]):
+                key = arc_key(rec["cell"], pin, related, kind, table)
+                found = worst.get(key)
+                if found is None:
+                    raise RunError(f"{'/'.join(key)}: no gate result for a table taken out beside conditional ones")
+                rows.append(dict(key=list(key), gate="unconditional beside conditional", error=found["error"],
+                                 limit=found["limit"],
+                                 detail="written without a when beside tables of the same pin and timing type "
+                                        "that have one, which OpenSTA 3.1.0 does not time; its gate passed"))
+                timing["tables"].pop(table)
+    rec["timing"] = [t for t in rec["timing"] if t["tables"]]
+    return rows
 
 
 def unwritten(cell_name, constraints, already):

@@ -15,8 +15,8 @@ module ulv_sdff_1 (CLK, D, SI, SE, Q);
   // Each figure is the middle entry of its table, the larger one where a check has a table per side state, min and typ in the tt_025C_1v80 Liberty and max in the tt_025C_0v60 one.
   specify
     (posedge CLK => (Q +: SE ? SI : D)) = (0.2463:0.2463:169.0570, 0.2265:0.2265:119.8170);
-    $width(posedge CLK, 0.1021:0.1021:85.2544);
-    $width(negedge CLK, 0.1675:0.1675:76.4291);
+    $width(posedge CLK, 0.1021:0.1021:85.2505);
+    $width(negedge CLK, 0.1675:0.1675:76.4317);
   endspecify
 endmodule
 

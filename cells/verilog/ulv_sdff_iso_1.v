@@ -15,8 +15,8 @@ module ulv_sdff_iso_1 (CLK, D, SI, SE, Q);
   // Each figure is the middle entry of its table, the larger one where a check has a table per side state, min and typ in the tt_025C_1v80 Liberty and max in the tt_025C_0v60 one.
   specify
     (posedge CLK => (Q +: SE ? SI : D)) = (0.2297:0.2297:110.1390, 0.2189:0.2189:129.7120);
-    $width(posedge CLK, 0.0921:0.0921:77.8728);
-    $width(negedge CLK, 0.1668:0.1668:79.3648);
+    $width(posedge CLK, 0.0921:0.0921:77.8718);
+    $width(negedge CLK, 0.1668:0.1668:79.3585);
   endspecify
 endmodule
 
