@@ -196,7 +196,7 @@ Findings of the review of the constraint judges
      - ulv_sdff_1's D hold fall at 1.8 V missed its 3 by 3 centre by 0.48 ps from axis shares of -8.75 and +8.27 ps, and was left out at 10.94 ps though its surface is smooth.
      - high
      - Every round searches each cell's centre and the midpoints of its four edges, and an interval's miss is its largest on any line of the other axis, shares at the centres included.
-     - tests/test_write_rule.py (shares that cancel, in both orders of sign, flagged by an edge midpoint, and shares of one sign grown alike), and the 1.8 V rebuild at commit 738ca99 (`python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1`), which wrote both flip-flops' D hold fall tables at 1.25 ps.
+     - tests/test_write_rule.py (shares that cancel, in both orders of sign, flagged by an edge midpoint, and shares of one sign grown alike), and the 1.8 V rebuild at commit 738ca99 (`python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1`), whose D hold fall tables of both flip-flops meet the write rule at 1.25 ps. Both are left out of the Liberty all the same, since OpenSTA does not time an unconditional table beside conditional ones (README, Constraint tables), and stand on signoff/pending.
    * - 22 Equal-ratio parts and a gain read across cells stop smooth tables
      - Three parts of equal ratio kept 327 of 447 ps in the last part, and a gain read at two different cells looked like a surface that is not smooth.
      - high
