@@ -1,6 +1,6 @@
 {% set rails = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"} %}
-{% macro instance(name, pins) %}
-{{ name }}{% for port in ports %} {{ pins.get(port, rails.get(port)) }}{% endfor %} {{ cell }}
+{% macro instance(name, pins, of=cell, pinout=ports) %}
+{{ name }}{% for port in pinout %} {{ pins.get(port, rails.get(port)) }}{% endfor %} {{ of }}
 {% endmacro %}
 {# A crossing is measured only where the node lies on either side of the threshold at the window's two ends,
    since a failed measure is an ngspice error and a cell that failed must still reach its verdict. The window
@@ -128,17 +128,28 @@ destroy all
 {% include "_header.sp.j2" %}
 
 {% if kind == "sdff" %}
+.include {{ clock_netlist }}
+
 * SOURCES
 Vclk clk 0 pwl(0 0 1 0)
 Vd d 0 pwl(0 0 1 0)
 Vsi si 0 pwl(0 0 1 0)
 Vse se 0 pwl(0 0 1 0)
+Vclk_in clk_in 0 pwl(0 0 1 0)
 
 * SECOND CELL
 * Q of the cell under test drives both D and SI of a second copy, so SE alone picks a D chain or an SI chain.
-{{ instance("Xsecond", {"CLK": "clk", "D": "q", "SI": "q", "SE": "se", "Q": "q2"}) }}
+{{ instance(second.instance, {"CLK": "clk", "D": "q", "SI": "q", "SE": "se", "Q": second.net("q")}) }}
+
+* BUFFER-DRIVEN CELL
+* A third copy takes its CLK from {{ clock_cell }}, whose input stands low except in the sequence that drives it.
+{{ instance("Xclock", {"A": "clk_in", "X": "clk_buffered"}, clock_cell, clock_ports) }}
+{{ instance(buffered.instance, {"CLK": "clk_buffered", "D": "d", "SI": "si", "SE": "se", "Q": buffered.net("q")}) }}
+
+* LOADS
 Cload q 0 {{ load|spice }}
-Cload2 q2 0 {{ load|spice }}
+Csecond {{ second.net("q") }} 0 {{ load|spice }}
+Cbuffered {{ buffered.net("q") }} 0 {{ load|spice }}
 {% else %}
 * SOURCE
 Va a 0 pwl(0 0 1 0)

@@ -1,23 +1,39 @@
-from dataclasses import replace
+import math
 
 import pytest
 
-from ifclockstudy import cells, corners, runner, vmin
-from ifclockstudy.spiceout import RunError, read_figures
+from ifclockstudy import cells, corners, function, runner, vmin
+from ifclockstudy.function import (FUNCTIONAL, LEVEL, REVERSE, REVERSE_MARGIN, SLIP, WEAK_WRITE, WRITE)
+from ifclockstudy.spiceout import RunError
 
 VDD = 0.6
-GRID = corners.SUPPLY_GRID
+EPS = 1e-6
+VMIN = vmin.VMIN
 
 
 # SEARCH
 
-def stand_in(threshold, calls=None, passes_below=()):
-    """A cell that passes at and above threshold, and at the supplies in passes_below."""
+def stand_in(threshold, calls=None, passes_below=(), margins=None, unjudged_below=None):
+    """A cell that fails functionally below threshold (except at passes_below), and whose margins fire at the
+    supplies their predicate gives. Below unjudged_below no margin can be judged."""
+    margins = margins or {}
+
     def judge(supplies):
         if calls is not None:
             calls.append(list(supplies))
-        return {v: v >= threshold - 1e-9 or v in passes_below for v in supplies}
+        found = {}
+        for v in supplies:
+            verdicts = {VMIN: not (v >= threshold - 1e-9 or v in passes_below)}
+            for name, fires in margins.items():
+                skipped = unjudged_below is not None and v < unjudged_below - 1e-9
+                verdicts[name] = None if skipped else fires(v)
+            found[v] = verdicts
+        return found
     return judge
+
+
+def limits_of(found):
+    return {name: (value["limit"], value["below"]) for name, value in found.items()}
 
 
 def test_a_cell_that_passes_at_the_floor_fails_the_stage():
@@ -32,10 +48,9 @@ def test_a_cell_that_fails_at_the_top_fails_the_stage():
 
 @pytest.mark.parametrize("batch", [1, 2, 3])
 def test_bisection_ends_within_10_mV_between_a_simulated_pass_and_fail(batch):
-    found, below, outcomes = vmin.search(stand_in(0.237), batch=batch)
-    assert (found, below) == (0.24, 0.23)
-    assert outcomes[0.24] and not outcomes[0.23]
-    assert round((found - below) * 1000) == 10
+    found, outcomes = vmin.search(stand_in(0.237), batch=batch)
+    assert limits_of(found)[VMIN] == (0.24, 0.23)
+    assert not outcomes[0.24][VMIN] and outcomes[0.23][VMIN]
 
 
 def test_the_grid_below_the_first_failure_runs_beside_the_first_bisection_step():
@@ -47,9 +62,9 @@ def test_the_grid_below_the_first_failure_runs_beside_the_first_bisection_step()
 
 
 def test_a_pass_below_the_first_failure_does_not_move_vmin():
-    found, below, outcomes = vmin.search(stand_in(0.237, passes_below=(0.15,)), batch=3)
-    assert (found, below) == (0.24, 0.23)
-    assert outcomes[0.15]
+    found, outcomes = vmin.search(stand_in(0.237, passes_below=(0.15,)), batch=3)
+    assert limits_of(found)[VMIN] == (0.24, 0.23)
+    assert not outcomes[0.15][VMIN]
 
 
 def test_a_grid_off_the_lattice_is_refused():
@@ -57,354 +72,116 @@ def test_a_grid_off_the_lattice_is_refused():
         vmin.search(stand_in(0.3), grid=(1.8, 0.305))
 
 
+def test_a_judge_without_a_functional_verdict_fails():
+    def judge(supplies):
+        return {v: {VMIN: None} for v in supplies}
+    with pytest.raises(RunError, match="no functional verdict at 1.80 V"):
+        vmin.search(judge)
+
+
+# MARGIN LIMITS
+
+LIMITS = (VMIN, REVERSE_MARGIN, WEAK_WRITE)
+
+
+@pytest.mark.parametrize("batch", [1, 3])
+def test_each_margin_is_bisected_to_10_mV_on_the_same_decks(batch):
+    margins = {REVERSE_MARGIN: lambda v: v < 0.463, WEAK_WRITE: lambda v: v < 0.318}
+    calls = []
+    found, outcomes = vmin.search(stand_in(0.262, calls=calls, margins=margins), LIMITS, batch=batch)
+    assert limits_of(found) == {VMIN: (0.27, 0.26), REVERSE_MARGIN: (0.47, 0.46), WEAK_WRITE: (0.32, 0.31)}
+    assert outcomes[0.46][REVERSE_MARGIN] and not outcomes[0.47][REVERSE_MARGIN]
+    simulated = [v for call in calls for v in call]
+    assert len(simulated) == len(set(simulated))
+
+
+def test_a_margin_bisection_runs_beside_the_vmin_bisection():
+    margins = {REVERSE_MARGIN: lambda v: v < 0.463}
+    calls = []
+    vmin.search(stand_in(0.262, calls=calls, margins=margins), (VMIN, REVERSE_MARGIN))
+    # the margin fires first at 0.45 V, before the step down reaches the functional failure at 0.25 V
+    after = calls[calls.index([0.25]) + 1]
+    assert 0.20 in after and 0.15 in after and 0.27 in after and 0.47 in after
+
+
+def test_a_margin_that_never_fires_has_no_limit_and_says_how_far_it_was_judged():
+    found, _ = vmin.search(stand_in(0.262, margins={WEAK_WRITE: lambda v: False}, unjudged_below=0.2),
+                           (VMIN, WEAK_WRITE))
+    assert found[WEAK_WRITE] == dict(limit=None, below=None, lowest=0.20)
+    assert vmin.shown_limit(found[WEAK_WRITE]) == "not reached down to 0.20 V"
+
+
+def test_a_margin_that_fires_at_the_top_is_said_so():
+    found, _ = vmin.search(stand_in(0.262, margins={WEAK_WRITE: lambda v: True}), (VMIN, WEAK_WRITE))
+    assert limits_of(found)[WEAK_WRITE] == (None, 1.80)
+    assert vmin.shown_limit(found[WEAK_WRITE]) == "already at 1.80 V"
+
+
+def test_a_margin_limit_is_taken_from_the_top_where_it_stops_and_starts_again():
+    # fires at 0.35 V, not at 0.30 V, and again from 0.25 V down, as the reverse-conduction margin of ulv_sdff_1
+    margins = {REVERSE_MARGIN: lambda v: v < 0.353 and not 0.28 <= v <= 0.32}
+    found, outcomes = vmin.search(stand_in(0.262, margins=margins), (VMIN, REVERSE_MARGIN))
+    assert limits_of(found)[REVERSE_MARGIN] == (0.36, 0.35)
+    assert not outcomes[0.30][REVERSE_MARGIN] and outcomes[0.25][REVERSE_MARGIN]
+
+
+def test_a_margin_first_firing_below_vmin_is_still_bisected():
+    margins = {WEAK_WRITE: lambda v: v < 0.228}
+    found, _ = vmin.search(stand_in(0.262, margins=margins, unjudged_below=0.16), (VMIN, WEAK_WRITE))
+    assert limits_of(found)[WEAK_WRITE] == (0.23, 0.22)
+
+
+def test_a_margin_that_cannot_be_judged_inside_its_bracket_fails():
+    def judge(supplies):
+        return {v: {VMIN: v < 0.262, WEAK_WRITE: None if abs(v - 0.22) < 1e-9 else v < 0.215} for v in supplies}
+    with pytest.raises(RunError, match="weak write was not judged at 0.22 V"):
+        vmin.search(judge, (VMIN, WEAK_WRITE))
+
+
 @pytest.mark.parametrize("order", [1, -1], ids=["high first", "low first"])
-def test_a_failure_first_appears_at_its_highest_supply(order):
-    outcomes = {0.20: vmin.Outcome("c", 0.20, {vmin.WRITE: ["x"], vmin.LEVEL: ["y"]}),
-                0.25: vmin.Outcome("c", 0.25, {vmin.LEVEL: ["y"]}),
-                0.30: vmin.Outcome("c", 0.30)}
+def test_a_name_first_appears_at_its_highest_supply(order):
+    outcomes = {0.20: function.Outcome("c", 0.20, {WRITE: ["x"], LEVEL: ["y"]}),
+                0.25: function.Outcome("c", 0.25, {LEVEL: ["y"]}, {WEAK_WRITE: ["z"]}),
+                0.30: function.Outcome("c", 0.30, margins={WEAK_WRITE: ["z"]})}
     ordered = dict(sorted(outcomes.items(), reverse=order > 0))
-    assert vmin.onsets(ordered) == {vmin.LEVEL: 0.25, vmin.WRITE: 0.20}
+    assert vmin.onsets(ordered) == {LEVEL: 0.25, WRITE: 0.20, WEAK_WRITE: 0.30}
 
 
-# WORST AND LARGEST
+def test_a_margin_alone_is_no_functional_failure():
+    outcome = function.Outcome("c", VDD, margins={REVERSE_MARGIN: ["x"]}, master={"slow": []})
+    assert vmin.verdicts(outcome, LIMITS) == {VMIN: False, REVERSE_MARGIN: True, WEAK_WRITE: False}
+    skipped = function.Outcome("c", VDD, {WRITE: ["x"]}, skipped=True)
+    assert vmin.verdicts(skipped, LIMITS) == {VMIN: True, REVERSE_MARGIN: None, WEAK_WRITE: None}
 
-@pytest.mark.parametrize("rise, fall", [(2e-9, 3e-9), (3e-9, 2e-9)])
-def test_the_reported_delay_is_the_worse_edge(rise, fall):
-    assert vmin.Outcome("c", VDD, delay_rise=rise, delay_fall=fall).delay == 3e-9
 
+# DETECTOR CASES
 
-@pytest.mark.parametrize("a, b", [(2.0, 5.0), (5.0, 2.0)])
-def test_the_deck_expression_for_the_larger_value(a, b):
-    assert eval(vmin.larger("a", "b"), {"abs": abs}, {"a": a, "b": b}) == 5.0
+CASE = vmin.Case(REVERSE_MARGIN, "ulv_sdff_1", "planted", 0.9, "why", absent=FUNCTIONAL)
 
 
-# DETECTORS, JUST PAST EACH LIMIT
+@pytest.mark.parametrize("failures, margins, good", [
+    ({}, {REVERSE_MARGIN: ["x"]}, True),
+    ({REVERSE: ["x"]}, {}, False),
+    ({WRITE: ["x"]}, {REVERSE_MARGIN: ["x"]}, False),
+    ({}, {WEAK_WRITE: ["x"]}, False),
+], ids=["margin alone", "functional instead", "margin with a functional", "another margin"])
+def test_a_planted_case_must_show_its_name_and_none_it_must_not(failures, margins, good):
+    outcome = function.Outcome("c", 0.9, failures, margins)
+    assert vmin.case_verdict(CASE, "planted", outcome) is good
 
-EPS = 1e-6
 
+def test_a_healthy_cell_with_a_margin_is_not_quiet():
+    assert vmin.case_verdict(CASE, "healthy", function.Outcome("c", 0.9))
+    assert not vmin.case_verdict(CASE, "healthy", function.Outcome("c", 0.9, margins={WEAK_WRITE: ["x"]}))
 
-def test_a_stored_value_must_lie_past_mid_rail():
-    half = vmin.HALF * VDD
-    assert not vmin.wrong_side(half + EPS, 1, VDD)
-    assert vmin.wrong_side(half - EPS, 1, VDD)
-    assert not vmin.wrong_side(half - EPS, 0, VDD)
-    assert vmin.wrong_side(half + EPS, 0, VDD)
 
+def test_every_planted_netlist_exists_and_names_its_subcircuit():
+    for case in vmin.CASES:
+        cell = case.cell()
+        assert cell.ports() == cells.get(case.healthy).ports()
+    for names, form, cell, _ in vmin.contrast_cells():
+        assert cell.path.is_file()
 
-@pytest.mark.parametrize("value", [0, 1])
-def test_reverse_conduction_fires_just_past_half_the_swing_away_from_the_value(value):
-    away = 1 if value == 0 else -1
-    before = value * VDD
-    just_past = before + away * (vmin.HALF * VDD + EPS)
-    just_short = before + away * (vmin.HALF * VDD - EPS)
-    high, low = (just_past, before) if value == 0 else (before, just_past)
-    assert vmin.moved_away(before, high, low, value, VDD)
-    high, low = (just_short, before) if value == 0 else (before, just_short)
-    assert not vmin.moved_away(before, high, low, value, VDD)
-
-
-@pytest.mark.parametrize("value", [0, 1])
-def test_a_move_toward_the_value_is_no_reverse_conduction(value):
-    before = 0.45 * VDD
-    high, low = (VDD, before) if value else (before, 0.0)
-    assert not vmin.moved_away(before, high, low, value, VDD)
-
-
-@pytest.mark.parametrize("value", [0, 1])
-def test_retention_loss_fires_when_the_held_node_crosses_mid_rail(value):
-    half = vmin.HALF * VDD
-    inside = half + EPS if value else half - EPS
-    outside = half - EPS if value else half + EPS
-    low, high = (inside, VDD) if value else (0.0, inside)
-    assert not vmin.drifted(low, high, value, VDD)
-    low, high = (outside, VDD) if value else (0.0, outside)
-    assert vmin.drifted(low, high, value, VDD)
-
-
-@pytest.mark.parametrize("value", [0, 1])
-def test_output_level_fires_just_past_a_tenth_of_the_swing_from_the_rail(value):
-    rail = value * VDD
-    inward = -1 if value else 1
-    assert not vmin.off_rail(rail + inward * (vmin.RAIL * VDD - EPS), value, VDD)
-    assert vmin.off_rail(rail + inward * (vmin.RAIL * VDD + EPS), value, VDD)
-
-
-def test_pulse_collapse_fires_under_a_quarter_of_the_period_or_with_no_pulse():
-    period = 1e-6
-    assert vmin.collapsed(True, vmin.HIGH_FLOOR * period - 1e-12, period)
-    assert not vmin.collapsed(True, vmin.HIGH_FLOOR * period + 1e-12, period)
-    assert vmin.collapsed(False, 0.5 * period, period)
-
-
-# FIGURES
-
-def buffer_figures(low=0.0, high_time=None, found=1.0):
-    period = 4e-7
-    figures = {f"static{state}_{node}": state * VDD for state in (0, 1) for node in vmin.chain_outputs()}
-    figures["static0_n5"] = low
-    figures.update(probe_stop=1e-6, probe_reached=1e-6, probe_settled=1.0, probe_window=1e-7,
-                   probe_chain_rise_crossed=1.0, probe_chain_fall_crossed=1.0,
-                   unit_dc=1e-8, unit_rn=2e-8, unit_p=period, unit_m=5e-8,
-                   pulse_stop=2e-6, pulse_reached=2e-6, pulse_high_found=found,
-                   pulse_high=0.5 * period if high_time is None else high_time,
-                   pulse_delay_rise_crossed=1.0, pulse_delay_rise=1e-8,
-                   pulse_delay_fall_crossed=1.0, pulse_delay_fall=1.2e-8)
-    return figures
-
-
-BUFFER = cells.get("ulv_clkbuf_b15_1")
-
-
-def judged(figures):
-    return vmin.read_outcome(BUFFER, VDD, figures, "deck")
-
-
-def test_a_clean_buffer_passes_with_its_delay():
-    outcome = judged(buffer_figures())
-    assert outcome.passed
-    assert outcome.delay == 1.2e-8
-
-
-def test_a_buffer_output_a_tenth_off_its_rail_is_named():
-    assert vmin.LEVEL in judged(buffer_figures(low=0.1 * VDD + EPS)).failures
-    assert judged(buffer_figures(low=0.1 * VDD - EPS)).passed
-
-
-def test_a_short_or_missing_pulse_is_named():
-    assert vmin.COLLAPSE in judged(buffer_figures(high_time=0.2 * 4e-7)).failures
-    assert vmin.COLLAPSE in judged(buffer_figures(found=0.0)).failures
-
-
-def test_an_unsettled_probe_names_its_failure_and_needs_no_later_figure():
-    figures = buffer_figures()
-    figures["probe_settled"] = 0.0
-    for name in [n for n in figures if n.startswith(("pulse", "unit"))]:
-        del figures[name]
-    outcome = judged(figures)
-    assert vmin.COLLAPSE in outcome.failures and outcome.skipped
-
-
-@pytest.mark.parametrize("name", ["unit_p", "pulse_high_found", "static1_n8", "pulse_reached"])
-def test_a_missing_figure_fails(name):
-    figures = buffer_figures()
-    del figures[name]
-    with pytest.raises(RunError, match=name):
-        judged(figures)
-
-
-def test_a_nan_figure_fails():
-    with pytest.raises(RunError, match="not a number"):
-        judged(dict(buffer_figures(), pulse_high=float("nan")))
-
-
-def test_a_flag_that_is_neither_0_nor_1_fails():
-    with pytest.raises(RunError, match="not 0 or 1"):
-        judged(dict(buffer_figures(), pulse_high_found=0.5))
-
-
-def test_garbled_and_nan_lines_in_the_log_fail():
-    with pytest.raises(RunError, match="not a number"):
-        read_figures("pulse_high = 1.2.3e-9\n", "deck")
-    with pytest.raises(RunError, match="not a number"):
-        read_figures("pulse_high = nan\n", "deck")
-
-
-def test_a_run_that_ends_before_its_sequence_fails():
-    figures = dict(buffer_figures(), pulse_reached=2e-6 * (1 - 2 * vmin.STOP_DIGITS))
-    with pytest.raises(RunError, match="before its stop"):
-        judged(figures)
-
-
-def test_a_passing_buffer_without_its_delay_fails():
-    figures = dict(buffer_figures(), pulse_delay_fall_crossed=0.0)
-    with pytest.raises(RunError, match="no crossing"):
-        judged(figures)
-
-
-# FLIP-FLOP CHAIN
-
-FLOP = cells.get("ulv_sdff_1")
-
-
-def flop_figures():
-    """What the deck prints for a flip-flop that passes every sequence."""
-    def at(value):
-        return value * VDD
-
-    figures = {}
-    for name in ("probe", "heavy", "write", "chain_d", "chain_si", "reverse", "retention", "static"):
-        figures[f"{name}_stop"] = figures[f"{name}_reached"] = 1e-3
-    for name in ("probe", "heavy"):
-        figures.update({f"{name}_settled": 1.0, f"{name}_window": 1e-6, f"{name}_delay_rise_crossed": 1.0,
-                        f"{name}_delay_fall_crossed": 1.0})
-    figures.update(unit_dc=1e-7, unit_rn=4e-8, unit_rs=5e-7, unit_m=5e-7, unit_h=1e-4, unit_hs=5e-7)
-    for k, cycle in enumerate(vmin.write_cycles()):
-        value = vmin.stored(cycle)
-        for phase in ("high", "low"):
-            figures[f"write_q_{phase}_{k}"] = at(value)
-            figures[f"write_s1_{phase}_{k}"] = at(1 - value)
-        figures[f"write_m1_high_{k}"] = at(1 - value)
-    figures.update(write_delay_rise_crossed=1.0, write_delay_rise=1.3e-7, write_delay_fall_crossed=1.0,
-                   write_delay_fall=0.9e-7)
-    for name, se in (("chain_d", 0), ("chain_si", 1)):
-        data = [vmin.stored(c) for c in vmin.chain_cycles(se)]
-        for k, value in enumerate(data):
-            for phase in ("high", "low"):
-                figures[f"{name}_q_{phase}_{k}"] = at(value)
-                second = data[k - 1] if k else 0
-                figures[f"{name}_q2_{phase}_{k}"] = at(second)
-                figures[f"{name}_second_s1_{phase}_{k}"] = at(1 - second)
-    for k in (1, 2):
-        value = vmin.REVERSE_DATA[k]
-        figures.update({f"reverse_m1_before_{k}": at(1 - value), f"reverse_m1_{k}_max": at(1 - value),
-                        f"reverse_m1_{k}_min": at(1 - value), f"reverse_s1_before_{k}": at(value),
-                        f"reverse_q_high_{k}": at(value)})
-    for j, value in enumerate(vmin.RETENTION_VALUES):
-        figures.update({f"retention_q_stored_{j}": at(value), f"retention_m1_stored_{j}": at(1 - value),
-                        f"retention_s1_stored_{j}": at(1 - value), f"retention_q_high_{j}": at(value),
-                        f"retention_q_low_{j}": at(value)})
-        for node, phases in (("m1", ("high",)), ("s1", ("high", "low"))):
-            for phase in phases:
-                figures[f"retention_{node}_{phase}_{j}_min"] = figures[f"retention_{node}_{phase}_{j}_max"] = \
-                    at(1 - value)
-    for state in vmin.static_states():
-        figures[f"static_q_{vmin.state_key(state)}"] = at(state["value"])
-    return figures
-
-
-def test_a_clean_flip_flop_passes_with_its_worse_edge():
-    outcome = vmin.read_outcome(FLOP, VDD, flop_figures(), "deck")
-    assert outcome.passed
-    assert outcome.delay == 1.3e-7
-
-
-def test_the_second_cell_taking_the_new_value_in_a_race_cycle_is_slip_through():
-    # cycle 2 of the D chain: the first cell goes 1 to 0 while the second must keep 1
-    figures = flop_figures()
-    figures["chain_d_q2_low_2"] = 0.0
-    outcome = vmin.read_outcome(FLOP, VDD, figures, "deck")
-    assert list(outcome.failures) == [vmin.SLIP]
-
-
-def test_the_second_cell_missing_a_shift_is_a_write_failure_not_slip_through():
-    # cycle 3 of the SI chain: the second cell must take the first cell's 0
-    figures = flop_figures()
-    figures["chain_si_q2_high_3"] = VDD
-    outcome = vmin.read_outcome(FLOP, VDD, figures, "deck")
-    assert list(outcome.failures) == [vmin.WRITE]
-
-
-def test_a_master_pulled_over_by_the_slave_is_reverse_conduction():
-    figures = flop_figures()
-    figures["reverse_m1_2_max"] = (vmin.HALF + 0.01) * VDD
-    outcome = vmin.read_outcome(FLOP, VDD, figures, "deck")
-    assert list(outcome.failures) == [vmin.REVERSE]
-
-
-def test_a_held_node_drifting_over_mid_rail_is_retention_loss():
-    figures = flop_figures()
-    figures["retention_s1_low_1_min"] = 0.4 * VDD
-    outcome = vmin.read_outcome(FLOP, VDD, figures, "deck")
-    assert list(outcome.failures) == [vmin.RETENTION]
-
-
-def test_a_probe_that_lost_its_level_before_the_edge_is_retention_loss():
-    figures = flop_figures()
-    figures["probe_delay_rise_crossed"] = 0.0
-    outcome = vmin.read_outcome(FLOP, VDD, figures, "deck")
-    assert list(outcome.failures) == [vmin.RETENTION] and outcome.skipped
-
-
-# STATIC STATES
-
-def inward(state, share):
-    """Q moved off its rail toward the other one by share of the swing."""
-    return (state["value"] + (-share if state["value"] else share)) * VDD
-
-
-def test_the_static_states_are_every_value_clock_level_and_pin_level_once():
-    states = vmin.static_states()
-    assert len(states) == 32
-    assert len({vmin.state_key(s) for s in states}) == 32
-    for before, after in zip(states, states[1:]):
-        changed = [pin for pin in ("clk", *vmin.STATIC_PINS) if before[pin] != after[pin]]
-        assert after["value"] != before["value"] or len(changed) == 1
-
-
-def test_each_stored_value_is_set_up_on_both_d_and_si():
-    states = vmin.static_states()
-    for state in (states[0], states[16]):
-        assert state["clk"] == 1 and state["d"] == state["si"] == state["value"]
-
-
-@pytest.mark.parametrize("picked", [3, 20], ids=["Q at 0", "Q at 1"])
-def test_q_just_past_a_tenth_of_the_swing_in_one_static_state_fails_and_names_it(picked):
-    state = vmin.static_states()[picked]
-    figures = flop_figures()
-    name = f"static_q_{vmin.state_key(state)}"
-    figures[name] = inward(state, vmin.RAIL + EPS)
-    outcome = vmin.read_outcome(FLOP, VDD, figures, "deck")
-    assert list(outcome.failures) == [vmin.LEVEL]
-    assert outcome.failures[vmin.LEVEL][0].startswith(vmin.state_name(state))
-    assert "1 of 32" in outcome.failures[vmin.LEVEL][0]
-    figures[name] = inward(state, vmin.RAIL - EPS)
-    assert vmin.read_outcome(FLOP, VDD, figures, "deck").passed
-
-
-@pytest.mark.parametrize("order", [(0.11, 0.15), (0.15, 0.11)], ids=["worse second", "worse first"])
-def test_the_worst_static_state_is_named(order):
-    states = vmin.static_states()
-    picked = (states[5], states[27])
-    figures = flop_figures()
-    for state, share in zip(picked, order):
-        figures[f"static_q_{vmin.state_key(state)}"] = inward(state, share)
-    detail = vmin.read_outcome(FLOP, VDD, figures, "deck").failures[vmin.LEVEL][0]
-    worst = picked[order.index(max(order))]
-    assert detail.startswith(vmin.state_name(worst)) and "2 of 32" in detail
-
-
-def test_a_missing_static_state_figure_fails():
-    figures = flop_figures()
-    key = vmin.state_key(vmin.static_states()[30])
-    del figures[f"static_q_{key}"]
-    with pytest.raises(RunError, match=f"static_q_{key}"):
-        vmin.read_outcome(FLOP, VDD, figures, "deck")
-
-
-def test_the_static_hold_is_read_as_a_unit():
-    figures = flop_figures()
-    del figures["unit_hs"]
-    with pytest.raises(RunError, match="unit_hs"):
-        vmin.read_outcome(FLOP, VDD, figures, "deck")
-
-
-def test_a_probe_node_the_cell_lacks_fails(tmp_path):
-    netlist = tmp_path / "ulv_sdff_1.spice"
-    netlist.write_text(FLOP.path.read_text().replace(" m1 ", " mA "))
-    broken = replace(FLOP, netlist=netlist)
-    with pytest.raises(RunError, match="probe node m1"):
-        vmin.function_run(broken, VDD)
-
-
-def test_every_printed_flip_flop_figure_is_read():
-    """The deck's measures and the names the judge reads are the same set."""
-    probes, units, sequences = vmin.plan(FLOP)
-    printed = set()
-    for found in probes + sequences:
-        for measure in found["measures"]:
-            name = f"{found['name']}_{measure['name']}"
-            if measure["kind"] == "extreme":
-                printed |= {f"{name}_max", f"{name}_min"}
-            elif measure["kind"] in ("delay", "transition"):
-                printed |= {name, f"{name}_crossed"}
-            else:
-                printed.add(name)
-    read = {n for n in flop_figures() if not n.endswith(("_stop", "_reached", "_settled", "_window"))
-            and not n.startswith("unit_")}
-    assert read - printed == set()
-
-
-# PLANTED AND HEALTHY CASES THROUGH NGSPICE
 
 @pytest.fixture(scope="module")
 def case_rows():
@@ -418,55 +195,105 @@ def case_rows():
 @pytest.mark.usefixtures("ngspice")
 @pytest.mark.parametrize("case", vmin.CASES, ids=[c.planted for c in vmin.CASES])
 def test_each_planted_case_fires_and_its_healthy_cell_stays_quiet(case, case_rows):
-    planted = next(r for r in case_rows if r["cell"] == case.planted)
-    healthy = next(r for r in case_rows if r["role"] == "healthy" and r["failure"] == case.failure)
-    assert case.failure in planted["failures"], planted["failures"]
-    assert healthy["failures"] == {}, healthy["failures"]
+    planted = next(r for r in case_rows if r["role"] == "planted" and r["planted"] == case.planted)
+    healthy = next(r for r in case_rows if r["role"] == "healthy" and r["planted"] == case.planted)
+    names = list(planted["failures"]) + list(planted["margins"])
+    assert case.failure in names, names
+    assert not set(case.absent) & set(names), names
+    assert healthy["failures"] == {} and healthy["margins"] == {}, (healthy["failures"], healthy["margins"])
 
 
 # TIME-STEP HALVING
 
-def step(passed=True, failures=(), rise=1e-9, fall=2e-9):
-    return dict(passed=passed, failures=list(failures), delay_rise=rise, delay_fall=fall)
+def step(passed=True, failures=(), rise=1e-9, fall=2e-9, levels=None):
+    return dict(passed=passed, failures=list(failures), delay_rise=rise, delay_fall=fall,
+                levels={"reverse_m1_2_max": 0.3, "static_q_01000": 0.0} if levels is None else levels)
 
 
 def test_a_delay_that_moves_just_under_the_bound_is_settled():
     bound = vmin.HALVING_BOUND
-    assert vmin.unsettled(step(), step(rise=1e-9 * (1 + bound - 1e-6))) is None
-    assert vmin.unsettled(step(), step(fall=2e-9 * (1 - bound + 1e-6))) is None
+    assert vmin.unsettled(step(), step(rise=1e-9 * (1 + bound - 1e-6)), VDD) is None
+    assert vmin.unsettled(step(), step(fall=2e-9 * (1 - bound + 1e-6)), VDD) is None
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["slower", "faster"])
 def test_a_delay_that_moves_just_past_the_bound_is_unsettled(sign):
     half = step(rise=1e-9 * (1 + sign * (vmin.HALVING_BOUND + 1e-6)))
-    assert "moves by" in vmin.unsettled(step(), half)
+    assert "delay moves by" in vmin.unsettled(step(), half, VDD)
 
 
 @pytest.mark.parametrize("moves", [(0.002, 0.03), (0.03, 0.002)], ids=["fall worse", "rise worse"])
 def test_the_move_is_the_larger_of_the_two_edges(moves):
     half = step(rise=1e-9 * (1 + moves[0]), fall=2e-9 * (1 + moves[1]))
     assert vmin.step_move(step(), half) == pytest.approx(0.03)
-    assert vmin.unsettled(step(), half) is not None
+    assert vmin.unsettled(step(), half, VDD) is not None
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])
+def test_a_level_that_moves_just_past_a_hundredth_of_the_swing_is_unsettled(sign):
+    full = step()
+    just_past = step(levels={"reverse_m1_2_max": 0.3 + sign * (vmin.HALVING_BOUND * VDD + EPS), "static_q_01000": 0})
+    just_short = step(levels={"reverse_m1_2_max": 0.3 + sign * (vmin.HALVING_BOUND * VDD - EPS), "static_q_01000": 0})
+    assert vmin.unsettled(full, just_past, VDD) == \
+        f"reverse_m1_2_max moves by {vmin.HALVING_BOUND * VDD / VDD + EPS / VDD:.2%} of the swing"
+    assert vmin.unsettled(full, just_short, VDD) is None
+
+
+@pytest.mark.parametrize("shifts", [(0.004, 0.002), (0.002, 0.004)], ids=["first worse", "second worse"])
+def test_the_level_that_moves_most_is_named(shifts):
+    full = step(levels={"a": 0.1, "b": 0.2})
+    half = step(levels={"a": 0.1 + shifts[0], "b": 0.2 + shifts[1]})
+    name, move = vmin.level_move(full, half, VDD)
+    assert name == ("a" if shifts[0] > shifts[1] else "b")
+    assert move == pytest.approx(0.004 / VDD)
+
+
+def test_a_level_printed_at_one_step_only_is_unsettled():
+    full = step(levels={"a": 0.1})
+    assert vmin.unsettled(full, step(levels={"a": 0.1, "b": 0.2}), VDD) == "only one step prints b"
+    assert vmin.unsettled(step(levels={"a": 0.1, "b": 0.2}), full, VDD) == "only one step prints b"
 
 
 def test_a_changed_verdict_or_failure_name_is_unsettled():
-    assert vmin.unsettled(step(), step(passed=False, failures=[vmin.LEVEL])) == "the verdict changes"
-    failing = step(passed=False, failures=[vmin.REVERSE])
-    assert vmin.unsettled(failing, step(passed=False, failures=[vmin.REVERSE, vmin.WRITE])) == \
-        "the failure names change"
-    assert vmin.unsettled(failing, dict(failing, failures=[vmin.REVERSE])) is None
+    assert vmin.unsettled(step(), step(passed=False, failures=[LEVEL]), VDD) == "the verdict changes"
+    failing = step(passed=False, failures=[REVERSE])
+    assert vmin.unsettled(failing, step(passed=False, failures=[REVERSE, WRITE]), VDD) == "the failure names change"
+    assert vmin.unsettled(step(), step(failures=[REVERSE_MARGIN]), VDD) == "the failure names change"
+    assert vmin.unsettled(failing, dict(failing, failures=[REVERSE]), VDD) is None
 
 
 def test_a_delay_at_one_step_only_is_unsettled():
-    assert vmin.unsettled(step(), step(fall=None)) == "only one step gives a delay"
-    failing = step(passed=False, failures=[vmin.WRITE], rise=None, fall=None)
+    assert vmin.unsettled(step(), step(fall=None), VDD) == "only one step gives a delay"
+    failing = step(passed=False, failures=[WRITE], rise=None, fall=None)
     assert vmin.step_move(failing, dict(failing)) is None
-    assert vmin.unsettled(failing, dict(failing)) is None
+    assert vmin.unsettled(failing, dict(failing), VDD) is None
+
+
+def test_the_step_is_halved_until_each_point_settles():
+    # a settles at the deck's step, b at a quarter of it, and c never
+    settles_at = {"a": 1, "b": 4, "c": 99}
+    runs = []
+
+    def simulate(wanted):
+        runs.append(sorted(wanted))
+
+    def compare(key, coarse, fine):
+        return dict(why=None if coarse >= settles_at[key] else "moves")
+
+    rows = vmin.settle(["a", "b", "c"], simulate, compare)
+    assert {k: r["settled"] for k, r in rows.items()} == {"a": 1, "b": 4, "c": None}
+    assert [len(r["comparisons"]) for r in rows.values()] == [1, 3, 4]
+    assert runs[0] == sorted((k, d) for k in "abc" for d in (1, 2))
+    assert runs[1:] == [[("b", 4), ("c", 4)], [("b", 8), ("c", 8)], [("c", 16)]]
 
 
 def test_the_halving_supplies_hold_vmin_and_the_supply_below_once():
     assert vmin.halving_supplies(0.56, 0.55) == [1.80, 0.60, 0.56, 0.55]
     assert vmin.halving_supplies(0.61, 0.60) == [1.80, 0.61, 0.60]
+
+
+def test_the_halving_covers_both_flip_flops_and_the_clock_buffer():
+    assert set(vmin.HALVING_CELLS) == {"ulv_sdff_1", "ulv_sdff_iso_1", "ulv_clkbuf_b15_1"}
 
 
 @pytest.mark.parametrize("found", [{}, {"vmin": 0.56}, {"vmin": "x", "below": 0.55}, {"vmin": 0.56, "below": 0.50}],
@@ -478,24 +305,141 @@ def test_a_search_without_a_usable_vmin_fails_the_halving(found):
 
 # REPORT
 
-def searched(failures_by_supply, vmin_, below):
-    return dict(vmin=vmin_, below=below, outcomes={f"{v:.2f}": dict(failures={f: ["x"] for f in names})
-                                                   for v, names in failures_by_supply.items()})
+def record(edge, before, peak, right=True, opposite=True):
+    return dict(edge=edge, value=function.REVERSE_DATA[edge], node="m1", before=before, peak=peak,
+                move=peak - before, right=right, opposite=opposite)
+
+
+def outcome(failures=(), margins=(), slow=None, buffered=None, skipped=False, delay=1e-7):
+    master = {} if slow is None else {"slow": slow, "buffered": buffered or slow}
+    return dict(failures={f: [f"{f} detail"] for f in failures}, margins={m: [f"{m} detail"] for m in margins},
+                master=master, skipped=skipped, delay_rise=delay, delay_fall=delay)
+
+
+def searched(outcomes, vmin_, below, limits=None):
+    return dict(cell="ulv_sdff_1", vmin=vmin_, below=below, limits=limits or {},
+                onsets={}, outcomes={f"{v:.2f}": o for v, o in outcomes.items()})
 
 
 def test_a_pass_below_the_first_failure_is_said_plainly():
-    cell = searched({0.60: [], 0.56: [], 0.55: [vmin.REVERSE], 0.35: [vmin.REVERSE], 0.30: [],
-                     0.25: [vmin.WRITE], 0.15: [vmin.WRITE]}, 0.56, 0.55)
+    cell = searched({0.60: outcome(), 0.56: outcome(), 0.55: outcome([REVERSE]), 0.35: outcome([REVERSE]),
+                     0.30: outcome(), 0.25: outcome([WRITE]), 0.15: outcome([WRITE])}, 0.56, 0.55)
     assert vmin.passes_again("ulv_sdff_1", cell) == (
         "Below its Vmin of 0.56 V, ulv_sdff_1 fails by reverse conduction from 0.55 V to 0.35 V, passes again at "
         "0.30 V, and fails by write failure from 0.25 V to 0.15 V. Its Vmin stays 0.56 V.")
 
 
 def test_no_sentence_where_every_supply_below_the_first_failure_fails():
-    cell = searched({0.30: [], 0.29: [], 0.28: [vmin.LEVEL], 0.15: [vmin.LEVEL, vmin.COLLAPSE]}, 0.29, 0.28)
+    cell = searched({0.30: outcome(), 0.29: outcome(), 0.28: outcome([LEVEL]), 0.15: outcome([LEVEL])}, 0.29, 0.28)
     assert vmin.passes_again("c", cell) is None
 
 
 def test_a_search_with_no_failure_fails_the_sentence():
     with pytest.raises(RunError, match="no failing supply"):
-        vmin.passes_again("c", searched({0.30: [], 0.15: []}, 0.15, 0.14))
+        vmin.passes_again("c", searched({0.30: outcome(), 0.15: outcome()}, 0.15, 0.14))
+
+
+def test_a_margin_absent_between_two_supplies_that_show_it_is_explained():
+    # ulv_sdff_1 at 0.30 V: a weak write leaves the master 49% off its rail, and its move stays under half
+    cell = searched({0.40: outcome(margins=[REVERSE_MARGIN], slow=[record(1, 0, 0.1), record(2, 0, 0.6)]),
+                     0.35: outcome(margins=[REVERSE_MARGIN], slow=[record(1, 0, 0.1), record(2, 0.1, 0.7)]),
+                     0.30: outcome(margins=[WEAK_WRITE], slow=[record(1, 0, 0.1), record(2, 0.49, 0.84)]),
+                     0.25: outcome([REVERSE], slow=[record(1, 0, 0.1), record(2, 0.2, 1.0, right=False)])},
+                    0.26, 0.25)
+    sentences = vmin.gaps(REVERSE_MARGIN, cell)
+    assert sentences == []
+    cell["outcomes"]["0.25"]["margins"] = {REVERSE_MARGIN: ["x"]}
+    sentences = vmin.gaps(REVERSE_MARGIN, cell)
+    assert sentences == [
+        "ulv_sdff_1 shows reverse-conduction margin at 0.35 V and 0.25 V but not at 0.30 V: the master stood 49% "
+        "of the swing from its rail before the edge storing 1 and peaked at 84% after a weak write, a move of 35%, "
+        "not more than half the swing."]
+
+
+def test_a_functional_name_absent_between_two_supplies_is_said_with_what_fired_instead():
+    cell = searched({0.30: outcome([LEVEL]), 0.25: outcome([WRITE], skipped=True), 0.20: outcome([LEVEL]),
+                     0.15: outcome([LEVEL, SLIP])}, 0.31, 0.30)
+    assert vmin.gaps(LEVEL, cell) == [
+        "ulv_sdff_1 shows output level at 0.30 V and 0.20 V but not at 0.25 V: the probe failed there (write "
+        "failure), so no later sequence ran and output level could not be judged."]
+    cell["outcomes"]["0.25"]["skipped"] = False
+    assert vmin.gaps(LEVEL, cell)[0].endswith("no sequence showed output level there, and the cell shows write "
+                                              "failure.")
+
+
+@pytest.mark.parametrize("edges", [(0.2, 0.55), (0.55, 0.2)], ids=["second edge worse", "first edge worse"])
+def test_the_master_table_gives_the_edge_that_moved_most(edges):
+    slow = [record(1, 0.0, edges[0]), record(2, 0.1, 0.1 + edges[1])]
+    buffered = [record(1, 0.0, 0.3), record(2, 0.0, 0.2)]
+    cell = searched({0.45: outcome(margins=[REVERSE_MARGIN], slow=slow, buffered=buffered)}, 0.45, 0.44,
+                    limits={REVERSE_MARGIN: dict(limit=0.46, below=0.45, lowest=0.45)})
+    lines = vmin.master_section({"ulv_sdff_1": cell})
+    row = next(line for line in lines if line.startswith("| 0.45 |"))
+    stored = 0 if edges[0] > edges[1] else 1
+    before = "0%" if stored == 0 else "10%"
+    assert row.startswith(f"| 0.45 | {stored} | {before} |")
+    assert "| 55% | right | 10% | 0% | 30% | 30% | right | reverse-conduction margin |" in row
+
+
+def report_result():
+    ff = searched({1.80: outcome(slow=[record(1, 0, 0.05), record(2, 0, 0.1)]),
+                   0.46: outcome(slow=[record(1, 0, 0.1), record(2, 0, 0.45)]),
+                   0.45: outcome(margins=[REVERSE_MARGIN], slow=[record(1, 0, 0.1), record(2, 0, 0.52)]),
+                   0.27: outcome(margins=[REVERSE_MARGIN, WEAK_WRITE], slow=[record(1, 0, 0.1), record(2, 0.3, 0.9)]),
+                   0.26: outcome([WRITE], [WEAK_WRITE], slow=[record(1, 0, 0.1), record(2, 0.4, 0.8, right=False)]),
+                   0.15: outcome([WRITE], skipped=True)}, 0.27, 0.26,
+                  limits={REVERSE_MARGIN: dict(limit=0.46, below=0.45, lowest=0.26),
+                          WEAK_WRITE: dict(limit=None, below=None, lowest=0.26)})
+    ff["onsets"] = {REVERSE_MARGIN: 0.45, WEAK_WRITE: 0.27, WRITE: 0.26}
+    buffer = dict(cell="ulv_clkbuf_b15_1", vmin=0.29, below=0.28, limits={}, onsets={LEVEL: 0.28},
+                  outcomes={"1.80": outcome(delay=4e-11), "0.29": outcome(delay=1e-5), "0.28": outcome([LEVEL])})
+    run = dict(command="python -m ifclockstudy.vmin search", commit="abc", seed="no random draw", jobs="1", cores="7")
+    return dict(cells={"ulv_sdff_1": ff, "ulv_clkbuf_b15_1": buffer}, run=run, core_seconds=10.0, wall=5.0,
+                contrasts=[])
+
+
+def test_the_vmin_table_gives_vmin_and_both_margin_limits_with_the_names_below_each():
+    text = vmin.report(report_result(), None, "vmin.png")
+    assert ("| ulv_sdff_1 | 0.27 V | write failure, weak write at 0.26 V | 0.46 V | reverse-conduction margin | "
+            "not reached down to 0.26 V |  |") in text
+    assert "| ulv_clkbuf_b15_1 | 0.29 V | output level at 0.28 V | no master |  | no master |  |" in text
+    assert "- ulv_sdff_1, reverse-conduction margin at 0.45 V: reverse-conduction margin: reverse-conduction " \
+           "margin detail" in text
+    assert "| 0.26 | 1 | 40% | 80% | 40% | lost | 40% |" in text
+    assert "| 0.15 | not run, the probe failed |" in text
+    assert "commit abc, no random draw" in text
+
+
+def test_the_report_and_plot_are_written(tmp_path):
+    vmin.write_report(report_result(), tmp_path, cases={}, halving={})
+    assert (tmp_path / "vmin.png").stat().st_size > 0
+    assert "# Vmin and failure modes" in (tmp_path / "vmin.md").read_text()
+
+
+def test_a_halving_row_reports_the_step_it_settled_at():
+    found = report_result()["cells"]
+    full = step()
+    row = dict(cell="ulv_sdff_1", vdd=0.27, settled=4, comparisons=[
+        dict(divisor=1, full=full, half=full, move=0.001, level="reverse_m1_2_max", level_move=0.02,
+             why="reverse_m1_2_max moves by 2.00% of the swing")])
+    run = dict(command="halving", commit="abc", seed="no random draw", jobs="1", cores="7")
+    halving = dict(rows=[row], bound=0.01, run=run, core_seconds=1.0, wall=1.0,
+                   searched={"ulv_sdff_1": dict(vmin=0.27, below=0.26, source="the saved search")})
+    lines = vmin.halving_section(halving, found)
+    assert any(line.endswith("| reverse_m1_2_max | 2.000% | a quarter of the step |") for line in lines)
+    assert any(line.startswith("Unsettled at the deck's step: ulv_sdff_1 at 0.27 V") for line in lines)
+    halving["searched"]["ulv_sdff_1"]["vmin"] = 0.30
+    with pytest.raises(RunError, match="run the halving test again"):
+        vmin.halving_section(halving, found)
+
+
+def test_a_report_above_vmin_with_a_functional_failure_fails():
+    result = report_result()
+    result["cells"]["ulv_sdff_1"]["outcomes"]["1.80"]["failures"] = {WRITE: ["x"]}
+    with pytest.raises(RunError, match="above its Vmin"):
+        vmin.grid_delays(result)
+
+
+def test_the_grid_is_the_architecture_grid():
+    assert corners.SUPPLY_GRID[0] == 1.80 and corners.SUPPLY_GRID[-1] == 0.15
+    assert not math.isclose(vmin.RESOLUTION, 0.0)
