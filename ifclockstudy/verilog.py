@@ -1,7 +1,6 @@
 from pathlib import Path
 
-from . import cells, measure
-from .checks import libparse
+from . import cells, measure, study
 
 TEMPLATE = """// {sentence}
 `timescale 1ns / 1ps
@@ -148,14 +147,15 @@ def render_buffer(cell_name, tables_by_corner):
 
 
 def read_corners(libs_folder):
-    """Timing tables of each corner with a committed Liberty, fastest first."""
+    """Timing tables of each corner with a committed Liberty, fastest first, each whole table once where the
+    Liberty copies it into every side state."""
     found = {}
     for corner in CORNERS:
         paths = sorted((Path(libs_folder) / corner).glob("*.lib"))
         if paths:
             found[corner] = {}
             for path in paths:
-                found[corner].update(libparse.timing_tables(libparse.parse(path.read_text())))
+                found[corner].update(study.read_liberty(path))
     return found
 
 
