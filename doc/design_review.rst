@@ -162,8 +162,8 @@ Findings of the review of the 0.6 V table rule
    * - 17 A side-state crease is never closed
      - The isolated flip-flop's SE hold is the larger of two side states that cross along a diagonal, so its midpoint miss halves instead of quartering per split.
      - high
-     - Where the larger side state changes inside a table, each side state gets its own table under its `when`, grown and judged in that state. A split that gained less than half of k squared takes its next k from the gain it measured. A whole table of the other edge is copied under each of those `when`s.
-     - tests/test_conditional_checks.py (OpenSTA takes the larger of two conditional hold tables, in either order), tests/test_when_copies.py (OpenSTA times a copied whole table in every side state and with the side pins free), tests/test_write_rule.py and tests/test_accounting.py, and the constraint gate report at tt_025C_1v80.
+     - Where the larger side state changes inside a table, each side state gets its own table under its `when`, grown and judged in that state. A split that gained less than half of k squared takes its next k from the gain it measured.
+     - tests/test_conditional_checks.py (OpenSTA takes the larger of two conditional hold tables, in either order), tests/test_write_rule.py and tests/test_accounting.py, and the constraint gate report at tt_025C_1v80.
    * - 18 The 0.6 V first round does not fit CI
      - A 7 by 7 first round at 4.3 s a search is 2.4 core-hours for ulv_sdff_1, against 120 core-minutes for all of CI.
      - high
@@ -196,7 +196,7 @@ Findings of the review of the constraint judges
      - ulv_sdff_1's D hold fall at 1.8 V missed its 3 by 3 centre by 0.48 ps from axis shares of -8.75 and +8.27 ps, and was left out at 10.94 ps though its surface is smooth.
      - high
      - Every round searches each cell's centre and the midpoints of its four edges, and an interval's miss is its largest on any line of the other axis, shares at the centres included.
-     - tests/test_write_rule.py (shares that cancel, in both orders of sign, flagged by an edge midpoint, and shares of one sign grown alike), and the 1.8 V rebuild at commit 738ca99 (`python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1`), whose D hold fall tables of both flip-flops meet the write rule at 1.25 ps. Both are written, each as a copy under the `when` of both side states of its rise tables, since OpenSTA 3.1.0 does not time a table without a `when` beside conditional ones once the side pins are constant (README, Constraint tables).
+     - tests/test_write_rule.py (shares that cancel, in both orders of sign, flagged by an edge midpoint, and shares of one sign grown alike), and the 1.8 V rebuild at commit 738ca99 (`python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1`), whose D hold fall tables of both flip-flops meet the write rule at 1.25 ps. Both are left out of the Liberty all the same, since OpenSTA does not time an unconditional table beside conditional ones (README, Constraint tables), and stand on signoff/pending.
    * - 22 Equal-ratio parts and a gain read across cells stop smooth tables
      - Three parts of equal ratio kept 327 of 447 ps in the last part, and a gain read at two different cells looked like a surface that is not smooth.
      - high

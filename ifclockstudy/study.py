@@ -1,4 +1,3 @@
-import copy
 import json
 import os
 import subprocess
@@ -144,76 +143,14 @@ def preflight(corner_name, cell_names):
 # CHARACTERISE
 
 def read_liberty(path):
-    """Timing tables of a Liberty file, with the copies of each whole setup or hold table read back as one."""
     path = Path(path)
     if not path.is_file():
         raise RunError(f"{path}: no such Liberty file; give a committed library such as "
                        "libs/tt_025C_1v80/ulv_sdff.lib")
     try:
-        return whole_tables(libparse.timing_tables(libparse.parse(path.read_text())))
+        return libparse.timing_tables(libparse.parse(path.read_text()))
     except libparse.LibertyError as error:
         raise RunError(f"{path}: {error}") from None
-    except RunError as error:
-        raise RunError(f"{path}: {error}") from None
-
-
-def whole_tables(tables, whole=()):
-    """Maps the copies that copy_whole_tables writes back to the one whole table, keyed without a when.
-
-    The tables of one pin, timing type and edge under the side states of the pin are copies where every state
-    holds one and all are equal. Tables that differ stand as a split by side state only where two states lead
-    somewhere on the grid points that they share, as the split rule requires, and otherwise fail as copies
-    that differ. A key in whole was built whole, so its copies must all be there and equal."""
-    conditional = {}
-    for key in tables:
-        if len(key) == 6 and key[3] in ("setup_rising", "hold_rising"):
-            conditional.setdefault(key[:5], []).append(key[5])
-    found = dict(tables)
-    for base, conditions in conditional.items():
-        cell, pin, related, kind, name = base
-        where = "/".join(base)
-        states = [measure.when(state) for state in measure.constraint_states(cells.get(cell), pin)]
-        written = {levels(condition): condition for condition in conditions}
-        outside = sorted(c for state, c in written.items() if state not in {levels(s) for s in states})
-        if outside:
-            raise RunError(f"{where}: {', '.join(outside)} is no side state of {pin} ({', '.join(states)})")
-        other = (cell, pin, related, kind, "fall_constraint" if name == "rise_constraint" else "rise_constraint")
-        if other in tables and other not in conditional:
-            raise RunError(f"{'/'.join(other)}: written without a when beside tables of the same pin and timing "
-                           "type that have one, which OpenSTA 3.1.0 does not time once the side pins are constant")
-        lacking = [state for state in states if levels(state) not in written]
-        if base in whole and lacking:
-            raise RunError(f"{where}: built whole, and its copy under {', '.join(lacking)} is missing")
-
-        # A missing copy, and a table both whole and by side state, are left for the arc accounting to name.
-        if lacking or base in tables:
-            continue
-        keys = [base + (written[levels(state)],) for state in states]
-        copies = [tables[key] for key in keys]
-        if all(table == copies[0] for table in copies):
-            for key in keys:
-                del found[key]
-            found[base] = copies[0]
-            continue
-        differing = next(key[5] for key, table in zip(keys, copies) if table != copies[0])
-        if base in whole:
-            raise RunError(f"{where}: built whole, and its copy under {differing} differs from the one under "
-                           f"{keys[0][5]}")
-        if not split_by_rule(copies):
-            raise RunError(f"{where}: the tables under {keys[0][5]} and {differing} differ, but no two side states "
-                           f"lead on the points they share by more than {measure.TOLERANCE * 1e12:g} ps, so they "
-                           "are copies that differ and no split by side state")
-    return found
-
-
-def split_by_rule(tables):
-    """Whether two of the tables lead somewhere on the grid points that they all hold, each standing clear of the
-    others there by more than a search's resolution."""
-    grids = [{(x, y): value for x, row in zip(t["index_1"], t["values"]) for y, value in zip(t["index_2"], row)}
-             for t in tables]
-    shared = set.intersection(*(set(grid) for grid in grids))
-    entries = [dict(states=[grid[point] / NS for grid in grids]) for point in sorted(shared)]
-    return len(measure.growth.leaders(entries) - {None}) >= 2
 
 
 def committed_constraints(cell_name, corner_name, paths, pending=PENDING):
@@ -463,7 +400,7 @@ def liberty(corner_name, cell_names):
                         (pin, related, kind, condition):
                     timing["tables"].pop(table, None)
         rec["timing"] = [t for t in rec["timing"] if t["tables"]]
-        copy_whole_tables(rec, measured.get("constraints"))
+        left_out += unconditional_beside_conditional(rec, judgements(name, tables, direct))
         variants.setdefault(cells.get(name).variant, []).append(rec)
     for variant, records in variants.items():
         path = out / f"{library}_{variant}.lib"
@@ -481,79 +418,34 @@ def liberty(corner_name, cell_names):
               f"{detail}")
 
 
-def copy_whole_tables(rec, constraints):
-    """Writes each whole setup or hold table into the group of every side state where the same pin and timing
-    type has tables by side state, in place of a group without a when. OpenSTA 3.1.0 drops an unconditional
-    check beside conditional ones of the same pin and timing type once the side pins are constant, as tied scan
-    pins are, and times each copy in its own state.
-
-    Every state that the whole table was built over gets the same copy, and these states must be the ones that
-    the other edge was split into."""
-    built = {}
-    for table in (constraints or {}).get("tables", {}).values():
-        found = built.setdefault((table["pin"], f"{table['kind']}_rising"), dict(whole={}, split={}))
-        name = f"{table['edge']}_constraint"
-        if table.get("when"):
-            found["split"].setdefault(name, {})[levels(table["when"])] = table["when"]
-        else:
-            found["whole"][name] = table.get("states", [])
-
+def unconditional_beside_conditional(rec, verdicts):
+    """Takes out every setup or hold table written without a when where the same pin and timing type also has
+    tables with one, and returns their left-out rows. OpenSTA 3.1.0 then drops the unconditional check, so the
+    timed-path gate finds a check in the Liberty that OpenSTA does not report."""
     groups = {}
     for timing in rec["timing"]:
         if timing["timing_type"] in ("setup_rising", "hold_rising"):
             groups.setdefault((timing["pin"], timing["related_pin"], timing["timing_type"]), []).append(timing)
-    replaced = {}
+    worst = {tuple(row["key"]): row["worst"] for row in verdicts}
+    rows = []
     for (pin, related, kind), timings in groups.items():
-        plain = [t for t in timings if not t.get("when")]
-        if not plain or len(plain) == len(timings):
+        if not any(t.get("when") for t in timings):
             continue
-        where = f"{rec['cell']}/{pin}/{related}/{kind}"
-        found = built.get((pin, kind), dict(whole={}, split={}))
-        partitions = {frozenset(conditions.values()) for conditions in found["split"].values()}
-        if len(partitions) != 1:
-            shown = "; ".join(" ".join(sorted(p)) for p in sorted(partitions, key=sorted)) or "no states"
-            raise RunError(f"{where}: its tables by side state were built over {shown}, not one partition, so no "
-                           "whole table can be copied into them")
-        states = next(iter(found["split"].values()))
-        conditional = {levels(t["when"]): t for t in timings if t.get("when")}
-        outside = [t["when"] for state, t in conditional.items() if state not in states]
-        if outside:
-            raise RunError(f"{where}: tables under {', '.join(outside)}, which the run built no table by side "
-                           "state over")
-        for timing in plain:
-            for name, table in timing["tables"].items():
-                if name not in found["whole"]:
-                    raise RunError(f"{where}/{name}: written without a when beside tables by side state, and the "
-                                   "run holds no whole table of it to copy")
-                whole = [frozenset(state.items()) for state in found["whole"][name]]
-                if set(whole) != set(states) or len(whole) != len(states):
-                    shown = " ".join(measure.when(dict(sorted(state))) for state in whole) or "no states"
-                    raise RunError(f"{where}/{name}: built whole over {shown}, while the other edge was split into "
-                                   f"{' '.join(sorted(states.values()))}; the partitions differ, so its copies "
-                                   "would not cover the same states")
-                for state in whole:
-                    group = conditional.setdefault(state, dict(pin=pin, related_pin=related, timing_type=kind,
-                                                               tables={}, when=states[state]))
-                    group["tables"][name] = copy.deepcopy(table)
-        for group in conditional.values():
-            group["tables"] = {name: group["tables"][name] for name in ("rise_constraint", "fall_constraint")
-                               if name in group["tables"]}
-        replaced[(pin, related, kind)] = sorted(conditional.values(), key=lambda t: t["when"])
-
-    ordered = []
-    for timing in rec["timing"]:
-        key = (timing["pin"], timing["related_pin"], timing["timing_type"])
-        if key not in replaced:
-            ordered.append(timing)
-        elif replaced[key] is not None:
-            ordered += replaced[key]
-            replaced[key] = None
-    rec["timing"] = ordered
-
-
-def levels(condition):
-    """The pin levels of a when condition that is a product of pins, such as !SI&!SE."""
-    return frozenset((term.lstrip("!"), int(not term.startswith("!"))) for term in condition.split("&"))
+        for timing in timings:
+            if timing.get("when"):
+                continue
+            for table in list(timing["tables"]):
+                key = arc_key(rec["cell"], pin, related, kind, table)
+                found = worst.get(key)
+                if found is None:
+                    raise RunError(f"{'/'.join(key)}: no gate result for a table taken out beside conditional ones")
+                rows.append(dict(key=list(key), gate="unconditional beside conditional", error=found["error"],
+                                 limit=found["limit"],
+                                 detail="written without a when beside tables of the same pin and timing type "
+                                        "that have one, which OpenSTA 3.1.0 does not time; its gate passed"))
+                timing["tables"].pop(table)
+    rec["timing"] = [t for t in rec["timing"] if t["tables"]]
+    return rows
 
 
 def unwritten(cell_name, constraints, already):
@@ -590,16 +482,9 @@ def judge(corner_name, cell_names, report_folder, pending=None):
             tables.update(libparse.timing_tables(library))
         except libparse.LibertyError as error:
             raise RunError(f"{path}: {error}") from None
-    directs = {name: current(BUILD / "check" / corner_name / f"{name}.json", cells.get(name)) for name in cell_names}
-
-    # A table judged whole is gated once, on the one table that its copies must all equal.
-    whole = {arc_key(name, entry["pin"], "CLK", entry["timing_type"], entry["table"])
-             for name, direct in directs.items() for entry in direct.get("constraints", {}).values()
-             if not entry.get("when")}
-    tables = whole_tables(tables, whole)
-
     rows = []
-    for name, direct in directs.items():
+    for name in cell_names:
+        direct = current(BUILD / "check" / corner_name / f"{name}.json", cells.get(name))
         written = {k: v for k, v in tables.items() if k[0] == name}
         if not written:
             raise RunError(f"{name} is not in the Liberty of {corner_name}")

@@ -1,6 +1,7 @@
 from pathlib import Path
 
-from . import cells, measure, study
+from . import cells, measure
+from .checks import libparse
 
 TEMPLATE = """// {sentence}
 `timescale 1ns / 1ps
@@ -147,15 +148,14 @@ def render_buffer(cell_name, tables_by_corner):
 
 
 def read_corners(libs_folder):
-    """Timing tables of each corner with a committed Liberty, fastest first, each whole table once where the
-    Liberty copies it into every side state."""
+    """Timing tables of each corner with a committed Liberty, fastest first."""
     found = {}
     for corner in CORNERS:
         paths = sorted((Path(libs_folder) / corner).glob("*.lib"))
         if paths:
             found[corner] = {}
             for path in paths:
-                found[corner].update(study.read_liberty(path))
+                found[corner].update(libparse.timing_tables(libparse.parse(path.read_text())))
     return found
 
 

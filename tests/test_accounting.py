@@ -19,16 +19,13 @@ def record():
 
 
 def split_se_hold(record, lift=(0.0, 0.05)):
-    """The SE hold arc written as one table per side state, each lifted by its amount on every row but the last
-    and lowered by it there, so that each state leads somewhere as a split by side state needs."""
+    """The SE hold arc written as one table per side state, the second lifted by the given amounts."""
     hold = next(a for a in record["timing"] if a["pin"] == "SE" and a["timing_type"] == "hold_rising")
     record["timing"].remove(hold)
     for condition, shift in zip(("D&!SI", "!D&SI"), lift):
         tables = copy.deepcopy(hold["tables"])
         for table in tables.values():
-            last = len(table["values"]) - 1
-            table["values"] = [[v + (shift if k < last else -shift) for v in row]
-                               for k, row in enumerate(table["values"])]
+            table["values"] = [[v + shift for v in row] for row in table["values"]]
         record["timing"].append(dict(hold, tables=tables, when=condition))
     return record
 

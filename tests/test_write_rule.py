@@ -473,3 +473,32 @@ def test_a_table_stopped_at_its_centres_says_no_interval_was_judged():
     assert text.endswith("growth stopped because the worst midpoint needs 66 parts in one interval, more than either "
                          "axis has room for")
 
+
+# CONDITIONS
+
+def timing(kind, tables, when=None):
+    found = dict(pin="D", related_pin="CLK", timing_type=kind, tables={name: {} for name in tables})
+    if when:
+        found["when"] = when
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_an_unconditional_table_beside_conditional_ones_is_left_out(order):
+    groups = [timing("hold_rising", ["fall_constraint"]), timing("hold_rising", ["rise_constraint"], "!SI"),
+              timing("hold_rising", ["rise_constraint"], "SI"), timing("setup_rising", ["rise_constraint",
+                                                                                        "fall_constraint"])]
+    rec = dict(cell="ulv_sdff_1", timing=groups[::order])
+    key = ("ulv_sdff_1", "D", "CLK", "hold_rising", "fall_constraint")
+    verdicts = [dict(key=key, worst=dict(error=1.2e-3, limit=3e-3))]
+    rows = study.unconditional_beside_conditional(rec, verdicts)
+    assert [tuple(r["key"]) for r in rows] == [key] and rows[0]["error"] == 1.2e-3
+    assert sorted((t["timing_type"], t.get("when", "")) for t in rec["timing"]) == [
+        ("hold_rising", "!SI"), ("hold_rising", "SI"), ("setup_rising", "")]
+
+
+def test_a_table_taken_out_without_a_gate_result_fails():
+    rec = dict(cell="ulv_sdff_1", timing=[timing("hold_rising", ["fall_constraint"]),
+                                          timing("hold_rising", ["rise_constraint"], "SI")])
+    with pytest.raises(RunError, match="no gate result"):
+        study.unconditional_beside_conditional(rec, [])

@@ -16,12 +16,10 @@ Each written setup and hold table is judged against fresh searches at two grid p
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | any | 105 | 1.25 | 0.5314, 0.384 | 3.00 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | any | 73 | 1.37 | 0.07098, 0.0223 | 3.00 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | any | 124 | 1.25 | 0.1196, 0.1429 | 3.00 | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | hold_rising | fall_constraint | any | 105 | 1.00 | 0.0223, 0.2936 | 3.00 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | hold_rising | rise_constraint | !D&SCD | 124 | 1.25 | 0.1593, 0.4823 | 3.00 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | hold_rising | rise_constraint | D&!SCD | 212 | 1.00 | 0.217, 0.1579 | 3.00 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising | fall_constraint | !D&SCD | 73 | 1.42 | 0.07098, 0.2032 | 3.00 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising | fall_constraint | D&!SCD | 165 | 1.44 | 0.679, 0.2032 | 3.00 | pass |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising | rise_constraint | any | 212 | 1.13 | 0.0223, 0.08143 | 3.00 | pass |
 
 ## Left out of the Liberty
 
