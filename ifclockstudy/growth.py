@@ -15,10 +15,11 @@ REPEAT_SHIFT = 0.5
 SAME_LINE = 1e-9
 
 
-def grow(tables, evaluate):
+def grow(tables, evaluate, split=()):
     """Grows each table from its index by rounds. evaluate(stage, prefix, tables, shift) searches every
     table's wanted points in each of its side states, every edge shifted by shift times the maximum step,
-    and returns {table name: {point: dict(states=[...], steps=[...])}}."""
+    and returns {table name: {point: dict(states=[...], steps=[...])}}. split names the (pin, kind) of arcs
+    split by side state outside this growth, whose tables are split from the first round."""
     for table in tables.values():
         table.update(entries={}, rounds=[], origins={1: {}, 2: {}}, midpoints=[])
     for number in range(ROUND_LIMIT):
@@ -30,7 +31,7 @@ def grow(tables, evaluate):
             table["wanted"] = lacking(table, [(x, y) for x in table["index_1"] for y in table["index_2"]]
                                       + centres(table))
         run(evaluate, f"constraint{number}", f"r{number}", tables)
-        separate_side_states(tables)
+        separate_side_states(tables, split)
         for table in live(tables):
             judged_1, judged_2 = list(table["index_1"]), list(table["index_2"])
             by_state = [[[table["entries"][(rs, cs)]["states"][s] for cs in judged_2] for rs in judged_1]
@@ -333,20 +334,32 @@ def split_interval(table, axis, lower, parts, miss, line):
 
 # SIDE STATES
 
-def separate_side_states(tables):
+def separate_side_states(tables, split=()):
     """Replaces each table whose larger side state changes inside it by one table per side state, each with
-    its when condition, since the larger of two smooth surfaces has a crease that no grid follows."""
+    its when condition, since the larger of two smooth surfaces has a crease that no grid follows.
+
+    A Liberty timing group holds both edges of a pin and timing type under one when, and OpenSTA 3.1.0 drops a
+    group without one beside conditional groups once the side pins are constant. So the other edge is split
+    too, in the same round, and so is every table of a (pin, kind) in split, which names arcs split outside
+    this growth. A table split after it was done is judged again in its own states."""
+    crossing = {name for name, table in tables.items() if len(table["spec"]["states"]) > 1 and not table.get("done")
+                and len(leaders(table["entries"].values()) - {None}) > 1}
+    arcs = set(split) | {(table["spec"]["pin"], table["spec"]["kind"]) for name, table in tables.items()
+                         if "when" in table or name in crossing}
     for name in list(tables):
         table = tables[name]
         states = table["spec"]["states"]
-        if len(states) < 2 or table.get("done") or len(leaders(table["entries"].values()) - {None}) < 2:
+        if len(states) < 2 or (table["spec"]["pin"], table["spec"]["kind"]) not in arcs:
             continue
         del tables[name]
         for s, state in enumerate(states):
-            own = dict(table, spec=dict(table["spec"], states=[state]), when=when(state),
-                       entries={p: dict(states=[e["states"][s]], steps=[e["steps"][s]])
-                                for p, e in table["entries"].items()},
-                       rounds=list(table["rounds"]), origins={1: {}, 2: {}},
+            entries = {}
+            for point, entry in table["entries"].items():
+                entries[point] = dict(states=[entry["states"][s]], steps=[entry["steps"][s]])
+                if "repeat" in entry:
+                    entries[point]["repeat"] = [entry["repeat"][s]]
+            own = dict(table, spec=dict(table["spec"], states=[state]), when=when(state), entries=entries,
+                       rounds=list(table["rounds"]), origins={1: {}, 2: {}}, done=False,
                        seed=lambda rs, cs, _, seed=table["seed"], s=s: seed(rs, cs, s))
             tables[f"{name}_{state_label(state)}"] = own
 

@@ -427,7 +427,7 @@ def first_seed(kind, guess):
     return 0.3 * guess if kind == "setup" else 0.0
 
 
-def constraint_tables(cell, corner, index, tmax, only=None):
+def constraint_tables(cell, corner, index, tmax, only=None, split=()):
     vdd = corner.vdd
     slews = index["slews"]
     loads = loads_of(index, cell.name)
@@ -472,7 +472,7 @@ def constraint_tables(cell, corner, index, tmax, only=None):
     def evaluate(stage, prefix, tables, shift):
         return search_wanted(stage, prefix, cell, corner, tables, tmax, load, guess, delay, shift)
 
-    grow(tables, evaluate)
+    grow(tables, evaluate, split)
     results = {}
     for name, table in tables.items():
         results[name] = dict(pin=table["spec"]["pin"], kind=table["spec"]["kind"], edge=table["spec"]["edge"],

@@ -208,6 +208,13 @@ def arc_status(cell_name, corner_name, written, listed):
             yield spec, k, state, status
 
 
+def split_arcs(committed, rebuild):
+    """The (pin, kind) of each arc that the committed tables kept out of the rebuild split by side state, so that
+    a rebuilt edge of the same arc is split with it."""
+    return {(table["pin"], table["kind"]) for table in committed.values()
+            if table.get("when") and measure.spec_name(table) not in rebuild}
+
+
 def characterise(corner_name, cell_names, constraints_from=None, rebuild=()):
     if rebuild and not constraints_from:
         raise RunError("--rebuild names tables to search among those read with --constraints-from; give both")
@@ -237,7 +244,8 @@ def characterise(corner_name, cell_names, constraints_from=None, rebuild=()):
             loads = measure.loads_of(index, name)
             constraints = dict(tables=committed[name], load=loads[len(loads) // 2])
             if rebuild:
-                built = measure.constraint_tables(cell, corner, index, tmax["constraint"], only=rebuild)
+                built = measure.constraint_tables(cell, corner, index, tmax["constraint"], only=rebuild,
+                                                  split=split_arcs(constraints["tables"], rebuild))
                 # A rebuilt arc may come out whole where the committed one was split by side state, or the
                 # other way round, so the committed tables of each rebuilt arc go first.
                 constraints["tables"] = {key: table for key, table in constraints["tables"].items()

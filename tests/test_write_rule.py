@@ -446,6 +446,105 @@ def test_one_state_always_larger_stays_one_table_in_either_order():
         assert tables["D_setup_rise"]["rounds"][-1]["worst_midpoint"] == pytest.approx(0.0, abs=1e-24)
 
 
+def both_edges(rise, fall, fall_first=False):
+    """The rise and fall tables of one setup arc, each with its own side-state surfaces, and one evaluator."""
+    tables, evaluate, calls = synthetic(rise)
+    fall_tables, fall_evaluate, _ = synthetic(fall)
+    table = fall_tables.pop("D_setup_rise")
+    table["spec"] = dict(table["spec"], edge="fall")
+    tables["D_setup_fall"] = table
+    if fall_first:
+        tables = {"D_setup_fall": tables["D_setup_fall"], "D_setup_rise": tables["D_setup_rise"]}
+
+    def evaluate_both(stage, prefix, tables, shift):
+        rises = {n: t for n, t in tables.items() if t["spec"]["edge"] == "rise"}
+        falls = {n: t for n, t in tables.items() if t["spec"]["edge"] == "fall"}
+        return {**evaluate(stage, prefix, rises, shift), **fall_evaluate(stage, prefix, falls, shift)}
+
+    return tables, evaluate_both, calls
+
+
+def curved_below(x, y):
+    """A state that is always the smaller, and curved enough that a 3 by 3 table of it alone misses."""
+    return -60e-12 + 8e-12 * math.log(x) ** 2
+
+
+@pytest.mark.parametrize("fall_first", [False, True], ids=["rise_first", "fall_first"])
+def test_the_other_edge_splits_with_an_edge_whose_states_cross(fall_first):
+    tables, evaluate, _ = both_edges(crossing(1), [lambda x, y: 2e-12 * x, curved_below], fall_first)
+    measure.grow(tables, evaluate)
+    assert sorted(tables) == ["D_setup_fall_SI0", "D_setup_fall_SI1", "D_setup_rise_SI0", "D_setup_rise_SI1"]
+    below = tables["D_setup_fall_SI1"]
+    assert below["when"] == "SI" and measure.write_rule(below)[0]
+    assert below["entries"][(16.0, 1.0)]["states"] == [pytest.approx(curved_below(16.0, 1.0))]
+    assert len(below["index_1"]) > 3 and len(tables["D_setup_fall_SI0"]["index_1"]) == 3
+
+
+def test_one_state_always_larger_on_both_edges_stays_whole():
+    above = [lambda x, y: 5e-12 + x * 1e-12, lambda x, y: x * 1e-12]
+    tables, evaluate, _ = both_edges(above, above[::-1])
+    measure.grow(tables, evaluate)
+    assert sorted(tables) == ["D_setup_fall", "D_setup_rise"]
+
+
+def test_an_arc_split_outside_the_growth_splits_from_the_first_round():
+    tables, evaluate, calls = synthetic([lambda x, y: 2e-12 * x, curved_below])
+    measure.grow(tables, evaluate, split={("D", "setup")})
+    assert sorted(tables) == ["D_setup_rise_SI0", "D_setup_rise_SI1"]
+    assert tables["D_setup_rise_SI1"]["rounds"][0]["size"] == [3, 3]
+    assert tables["D_setup_rise_SI1"]["rounds"][0]["worst_midpoint"] > measure.MIDPOINT_BOUND
+    assert all(measure.write_rule(table)[0] for table in tables.values())
+
+
+def test_an_arc_split_outside_names_its_own_pin_and_kind():
+    tables, evaluate, _ = synthetic([lambda x, y: 2e-12 * x, curved_below])
+    measure.grow(tables, evaluate, split={("D", "hold"), ("SI", "setup")})
+    assert list(tables) == ["D_setup_rise"]
+
+
+def done_and_crossing():
+    """A fall table judged and done, whole, beside a rise table whose states cross."""
+    states = [dict(SI=0), dict(SI=1)]
+    points = [(x, y) for x in (1.0, 4.0) for y in (1.0, 4.0)]
+    fall = dict(spec=dict(pin="D", kind="setup", edge="fall", states=states), index_1=[1.0, 4.0],
+                index_2=[1.0, 4.0], seed=lambda rs, cs, s: 0.0, done=True, rounds=[dict(worst_midpoint=0.0)],
+                entries={p: dict(states=[2e-12, 1e-12], steps=[7, 9], repeat=[2e-12, 1.5e-12]) for p in points})
+    rise = dict(spec=dict(pin="D", kind="setup", edge="rise", states=states), index_1=[1.0, 4.0],
+                index_2=[1.0, 4.0], seed=lambda rs, cs, s: 0.0, rounds=[],
+                entries={p: dict(states=[p[0] * 1e-12, p[1] * 1e-12], steps=[7, 7]) for p in points})
+    return fall, rise
+
+
+@pytest.mark.parametrize("fall_first", [False, True], ids=["rise_first", "fall_first"])
+def test_a_done_table_splits_and_is_judged_again_when_its_other_edge_crosses(fall_first):
+    fall, rise = done_and_crossing()
+    tables = {"D_setup_fall": fall, "D_setup_rise": rise} if fall_first else {"D_setup_rise": rise,
+                                                                               "D_setup_fall": fall}
+    measure.growth.separate_side_states(tables)
+    assert sorted(tables) == ["D_setup_fall_SI0", "D_setup_fall_SI1", "D_setup_rise_SI0", "D_setup_rise_SI1"]
+    low = tables["D_setup_fall_SI1"]
+    assert not low["done"] and low["rounds"] == [dict(worst_midpoint=0.0)]
+    assert low["entries"][(1.0, 1.0)] == dict(states=[1e-12], steps=[9], repeat=[1.5e-12])
+
+
+def test_a_done_table_beside_a_done_crossing_stays_as_it_is():
+    fall, rise = done_and_crossing()
+    rise["done"] = True
+    tables = {"D_setup_fall": fall, "D_setup_rise": rise}
+    measure.growth.separate_side_states(tables)
+    assert sorted(tables) == ["D_setup_fall", "D_setup_rise"]
+
+
+def test_a_rebuilt_edge_splits_where_the_committed_other_edge_is_split():
+    committed = {"D_setup_rise_SI0": dict(pin="D", kind="setup", edge="rise", when="!SI"),
+                 "D_setup_fall": dict(pin="D", kind="setup", edge="fall"),
+                 "SE_hold_rise_D0": dict(pin="SE", kind="hold", edge="rise", when="!D"),
+                 "SE_hold_fall_D0": dict(pin="SE", kind="hold", edge="fall", when="!D")}
+    assert study.split_arcs(committed, ["D_setup_fall"]) == {("D", "setup"), ("SE", "hold")}
+    assert study.split_arcs(committed, ["D_setup_rise", "SE_hold_fall"]) == {("SE", "hold")}
+    assert study.split_arcs(committed, ["SE_hold_rise", "SE_hold_fall", "D_setup_rise"]) == set()
+
+
 def test_leaders_name_the_state_that_stands_clear():
     entries = [dict(states=[1e-12, 0.0]), dict(states=[0.0, 1e-12]), dict(states=[0.1e-12, 0.0])]
     assert measure.growth.leaders(entries) == {0, 1, None}
