@@ -19,7 +19,7 @@ Findings of the first review
      - A minimum-size pass-gate flip-flop stored correctly down to 0.25 V, so a grid ending at 0.40 V never simulated a failure and reported the floor as Vmin.
      - high
      - The supply grid runs to 0.15 V, Vmin is bisected only between a simulated pass and a simulated failure, and a cell that passes at the floor fails the stage.
-     - `python -m ifclockstudy.vmin search --reports reports` on the eight ulv cells at commit e9ac899 (no random draw), whose Vmin report shows a simulated failure under every cell's Vmin (ulv_sdff_1 passes at 0.56 V and fails by reverse conduction at 0.55 V), and `make vmin` in `make check`, which repeats the search of ulv_sdff_1. tests/test_vmin.py fails the stage on a stand-in that passes at 0.15 V. Vmin at yield comes with the Monte Carlo (pending row study:parts:vmin).
+     - `python -m ifclockstudy.vmin search --reports reports` on the eight ulv cells at commit 024d248 from an empty build folder (no random draw), whose Vmin report shows a simulated failure under every cell's Vmin (ulv_sdff_1 passes at 0.29 V and fails by write failure at 0.28 V), and `make vmin` in `make check`, which repeats the search of ulv_sdff_1. tests/test_vmin.py fails the stage on a stand-in that passes at 0.15 V. Vmin at yield comes with the Monte Carlo (pending row study:parts:vmin).
    * - 2 Mismatch samples that fail at 0.6 V
      - At tt_mm and 0.6 V, 2 of 24 flip-flop samples never stored a 1, a buffer left its output at 0.35 V, and a 200 ns window read push-out as delay.
      - high
@@ -232,3 +232,46 @@ Findings of the review of the constraint judges
      - low
      - Edge midpoints only where the centres have not stopped the table, and the budget restated from the rebuild.
      - tests/test_write_rule.py (a table whose centre needs more parts than either axis holds stops before its edge searches) and the README's budget from the rebuilds at commit 738ca99.
+
+Findings of the review of the Vmin detectors
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25 The reverse-conduction detector read a move, not a level
+     - At 0.30 V the scan mux left ulv_sdff_1's master at 0.146 V before the edge, its move stayed under half the swing, and the report showed a pass between failures at 0.35 and 0.25 V while the cell stored right throughout. A step of a 4,000th of the period read the peak 40 mV low.
+     - high
+     - The master is read against the rail of its value, at the start of the edge and at its peak. The report gives both levels and whether the value and Q were right, on the slow clock and on a clock from ulv_clkbuf_b15_1. The halving test holds every detector level within 1% of the swing, and the flip-flop sequences run at a twentieth of a cell delay.
+     - tests/cases/vmin/ulv_sdff_1_weak_mux_weak_keeper (the master starts 23% off its rail, moves by 77% and the value is lost) and tests/test_function.py, the Vmin search at commit 024d248 on all eight cells, and `python -m ifclockstudy.vmin halving --reports reports` at the same commit, where all twelve points settled at the deck's step.
+   * - 32 A margin flag ended the Vmin search above a supply where the cell still works
+     - ulv_sdff_1 stores right at 0.45 V with its master past half the swing, and the search stopped at the first reverse-conduction flag.
+     - high
+     - The search steps and bisects on functional verdicts only. The move with the value kept is the reverse-conduction margin, with a limit of its own found the same way.
+     - tests/test_vmin.py (a margin alone is no functional failure, each margin bisected to 10 mV on the same decks), and the Vmin search at commit 024d248: ulv_sdff_1's Vmin is 0.29 V and its reverse-conduction margin limit 0.56 V.
+   * - 33 The Monte Carlo would censor samples whose value is right
+     - Six samples in 4,000 whose master passes half the swing and which store right would count as failures at 0.60 V.
+     - high
+     - Only functional failures censor a sample. A margin keeps its delay and is counted in a margin fraction.
+     - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo). The judge it will run already keeps margins apart from failures (tests/test_function.py, a move past half the swing with the value right is the margin).
+   * - 34 Two clock drives gave two verdicts and no rule chose
+     - At 0.55 V the slow ramp passed half the swing and the buffer-driven edge did not.
+     - medium
+     - The margin is judged on the slow clock. The buffer-driven peak is a reported figure, never a verdict.
+     - tests/test_function.py (the buffer-driven run is a figure and never a verdict) and the Vmin report at commit 024d248, which gives both peaks at each supply (at 0.55 V, 51% on the slow clock and 46% driven by the buffer).
+   * - 35 A weak write would be named reverse conduction
+     - A detector that read the master's level alone would fire on ulv_sdff_iso_1 where its mux leaves the master near mid-rail, though the isolated form has no reverse path.
+     - medium
+     - The weak write is read at the end of the low phase and reverse conduction from the move in the high phase, each with its own name.
+     - tests/cases/vmin/ulv_sdff_iso_1_weak_mux (weak write fires, reverse conduction and its margin stay quiet, the healthy cell is quiet) in `python -m ifclockstudy.vmin detectors`, and tests/test_function.py. On the slow clock the isolated form's master moves by at most 13 mV (3.9% of the swing at 0.35 V).
+   * - 36 The margin clock needed a Liberty that the Vmin stage runs without
+     - A clock at the library's max_transition needs a slew index that the bisection supplies and a clean build folder lack.
+     - medium
+     - The slow clock is the cell's own Q transition into its max_capacitance, measured by the deck's probe at each supply.
+     - The Vmin search at commit 024d248 from an empty build folder, which bisected to 0.29, 0.33 and 0.56 V without a Liberty.

@@ -920,7 +920,7 @@ def halving_section(halving, found):
     lines += [f"The halving comes from `{hrun['command']}` at commit {hrun['commit']}, {hrun['seed']}, with "
               f"IFCLOCKSTUDY_JOBS={hrun['jobs']} on cores {hrun['cores']}, {halving['core_seconds']:,.0f} ngspice "
               f"core-seconds and {halving['wall']:,.0f} s of wall time. Vmin comes from {' and '.join(sources)}. A "
-              "deck at the full step whose inputs matched the search's was read again and counts no core-seconds "
+              "deck at the full step whose inputs match the search's is read again and counts no core-seconds "
               "here.", ""]
     return lines
 
@@ -1069,7 +1069,7 @@ def report(result, cases, plot_name, halving=None):
               f"{run['seed']}, with IFCLOCKSTUDY_JOBS={run['jobs']} on cores {run['cores']}. '+changes' marks a run "
               "whose own files were not yet committed. The run took "
               f"{result['core_seconds']:,.0f} ngspice core-seconds and {result['wall']:,.0f} s of wall time. A deck "
-              "whose inputs matched an earlier run was read again and counts no core-seconds here.", "",
+              "whose inputs match an earlier run is read again and counts no core-seconds here.", "",
               "Not run: Vmin at yield (the Monte Carlo stage), the ss corner and any temperature but 25 C."
               + (" The halving test covers three cells at four supplies each, so the other cells and supplies carry "
                  "the deck's step with no halving of their own." if halving else

@@ -208,26 +208,41 @@ The second simulation runs at every supply, and a miss below 1.80 V is reported 
 
 ## Vmin and failures
 
-Each cell runs decks/function.sp.j2 at one supply a deck. A flip-flop deck holds two copies in a chain, Q of the first into D and SI of the second, and a clock-buffer deck a chain of eight. Every window, ramp and slow clock is a multiple of what the deck's own probe measured at that supply, so the supplies without a Liberty corner get their clock from the cell itself. The stage names each failure that a sequence shows.
+Each cell runs decks/function.sp.j2 at one supply a deck. A flip-flop deck holds two copies in a chain, Q of the first into D and SI of the second, and a third copy whose CLK comes from ulv_clkbuf_b15_1. A clock-buffer deck holds a chain of eight. Every window, ramp and slow clock is a multiple of what the deck's own probe measured at that supply, so the supplies without a Liberty corner get their clock from the cell itself. The sequences and detectors live in ifclockstudy/function.py, which takes the instance and net prefix of the copy it judges, so a Monte Carlo deck can run the same judge on each sample.
 
-| failure | cells | planted case in tests/cases/vmin/ |
-|---|---|---|
-| data slip-through | flip-flops, D chain and SI chain on one slow clock | ulv_sdff_1_slave_overlap |
-| reverse conduction | flip-flops | ulv_sdff_1_weak_master_keeper |
-| write failure | flip-flops | ulv_sdff_1_starved_pass_gate |
-| retention loss | flip-flops, clock stopped in each phase for 1,000 cell delays | ulv_sdff_iso_1_no_slave_keeper |
-| output level | every cell | ulv_clkbuf_b15_1_leaky_output |
-| pulse collapse | clock buffers | ulv_clkbuf_b15_1_skewed |
+A failure is functional where a value or an output is wrong. It is a margin where a storage node was pushed or left off its rail and the value survived. Vmin is set by functional failures alone, and each margin gets a limit of its own.
 
-The planted netlists are test inputs and no cells of the library. Each must fire its own failure, and the real cell it was drawn from must stay quiet at the same supply. reports/vmin.md gives each case's supply and the reason for it.
+| failure | kind | cells | planted case in tests/cases/vmin/ |
+|---|---|---|---|
+| data slip-through | functional | flip-flops, D chain and SI chain on one slow clock | ulv_sdff_1_slave_overlap |
+| reverse conduction | functional | flip-flops, the master moved past half the swing toward the slave and the value or Q is lost | ulv_sdff_1_weak_mux_weak_keeper |
+| write failure | functional | flip-flops | ulv_sdff_1_starved_pass_gate |
+| retention loss | functional | flip-flops, clock stopped in each phase for 1,000 cell delays | ulv_sdff_iso_1_no_slave_keeper |
+| output level | functional | every cell | ulv_clkbuf_b15_1_leaky_output |
+| pulse collapse | functional | clock buffers | ulv_clkbuf_b15_1_skewed |
+| reverse-conduction margin | margin | flip-flops, the same move with the value kept | ulv_sdff_1_weak_mux_holding_keeper, ulv_sdff_1_weak_master_keeper |
+| weak write | margin | flip-flops, the master more than a quarter of the swing off its rail at the end of the low phase | ulv_sdff_iso_1_weak_mux |
 
-The search steps down the supply grid from 1.80 V until a supply fails and bisects to 10 mV between that failure and the pass above it. The rest of the grid below also runs, so that each failure has the supply where it first appears. A cell that still passes at 0.15 V fails the stage.
+The planted netlists are test inputs and no cells of the library. Each must fire its own name, and the real cell it was drawn from must stay quiet at the same supply. The weak mux on the isolated form must not be named reverse conduction. reports/vmin.md gives each case's supply and the reason for it.
+
+The search steps down the supply grid from 1.80 V until a supply fails functionally and bisects to 10 mV between that failure and the pass above it. The rest of the grid below also runs, so that each name has the supply where it first appears. Each margin limit is bisected the same way between the first supply where the margin fires and the supply above it, on the slow clock (the cell's own Q transition into its max_capacitance). The sequence on the buffer-driven clock is reported beside it and never judged. A cell that still passes at 0.15 V fails the stage.
+
+| cell | Vmin | just below | reverse-conduction margin | weak write |
+|---|---|---|---|---|
+| ulv_sdff_1 | 0.29 V | write failure, weak write | 0.56 V | 0.33 V |
+| ulv_sdff_iso_1 | 0.27 V | output level, weak write | not reached down to 0.25 V | 0.31 V |
+
+The plain form's Vmin was 0.56 V while the detector read the master's move as a failure. It now lies at 0.29 V, 270 mV lower, and 0.56 V is its reverse-conduction margin limit. Its master peaks at 45% of the swing at 0.60 V and 61% at 0.45 V and keeps its value down to 0.29 V. Neither nominal cell shows functional reverse conduction at any supply where its sequences ran. The isolated form moves its master by at most 13 mV (3.9% of the swing at 0.35 V) on the slow clock. The clock buffers lie between 0.23 and 0.29 V, each stopped by its output level.
+
+These figures come from `python -m ifclockstudy.vmin search --reports reports` on the eight ulv cells at commit 024d248 from an empty build folder, with IFCLOCKSTUDY_JOBS=4 (1,901 core-seconds, 553 s of wall time, no random draw). The report gives per flip-flop and supply the master's level before the edge and its peak on both clock drives.
+
+The halving test runs the function deck of both flip-flops and ulv_clkbuf_b15_1 at 1.80 V, 0.60 V, Vmin and just below, at its step and at half of it. Every verdict, delay and detector level must move by less than 1% of the swing (delays by 1%) per halving. A point that does not settle is halved again until it does, and the report lists it with the step it needed. The flip-flop sequences run at a twentieth of a cell delay, since at a tenth the buffer-driven master peak moved by 1.2% of the swing. At commit 024d248 all twelve points settled at the deck's step (`python -m ifclockstudy.vmin halving --reports reports`, IFCLOCKSTUDY_JOBS=2, 1,248 core-seconds, no random draw).
 
 | command | what it does |
 |---|---|
 | `python -m ifclockstudy.vmin detectors` | every planted and healthy case |
-| `python -m ifclockstudy.vmin search --reports DIR` | Vmin of every ulv cell, its failures and its delays down the grid, with vmin.md and vmin.png |
-| `python -m ifclockstudy.vmin halving --reports DIR` | ulv_sdff_1 and ulv_clkbuf_b15_1 at 1.80 V, 0.60 V, Vmin and just below, again at half the step |
+| `python -m ifclockstudy.vmin search --reports DIR` | Vmin and both margin limits of every ulv cell, its failures and its delays down the grid, with vmin.md and vmin.png |
+| `python -m ifclockstudy.vmin halving --reports DIR` | both flip-flops and ulv_clkbuf_b15_1 at 1.80 V, 0.60 V, Vmin and just below, again at half the step |
 | `make vmin` (in `make check`) | the detectors and the search of ulv_sdff_1 |
 
 ## Commands
