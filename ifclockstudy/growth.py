@@ -221,6 +221,10 @@ def interval_needs(table, found, gains, misses):
             gain = gains.get((axis, origin["parent"])) if origin else None
             smooth = gain is None or origin["predicted"] < origin["parts"] ** 2 / 2
             parts = parts_needed(total) if smooth else parts_needed(total, gain, origin["parts"])
+            # A centre past half the bound can have shares whose sum stays within it, since each share is read
+            # against searched edge midpoints and the centre against the corners. One part would leave the table
+            # as it was, round after round, so such an interval takes two.
+            parts = max(parts, 2)
             needs[axis][table[name].index(low)] = dict(parts=parts, miss=miss, line=line, gain=gain, total=total)
     return needs
 

@@ -250,6 +250,18 @@ def test_a_centre_past_the_bound_splits_by_the_sum_of_its_shares():
     assert measure.write_rule(table)[0]
 
 
+@pytest.mark.parametrize("shares", [(0.7e-12, 0.1e-12), (0.1e-12, 0.7e-12)], ids=["index_1", "index_2"])
+def test_a_centre_past_the_bound_whose_shares_sum_within_it_still_splits(shares):
+    table = dict(index_1=[1.0, 4.0, 16.0], index_2=[1.0, 4.0, 16.0], origins={1: {}, 2: {}})
+    centre = (2.5, 10.0)
+    found = {1: {(1.0, 4.0): {10.0: shares[0]}}, 2: {(4.0, 16.0): {2.5: shares[1]}}}
+    needs = measure.growth.interval_needs(table, found, {}, {centre: 1.6e-12})
+    axis = 1 if shares[0] > shares[1] else 2
+    assert needs[axis] == {0 if axis == 1 else 1: dict(parts=2, miss=max(shares), line=centre[2 - axis], gain=None,
+                                                        total=pytest.approx(0.8e-12))}
+    assert needs[3 - axis] == {}
+
+
 def test_the_larger_share_splits_and_the_other_only_past_half_the_rule():
     half = measure.MIDPOINT_BOUND / 2
     split_axes = measure.growth.split_axes
