@@ -162,8 +162,8 @@ Findings of the review of the 0.6 V table rule
    * - 17 A side-state crease is never closed
      - The isolated flip-flop's SE hold is the larger of two side states that cross along a diagonal, so its midpoint miss halves instead of quartering per split.
      - high
-     - Where the larger side state changes inside a table, each side state gets its own table under its `when`, grown and judged in that state. A split that gained less than half of k squared takes its next k from the gain it measured.
-     - tests/test_conditional_checks.py (OpenSTA takes the larger of two conditional hold tables, in either order), tests/test_write_rule.py and tests/test_accounting.py, and the constraint gate report at tt_025C_1v80.
+     - Where the larger side state changes inside a table, each side state gets its own table under its `when`, grown and judged in that state. A split that gained less than half of k squared takes its next k from the gain it measured. The other edge of the same pin and timing type is split with it, since a Liberty timing group holds both edges under one `when` and OpenSTA 3.1.0 drops a group without one beside conditional groups once the side pins are constant.
+     - tests/test_conditional_checks.py (OpenSTA takes the larger of two conditional hold tables, in either order), tests/test_side_state_groups.py (OpenSTA times each edge in its own state, and drops a group without a `when` once the side pins are constant), tests/test_write_rule.py (the other edge split in the same round, in either order) and tests/test_accounting.py, and the constraint gate report at tt_025C_1v80.
    * - 18 The 0.6 V first round does not fit CI
      - A 7 by 7 first round at 4.3 s a search is 2.4 core-hours for ulv_sdff_1, against 120 core-minutes for all of CI.
      - high
@@ -196,7 +196,7 @@ Findings of the review of the constraint judges
      - ulv_sdff_1's D hold fall at 1.8 V missed its 3 by 3 centre by 0.48 ps from axis shares of -8.75 and +8.27 ps, and was left out at 10.94 ps though its surface is smooth.
      - high
      - Every round searches each cell's centre and the midpoints of its four edges, and an interval's miss is its largest on any line of the other axis, shares at the centres included.
-     - tests/test_write_rule.py (shares that cancel, in both orders of sign, flagged by an edge midpoint, and shares of one sign grown alike), and the 1.8 V rebuild at commit 738ca99 (`python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1`), whose D hold fall tables of both flip-flops meet the write rule at 1.25 ps. Both are left out of the Liberty all the same, since OpenSTA does not time an unconditional table beside conditional ones (README, Constraint tables), and stand on signoff/pending.
+     - tests/test_write_rule.py (shares that cancel, in both orders of sign, flagged by an edge midpoint, and shares of one sign grown alike), and the 1.8 V rebuild at commit 738ca99 (`python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1`), whose D hold fall tables of both flip-flops meet the write rule at 1.25 ps. Their rise tables are split by side state, so each fall table is split too and grown again from that rebuild's run folders at commit 90c6655, and all four state tables are written (worst errors against direct searches of 1.25 and 1.43 ps for ulv_sdff_1, 1.25 and 1.50 ps for ulv_sdff_iso_1).
    * - 22 Equal-ratio parts and a gain read across cells stop smooth tables
      - Three parts of equal ratio kept 327 of 447 ps in the last part, and a gain read at two different cells looked like a surface that is not smooth.
      - high

@@ -141,7 +141,7 @@ def test_check_missing_from_liberty_fails():
 
 def test_checks_of_each_corner():
     assert paths.expected_checks(LIBS / "tt_025C_1v80" / "ulv_sdff.lib") == {
-        ("setup", "rise"), ("setup", "fall"), ("hold", "rise")}
+        ("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")}
     assert paths.expected_checks(LIBS / "tt_025C_0v60" / "ulv_sdff.lib") == set()
 
 
@@ -221,7 +221,7 @@ def test_missing_sta_fails(tmp_path, monkeypatch):
 
 def test_sta_times_the_path(sta, tmp_path):
     figures, _ = paths.run_sta("tt_025C_1v80", tmp_path)
-    assert figures["hold_fall_slack"] is None
+    assert all(figures[f"{check}_{cycle}_slack"] is not None for check, _ in paths.CHECKS for cycle in paths.CYCLES)
     assert figures["max_rise_data_arrival"] > figures["max_launch_clock"] + figures["max_rise_clock_to_q"]
     assert (tmp_path / "timed_path.sdf").stat().st_size > 0
 

@@ -85,7 +85,7 @@ Each setup and hold table and each side state is one deck, and every search in i
 
 At commit 738ca99 the rule met its bound on 17 of ulv_sdff_1's 18 arcs and all 19 of ulv_sdff_iso_1's at tt_025C_1v80 (`python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1` from an empty build folder, no random draw). Both D hold fall tables meet it, ulv_sdff_1's at 9 by 10 points and ulv_sdff_iso_1's at 10 by 10, each with its worst midpoint at 1.25 ps. ulv_sdff_1's SE setup rise does not. Its index_1 would need 16 intervals after a split that gained 4.53 on its own line, and its fresh searches miss it by 4.19 ps.
 
-The Liberty holds fewer. Where one edge of an arc is written by side state and the other whole, the whole table is a timing group without a `when` beside groups of the same pin and timing type that have one, and OpenSTA 3.1.0 then drops the unconditional check (the timed-path gate found ulv_sdff_1's D hold fall in the Liberty and not in OpenSTA's report, and it came back once the `when` of the rise groups was removed). The liberty stage therefore leaves such a table out and lists it, although its gate passed. That takes out D and SI hold fall of ulv_sdff_1, five fall tables of ulv_sdff_iso_1 and two SCE tables of the kit's sdfxtp_1. Each stands on signoff/pending until it is written under each side state's `when`.
+Where one edge of an arc is split by side state, the other edge is split too, in the same round, and each state's table holds that state's own values and is judged on its own midpoints. A Liberty timing group holds both edges under one `when`, and OpenSTA 3.1.0 drops a setup or hold group without a `when` beside conditional groups of the same pin and timing type once the side pins are constant, as tied scan pins are (tests/test_side_state_groups.py). A copy of the whole table under each `when` was tried and dropped, since it gives the other state the leading state's value. Signoff's arcs check found sdfxtp_1's copied SCE setup rise at 210.8 ps under !D&SCD, where the cell works at 147.6 ps. A rebuilt edge whose other edge stands split in the committed Liberty is split with it. Should a table without a `when` still reach the liberty stage beside conditional ones, the stage leaves it out and lists it.
 
 We tried a rule in which each axis closes its own share, each within 0.75 ps where both split, at commit e490216 (`python -m ifclockstudy all --corner tt_025C_1v80` on the eight ulv cells from an empty build folder, no random draw). It wrote ulv_sdff_1's D_setup_fall in SI&!SE and ulv_sdff_iso_1's SI_setup_fall, but left out both SE hold tables of ulv_sdff_1, whose index_1 then needed 16 and 18 intervals, so 11 arcs of the two flip-flops stood out against 10. The hold-fall tables of both flip-flops stopped as before, after a first split that raised their worst midpoint (ulv_sdff_1's D_hold_fall from 5.87 to 10.53 ps). We kept the sum rule.
 
@@ -307,12 +307,12 @@ Setup and hold dominate a flip-flop's cost. With plots destroyed, searches seede
 
 | cell at tt_025C_1v80 | ngspice core-seconds, all stages with check | of which setup and hold tables | setup and hold arcs within their bounds, and in the Liberty |
 |---|---|---|---|
-| ulv_sdff_1 | 13,374 | 12,872 | 17 of 18, 15 |
-| ulv_sdff_iso_1 | 11,420 | 10,881 | 19 of 19, 14 |
+| ulv_sdff_1 | 13,374 | 12,872 | 19 of 20, 19 |
+| ulv_sdff_iso_1 | 11,420 | 10,881 | 24 of 24, 24 |
 | sky130_fd_sc_hd__dfxtp_1 | 1,520 | 1,384 | 4 of 4, 4 |
-| sky130_fd_sc_hd__sdfxtp_1 | 12,351 | 11,909 | 15 of 15, 13 |
+| sky130_fd_sc_hd__sdfxtp_1 | 12,351 | 11,909 | 16 of 16, 16 |
 
-The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1` with IFCLOCKSTUDY_JOBS=4, and over the same with `--cells sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1` and IFCLOCKSTUDY_JOBS=2, from empty build folders at commit 738ca99 (no random draw), run side by side with the 0.6 V rebuilds on 8 cores. Core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan and every round's grid, centre, edge and repeat searches. An arc counts once per side state where it is written by side state. Characterise took 6,079 s of wall time for the two ulv flip-flops and 6,787 s for the two kit flip-flops.
+The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1` with IFCLOCKSTUDY_JOBS=4, and over the same with `--cells sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1` and IFCLOCKSTUDY_JOBS=2, from empty build folders at commit 738ca99 (no random draw), run side by side with the 0.6 V rebuilds on 8 cores. Core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan and every round's grid, centre, edge and repeat searches. An arc counts once per side state where it is written by side state. Characterise took 6,079 s of wall time for the two ulv flip-flops and 6,787 s for the two kit flip-flops. When the other edge of a split arc came to be split too, the tables of those arcs were grown again from the run folders of that rebuild, which added 7,107 core-seconds for the two ulv flip-flops (characterise and check at commit 90c6655, IFCLOCKSTUDY_JOBS=4) and 2,215 for the two kit flip-flops (at commit 696dc12, IFCLOCKSTUDY_JOBS=2, with nothing new at 90c6655). The table above counts the rebuild at 738ca99 alone, and its arcs are those written after the second growth.
 
 A 1.8 V flip-flop now costs 3.2 to 3.7 core-hours, where the plan expected 1.2 to 2.5. Against the build at commit 6517a33 (2,982 and 2,579 core-seconds of tables) that is 4.3 times for ulv_sdff_1 and 4.2 times for ulv_sdff_iso_1. The write makes each 1.8 V transient two to three times as long (see Constraint tables), and the edge midpoints and their repeats add the rest. ulv_sdff_1's rounds took 5,599 core-seconds of grids and centres, 5,623 of edge midpoints and 1,276 of repeats.
 
@@ -346,7 +346,7 @@ CI rebuilds a fixed sample and reads the rest of the committed Liberty, which si
 - ulv_sdff_1 at tt_025C_1v80 is rebuilt in every stage. Of its setup and hold arcs, CI searches D_hold_fall afresh in both its side states (CI_TABLES in the Makefile) and reads the other eleven from libs/. Signoff's rebuilt check compares the library with libs/.
 - ulv_sdff_1 at tt_025C_0v60 is rebuilt in every stage, its min_pulse_width search included, and its setup and hold arcs are read as listed (CI_TABLES_0V60 is empty). Signoff's rebuilt check compares the library with libs/.
 - CI searched six 1.8 V tables and D_setup_rise at 0.6 V until the edge midpoints and the write in every transient came in. Those made a 1.8 V table cost about three times as much and a 0.6 V table about four times (ulv_sdff_1's D_hold_fall 832 core-seconds, its 0.6 V D_setup_rise 737), so the old subset no longer fits 60 minutes on 2 cores. We kept D_hold_fall, the table whose centre hid its miss, and dropped the 0.6 V table, whose 3 by 3 round only lists it again. The 0.6 V pulse-width search runs the same deck with the same write at that supply.
-- D_hold_fall comes out whole and meets its bound, and the liberty stage leaves it out beside the conditional rise tables, so CI builds no table split by side state and none that the write rule keeps out. The side-state split and the write rule on built tables run in the unit tests only (tests/test_write_rule.py, tests/test_accounting.py).
+- D_hold_fall is split by side state from its first round, since the committed D hold rise is, and each state's table meets its bound. The side-state split on a crossing surface and the write rule on built tables run in the unit tests only (tests/test_write_rule.py, tests/test_accounting.py).
 - The clock-buffer library ulv_clkbuf_b15 is rebuilt in every stage at both corners, and signoff's rebuilt check compares it with libs/. CI builds both of its drives, since the check compares whole libraries and a library of ulv_clkbuf_b15_1 alone would differ from the committed one.
 - The committed ulv_sdff_iso_1, ulv_clkbuf_b10 and ulv_clkbuf_b20 Liberty is read as it is. Signoff simulates it afresh, and the study run whose reports are committed gated it.
 - The pre-run that sets each corner's slew index runs on every cell of the library, flip-flops and buffers together, so the CI sample and the full study share one index.

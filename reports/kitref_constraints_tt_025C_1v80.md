@@ -16,10 +16,14 @@ Each written setup and hold table is judged against fresh searches at two grid p
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | hold_rising | rise_constraint | any | 105 | 1.25 | 0.5314, 0.384 | 3.00 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | fall_constraint | any | 73 | 1.37 | 0.07098, 0.0223 | 3.00 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK | setup_rising | rise_constraint | any | 124 | 1.25 | 0.1196, 0.1429 | 3.00 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | hold_rising | fall_constraint | !D&SCD | 105 | 1.00 | 0.0223, 0.2936 | 3.00 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | hold_rising | fall_constraint | D&!SCD | 165 | 1.44 | 0.0223, 0.2032 | 3.00 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | hold_rising | rise_constraint | !D&SCD | 124 | 1.25 | 0.1593, 0.4823 | 3.00 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | hold_rising | rise_constraint | D&!SCD | 212 | 1.00 | 0.217, 0.1579 | 3.00 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising | fall_constraint | !D&SCD | 73 | 1.42 | 0.07098, 0.2032 | 3.00 | pass |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising | fall_constraint | D&!SCD | 165 | 1.44 | 0.679, 0.2032 | 3.00 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising | rise_constraint | !D&SCD | 165 | 0.94 | 0.09531, 0.06751 | 3.00 | pass |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK | setup_rising | rise_constraint | D&!SCD | 212 | 1.13 | 0.0223, 0.08143 | 3.00 | pass |
 
 ## Left out of the Liberty
 
@@ -27,7 +31,7 @@ None.
 
 ## Runs
 
-- sky130_fd_sc_hd__dfxtp_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1` at commit 738ca99e0394, seed none, no random draw.
-- sky130_fd_sc_hd__sdfxtp_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells sky130_fd_sc_hd__sdfxtp_1` at commit 738ca99e0394, seed none, no random draw.
+- sky130_fd_sc_hd__dfxtp_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1` at commit 90c66559978c, seed none, no random draw.
+- sky130_fd_sc_hd__sdfxtp_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells sky130_fd_sc_hd__sdfxtp_1` at commit 90c66559978c, seed none, no random draw.
 - Judged by `python -m ifclockstudy judge --corner tt_025C_1v80` on the written Liberty.
 - The runner takes a run folder's figures again only where a hash of all the run read (deck, netlist with its includes, model files and ngspice version) is unchanged, so a rerun at a later commit repeats only the decks whose inputs changed.
