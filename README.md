@@ -93,8 +93,8 @@ We tried a rule in which each axis closes its own share, each within 0.75 ps whe
 
 Every cell has Liberty at tt_025C_0v60 in libs/tt_025C_0v60. The flip-flops have delay, transition, min_pulse_width, capacitance, leakage and internal power, and no setup or hold table. The pre-run puts the slew index at 5.63 to 301 ns, and the loads at 0.5 fF to each cell's max_capacitance.
 
-- Every setup and hold table stops after its 3 by 3 round, before its edge searches. The worst centres miss by 0.70 to 17.2 ns against the 1.5 ps write rule, which would need 22 to 108 parts in one interval, more than an axis holds. Each of the 33 arcs (by side state where the larger state changes) stands on signoff/pending with its miss, from the rebuilds of both flip-flops at commit 738ca99 (`python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1` and the same for ulv_sdff_iso_1, no random draw).
-- The judge stage prints `constraint arcs at tt_025C_0v60: 0 judged, 33 listed`. Every delay and transition table passes its unseen points.
+- Every setup and hold table stops after its 3 by 3 round, before its edge searches. The worst centres miss by 0.70 to 17.2 ns against the 1.5 ps write rule, which would need 22 to 108 parts in one interval, more than an axis holds. Each of the 36 arcs (by side state where the larger state of either edge changes) stands on signoff/pending with its miss, from the rebuilds of both flip-flops at commit 738ca99, with ulv_sdff_1's arcs split again at commit 90c6655 (`python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1` and the same for ulv_sdff_iso_1, no random draw).
+- The judge stage prints `constraint arcs at tt_025C_0v60: 0 judged, 36 listed` for the two flip-flops. Every delay and transition table passes its unseen points.
 - Every 0.6 V constraint figure also carries the 10.1 ps that halving the constraint step still moves setup by (see Time steps and first guess), so a direct 0.6 V setup or hold figure is good to about 10 ps and not to its 0.72 ps repeatability.
 - The Verilog models carry both corners as triplets, so they hold no setup or hold check while the 0.6 V tables are left out.
 
@@ -104,7 +104,7 @@ The same engine runs on four kit cells, sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __
 
 | corner | median error of delays and transitions | median error of setup and hold | state |
 |---|---|---|---|
-| tt_025C_1v80 | 6.1% | 8.6% | written |
+| tt_025C_1v80 | 6.1% | 9.4% | written |
 | ss_n40C_1v28 | 13.3% | not built | left out, on the pending list |
 
 The setup and hold median is a figure and no gate, since the kit may define setup and hold otherwise. The kit reference report gives both per arc kind and names the run. `make kitref` rebuilds the tt_025C_1v80 library and `python -m ifclockstudy all --library kitref --corner ss_n40C_1v28` the other corner.
