@@ -2,7 +2,7 @@
 
 We time one path in OpenSTA with our Liberty and simulate the same path at transistor level in ngspice. The path is a clock tree of ulv_clkbuf_b15_8 into two ulv_sdff_1, with three levels to the launching flip-flop and two to the capturing one, and four ulv_clkbuf_b15_1 between Q and D (sta/timed_path.v). Every net carries the lumped capacitance of sta/timed_path.spef in both tools.
 
-Run `python -m ifclockstudy paths` at commit 88a51c74ef8a, seed none, no random draw.
+Run `python -m ifclockstudy paths` at commit 54ee719e1891, seed none, no random draw.
 
 ## Design
 
@@ -53,10 +53,10 @@ Maximum time step 75.0 ps, clock period 2,000.0 ps. Pass, worst error -3.10% (ma
 
 | check | OpenSTA slack | slack on the simulated arrivals | library time |
 |---|---|---|---|
-| setup rise | 1,289.2 ps | 1,280.6 ps | 78.2 ps |
-| setup fall | 1,190.1 ps | 1,183.3 ps | 228.6 ps |
-| hold rise | 624.8 ps | 633.4 ps | 7.8 ps |
-| hold fall | no check | no check | not in the Liberty |
+| setup rise | 1,289.8 ps | 1,281.2 ps | 77.6 ps |
+| setup fall | 1,194.6 ps | 1,187.8 ps | 224.2 ps |
+| hold rise | 625.4 ps | 633.9 ps | 7.3 ps |
+| hold fall | 648.9 ps | 655.7 ps | -67.7 ps |
 
 Halving the step to 37.5 ps moves the simulated figures by at most 0.002% (fall_capture_clock), against 1%.
 
@@ -97,10 +97,9 @@ Halving the step to 27.56 ns moves the simulated figures by at most 0.008% (fall
 ## Not covered
 
 - Slack is a figure and no gate. The slack on the simulated arrivals takes OpenSTA's library setup or hold time, so it differs from OpenSTA's only by the arrivals.
-- At tt_025C_1v80 the Liberty holds no hold fall check on D, so those have no slack. signoff/pending lists what was left out.
 - At tt_025C_0v60 the Liberty holds no setup rise, setup fall, hold rise, hold fall check on D, so those have no slack. signoff/pending lists what was left out.
 - The scan paths through SI and SE, and corners other than the ones above, are not timed.
 
 ## Cost
 
-13.2 core-seconds of ngspice, where a deck reused from an earlier run counts none, 0.1 s of OpenSTA and 7.2 s of wall time.
+38.8 core-seconds of ngspice, where a deck reused from an earlier run counts none, 0.2 s of OpenSTA and 21.0 s of wall time.
