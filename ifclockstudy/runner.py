@@ -42,6 +42,9 @@ class Run:
     template: str
     context: dict
     expect: list = field(default_factory=list)
+    # Estimated peak memory in bytes, for the pool's admission, and a reader of the log other than the plain one.
+    memory: int = 0
+    reader: object = None
 
     @property
     def folder(self):
@@ -151,13 +154,13 @@ def inputs(text, folder):
 
 # RUNS
 
-def reusable(folder, key, expect):
+def reusable(folder, key, expect, reader=None):
     """Figures of an earlier run whose key, over the deck and all it read, is the same."""
     log, done = folder / "run.log", folder / "inputs.sha256"
     if not (log.is_file() and done.is_file()) or done.read_text().strip() != key:
         return None
     try:
-        figures = read_figures(log.read_text(errors="replace"), str(log))
+        figures = (reader or read_figures)(log.read_text(errors="replace"), str(log))
         require(figures, expect, str(log))
     except RunError:
         return None
@@ -178,7 +181,7 @@ def execute(run):
     folder = run.folder
     text = render(run.template, dict(run.context, corner=run.corner))
     listing, key = inputs(text, folder)
-    figures = reusable(folder, key, run.expect)
+    figures = reusable(folder, key, run.expect, run.reader)
     if figures is not None:
         return figures, 0.0
     if folder.exists():
@@ -200,7 +203,7 @@ def execute(run):
     if code != 0:
         raise RunError(f"{netlist}: ngspice failed ({first_error(logged) or f'exit {code}'}), log {log}")
     try:
-        figures = read_figures(logged, str(log))
+        figures = (run.reader or read_figures)(logged, str(log))
         require(figures, run.expect, str(log))
     except RunError as error:
         raise RunError(f"{netlist}: {error}") from None
@@ -340,13 +343,64 @@ class Progress:
 progress = Progress()
 
 
+# ADMISSION
+# A deck that states its memory starts only while the decks already started, with it, stay under this share of
+# the machine's memory, so a pool of large decks may run fewer decks than it has workers.
+ADMIT_SHARE = 0.8
+_admission = threading.Condition()
+_held = 0
+
+
+def machine_memory():
+    return os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES")
+
+
+def admitted(held, wanted, total):
+    """Whether a deck of wanted bytes may start beside decks holding held bytes, on a machine of total bytes."""
+    return held + wanted < ADMIT_SHARE * total
+
+
+def _release(memory):
+    global _held
+    with _admission:
+        _held -= memory
+        _admission.notify_all()
+
+
+def admit(run, total=None):
+    """Waits until run fits beside the decks started before it, then counts it as started."""
+    global _held
+    if not run.memory:
+        return
+    total = total or machine_memory()
+    with _admission:
+        if not admitted(0, run.memory, total):
+            raise RunError(f"{run.folder}: its estimated {run.memory / 2**30:.1f} GB is over {ADMIT_SHARE:.0%} of "
+                           f"the machine's {total / 2**30:.1f} GB")
+        while not admitted(_held, run.memory, total):
+            _admission.wait()
+        _held += run.memory
+
+
+def submit(run):
+    admit(run)
+    try:
+        future = pool().submit(execute, run)
+    except BaseException:
+        _release(run.memory)
+        raise
+    if run.memory:
+        future.add_done_callback(lambda _: _release(run.memory))
+    return future
+
+
 def run_all(runs):
     """Runs every deck, one ngspice thread each, and returns their figures in the order given."""
     names = [str(r.folder) for r in runs]
     if len(set(names)) != len(names):
         raise ValueError("two runs share a folder")
     progress.queue(len(runs))
-    futures = [pool().submit(execute, run) for run in runs]
+    futures = [submit(run) for run in runs]
     results = []
     try:
         for run, future in zip(runs, futures):
