@@ -6,7 +6,7 @@ CI_TABLES ?= D_hold_fall
 CI_TABLES_0V60 ?=
 KIT_CI_CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_1
 
-.PHONY: setup study reports kitref libs test sample mapping paths dcd dcd-sweep vmin vmin-search signoff check bench
+.PHONY: setup study reports kitref libs test sample mapping paths dcd dcd-sweep vmin vmin-search montecarlo-ci montecarlo signoff check bench
 
 setup: .venv/done
 
@@ -70,6 +70,15 @@ vmin: setup
 
 vmin-search: setup
 	$(PYTHON) -m ifclockstudy.vmin search --reports build/reports
+
+# One deck of 50 for each CI cell at fixed seeds, in a build folder of its own. No derate comes from 50 samples.
+montecarlo-ci: setup
+	@start=$$(date +%s); IFCLOCKSTUDY_BUILD=$(CURDIR)/build/mc-ci $(PYTHON) -m ifclockstudy.montecarlo run \
+	    --cells ulv_sdff_1 ulv_clkbuf_b15_1 --decks 1 --samples 50 --seed 1000; status=$$?; \
+	echo "stage montecarlo-ci: $$(( $$(date +%s) - start )) s"; exit $$status
+
+montecarlo: setup
+	$(PYTHON) -m ifclockstudy.montecarlo study --reports build/reports
 
 # BENCHMARK
 bench: setup
