@@ -347,13 +347,16 @@ def judge_sample(cell, vdd, figures, source, site):
     outcome = Outcome(cell.name, vdd)
     if cell.kind == "sdff":
         ran_through(figures, "write", source)
-        function.judge_write(cell, vdd, figures, source, outcome, site)
+        try:
+            function.judge_write(cell, vdd, figures, source, outcome, site)
+        except RunError as error:
+            # The write judge takes a missing crossing beside right levels as a broken deck. A sample's Q may
+            # still cross before its window opens or after it ends, which censors the sample instead.
+            if "has no crossing" not in str(error):
+                raise
+            outcome.fail(SLOW, f"Q did not cross mid-rail inside the window of {WINDOW} nominal delays")
         judge_flop_level(vdd, figures, source, outcome, site)
         function.judge_reverse(cell, vdd, as_reverse(figures), source, outcome, site)
-        for edge_ in ("rise", "fall"):
-            if getattr(outcome, f"delay_{edge_}") is None and outcome.passed:
-                outcome.fail(SLOW, f"Q did not cross mid-rail ({edge_}) inside the window of {WINDOW} nominal "
-                                   "delays")
     else:
         judge_buffer_sample(vdd, figures, source, outcome, site)
     return outcome
@@ -673,6 +676,155 @@ def summary(result):
     return f"## {result['cell']}\n\nseeds {', '.join(str(s) for s in result['seeds'])}\n\n" + table(cell_figures(result))
 
 
+# HAND CALCULATION
+
+HAND_WIDTH = 0.42
+HAND_LENGTH = 0.15
+HAND_BIAS = 0.30
+HAND_STEP = 0.005
+HAND_DEVICES = 200
+HAND_CELL = "ulv_clkbuf_b10_1"
+KIT_DEVICES = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
+# A check that cannot tell a factor of 2 is no check, so prediction and measurement must agree within this.
+HAND_RATIO = 2 ** 0.5
+
+
+def kit_files():
+    root = corners_root() / "continuous"
+    return root / "models_global.spice", root / "models_fet.spice"
+
+
+def corners_root():
+    from . import corners
+    return corners.model_library().parent
+
+
+def joined(lines):
+    """SPICE lines with their + continuations joined."""
+    found = []
+    for line in lines:
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:]
+        else:
+            found.append(line)
+    return found
+
+
+def kit_subckt(text, device):
+    lines = text.splitlines()
+    start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{device}\s", line)), None)
+    if start is None:
+        raise RunError(f"the kit's models_fet.spice has no subcircuit {device}")
+    end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
+    return joined(lines[start:end])
+
+
+def expression(lines, name, source):
+    for line in lines:
+        match = re.search(rf"\b{name}\s*=\s*\{{([^}}]*)\}}", line)
+        if match:
+            return match.group(1)
+    raise RunError(f"{source}: no {name} expression")
+
+
+def kit_constant(text, name, source):
+    match = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not match:
+        raise RunError(f"{source}: no {name}")
+    return float(match.group(1))
+
+
+def threshold_sigma(device, width=HAND_WIDTH, length=HAND_LENGTH):
+    """Sigma of delvto from the kit's own expression: the expression with its mismatch draw at one sigma less the
+    same at zero, every global and process term at zero. Returns the sigma and the area term alone."""
+    global_path, fet_path = kit_files()
+    fet = fet_path.read_text(errors="replace")
+    lines = kit_subckt(fet, device)
+    delvto = expression(lines, "delvto", fet_path)
+    if "swx_vth" in delvto:
+        delvto = delvto.replace("swx_vth", f"({expression(lines, 'swx_vth', fet_path)})")
+    mm = f"sw_mm_vth0_{device}"
+    area = kit_constant(global_path.read_text(errors="replace"), mm, global_path)
+
+    def value(draw):
+        text = delvto.replace("AGAUSS(0,1.0,1)", f"({draw})").replace(mm, repr(area))
+        text = re.sub(r"\bsw_vth0_\w+", "0", text)
+        names = dict(l=length, w=width, mult=1, mismatch_factor=1, MC_MM_SWITCH=1, sqrt=math.sqrt)
+        left = set(re.findall(r"[A-Za-z_]\w*", text)) - set(names)
+        if left:
+            raise RunError(f"{fet_path}: delvto of {device} holds terms the hand calculation does not know: "
+                           f"{sorted(left)}")
+        return eval(text, {"__builtins__": {}}, names)
+
+    return value(1) - value(0), area / math.sqrt(width * length)
+
+
+def device_run(section, seed, count, sweep):
+    context = dict(title=f"single devices at section {section}" + (f", seed {seed}" if seed is not None else ""),
+                   section=section, seed=seed, count=count, sweep=sweep, bias=HAND_BIAS, step=HAND_STEP,
+                   width=HAND_WIDTH, length=HAND_LENGTH, netlist="")
+    name = f"devices_{section}" + (f"_seed{seed}" if seed is not None else "")
+    return runner.Run(STAGE, "devices", "tt_025C_0v30", name, "mismatch_device.sp.j2", context,
+                      memory=(2 * count * DEVICE_BYTES + DECK_BYTES))
+
+
+def spread(values):
+    logs = [math.log(v) for v in values]
+    mean = sum(logs) / len(logs)
+    return math.sqrt(sum((x - mean) ** 2 for x in logs) / (len(logs) - 1))
+
+
+def hand_calculation(seed=SEED_BASE):
+    """Predicted and measured spread of ln Id for each device type at HAND_BIAS, and the edge spread of
+    HAND_CELL at that supply."""
+    cell = cells.get(HAND_CELL)
+    nominal_deck = nominal_run(cell, (HAND_BIAS,))
+    nominal_figures, devices_nominal, devices_mm = runner.run_all(
+        [nominal_deck, device_run("tt", None, 1, True), device_run("tt_mm", seed, HAND_DEVICES, False)])
+    nominal = read_nominal(cell, nominal_deck, nominal_figures)
+    samples_deck = sample_run(cell, BUFFER_SAMPLES, seed, nominal)
+    samples_figures, = runner.run_all([samples_deck])
+    samples = read_samples(cell, samples_deck, samples_figures, BUFFER_SAMPLES, seed)
+    found = dict(seed=seed, devices=HAND_DEVICES, samples=len(samples), kinds={})
+    for kind, device in KIT_DEVICES.items():
+        sigma, area = threshold_sigma(device)
+        slope = (math.log(figure(devices_nominal, f"slope_{kind}_high", "devices"))
+                 - math.log(figure(devices_nominal, f"slope_{kind}_low", "devices"))) / (2 * HAND_STEP)
+        currents = [figure(devices_mm, f"id{kind}{k}", "devices") for k in range(HAND_DEVICES)]
+        found["kinds"][kind] = dict(device=device, area=area, sigma_vt=sigma, slope=slope, predicted=sigma * slope,
+                                    measured=spread(currents), nominal=figure(devices_nominal, f"id{kind}0", "devices"))
+    for edge_, kind in (("fall", "n"), ("rise", "p")):
+        delays = [s.delay(edge_) for s in samples if not s.censored]
+        found["kinds"][kind].update(edge=edge_, edge_spread=spread(delays), switched=len(delays),
+                                    censored=len(samples) - len(delays))
+    return found
+
+
+def hand_section(found):
+    lines = ["## Hand calculation", "",
+             f"The kit's delvto expressions give the threshold sigma of one {HAND_WIDTH}/{HAND_LENGTH} um device, "
+             "with every global and process term at zero. The subthreshold slope d ln Id / dVgs comes from a DC "
+             f"sweep of the nominal device (section tt) {HAND_STEP * 1000:.0f} mV either side of |Vgs| = |Vds| = "
+             f"{HAND_BIAS:.2f} V, and their product predicts the sigma of ln Id. We measure it on {found['devices']} "
+             f"devices of each type in one deck at section tt_mm (seed {found['seed']}), and beside it the sigma of "
+             f"ln delay of {HAND_CELL}'s falling and rising edges over {found['samples']} samples at {HAND_BIAS:.2f} V "
+             f"(seed {found['seed']}).", "",
+             "| device | area term alone | threshold sigma | d ln Id / dVgs | predicted sigma of ln Id | measured | "
+             "measured over predicted | edge | sigma of ln delay |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for kind in ("n", "p"):
+        k = found["kinds"][kind]
+        lines.append(f"| {k['device']} | {k['area'] * 1000:.1f} mV | {k['sigma_vt'] * 1000:.1f} mV | "
+                     f"{k['slope']:.1f} /V | {k['predicted']:.3f} | {k['measured']:.3f} | "
+                     f"{k['measured'] / k['predicted']:.2f} | {k['edge']} ({k['switched']} switched, "
+                     f"{k['censored']} censored) | {k['edge_spread']:.3f} |")
+    return "\n".join(lines)
+
+
+def hand_agrees(found):
+    return all(1 / HAND_RATIO <= k["measured"] / k["predicted"] <= HAND_RATIO for k in found["kinds"].values())
+
+
 # REPORT
 
 FLOPS = tuple(name for name, cell in cells.CELLS.items() if cell.library == "ulv" and cell.kind == "sdff")
@@ -829,152 +981,3 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
-
-
-# HAND CALCULATION
-
-HAND_WIDTH = 0.42
-HAND_LENGTH = 0.15
-HAND_BIAS = 0.30
-HAND_STEP = 0.005
-HAND_DEVICES = 200
-HAND_CELL = "ulv_clkbuf_b10_1"
-KIT_DEVICES = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
-# A check that cannot tell a factor of 2 is no check, so prediction and measurement must agree within this.
-HAND_RATIO = 2 ** 0.5
-
-
-def kit_files():
-    root = corners_root() / "continuous"
-    return root / "models_global.spice", root / "models_fet.spice"
-
-
-def corners_root():
-    from . import corners
-    return corners.model_library().parent
-
-
-def joined(lines):
-    """SPICE lines with their + continuations joined."""
-    found = []
-    for line in lines:
-        if line.startswith("+") and found:
-            found[-1] += " " + line[1:]
-        else:
-            found.append(line)
-    return found
-
-
-def kit_subckt(text, device):
-    lines = text.splitlines()
-    start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{device}\s", line)), None)
-    if start is None:
-        raise RunError(f"the kit's models_fet.spice has no subcircuit {device}")
-    end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
-    return joined(lines[start:end])
-
-
-def expression(lines, name, source):
-    for line in lines:
-        match = re.search(rf"\b{name}\s*=\s*\{{([^}}]*)\}}", line)
-        if match:
-            return match.group(1)
-    raise RunError(f"{source}: no {name} expression")
-
-
-def kit_constant(text, name, source):
-    match = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
-    if not match:
-        raise RunError(f"{source}: no {name}")
-    return float(match.group(1))
-
-
-def threshold_sigma(device, width=HAND_WIDTH, length=HAND_LENGTH):
-    """Sigma of delvto from the kit's own expression: the expression with its mismatch draw at one sigma less the
-    same at zero, every global and process term at zero. Returns the sigma and the area term alone."""
-    global_path, fet_path = kit_files()
-    fet = fet_path.read_text(errors="replace")
-    lines = kit_subckt(fet, device)
-    delvto = expression(lines, "delvto", fet_path)
-    if "swx_vth" in delvto:
-        delvto = delvto.replace("swx_vth", f"({expression(lines, 'swx_vth', fet_path)})")
-    mm = f"sw_mm_vth0_{device}"
-    area = kit_constant(global_path.read_text(errors="replace"), mm, global_path)
-
-    def value(draw):
-        text = delvto.replace("AGAUSS(0,1.0,1)", f"({draw})").replace(mm, repr(area))
-        text = re.sub(r"\bsw_vth0_\w+", "0", text)
-        names = dict(l=length, w=width, mult=1, mismatch_factor=1, MC_MM_SWITCH=1, sqrt=math.sqrt)
-        left = set(re.findall(r"[A-Za-z_]\w*", text)) - set(names)
-        if left:
-            raise RunError(f"{fet_path}: delvto of {device} holds terms the hand calculation does not know: "
-                           f"{sorted(left)}")
-        return eval(text, {"__builtins__": {}}, names)
-
-    return value(1) - value(0), area / math.sqrt(width * length)
-
-
-def device_run(section, seed, count, sweep):
-    context = dict(title=f"single devices at section {section}" + (f", seed {seed}" if seed is not None else ""),
-                   section=section, seed=seed, count=count, sweep=sweep, bias=HAND_BIAS, step=HAND_STEP,
-                   width=HAND_WIDTH, length=HAND_LENGTH, netlist="")
-    name = f"devices_{section}" + (f"_seed{seed}" if seed is not None else "")
-    return runner.Run(STAGE, "devices", "tt_025C_0v30", name, "mismatch_device.sp.j2", context,
-                      memory=(2 * count * DEVICE_BYTES + DECK_BYTES))
-
-
-def spread(values):
-    logs = [math.log(v) for v in values]
-    mean = sum(logs) / len(logs)
-    return math.sqrt(sum((x - mean) ** 2 for x in logs) / (len(logs) - 1))
-
-
-def hand_calculation(seed=SEED_BASE):
-    """Predicted and measured spread of ln Id for each device type at HAND_BIAS, and the edge spread of
-    HAND_CELL at that supply."""
-    cell = cells.get(HAND_CELL)
-    nominal_deck = nominal_run(cell, (HAND_BIAS,))
-    nominal_figures, devices_nominal, devices_mm = runner.run_all(
-        [nominal_deck, device_run("tt", None, 1, True), device_run("tt_mm", seed, HAND_DEVICES, False)])
-    nominal = read_nominal(cell, nominal_deck, nominal_figures)
-    samples_deck = sample_run(cell, BUFFER_SAMPLES, seed, nominal)
-    samples_figures, = runner.run_all([samples_deck])
-    samples = read_samples(cell, samples_deck, samples_figures, BUFFER_SAMPLES, seed)
-    found = dict(seed=seed, devices=HAND_DEVICES, samples=len(samples), kinds={})
-    for kind, device in KIT_DEVICES.items():
-        sigma, area = threshold_sigma(device)
-        slope = (math.log(figure(devices_nominal, f"slope_{kind}_high", "devices"))
-                 - math.log(figure(devices_nominal, f"slope_{kind}_low", "devices"))) / (2 * HAND_STEP)
-        currents = [figure(devices_mm, f"id{kind}{k}", "devices") for k in range(HAND_DEVICES)]
-        found["kinds"][kind] = dict(device=device, area=area, sigma_vt=sigma, slope=slope, predicted=sigma * slope,
-                                    measured=spread(currents), nominal=figure(devices_nominal, f"id{kind}0", "devices"))
-    for edge_, kind in (("fall", "n"), ("rise", "p")):
-        delays = [s.delay(edge_) for s in samples if not s.censored]
-        found["kinds"][kind].update(edge=edge_, edge_spread=spread(delays), switched=len(delays),
-                                    censored=len(samples) - len(delays))
-    return found
-
-
-def hand_section(found):
-    lines = ["## Hand calculation", "",
-             f"The kit's delvto expressions give the threshold sigma of one {HAND_WIDTH}/{HAND_LENGTH} um device, "
-             "with every global and process term at zero. The subthreshold slope d ln Id / dVgs comes from a DC "
-             f"sweep of the nominal device (section tt) {HAND_STEP * 1000:.0f} mV either side of |Vgs| = |Vds| = "
-             f"{HAND_BIAS:.2f} V, and their product predicts the sigma of ln Id. We measure it on {found['devices']} "
-             f"devices of each type in one deck at section tt_mm (seed {found['seed']}), and beside it the sigma of "
-             f"ln delay of {HAND_CELL}'s falling and rising edges over {found['samples']} samples at {HAND_BIAS:.2f} V "
-             f"(seed {found['seed']}).", "",
-             "| device | area term alone | threshold sigma | d ln Id / dVgs | predicted sigma of ln Id | measured | "
-             "measured over predicted | edge | sigma of ln delay |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for kind in ("n", "p"):
-        k = found["kinds"][kind]
-        lines.append(f"| {k['device']} | {k['area'] * 1000:.1f} mV | {k['sigma_vt'] * 1000:.1f} mV | "
-                     f"{k['slope']:.1f} /V | {k['predicted']:.3f} | {k['measured']:.3f} | "
-                     f"{k['measured'] / k['predicted']:.2f} | {k['edge']} ({k['switched']} switched, "
-                     f"{k['censored']} censored) | {k['edge_spread']:.3f} |")
-    return "\n".join(lines)
-
-
-def hand_agrees(found):
-    return all(1 / HAND_RATIO <= k["measured"] / k["predicted"] <= HAND_RATIO for k in found["kinds"].values())

@@ -258,3 +258,11 @@ def test_deck_larger_than_the_share_alone_fails():
 def test_estimate_is_a_megabyte_a_device_and_80_more():
     cell = cells.get("ulv_sdff_1")
     assert montecarlo.estimated_bytes(cell, 50) == (len(cell.devices()) * 50 + 80) * (1 << 20)
+
+
+def test_flop_without_a_crossing_in_its_window_is_censored_not_an_error():
+    figures = flop_figures()
+    figures["write_s1_delay_fall_crossed"] = 0.0
+    outcome = montecarlo.judge_sample(cells.get("ulv_sdff_1"), 0.6, figures, "case", montecarlo.sites(2)[1])
+    assert list(outcome.failures) == [montecarlo.SLOW]
+    assert montecarlo.sample_of(outcome, 1000, 1).delay("rise") is None
