@@ -266,3 +266,38 @@ def test_flop_without_a_crossing_in_its_window_is_censored_not_an_error():
     outcome = montecarlo.judge_sample(cells.get("ulv_sdff_1"), 0.6, figures, "case", montecarlo.sites(2)[1])
     assert list(outcome.failures) == [montecarlo.SLOW]
     assert montecarlo.sample_of(outcome, 1000, 1).delay("rise") is None
+
+
+# HAND CALCULATION
+
+def test_threshold_sigma_from_the_kit_expressions():
+    n, n_area = montecarlo.threshold_sigma("sky130_fd_pr__nfet_01v8")
+    p, p_area = montecarlo.threshold_sigma("sky130_fd_pr__pfet_01v8")
+    assert n_area == pytest.approx(13.37e-3, abs=0.01e-3)
+    assert n / n_area == pytest.approx(4.147, abs=0.001)
+    assert p == pytest.approx(p_area) == pytest.approx(23.33e-3, abs=0.01e-3)
+
+
+def test_threshold_sigma_with_an_unknown_term_fails(tmp_path, monkeypatch):
+    global_path, fet_path = montecarlo.kit_files()
+    fet = fet_path.read_text(errors="replace").replace("(0.008*8/l+0.992)", "(0.008*8/l+0.992)*sw_unknown", 1)
+    (tmp_path / "models_fet.spice").write_text(fet)
+    monkeypatch.setattr(montecarlo, "kit_files", lambda: (global_path, tmp_path / "models_fet.spice"))
+    with pytest.raises(RunError, match="sw_unknown"):
+        montecarlo.threshold_sigma("sky130_fd_pr__nfet_01v8")
+
+
+def test_threshold_sigma_without_the_matching_constant_fails(tmp_path, monkeypatch):
+    global_path, fet_path = montecarlo.kit_files()
+    text = global_path.read_text(errors="replace").replace("sw_mm_vth0_sky130_fd_pr__pfet_01v8 =", "sw_gone =")
+    (tmp_path / "models_global.spice").write_text(text)
+    monkeypatch.setattr(montecarlo, "kit_files", lambda: (tmp_path / "models_global.spice", fet_path))
+    with pytest.raises(RunError, match="sw_mm_vth0_sky130_fd_pr__pfet_01v8"):
+        montecarlo.threshold_sigma("sky130_fd_pr__pfet_01v8")
+
+
+def test_hand_check_catches_a_factor_of_two_either_way():
+    def found(ratio):
+        return dict(kinds={"n": dict(measured=1.5 * ratio, predicted=1.5), "p": dict(measured=0.35, predicted=0.35)})
+    assert montecarlo.hand_agrees(found(1.3)) and montecarlo.hand_agrees(found(1 / 1.3))
+    assert not montecarlo.hand_agrees(found(2)) and not montecarlo.hand_agrees(found(0.5))
