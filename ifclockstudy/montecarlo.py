@@ -34,10 +34,9 @@ SLOW = "no switch in the window"
 
 # QUANTILES
 P3 = 0.99865
-Z3 = 3.0
 P2 = 0.977
 EMPIRICAL_TAIL = 5
-# A 3-sigma quantile exists only while at most 1 sample in 741 (1 - P3) is censored.
+# A 3-sigma quantile exists only while at most 1 sample in 741 (about 1 - P3) is censored.
 CENSOR_LIMIT = 1 / 741
 CONFIDENCE = 0.95
 Z95 = 1.959964
@@ -95,7 +94,8 @@ def buffer_probe(site):
 
 def buffer_switch(sites_, steps=STEPS_PER_WINDOW):
     """A held low for a window, so X settles from the operating point, then a rise and a fall of A at the cell's
-    own ramp, each followed by a window. X is read before each edge and at the end."""
+    own ramp, each followed by a window. X is read before each edge and at the end. Each delay is looked for from
+    a cell delay ahead of its edge, since $& gives td 6 significant digits and a td past a 1 ps edge would miss it."""
     line = Timeline("sw")
     source = [("0", 0)]
     rise = line.at("m")
@@ -109,8 +109,8 @@ def buffer_switch(sites_, steps=STEPS_PER_WINDOW):
         x = site.net("x")
         measures += [level(site.label("x_low_0"), x, before_rise), level(site.label("x_high"), x, before_fall),
                      level(site.label("x_low_1"), x, end),
-                     delay(site.label("delay_rise"), "a", "rise", x, "rise", rise, before_fall),
-                     delay(site.label("delay_fall"), "a", "fall", x, "fall", fall, end)]
+                     delay(site.label("delay_rise"), "a", "rise", x, "rise", before_rise, before_fall),
+                     delay(site.label("delay_fall"), "a", "fall", x, "fall", before_fall, end)]
     return sequence("switch", line, dict(a=source), stop, f"m / {steps}", measures)
 
 
@@ -223,7 +223,7 @@ def deck(cell, section, count, seed, blocks, name):
                                     [u for block in blocks for u in block["units"]],
                                     [s for block in blocks for s in block["sequences"]])
     process = "ss" if section == "ss" else "tt"
-    corner = f"{process}_025C_{SUPPLIES[0]:.2f}".replace(".", "v")
+    corner = f"{process}_025C_{blocks[0]['vdd']:.2f}".replace(".", "v")
     title = f"montecarlo {cell.name}, {count} instance{'s' if count > 1 else ''} at section {section}" + (
         f", seed {seed}" if seed is not None else "")
     context = dict(title=title, section=section, seed=seed, cell=cell.name, netlist=str(cell.path),
@@ -247,10 +247,10 @@ def check_deck(text, source, seed):
         raise RunError(f"{source}: the deck carries seed options {found}, not .options seed={seed} alone")
 
 
-def nominal_run(cell, supplies=SUPPLIES):
+def nominal_run(cell, supplies=SUPPLIES, name="nominal_tt"):
     blocks = [dict(vdd=vdd, probes=probes(cell), units=probe_units(cell), sequences=sequences(cell, sites(1)))
               for vdd in supplies]
-    return deck(cell, "tt", 1, None, blocks, "nominal_tt")
+    return deck(cell, "tt", 1, None, blocks, name)
 
 
 def sample_blocks(cell, count, nominal, steps=STEPS_PER_WINDOW):
@@ -262,8 +262,8 @@ def global_run(cell, nominal):
     return deck(cell, "ss", 1, None, sample_blocks(cell, 1, nominal), "nominal_ss")
 
 
-def sample_run(cell, count, seed, nominal, steps=STEPS_PER_WINDOW):
-    name = f"seed{seed}_{count}" + ("" if steps == STEPS_PER_WINDOW else f"_steps{steps}")
+def sample_run(cell, count, seed, nominal, steps=STEPS_PER_WINDOW, prefix=""):
+    name = f"{prefix}seed{seed}_{count}" + ("" if steps == STEPS_PER_WINDOW else f"_steps{steps}")
     run = deck(cell, "tt_mm", count, seed, sample_blocks(cell, count, nominal, steps), name)
     check_deck(runner.render(run.template, dict(run.context, corner=run.corner)), str(run.folder), seed)
     return run
@@ -617,6 +617,18 @@ def cell_figures(result):
     return rows
 
 
+def load(path):
+    """A saved result, with its samples and nominal figures as save wrote them."""
+    data = study.load_json(path)
+    try:
+        data["samples"] = [Sample(**sample) for sample in data["samples"]]
+        for key in ("nominal", "ss"):
+            data[key] = {float(vdd): dict(n, delays=tuple(n["delays"])) for vdd, n in data[key].items()}
+    except (KeyError, TypeError, ValueError) as error:
+        raise RunError(f"{path}: not a saved Monte Carlo result ({error})") from None
+    return data
+
+
 def save(result, folder):
     folder.mkdir(parents=True, exist_ok=True)
     data = dict(result, samples=[asdict(s) for s in result["samples"]],
@@ -774,18 +786,32 @@ def spread(values):
     return math.sqrt(sum((x - mean) ** 2 for x in logs) / (len(logs) - 1))
 
 
+def hand_samples(cell, seed, nominal):
+    """HAND_CELL's samples at HAND_BIAS with a 1 ps edge on A, so that every delay is a sum of two stage delays,
+    each set by the current of one device. A ramp as slow as the cell's own output lets a sample switch before A
+    reaches mid-rail."""
+    units = dict(nominal[HAND_BIAS]["units"], rn=PROBE_EDGE / 0.6)
+    switch = buffer_switch(sites(BUFFER_SAMPLES))
+    switch["load"] = load_of(cell)
+    blocks = [dict(vdd=HAND_BIAS, probes=[], units=fixed_units(units, nominal[HAND_BIAS]["delays"]),
+                   sequences=[switch])]
+    run = deck(cell, "tt_mm", BUFFER_SAMPLES, seed, blocks, f"hand_seed{seed}_{BUFFER_SAMPLES}")
+    check_deck(runner.render(run.template, dict(run.context, corner=run.corner)), str(run.folder), seed)
+    return run
+
+
 def hand_calculation(seed=SEED_BASE):
     """Predicted and measured spread of ln Id for each device type at HAND_BIAS, and the edge spread of
     HAND_CELL at that supply."""
     cell = cells.get(HAND_CELL)
-    nominal_deck = nominal_run(cell, (HAND_BIAS,))
+    nominal_deck = nominal_run(cell, (HAND_BIAS,), "hand_nominal_tt")
     nominal_figures, devices_nominal, devices_mm = runner.run_all(
         [nominal_deck, device_run("tt", None, 1, True), device_run("tt_mm", seed, HAND_DEVICES, False)])
     nominal = read_nominal(cell, nominal_deck, nominal_figures)
-    samples_deck = sample_run(cell, BUFFER_SAMPLES, seed, nominal)
+    samples_deck = hand_samples(cell, seed, nominal)
     samples_figures, = runner.run_all([samples_deck])
     samples = read_samples(cell, samples_deck, samples_figures, BUFFER_SAMPLES, seed)
-    found = dict(seed=seed, devices=HAND_DEVICES, samples=len(samples), kinds={})
+    found = dict(seed=seed, devices=HAND_DEVICES, samples=len(samples), kinds={}, edges={})
     for kind, device in KIT_DEVICES.items():
         sigma, area = threshold_sigma(device)
         slope = (math.log(figure(devices_nominal, f"slope_{kind}_high", "devices"))
@@ -793,10 +819,19 @@ def hand_calculation(seed=SEED_BASE):
         currents = [figure(devices_mm, f"id{kind}{k}", "devices") for k in range(HAND_DEVICES)]
         found["kinds"][kind] = dict(device=device, area=area, sigma_vt=sigma, slope=slope, predicted=sigma * slope,
                                     measured=spread(currents), nominal=figure(devices_nominal, f"id{kind}0", "devices"))
-    for edge_, kind in (("fall", "n"), ("rise", "p")):
+    # X falls through the input stage's pMOS and the output stage's nMOS, and rises through the other two. Each
+    # stage's share of the delay is taken as the inverse of its device's nominal current, the stages' loads
+    # being alike.
+    for edge_, first, last in (("fall", "p", "n"), ("rise", "n", "p")):
         delays = [s.delay(edge_) for s in samples if not s.censored]
-        found["kinds"][kind].update(edge=edge_, edge_spread=spread(delays), switched=len(delays),
-                                    censored=len(samples) - len(delays))
+        if len(delays) < 3 or min(delays) <= 0:
+            raise RunError(f"{samples_deck.folder}: too few positive {edge_} delays for the hand calculation")
+        slow = [1 / found["kinds"][kind]["nominal"] for kind in (first, last)]
+        share = slow[0] / sum(slow)
+        predicted = math.hypot(share * found["kinds"][first]["predicted"],
+                               (1 - share) * found["kinds"][last]["predicted"])
+        found["edges"][edge_] = dict(output=last, switched=len(delays), censored=len(samples) - len(delays),
+                                     share=share, total=spread(delays), predicted=predicted)
     return found
 
 
@@ -806,23 +841,33 @@ def hand_section(found):
              "with every global and process term at zero. The subthreshold slope d ln Id / dVgs comes from a DC "
              f"sweep of the nominal device (section tt) {HAND_STEP * 1000:.0f} mV either side of |Vgs| = |Vds| = "
              f"{HAND_BIAS:.2f} V, and their product predicts the sigma of ln Id. We measure it on {found['devices']} "
-             f"devices of each type in one deck at section tt_mm (seed {found['seed']}), and beside it the sigma of "
-             f"ln delay of {HAND_CELL}'s falling and rising edges over {found['samples']} samples at {HAND_BIAS:.2f} V "
-             f"(seed {found['seed']}).", "",
-             "| device | area term alone | threshold sigma | d ln Id / dVgs | predicted sigma of ln Id | measured | "
-             "measured over predicted | edge | sigma of ln delay |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             f"devices of each type in one deck at section tt_mm (seed {found['seed']}).", "",
+             "| device | area term alone | threshold sigma | d ln Id / dVgs | Id, nominal | predicted sigma of ln Id | "
+             "measured | measured over predicted |",
+             "|---|---|---|---|---|---|---|---|"]
     for kind in ("n", "p"):
         k = found["kinds"][kind]
         lines.append(f"| {k['device']} | {k['area'] * 1000:.1f} mV | {k['sigma_vt'] * 1000:.1f} mV | "
-                     f"{k['slope']:.1f} /V | {k['predicted']:.3f} | {k['measured']:.3f} | "
-                     f"{k['measured'] / k['predicted']:.2f} | {k['edge']} ({k['switched']} switched, "
-                     f"{k['censored']} censored) | {k['edge_spread']:.3f} |")
+                     f"{k['slope']:.1f} /V | {k['nominal'] * 1e12:.4g} pA | {k['predicted']:.3f} | "
+                     f"{k['measured']:.3f} | {k['measured'] / k['predicted']:.2f} |")
+    lines += ["", f"{HAND_CELL} then runs {found['samples']} samples at {HAND_BIAS:.2f} V (seed {found['seed']}) "
+              "with a 1 ps edge on A and 5 fF on X, since a ramp as slow as the cell's own output lets a sample "
+              "switch before A reaches mid-rail. Each edge passes through one device of each type, and each stage "
+              "is weighted by the inverse of its device's nominal current.", "",
+              "| X edge | output stage | samples that switched | input stage share | measured sigma of ln delay | "
+              "predicted | measured over predicted |",
+              "|---|---|---|---|---|---|---|"]
+    for edge_ in ("fall", "rise"):
+        e = found["edges"][edge_]
+        lines.append(f"| {edge_} | {KIT_DEVICES[e['output']]} | {e['switched']} of {found['samples']} | "
+                     f"{e['share']:.0%} | {e['total']:.3f} | {e['predicted']:.3f} | {e['total'] / e['predicted']:.2f} |")
     return "\n".join(lines)
 
 
 def hand_agrees(found):
-    return all(1 / HAND_RATIO <= k["measured"] / k["predicted"] <= HAND_RATIO for k in found["kinds"].values())
+    ratios = [k["measured"] / k["predicted"] for k in found["kinds"].values()]
+    ratios += [e["total"] / e["predicted"] for e in found.get("edges", {}).values()]
+    return all(1 / HAND_RATIO <= ratio <= HAND_RATIO for ratio in ratios)
 
 
 # REPORT
@@ -859,14 +904,14 @@ def histogram(result, rows, path):
     plt.close(figure_)
 
 
-def write_report(results, folder, run, extra=""):
+def write_report(results, folder, run, extra="", note=""):
     folder.mkdir(parents=True, exist_ok=True)
     lines = ["# Monte Carlo of local mismatch", "",
              f"We ran `{run['command']}` at commit {run['commit']} with IFCLOCKSTUDY_JOBS={run['jobs']} on cores "
              f"{run['cores']}. Section tt_mm of the combined models, 25 C, supplies "
              + ", ".join(f"{v:.2f}" for v in SUPPLIES) + " V in one session per deck. Deck d carries "
              f"`.options seed=` {SEED_BASE} + d. It took {run['wall']:.0f} s of wall time and "
-             f"{run['core_seconds']:.0f} ngspice core-seconds.", "",
+             f"{run['core_seconds']:.0f} ngspice core-seconds." + (f" {note}" if note else ""), "",
              "- Samples are parallel instances of the cell, driven by the same ideal sources. Each runs the "
              "single-cell write sequence with windows of 30 nominal delays, and its second and third captures "
              "give the delay (CLK-to-Q at 5 fF, or A-to-X at 5 fF for drive 1 and 40 fF for drive 8).",
@@ -927,6 +972,9 @@ def main(argv=None):
                                               f"{BUFFER_SAMPLES} for each clock buffer, the hand calculation and "
                                               "the report")
     whole.add_argument("--reports", type=Path, default=runner.BUILD / "reports")
+    again = commands.add_parser("report", help="the report again from the saved results in build/mc, with the hand "
+                                               "calculation run afresh")
+    again.add_argument("--reports", type=Path, default=runner.BUILD / "reports")
     commands.add_parser("hand", help=f"the hand calculation alone: threshold sigma from the kit's expressions "
                                      f"against {HAND_DEVICES} single devices and the edges of {HAND_CELL} at "
                                      f"{HAND_BIAS:.2f} V")
@@ -938,6 +986,17 @@ def main(argv=None):
 
     handlers = {number: signal.signal(number, stopped) for number in (signal.SIGINT, signal.SIGTERM)}
     try:
+        if arguments.command == "report":
+            results = [load(runner.BUILD / "mc" / f"{name}.json") for name in FLOPS + BUFFERS]
+            runs = {json.dumps(result["run"], sort_keys=True) for result in results}
+            if len(runs) != 1:
+                raise RunError("the saved results come from more than one run")
+            found = hand_calculation()
+            (runner.BUILD / "mc" / "hand.json").write_text(json.dumps(found, indent=1))
+            note = (f"The report and the hand calculation were written again by `python -m ifclockstudy.montecarlo "
+                    f"report` at commit {study.commit(OWN_FILES)}.")
+            print(f"wrote {write_report(results, arguments.reports, results[0]['run'], hand_section(found), note)}")
+            return 0 if hand_agrees(found) else 1
         if arguments.command == "hand":
             found = hand_calculation()
             print(hand_section(found))
