@@ -861,6 +861,16 @@ def hand_section(found):
         e = found["edges"][edge_]
         lines.append(f"| {edge_} | {KIT_DEVICES[e['output']]} | {e['switched']} of {found['samples']} | "
                      f"{e['share']:.0%} | {e['total']:.3f} | {e['predicted']:.3f} | {e['total'] / e['predicted']:.2f} |")
+    n, p = found["kinds"]["n"], found["kinds"]["p"]
+    weaker = "nMOS" if n["nominal"] < p["nominal"] else "pMOS"
+    ratio = max(n["nominal"], p["nominal"]) / min(n["nominal"], p["nominal"])
+    least = min(e["switched"] for e in found["edges"].values())
+    lines += ["", f"Every ratio must lie within a factor of {HAND_RATIO:.3g} either way, which a factor of 2 misses. "
+              f"At this bias one device type carries {ratio:.0f} times the other's current, so the {weaker} stage "
+              f"sets both edges of the cell and the edge whose output stage is the other type checks the {weaker} "
+              "again. That type's own check rests on the single devices. "
+              f"{found['samples'] - least} of {found['samples']} samples did not switch, and a spread measured "
+              "without that slow tail reads low."]
     return "\n".join(lines)
 
 
