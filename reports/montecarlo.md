@@ -1,6 +1,6 @@
 # Monte Carlo of local mismatch
 
-We ran `python -m ifclockstudy.montecarlo study --reports build/reports` at commit 23f89c3a714b with IFCLOCKSTUDY_JOBS=2 on cores 2,3. Section tt_mm of the combined models, 25 C, supplies 1.80, 0.90, 0.60 V in one session per deck. Deck d carries `.options seed=` 1000 + d. It took 2539 s of wall time and 5064 ngspice core-seconds. The report and the hand calculation were written again by `python -m ifclockstudy.montecarlo report` at commit 6a9933039249.
+We ran `python -m ifclockstudy.montecarlo study --reports build/reports` at commit 23f89c3a714b with IFCLOCKSTUDY_JOBS=2 on cores 2,3. Section tt_mm of the combined models, 25 C, supplies 1.80, 0.90, 0.60 V in one session per deck. Deck d carries `.options seed=` 1000 + d. It took 2539 s of wall time and 5064 ngspice core-seconds. The report and the hand calculation were written again by `python -m ifclockstudy.montecarlo report` at commit 5f30dfed56ab.
 
 - Samples are parallel instances of the cell, driven by the same ideal sources. Each runs the single-cell write sequence with windows of 30 nominal delays, and its second and third captures give the delay (CLK-to-Q at 5 fF, or A-to-X at 5 fF for drive 1 and 40 fF for drive 8).
 - A sample with a functional failure, or whose output does not cross mid-rail inside the window, is censored and counted by name in the yield. A margin failure alone keeps its delay and counts in the margin column.
@@ -142,3 +142,5 @@ ulv_clkbuf_b10_1 then runs 200 samples at 0.30 V (seed 1000) with a 1 ps edge on
 |---|---|---|---|---|---|---|
 | fall | sky130_fd_pr__nfet_01v8 | 131 of 200 | 2% | 1.152 | 1.503 | 0.77 |
 | rise | sky130_fd_pr__pfet_01v8 | 131 of 200 | 98% | 1.158 | 1.503 | 0.77 |
+
+Every ratio must lie within a factor of 1.41 either way, which a factor of 2 misses. At this bias one device type carries 50 times the other's current, so the nMOS stage sets both edges of the cell and the edge whose output stage is the other type checks the nMOS again. That type's own check rests on the single devices. 69 of 200 samples did not switch, and a spread measured without that slow tail reads low.
