@@ -92,8 +92,8 @@ signoff:
 	@start=$$(date +%s); signoff run signoff/kitref.toml; status=$$?; \
 	echo "stage signoff kitref: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# The distortion check holds one core for about nine minutes and the unit tests mostly one, so the two run
-# side by side.
+# The distortion check holds one core for about eleven minutes, the unit tests mostly one and the Monte Carlo
+# flip-flop deck one for about eight, so the three run side by side.
 check: setup
-	$(MAKE) --no-print-directory -j2 test dcd
+	$(MAKE) --no-print-directory -j3 test dcd montecarlo-ci
 	$(MAKE) --no-print-directory sample mapping paths vmin signoff

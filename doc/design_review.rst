@@ -23,8 +23,8 @@ Findings of the first review
    * - 2 Mismatch samples that fail at 0.6 V
      - At tt_mm and 0.6 V, 2 of 24 flip-flop samples never stored a 1, a buffer left its output at 0.35 V, and a 200 ns window read push-out as delay.
      - high
-     - Each sample runs its function sequence first, failures are censored and named, the window is 30 times the nominal delay, and remcirc precedes each mc_source.
-     - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo).
+     - Each sample runs the single-cell write sequence first, functional failures are censored and named, the window is 30 times the nominal delay, and the samples are parallel instances of the cell in one deck instead of mc_source per sample. Where more than 1 sample in 741 is censored the report names the failures and their fraction instead of a quantile.
+     - tests/test_montecarlo.py (a margin sample that keeps its delay beside a censored write failure, a buffer that never switches and a flip-flop crossing outside its window censored by name, the censored limit just past 1 in 741), `make montecarlo-ci` in `make check` (ulv_sdff_1 and ulv_clkbuf_b15_1, 50 samples at seed 1000 over 1.80, 0.90 and 0.60 V), and the 200-sample study at commit 23f89c3 (reports/montecarlo.md), where ulv_sdff_1 censors 3 of 200 samples at 0.60 V and gets no 3-sigma quantile there. The derates from 4,000 samples are open (pending row study:parts:montecarlo).
    * - 3 The 3 ps constraint bound at 0.6 V
      - A 1 ns step put about 100 ps of noise on setup, and a 3 by 3 table missed its midpoints by 32 to 139 ps.
      - high
@@ -220,8 +220,8 @@ Findings of the review of the constraint judges
    * - 29 A write at the start of a supply does not reach its later transients
      - Each `tran` computes its own operating point, so a deck that writes once starts its later transients from whatever DC state Newton reached.
      - medium
-     - Every constraint and pulse-width transient begins with its own write. The Monte Carlo decks take the same rule when they are built.
-     - tests/test_real_write.py and the rebuilds at commit 738ca99. The Monte Carlo part is open (pending row study:parts:montecarlo).
+     - Every constraint and pulse-width transient begins with its own write, and so does each supply's transient in a Monte Carlo deck.
+     - tests/test_real_write.py and the rebuilds at commit 738ca99. For the Monte Carlo decks, tests/test_montecarlo.py (one deck run twice gives the same figures for every instance, and seed 1001 other ones) and the study at commit 23f89c3.
    * - 30 The hold wording excused a glitch on an output already in its band
      - A latch's Q already in its band at the closing edge could dip to 39% of the swing and recover before a window that opened at Q's first entry.
      - medium
@@ -259,7 +259,7 @@ Findings of the review of the Vmin detectors
      - Six samples in 4,000 whose master passes half the swing and which store right would count as failures at 0.60 V.
      - high
      - Only functional failures censor a sample. A margin keeps its delay and is counted in a margin fraction.
-     - Open. The Monte Carlo stage closes it (pending row study:parts:montecarlo). The judge it will run already keeps margins apart from failures (tests/test_function.py, a move past half the swing with the value right is the margin).
+     - tests/test_montecarlo.py (a margin-flagged sample keeps its delay beside a functional failure that is censored) and the study at commit 23f89c3, where 43 of 200 ulv_sdff_1 samples at 0.60 V carry the reverse-conduction margin alone and keep their delays.
    * - 34 Two clock drives gave two verdicts and no rule chose
      - At 0.55 V the slow ramp passed half the swing and the buffer-driven edge did not.
      - medium
@@ -275,3 +275,26 @@ Findings of the review of the Vmin detectors
      - medium
      - The slow clock is the cell's own Q transition into its max_capacitance, measured by the deck's probe at each supply.
      - The Vmin search at commit 024d248 from an empty build folder, which bisected to 0.29, 0.33 and 0.56 V without a Liberty.
+
+Findings on the Monte Carlo decks
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27 The Vmin sequences need several cells per Monte Carlo sample
+     - Slip-through needs a second flip-flop and pulse collapse a chain of eight, each with its own draw, and a 200-sample buffer deck would grow from 800 to 6,400 devices.
+     - high
+     - The delay decks run the single-cell write sequence only. Slip-through and pulse collapse wait for the Vmin-at-yield decks, where the pair or chain is the sample.
+     - The peak memory measured with `/usr/bin/time -v` on the stage's own decks (README, Monte Carlo): 1,664 MB for 50 ulv_sdff_1 and 855 MB for 200 ulv_clkbuf_b15_1, each within 2% of the pool's estimate. Vmin at yield is open (pending row study:parts:vmin).
+   * - 28 Retention would make every Monte Carlo transient 34 times longer
+     - Stopping the clock for 2,000 cell delays in each supply's transient would run 204 us at 0.6 V for 1,500 devices.
+     - high
+     - No retention in the delay decks. It runs in the Vmin-at-yield decks.
+     - `make montecarlo-ci` at commit 267a2dc (546 core-seconds for both CI decks over three supplies on 2 cores). Vmin at yield is open (pending row study:parts:vmin).

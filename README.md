@@ -245,6 +245,49 @@ The halving test runs the function deck of both flip-flops and ulv_clkbuf_b15_1 
 | `python -m ifclockstudy.vmin halving --reports DIR` | both flip-flops and ulv_clkbuf_b15_1 at 1.80 V, 0.60 V, Vmin and just below, again at half the step |
 | `make vmin` (in `make check`) | the detectors and the search of ulv_sdff_1 |
 
+## Monte Carlo
+
+decks/montecarlo.sp.j2 measures local mismatch at section tt_mm. A deck holds its samples as parallel instances of one cell (Xs0 to Xs49 for a flip-flop, up to Xs199 for a clock buffer), each with its own load, all driven by the same ideal sources. Deck d carries `.options seed=` 1000 + d in its netlist and never resets, so one session runs 1.80, 0.90 and 0.60 V by `alter` and every supply sees the same draws. The stage refuses a sample deck with a reset or without its seed option.
+
+| deck | section | instances | gives |
+|---|---|---|---|
+| nominal | tt | 1 | the probe's cell delay and the cell's own light-load transition (the input ramp) at each supply, then the arc's nominal delay |
+| global | ss | 1 | the ss nominal delay, on the tt ramps and windows |
+| samples | tt_mm | 50 a flip-flop, up to 200 a buffer | each sample's verdict and delays |
+
+- Each supply is one transient that begins with its own write. A flip-flop runs the Vmin stage's single-cell write sequence with 5 fF on Q. Its second and third captures give CLK-to-Q, and the captures where master and slave hold opposite values are judged for reverse conduction and weak write. A buffer rises and falls at its own ramp, with 5 fF at drive 1 and 40 fF at drive 8.
+- Every phase lasts 30 nominal delays of the arc. The maximum step is a 60th of that, and halving it moved no delay of a 10-sample ulv_sdff_1 deck (seed 1000) by more than 0.01%.
+- The judge is function.py's, on each instance's own nodes. A functional failure, or no crossing inside the window, censors the sample by name. A margin alone keeps the delay and counts in the margin fraction.
+- Slip-through, pulse collapse and retention stay out of these decks. They need a pair, a chain of eight or 2,000 cell delays of stopped clock, and come with Vmin at yield.
+
+For each cell, supply and edge we report the nominal and ss delays, the mean and standard deviation of the samples that switched, mean plus three standard deviations, the 0.99865 quantile with its 95% interval (empirical where n(1 - p) is at least 5, otherwise a log-normal fit marked fitted, with the empirical 0.977 quantile beside it), the shortfall, local over global, the yield and the margins by name. Where more than 1 sample in 741 is censored, the report names the failures and their fraction and gives no quantile.
+
+The pool starts a deck only while the estimated memory of the decks already started (1 MB a device plus 80 MB a deck) stays under 80% of the machine's memory, so it may run fewer decks than cores.
+
+| deck | devices | estimate | peak resident memory |
+|---|---|---|---|
+| ulv_sdff_1, 50 instances, three supplies | 1,600 | 1,680 MB | 1,664 MB |
+| ulv_clkbuf_b15_1, 200 instances | 800 | 880 MB | 855 MB |
+| drive-8 buffer, 200 instances | 2,000 | 2,080 MB | 2,062 MB |
+
+The peaks come from `/usr/bin/time -v` on the stage's own decks at commits 23f89c3 and 267a2dc, seed 1000.
+
+| figure from the study | run |
+|---|---|
+| every cell passes 200 of 200 samples at 1.80 and 0.90 V, with a Gaussian shortfall of 0.1 to 8.7% | `python -m ifclockstudy.montecarlo study` at commit 23f89c3, seeds 1000 to 1003 for the flip-flops and 1000 for the buffers, 5,064 core-seconds |
+| at 0.60 V ulv_sdff_1 censors 3 of 200 (one of them by reverse conduction), ulv_sdff_iso_1 2 and each drive-1 buffer 6, so none of them has a 3-sigma quantile there | the same |
+| at 0.60 V 43 of 200 ulv_sdff_1 samples carry the reverse-conduction margin alone and keep their delays | the same |
+| the hand calculation predicts the sigma of ln Id at 0.30 V within 3% for both device types, and the buffer-edge spread at 0.77 of its prediction | `python -m ifclockstudy.montecarlo report` at commit 5f30dfe |
+
+reports/montecarlo.md holds the tables, the histograms and the hand calculation. The geometry factors of the kit's mismatch expressions matter: the area term alone gives 13.4 mV of threshold sigma for a 0.42/0.15 um nMOS and the full expression 55.4 mV. At 0.30 V the pMOS carries about 50 times the nMOS current, so the nMOS stage sets both edges of ulv_clkbuf_b10_1 and the buffer check says nothing of the pMOS, which rests on the single devices.
+
+| command | what it does |
+|---|---|
+| `python -m ifclockstudy.montecarlo run --cells CELLS --decks N --samples N --seed S` | sample decks of the named cells with their nominal and ss decks, and the figures |
+| `python -m ifclockstudy.montecarlo study --reports DIR` | the 200-sample study of the eight ulv cells and the hand calculation, with montecarlo.md and the histograms |
+| `python -m ifclockstudy.montecarlo report --reports DIR` | the report again from the saved results |
+| `make montecarlo-ci` (in `make check`) | one deck of 50 for ulv_sdff_1 and for ulv_clkbuf_b15_1 at seed 1000 over the three supplies, with no derate |
+
 ## Commands
 
 On a fresh machine, from the repository root:
@@ -277,9 +320,9 @@ From an empty build folder on this machine (8 cores) it took 96 s of wall time, 
 | IFCLOCKSTUDY_JOBS | worker processes, each running one single-threaded ngspice | the CPUs the process may use |
 | IFCLOCKSTUDY_BUILD | folder of the run folders and stage results | build/ |
 | IFCLOCKSTUDY_VERBOSE | any value prints each deck's time as it ends | unset |
+| PDK_ROOT | folder that holds sky130A | /opt/pdk |
 
 A stage that runs decks prints how many are done of those queued so far, with their core-seconds. A terminal gets one line that updates in place, and a log, as in CI, a plain line every 25 decks and at the last deck queued.
-| PDK_ROOT | folder that holds sky130A | /opt/pdk |
 
 Each deck runs in its own folder, build/run/STAGE/CELL/CORNER/NAME/. A finished folder is taken again only when a hash of everything the run read matches, that is the deck, the netlist with the files it includes, every model file of the section loaded and the ngspice version (the folder's inputs.txt lists them). Each file is hashed at the path ngspice reads. ngspice follows the links of a `.lib` file and reads its section's includes beside the real file, while an `.include` keeps its path as written, so a PDK_ROOT on a tree of links is hashed as ngspice sees it. The hash is written after the run's figures have been read, so a run that was stopped or failed is always run again. SIGINT or SIGTERM ends the worker processes and their ngspice at once, starts no queued deck and exits with 128 plus the signal number. Stage results are written beside their target and renamed, so a stopped stage leaves the earlier file or the new one, never half of one.
 
@@ -287,13 +330,19 @@ Each deck runs in its own folder, build/run/STAGE/CELL/CORNER/NAME/. A finished 
 make check
 ```
 
-runs the tests: unit tests, the CI sample below with its gates, the mapping gate, the timed-path gate, the distortion check, the failure detectors with the Vmin search of ulv_sdff_1, the pending list, and signoff on both configurations. .ci/run installs the system packages and calls it.
+runs the tests: unit tests, the CI sample below with its gates, the mapping gate, the timed-path gate, the distortion check, the failure detectors with the Vmin search of ulv_sdff_1, one Monte Carlo deck of 50 samples for ulv_sdff_1 and for ulv_clkbuf_b15_1, the pending list, and signoff on both configurations. .ci/run installs the system packages and calls it.
 
 ```
 make bench
 ```
 
 runs the benchmark in bench/ and rewrites reports/benchmark.md. It is a measurement, not a test, and CI does not run it.
+
+```
+make montecarlo
+```
+
+runs the 200-sample Monte Carlo study and writes montecarlo.md and its histograms to build/reports. It is a measurement, not a test, and CI runs only `make montecarlo-ci`.
 
 ## Tools
 
