@@ -386,7 +386,7 @@ reports/benchmark.md compares one table row run in one ngspice session with the 
 
 The CI sample alone (`make sample` in a clean clone of commit accd842, `taskset -c 6,7`, beside other runs on the other cores) took 1,285 s: 751 s for ulv_sdff_1 and ulv_clkbuf_b15 at tt_025C_1v80 with D_hold_fall searched afresh, 436 s at tt_025C_0v60 and 97 s for the kit cells.
 
-Before the edge midpoints and the write came in, CI's other stages, from its log on 2 cores (`taskset -c 0,1`, a clean clone of commit 680ae16 with an empty HOME): the unit tests took 270 s, the distortion check 552 s (551 core-seconds), the failure detectors and the Vmin search of ulv_sdff_1 116 s (201 core-seconds, the detectors' decks read again from the unit tests' run), the mapping gate 16 s and the timed paths 10 s. make check took 3,196 s in all, with every stage in turn. Since then the distortion check runs beside the unit tests.
+CI on 2 cores (`taskset -c 2,3`, a clean clone of commit 6bb52aa with an empty HOME, no random draw) took 2,792 s for `make check`. The unit tests (623 passed), the distortion check and the Monte Carlo CI decks run side by side in the first 923 s (the tests 923 s, the distortion check 814 s, the Monte Carlo decks 652 s and 696 core-seconds). Then ulv_sdff_1 and ulv_clkbuf_b15 took 776 s to characterise at tt_025C_1v80 with D_hold_fall searched afresh in both side states and 175 s to check, 436 s at tt_025C_0v60, the kit cells 110 s, the mapping gate 16 s, the timed paths 8 s, the failure detectors and the Vmin search of ulv_sdff_1 265 s (453 core-seconds, the detectors' decks read again from the unit tests' run), and signoff 35 s and 14 s.
 
 ## CI sample
 
