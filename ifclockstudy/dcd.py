@@ -2,7 +2,6 @@ import argparse
 import json
 import math
 import os
-import signal
 import sys
 import time
 from dataclasses import asdict, dataclass
@@ -685,24 +684,13 @@ def main(argv=None):
             runner.stop()
         return 0
 
-    def stopped(number, frame):
-        runner.stop()
-        raise runner.Interrupted(f"stopped by {signal.Signals(number).name}", number)
-
-    handlers = {number: signal.signal(number, stopped) for number in (signal.SIGINT, signal.SIGTERM)}
-    try:
+    def body():
         betas = arguments.betas if arguments.command == "sweep" else []
         command = "python -m ifclockstudy.dcd " + " ".join(
             ["sweep", "--betas", *betas, "--reports", str(arguments.reports)] if betas else ["check"])
         return 0 if stage(betas, arguments.reports, command) else 1
-    except runner.Interrupted as error:
-        print(f"error: {error}; workers and their ngspice runs ended", file=sys.stderr)
-        return 128 + error.number
-    finally:
-        runner.stop()
-        for number, handler in handlers.items():
-            signal.signal(number, handler)
 
+    return runner.exit_status(body)
 
 def stage(betas, reports, command):
     """The check alone, or with betas the sweep, its halving test and the report; False on a failed gate."""

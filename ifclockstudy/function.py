@@ -378,9 +378,9 @@ def chain_outputs():
     return ["x"] + [f"n{k}" for k in range(2, CHAIN + 1)]
 
 
-def buffer_probe():
-    """A rising and a falling 1 ps edge into the chain, in a window that grows until its end settles."""
-    outputs = chain_outputs()
+def edge_probe(output, delays, transitions, load=None):
+    """A rising and a falling 1 ps edge on A, in a window that grows until output settles. delays names A-to-output
+    of each edge, and transitions gives the node whose transitions are read and the name of each."""
     line = Timeline("pb")
     source = [("0", 0)]
     up, down = line.at("w"), line.at("2 * w")
@@ -389,14 +389,20 @@ def buffer_probe():
     stop = line.at("3 * w")
     risen, fallen = line.at("2 * w - w / 100"), line.at("3 * w - w / 100")
     ahead = [line.at(f"{up} - w / 100"), line.at(f"{down} - w / 100")]
-    last = outputs[-1]
-    measures = [delay("chain_rise", "a", "rise", last, "rise", ahead[0], risen),
-                delay("chain_fall", "a", "fall", last, "fall", ahead[1], fallen),
-                transition("transition_rise", "x", "rise", ahead[0], risen),
-                transition("transition_fall", "x", "fall", ahead[1], fallen)]
+    node, names = transitions
+    measures = [delay(delays[0], "a", "rise", output, "rise", ahead[0], risen),
+                delay(delays[1], "a", "fall", output, "fall", ahead[1], fallen),
+                transition(names[0], node, "rise", ahead[0], risen),
+                transition(names[1], node, "fall", ahead[1], fallen)]
     widen = dict(start=PROBE_START, factor=PROBE_FACTOR, limit=PROBE_LIMIT, share=SETTLE_SHARE,
-                 settle=[(last, risen, 1), (last, fallen, 0)])
-    return sequence("probe", line, dict(a=source), stop, f"w / {PROBE_POINTS}", measures, widen=widen)
+                 settle=[(output, risen, 1), (output, fallen, 0)])
+    return sequence("probe", line, dict(a=source), stop, f"w / {PROBE_POINTS}", measures, load=load, widen=widen)
+
+
+def buffer_probe():
+    """The edges into the chain, timed to its end, with the first cell's transitions."""
+    return edge_probe(chain_outputs()[-1], ("chain_rise", "chain_fall"),
+                      ("x", ("transition_rise", "transition_fall")))
 
 
 PULSES = 3

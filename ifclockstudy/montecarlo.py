@@ -2,16 +2,14 @@ import argparse
 import json
 import math
 import re
-import signal
 import sys
 import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import cells, function, runner, study
-from .function import (LEVEL, LIGHT_LOAD, PROBE_EDGE, PROBE_FACTOR, PROBE_LIMIT, PROBE_POINTS,
-                       PROBE_START, RAIL, SETTLE_SHARE, Outcome, Site, Timeline, delay, edge,
-                       figure, flag, larger, level, off_rail, ran_through, sequence, transition)
+from .function import (LEVEL, LIGHT_LOAD, PROBE_EDGE, PROBE_START, RAIL, Outcome, Site, Timeline, delay, edge,
+                       edge_probe, figure, flag, larger, level, off_rail, ran_through, sequence)
 from .spiceout import RunError, read_figures
 
 STAGE = "montecarlo"
@@ -72,24 +70,10 @@ def estimated_bytes(cell, count):
 # SEQUENCES
 
 def buffer_probe(site):
-    """A rising and a falling 1 ps edge on A, in a window that grows until X settles."""
-    line = Timeline("pb")
-    source = [("0", 0)]
-    up, down = line.at("w"), line.at("2 * w")
-    edge(line, source, up, PROBE_EDGE, 1)
-    edge(line, source, down, PROBE_EDGE, 0)
-    stop = line.at("3 * w")
-    risen, fallen = line.at("2 * w - w / 100"), line.at("3 * w - w / 100")
-    ahead = [line.at(f"{up} - w / 100"), line.at(f"{down} - w / 100")]
+    """The edges on A, timed and read at the site's own X."""
     x = site.net("x")
-    measures = [delay(site.label("delay_rise"), "a", "rise", x, "rise", ahead[0], risen),
-                delay(site.label("delay_fall"), "a", "fall", x, "fall", ahead[1], fallen),
-                transition(site.label("transition_rise"), x, "rise", ahead[0], risen),
-                transition(site.label("transition_fall"), x, "fall", ahead[1], fallen)]
-    widen = dict(start=PROBE_START, factor=PROBE_FACTOR, limit=PROBE_LIMIT, share=SETTLE_SHARE,
-                 settle=[(x, risen, 1), (x, fallen, 0)])
-    return sequence("probe", line, dict(a=source), stop, f"w / {PROBE_POINTS}", measures, load=LIGHT_LOAD,
-                    widen=widen)
+    return edge_probe(x, (site.label("delay_rise"), site.label("delay_fall")),
+                      (x, (site.label("transition_rise"), site.label("transition_fall"))), LIGHT_LOAD)
 
 
 def buffer_switch(sites_, steps=STEPS_PER_WINDOW):
@@ -990,12 +974,7 @@ def main(argv=None):
                                      f"{HAND_BIAS:.2f} V")
     arguments = parser.parse_args(argv)
 
-    def stopped(number, frame):
-        runner.stop()
-        raise runner.Interrupted(f"stopped by {signal.Signals(number).name}", number)
-
-    handlers = {number: signal.signal(number, stopped) for number in (signal.SIGINT, signal.SIGTERM)}
-    try:
+    def body():
         if arguments.command == "report":
             results = [load(runner.BUILD / "mc" / f"{name}.json") for name in FLOPS + BUFFERS]
             runs = {json.dumps(result["run"], sort_keys=True) for result in results}
@@ -1036,16 +1015,8 @@ def main(argv=None):
                   f"{HAND_RATIO:.2f}", file=sys.stderr)
             return 1
         return 0
-    except runner.Interrupted as error:
-        print(f"error: {error}; workers and their ngspice runs ended", file=sys.stderr)
-        return 128 + error.number
-    except RunError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    finally:
-        runner.stop()
-        for number, handler in handlers.items():
-            signal.signal(number, handler)
+
+    return runner.exit_status(body)
 
 
 if __name__ == "__main__":

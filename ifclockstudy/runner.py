@@ -300,6 +300,28 @@ def reopen():
     _stopped = False
 
 
+def exit_status(body):
+    """Runs a stage's body with SIGINT and SIGTERM ending the workers and their ngspice, and gives its exit
+    status: the body's own, 128 plus the signal number once stopped, or 1 on a run error."""
+    def stopped(number, frame):
+        stop()
+        raise Interrupted(f"stopped by {signal.Signals(number).name}", number)
+
+    handlers = {number: signal.signal(number, stopped) for number in (signal.SIGINT, signal.SIGTERM)}
+    try:
+        return body()
+    except Interrupted as error:
+        print(f"error: {error}; workers and their ngspice runs ended", file=sys.stderr)
+        return 128 + error.number
+    except RunError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    finally:
+        stop()
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
+
+
 # PROGRESS
 
 class Progress:

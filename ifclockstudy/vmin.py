@@ -1,6 +1,5 @@
 import argparse
 import math
-import signal
 import sys
 import textwrap
 import threading
@@ -1106,12 +1105,7 @@ def main(argv=None):
             return 1
         return 0
 
-    def stopped(number, frame):
-        runner.stop()
-        raise runner.Interrupted(f"stopped by {signal.Signals(number).name}", number)
-
-    handlers = {number: signal.signal(number, stopped) for number in (signal.SIGINT, signal.SIGTERM)}
-    try:
+    def body():
         if arguments.command == "detectors":
             good = detectors("python -m ifclockstudy.vmin detectors")
         elif arguments.command == "halving":
@@ -1125,16 +1119,8 @@ def main(argv=None):
                 command += f" --reports {arguments.reports}"
             good = search_stage(arguments.cells, arguments.reports, command)
         return 0 if good else 1
-    except runner.Interrupted as error:
-        print(f"error: {error}; workers and their ngspice runs ended", file=sys.stderr)
-        return 128 + error.number
-    except RunError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    finally:
-        runner.stop()
-        for number, handler in handlers.items():
-            signal.signal(number, handler)
+
+    return runner.exit_status(body)
 
 
 if __name__ == "__main__":

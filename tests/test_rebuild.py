@@ -427,3 +427,33 @@ def test_decks_run_through_the_pool_are_counted(fake, monkeypatch):
     runner.progress.start("test")
     runner.run_all([one_run(NETLIST, name=f"counted{k}") for k in range(2)])
     assert out.getvalue().splitlines()[-1].startswith("test: 2 of 2 decks, ")
+
+
+# STAGE EXIT STATUS
+
+def test_a_stage_body_gives_its_own_status_and_the_handlers_come_back():
+    before = signal.getsignal(signal.SIGTERM)
+    assert runner.exit_status(lambda: 0) == 0
+    assert runner.exit_status(lambda: 1) == 1
+    assert signal.getsignal(signal.SIGTERM) is before
+    runner.reopen()
+
+
+def test_a_signal_inside_a_stage_body_gives_128_plus_its_number(capsys):
+    def body():
+        os.kill(os.getpid(), signal.SIGTERM)
+        time.sleep(5)
+        return 0
+
+    assert runner.exit_status(body) == 128 + signal.SIGTERM
+    assert "stopped by SIGTERM" in capsys.readouterr().err
+    runner.reopen()
+
+
+def test_a_run_error_inside_a_stage_body_is_one_line_and_status_1(capsys):
+    def body():
+        raise RunError("deck.sp: no figure")
+
+    assert runner.exit_status(body) == 1
+    assert capsys.readouterr().err == "error: deck.sp: no figure\n"
+    runner.reopen()
