@@ -298,3 +298,21 @@ Findings on the Monte Carlo decks
      - high
      - No retention in the delay decks. It runs in the Vmin-at-yield decks.
      - `make montecarlo-ci` at commit 267a2dc (546 core-seconds for both CI decks over three supplies on 2 cores). Vmin at yield is open (pending row study:parts:vmin).
+
+Findings of the probes of the written Liberty
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39 The pulse-width rule was unstated
+     - A reader could take the 10% CLK-to-Q rule for min_pulse_width, near which CLK-to-Q grows steeply.
+     - low
+     - The README states the capture window.
+     - README, definitions.

@@ -41,7 +41,7 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 | mapping | Yosys maps two small designs with every Liberty file in libs/ and build/lib, and OpenSTA reads each netlist (see Mapping gate) | build/mapping/CORNER/ |
 | paths | OpenSTA times one clock-tree path with our Liberty, and ngspice simulates it at both corners (see Timed-path gate) | timed_paths.md in the report folder |
 
-The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. Both are searched to 0.25 ps in every side state under which the data edge changes the next state. Setup, hold and min_pulse_width are searched with the middle of the cell's seven loads on Q, 5 fF for both flip-flops and the kit's, since the load moves a constraint through CLK-to-Q. The second line of each Liberty file names that load. A table holds the larger value, or where the larger state changes inside it, one table per side state carries its own (see Constraint tables).
+The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. min_pulse_width is the narrowest CLK high or low pulse after which the new value is stored and Q settles within 5% of its new rail inside the capture window, which closes twice the long-pulse CLK-to-Q plus the CLK slew after the pulse's closing edge has ended. CLK-to-Q at that width is not held within 10% of its long-pulse value. Setup and hold are searched to 0.25 ps in every side state under which the data edge changes the next state. Setup, hold and min_pulse_width are searched with the middle of the cell's seven loads on Q, 5 fF for both flip-flops and the kit's, since the load moves a constraint through CLK-to-Q. The second line of each Liberty file names that load. A table holds the larger value, or where the larger state changes inside it, one table per side state carries its own (see Constraint tables).
 
 The pre-run measures the lightest and heaviest output transitions of every cell of the library, flip-flops and buffers together, and the slew index spans them geometrically in seven points. Each cell's loads run from 0.5 fF to its own max_capacitance in seven points, so a drive-8 buffer's tables reach 400 fF and a flip-flop's 50 fF.
 
