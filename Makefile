@@ -36,7 +36,7 @@ libs:
 	$(PYTHON) -m ifclockstudy verilog $(if $(CELLS),--cells $(CELLS))
 
 # TESTS
-test: setup
+test: setup build/extracted/done
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
 	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -40,6 +40,7 @@ let lo = 0
 let hi = 0
 let tqref = 1
 let reused = 0
+let opening = 0
 let lead = 0
 let tcap = 0
 let tend = 0
@@ -84,6 +85,7 @@ while k < {{ searches|length }}
   let rest = c_rest[k]
   let clock0 = c_clock0[k]
   let clock1 = c_clock1[k]
+  let opening = clock0 + c_open[k] * (clock1 - clock0)
 {% for pin in pins %}
   let {{ pin }}_vs = c_{{ pin }}_vs[k]
   let {{ pin }}_v0 = c_{{ pin }}_v0[k]
@@ -132,7 +134,8 @@ while k < {{ searches|length }}
       * pulse and moves the pins from their start levels to their pre-capture levels, before the pulse where
       * prior is set and after it otherwise. A floating node of the input stage leaks away from where the
       * pins' last edge left it, so the pins rest at their pre-capture levels for the row's rest, whatever
-      * the write takes, before the capture begins.
+      * the write takes, before the capture begins. A row with open set starts with the clock inside its write
+      * pulse and every pin already at its pre-capture level, so the operating point settles each node there.
       let ma = write / 2
       let wa = write / 2
       if prior > 0
@@ -176,7 +179,7 @@ while k < {{ searches|length }}
         let cb = lead + rs / 1.2
         let cc = lead + pw - rs / 1.2
         let cd = lead + pw + rs / 1.2
-        compose {{ related|lower }}_pwl values 0 clock0 wa clock0 wb clock1 wc clock1 wd clock0 ca clock0 cb clock1 cc clock1 cd clock0
+        compose {{ related|lower }}_pwl values 0 opening wa opening wb clock1 wc clock1 wd clock0 ca clock0 cb clock1 cc clock1 cd clock0
         alter @v{{ related|lower }}[pwl] = {{ related|lower }}_pwl
       end
       let da = tdata - cs / 1.2
@@ -230,6 +233,9 @@ while k < {{ searches|length }}
         let window = 2 * tq + rs
         let phase = 1
         let x = seed + w
+        if c_clamp[k] > 0
+          let x = xmin
+        end
       end
     else
       let steps = steps + 1
@@ -244,6 +250,9 @@ while k < {{ searches|length }}
             let phase = 3
           else
             let x = seed - w
+            if c_clamp[k] > 0
+              let phase = 4
+            end
           end
         else
           let lo = x
@@ -295,7 +304,8 @@ while k < {{ searches|length }}
 
     * FLOOR
     * No width below xmin is simulated, the first one after the reference run included. A search that
-    * passes even at xmin has no fail to bracket, so it fails the run.
+    * passes even at xmin has no fail to bracket, so it fails the run. A clamped search probes xmin first and
+    * takes it as its result when it passes there.
     if phase < 3
       if x <= xmin
         if floor > 0

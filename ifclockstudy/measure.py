@@ -26,6 +26,10 @@ BRACKET = 1e-12
 # Narrowest CLK pulse a pulse search draws. It peaks within 2% of mid-rail at any slew above 15 ps,
 # so a pass there points at a broken search set-up rather than at a short pulse width.
 PULSE_FLOOR = 1e-12
+# Start states of a constraint search. A scan mux node of sky130_fd_sc_hd__sdfxtp_1 keeps charge from the
+# pin's level before the write for far longer than the rest, so a search from the present start alone can
+# come out short by several ps, and each value holds for the start that needs the most.
+HISTORIES = ("present", "settled")
 
 
 def geometric(first, last, count):
@@ -275,13 +279,15 @@ def constraint_states(cell, pin):
 
 
 def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, seed, width, guess, chain=1,
-           delay=None):
+           delay=None, history="present", shift=0.0):
     """One search row; delay, CLK-to-Q plus Q transition at the load, sizes the capture window, the write pulse
     and the reference offset, and the corner's first guess stands in for it where the pre-run has not measured it.
 
-    Each transient starts with pin at its post-capture level and the value that level stores, and writes the
-    value that Q leaves at the capture: a setup row moves pin to its pre-capture level and then writes, a hold
-    row writes and then moves it."""
+    In the present history each transient starts with pin at its post-capture level and the value that level
+    stores, and writes the value that Q leaves at the capture: a setup row moves pin to its pre-capture level and
+    then writes, a hold row writes and then moves it. In the settled history pin stands at its pre-capture level
+    from the operating point, which CLK high and the value that Q leaves at the capture start from, and the
+    write is the closing edge of that pulse. shift moves every edge later by that time."""
     delay = delay or guess
     new = 1 if edge == "rise" else 0
     before = cell.next_value(dict(levels, **{pin: 1 - new}))
@@ -294,16 +300,22 @@ def search(cell, vdd, pin, kind, edge, levels, related_slew, constrained_slew, s
         sign, expect, prior = -1, before, 0
     else:
         raise ValueError(f"not a constraint kind: {kind}")
+    if history not in HISTORIES:
+        raise ValueError(f"not a search history: {history}")
+    settled = history == "settled"
     row = dict(related_slew=related_slew, constrained_slew=constrained_slew, sign=sign, expect=expect,
-               settle=guess / 2, window=4 * delay, push=1, xmin=-1.0, late=0, clock0=0.0, clock1=vdd,
-               write=2 * delay + related_slew / 0.6, prior=prior, rest=LONG_OFFSET * delay + constrained_slew,
-               seed=seed, chain=chain, width=width, long=LONG_OFFSET * delay + constrained_slew)
+               settle=guess / 2 + shift, window=4 * delay, push=1, xmin=-1.0, clamp=0, late=0, clock0=0.0,
+               clock1=vdd, open=int(settled), write=2 * delay + related_slew / 0.6, prior=prior,
+               rest=LONG_OFFSET * delay + constrained_slew, seed=seed, chain=chain, width=width,
+               long=LONG_OFFSET * delay + constrained_slew)
     for other in data_pins(cell):
         if other == pin:
-            row[f"{other}_vs"], row[f"{other}_v0"], row[f"{other}_v1"] = vdd * new, vdd * (1 - new), vdd * new
+            start = 1 - new if settled else new
+            row[f"{other}_vs"], row[f"{other}_v0"], row[f"{other}_v1"] = vdd * start, vdd * (1 - new), vdd * new
         else:
             row[f"{other}_vs"] = row[f"{other}_v0"] = row[f"{other}_v1"] = vdd * levels[other]
-    for node, level in cell.storage_levels(after, after, vdd).items():
+    stored = before if settled and kind == "setup" else after
+    for node, level in cell.storage_levels(stored, stored, vdd).items():
         row[f"ic_{node}"] = level
     return row
 
@@ -318,8 +330,8 @@ def pulse_search(cell, vdd, high, value, related_slew, seed, width, guess, chain
     state = cell.side_states(value)[0]
     deciding = next(p for p in data_pins(cell) if cell.next_value(dict(state, **{p: 1 - state[p]})) != value)
     row = dict(related_slew=related_slew, constrained_slew=related_slew, sign=0, expect=value,
-               settle=guess / 2, window=4 * guess, push=0, xmin=PULSE_FLOOR,
-               late=0 if high else 1, clock0=0.0 if high else vdd, clock1=vdd if high else 0.0,
+               settle=guess / 2, window=4 * guess, push=0, xmin=PULSE_FLOOR, clamp=0,
+               late=0 if high else 1, clock0=0.0 if high else vdd, clock1=vdd if high else 0.0, open=0,
                write=2 * guess + related_slew / 0.6, prior=0, rest=LONG_OFFSET * guess + related_slew,
                seed=seed, chain=chain, width=width, long=4 * guess + related_slew / 0.6)
     for pin in data_pins(cell):
@@ -333,7 +345,7 @@ def pulse_search(cell, vdd, high, value, related_slew, seed, width, guess, chain
 # Columns a reference capture depends on; searches that agree in all of them share one. The data slew and the
 # rest that follows from it move the reference's CLK-to-Q by far less than the search resolves.
 REFERENCE_KEYS = ("related_slew", "sign", "expect", "settle", "window", "push", "late", "clock0", "clock1",
-                  "write", "prior")
+                  "open", "write", "prior")
 
 
 def links(searches):
@@ -405,6 +417,29 @@ def run_searches(stage, cell, corner, jobs, tmax, load):
     outcome = {}
     for run, (name, rows), figures in zip(runs, jobs, runner.run_all(runs)):
         outcome[name] = search_results(figures, rows, str(run.folder))
+    return outcome
+
+
+def run_histories(stage, cell, corner, jobs, tmax, load):
+    """Runs named lists of search arguments from the present start, then from the settled one clamped at each
+    present result, so that each result is the larger of the two. Steps count both searches."""
+    present = run_searches(stage, cell, corner, [(name, [search(cell, **a) for a in args]) for name, args in jobs],
+                           tmax, load)
+    settled_jobs = []
+    for name, args in jobs:
+        rows = []
+        for a, found in zip(args, present[name]):
+            row = search(cell, **dict(a, history="settled", chain=0, seed=found["value"] - BRACKET, width=BRACKET))
+            row.update(xmin=found["value"], clamp=1)
+            rows.append(row)
+        settled_jobs.append((f"{name}_settled", rows))
+    settled = run_searches(stage, cell, corner, settled_jobs, tmax, load)
+    outcome = {}
+    for name, _ in jobs:
+        outcome[name] = [dict(value=max(p["value"], q["value"]), present=p["value"], settled=q["value"],
+                              steps=p["steps"] + q["steps"], widened=p["widened"] + q["widened"],
+                              reference=p["reference"], settled_reference=q["reference"])
+                         for p, q in zip(present[name], settled[f"{name}_settled"])]
     return outcome
 
 
@@ -492,16 +527,15 @@ def search_wanted(stage, prefix, cell, corner, tables, tmax, load, guess, delay,
     for name, table in tables.items():
         spec = table["spec"]
         for s, state in enumerate(spec["states"]):
-            rows = [search(cell, corner.vdd, spec["pin"], spec["kind"], spec["edge"], state, rs, cs,
-                           table["seed"](rs, cs, s), BRACKET, guess, chain=1, delay=delay)
+            args = [dict(vdd=corner.vdd, pin=spec["pin"], kind=spec["kind"], edge=spec["edge"], levels=state,
+                         related_slew=rs, constrained_slew=cs, seed=table["seed"](rs, cs, s), width=BRACKET,
+                         guess=guess, chain=1, delay=delay, shift=shift * tmax)
                     for rs, cs in table["wanted"]]
-            for row in rows:
-                row["settle"] += shift * tmax
-            if rows:
-                jobs.append((f"{prefix}_{name}_s{s}", rows))
+            if args:
+                jobs.append((f"{prefix}_{name}_s{s}", args))
     if not jobs:
         return {}
-    outcome = run_searches(stage, cell, corner, jobs, tmax, load)
+    outcome = run_histories(stage, cell, corner, jobs, tmax, load)
     found = {}
     for name, table in tables.items():
         for s, _ in enumerate(table["spec"]["states"]):
@@ -520,11 +554,12 @@ def direct_constraints(cell, corner, load, tmax, requests, guess, delay=None):
     jobs = []
     for name, (spec, points) in requests.items():
         for s, state in enumerate(spec["states"]):
-            rows = [search(cell, vdd, spec["pin"], spec["kind"], spec["edge"], state, rs, cs,
-                           first_seed(spec["kind"], guess), 0.1 * guess, guess, chain=0, delay=delay)
+            args = [dict(vdd=vdd, pin=spec["pin"], kind=spec["kind"], edge=spec["edge"], levels=state,
+                         related_slew=rs, constrained_slew=cs, seed=first_seed(spec["kind"], guess),
+                         width=0.1 * guess, guess=guess, chain=0, delay=delay)
                     for rs, cs in points]
-            jobs.append((f"{name}_s{s}", rows))
-    outcome = run_searches("check", cell, corner, jobs, tmax, load)
+            jobs.append((f"{name}_s{s}", args))
+    outcome = run_histories("check", cell, corner, jobs, tmax, load)
     return {name: [max(outcome[f"{name}_s{s}"][k]["value"] for s in range(len(spec["states"])))
                    for k in range(len(points))]
             for name, (spec, points) in requests.items()}
