@@ -3,11 +3,18 @@ import math
 
 from . import cells, corners, runner
 from . import growth
+from .checks import gates
 from .growth import CONSTRAINT_BOUND, MIDPOINT_BOUND, grid_values, grow, state_label, when, write_rule
 from .tables import choose_points, interpolate1
 from .spiceout import RunError
 
 SLEW_POINTS = 7
+# A row midway between two slew rows of a delay table is kept where the rows' mean misses it by more than half
+# the unseen-point bound, and its two halves are probed in the next round.
+SLEW_SHARE = 0.5
+SLEW_ROUNDS = 4
+SLEW_MOST = 15
+ROW_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")
 LOAD_POINTS = 7
 LIGHT_LOAD = 0.5e-15
 WIDEN_LIMIT = 6
@@ -219,20 +226,62 @@ def delay_tables(cell, corner, index, tmax):
 
     # tables, one deck per slew row
     edges = clock_edges(cell, vdd, state=state)
-    runs = []
-    for i, slew in enumerate(slews):
-        points = [dict(slew=slew, load=c, window=window(slew, c, estimate)) for c in loads]
-        runs.append(delay_run("delay", cell, corner, f"row{i}", points, edges, tmax, lead))
-    tables = {name: [[None] * len(loads) for _ in slews] for name in
-              ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_energy", "fall_energy")}
-    for i, (run, figures) in enumerate(zip(runs, runner.run_all(runs))):
-        for result in delay_results(figures, run.context["points"], edges, str(run.folder)):
-            j = loads.index(result["point"]["load"])
-            output = result["edge"]["output"]
-            tables[f"cell_{output}"][i][j] = result["delay"]
-            tables[f"{output}_transition"][i][j] = result["transition"]
-            tables[f"{output}_energy"][i][j] = internal_energy(result, vdd)
-    return dict(tables=tables, side_states=state, scan=scan, lead=lead)
+
+    def run_rows(named):
+        runs = []
+        for name, slew in named:
+            points = [dict(slew=slew, load=c, window=window(slew, c, estimate)) for c in loads]
+            runs.append(delay_run("delay", cell, corner, name, points, edges, tmax, lead))
+        found = {}
+        for (_, slew), run, figures in zip(named, runs, runner.run_all(runs)):
+            row = {name: [None] * len(loads) for name in ROW_TABLES}
+            for result in delay_results(figures, run.context["points"], edges, str(run.folder)):
+                j = loads.index(result["point"]["load"])
+                output = result["edge"]["output"]
+                row[f"cell_{output}"][j] = result["delay"]
+                row[f"{output}_transition"][j] = result["transition"]
+                row[f"{output}_energy"][j] = internal_energy(result, vdd)
+            found[slew] = row
+        return found
+
+    rows = run_rows([(f"row{i}", slew) for i, slew in enumerate(slews)])
+    probes = refine_rows(rows, run_rows)
+    slews = sorted(rows)
+    tables = {name: [rows[slew][name] for slew in slews] for name in ROW_TABLES}
+    return dict(tables=tables, side_states=state, scan=scan, lead=lead, slews=slews, probes=probes)
+
+
+def refine_rows(rows, run_rows):
+    """Adds a slew row midway in each interval whose rows' mean misses it, round by round, and returns every
+    probe. rows maps a slew to its row; run_rows takes (name, slew) pairs and returns rows by slew."""
+    probes = []
+    slews = sorted(rows)
+    intervals = list(zip(slews, slews[1:]))
+    for round_ in range(SLEW_ROUNDS):
+        if not intervals:
+            break
+        named = [(f"probe{round_}_{k}", (a + b) / 2) for k, (a, b) in enumerate(intervals)]
+        probed = run_rows(named)
+        split = []
+        for (a, b), (_, middle) in zip(intervals, named):
+            share = row_share(rows[a], rows[b], probed[middle])
+            kept = share > SLEW_SHARE and len(rows) < SLEW_MOST
+            probes.append(dict(slew=middle, share=share, kept=kept))
+            if kept:
+                rows[middle] = probed[middle]
+                split += [(a, middle), (middle, b)]
+        intervals = split
+    return probes
+
+
+def row_share(below, above, middle):
+    """The worst miss of a row midway between two others against their mean, as a share of the unseen bound."""
+    worst = 0.0
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        for low, high, value in zip(below[name], above[name], middle[name]):
+            limit = max(gates.DELAY_RELATIVE * abs(value), gates.DELAY_ABSOLUTE * 1e-9)
+            worst = max(worst, abs((low + high) / 2 - value) / limit)
+    return worst
 
 
 def internal_energy(result, vdd):

@@ -49,6 +49,7 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
     cell = cells.get(cell_name)
     corner = corners.parse(corner_name)
     slews, loads = index["slews"], measure.loads_of(index, cell_name)
+    rows = delay.get("slews", slews)
     output = cell.outputs[0]
     middle = slews[len(slews) // 2]
 
@@ -77,7 +78,7 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
     arc = ("rising_edge", "non_unate") if cell.sequential else ("combinational", "positive_unate")
     driver = cell.clock or cell.inputs[0]
     timing.append(dict(pin=output, related_pin=driver, timing_type=arc[0], timing_sense=arc[1],
-                       tables={name: table2(slews, loads, delay["tables"][name], delay_variables, (NS, PF, NS))
+                       tables={name: table2(rows, loads, delay["tables"][name], delay_variables, (NS, PF, NS))
                                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}))
     timing += constraint_timing(cell, constraints)
     if pulse:
@@ -88,7 +89,7 @@ def build(cell_name, corner_name, index, delay, constraints, pulse, power):
     # internal power
     energy_variables = ("input_transition_time", "total_output_net_capacitance")
     internal = [dict(pin=output, related_pin=driver,
-                     tables={f"{edge}_power": table2(slews, loads, delay["tables"][f"{edge}_energy"],
+                     tables={f"{edge}_power": table2(rows, loads, delay["tables"][f"{edge}_energy"],
                                                      energy_variables, (NS, PF, PJ)) for edge in ("rise", "fall")})]
     groups = {}
     for event in power["events"]:

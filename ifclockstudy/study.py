@@ -293,7 +293,7 @@ def check(corner_name, cell_names):
         cell = cells.get(name)
         measured = current(source / f"{name}.json", cell)
         index = measured["index"]
-        points = gates.unseen_points(index["slews"], measure.loads_of(index, name))
+        points = gates.unseen_points(measured["delay"].get("slews", index["slews"]), measure.loads_of(index, name))
         direct = measure.direct_delays(cell, corner, index, tmax["delay"], measured["delay"]["side_states"], points)
         unseen = dict(points=[[x * NS, y * 1e12] for x, y in points],
                       simulated={table: [d[table] * NS for d in direct] for table in gates.DELAY_TABLES})
@@ -581,8 +581,9 @@ def write_reports(corner_name, cell_names, rows, left_out, report_folder):
             file_name, title = f"{library}_{file_name}", f"{title}, {library}"
         lines = [f"# {title} at {corner_name}", ""]
         if gate == "unseen points":
-            lines.append("Each written delay and transition table is judged against direct ngspice runs at 12 points "
-                         f"that no index holds. The bound is {unit_note}.")
+            lines.append("Each written delay and transition table is judged against direct ngspice runs at points "
+                         "that no index holds, 12 spread over every interval and the middle of every slew interval "
+                         f"in the lightest and the heaviest load interval. The bound is {unit_note}.")
         else:
             lines.append("Each written setup and hold table is judged against fresh searches at two grid points and "
                          "two points off the grid, and against the table method's own searches at the centre and the "

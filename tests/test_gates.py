@@ -10,11 +10,31 @@ def test_unseen_points_are_off_the_grid_and_reach_the_last_interval():
     index_1 = [1, 2, 4, 8, 16, 32, 64]
     index_2 = [1, 3, 9, 27, 81, 243, 729]
     points = gates.unseen_points(index_1, index_2)
-    assert len(points) == 12
+    assert 12 < len(points) <= 24
     assert all(x not in index_1 and y not in index_2 for x, y in points)
     assert any(x > 32 for x, _ in points) and any(y > 243 for _, y in points)
     assert any(x > 32 and y > 243 for x, y in points)
     assert {sum(1 for v in index_1 if v < x) for x, _ in points} == set(range(1, 7))
+
+
+def test_every_slew_interval_is_judged_at_its_middle_under_the_lightest_and_heaviest_loads():
+    index_1 = [5.63, 10.8, 20.6, 39.5, 75.6, 155.3, 301.0]
+    index_2 = [0.0005, 0.00152, 0.0046, 0.014, 0.0427, 0.13, 0.4]
+    points = gates.unseen_points(index_1, index_2)
+    for a, b in zip(index_1, index_1[1:]):
+        for c, d in ((index_2[0], index_2[1]), (index_2[-2], index_2[-1])):
+            assert ((a + b) / 2, (c + d) / 2) in points
+
+
+def test_a_table_convex_in_its_last_slew_interval_fails_at_its_middle():
+    # the drive-8 rise transition at 0.87 fF as the 0.6 V table had it, against a curve through its simulated
+    # points, with corners that all differ
+    table = dict(index_1=[155.3, 301.0], index_2=[0.0005, 0.00152], values=[[9.6, 9.7], [14.2, 14.3]])
+    points = [p for p in gates.unseen_points(table["index_1"], table["index_2"]) if p[1] < 0.00152]
+    middle = [p for p in points if p[0] == pytest.approx(228.15)]
+    assert middle
+    simulated = [10.76 + 0.1 * (y - 0.0005) / 0.00102 for _, y in middle]
+    assert not gates.judge(table, middle, simulated, gates.DELAY_RELATIVE, gates.DELAY_ABSOLUTE)["passed"]
 
 
 def test_constraint_points():

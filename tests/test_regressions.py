@@ -22,7 +22,8 @@ def marked(row):
 
 def committed_table(row):
     tables = study.read_liberty(ROOT / row["liberty"])
-    key = study.arc_key(row["cell"], row["pin"], "CLK", row["timing_type"], row["table"], row.get("when"))
+    key = study.arc_key(row["cell"], row["pin"], row.get("related", "CLK"), row["timing_type"], row["table"],
+                        row.get("when"))
     if key not in tables:
         raise AssertionError(f"{row['liberty']} has no table {key}")
     return tables[key]
@@ -55,3 +56,22 @@ def test_a_constraint_row_holds_in_the_committed_table(row):
                           gates.CONSTRAINT_ABSOLUTE)
     assert verdict["passed"], (f"{row['name']}: the search gives {found['value'] * 1e12:.2f} ps and the table "
                                f"{verdict['worst']['table'] * 1e3:.2f} ps")
+
+
+# DELAY ROWS
+
+@pytest.mark.parametrize("row", [marked(r) for r in ROWS if r["kind"] == "delay"])
+def test_a_delay_row_holds_in_the_committed_table(row):
+    cell = cells.get(row["cell"])
+    if cell.sequential:
+        raise AssertionError(f"{row['name']}: a delay row of a flip-flop would need its side states")
+    corner = corners.parse(row["corner"])
+    tmax = study.steps(row["corner"])
+    index = index_of(cell, corner, tmax)
+    slew, load = row["point_ns_pf"]
+    (direct,) = measure.direct_delays(cell, corner, index, tmax["delay"], None, [(slew * NS, load * 1e-12)],
+                                      name=row["name"])
+    verdict = gates.judge(committed_table(row), [(slew, load)], [direct[row["table"]] / NS], gates.DELAY_RELATIVE,
+                          gates.DELAY_ABSOLUTE)
+    assert verdict["passed"], (f"{row['name']}: ngspice gives {direct[row['table']] / NS:.3f} ns and the table "
+                               f"{verdict['worst']['table']:.3f} ns")

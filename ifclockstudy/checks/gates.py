@@ -11,7 +11,8 @@ def off_grid(index, interval, fraction):
 
 
 def unseen_points(index_1, index_2, count=12):
-    """Points that no index holds, spread over every interval, each axis reaching its last interval."""
+    """Points that no index holds, spread over every interval, each axis reaching its last interval, and the
+    middle of every index_1 interval in the first and the last index_2 interval."""
     n1, n2 = len(index_1) - 1, len(index_2) - 1
     if n1 < 1 or n2 < 1:
         raise ValueError("a table needs two points on each axis")
@@ -24,6 +25,11 @@ def unseen_points(index_1, index_2, count=12):
             i, j = n1 - 1, n2 - 1
         f = fractions[k % len(fractions)]
         points.append((off_grid(index_1, i, f), off_grid(index_2, j, 1 - f)))
+    for i in range(n1):
+        for j in (0, n2 - 1):
+            point = (off_grid(index_1, i, 0.5), off_grid(index_2, j, 0.5))
+            if point not in points:
+                points.append(point)
     return points
 
 
