@@ -134,3 +134,52 @@ def test_the_settling_check_sees_a_short_offset(monkeypatch):
     # Half the offset leaves CLK-to-Q 0.36 ps high, which the check above must be able to see.
     monkeypatch.setattr(measure, "LONG_OFFSET", measure.LONG_OFFSET / 2)
     assert reference_pair("short") > 0.2e-12
+
+
+# START STATES
+
+def test_a_settled_row_starts_at_its_pre_capture_level_inside_the_write_pulse():
+    for kind, stored in (("setup", 0), ("hold", 1)):
+        present = measure.search(CELL, CORNER.vdd, "D", kind, "rise", STATE, 30e-12, 30e-12, 0.0, 1e-12, GUESS)
+        settled = measure.search(CELL, CORNER.vdd, "D", kind, "rise", STATE, 30e-12, 30e-12, 0.0, 1e-12, GUESS,
+                                 history="settled")
+        assert present["D_vs"] == CORNER.vdd and present["open"] == 0
+        assert settled["D_vs"] == settled["D_v0"] == 0.0 and settled["open"] == 1
+        levels = CELL.storage_levels(stored, stored, CORNER.vdd)
+        assert {k[3:]: v for k, v in settled.items() if k.startswith("ic_")} == levels
+    with pytest.raises(ValueError):
+        measure.search(CELL, CORNER.vdd, "D", "setup", "rise", STATE, 30e-12, 30e-12, 0.0, 1e-12, GUESS,
+                       history="nokit")
+
+
+def settled_row(seed, width, **change):
+    row = measure.search(CELL, CORNER.vdd, "D", "setup", "rise", STATE, 30e-12, 30e-12, seed, width, GUESS, chain=0,
+                         history="settled")
+    row.update(change)
+    return row
+
+
+def test_a_clamped_search_takes_its_floor_where_it_passes_and_climbs_where_it_fails():
+    free = run("settled_free", [settled_row(60e-12, 10e-12)])[0]
+    rows = [settled_row(floor - measure.BRACKET, measure.BRACKET, xmin=floor, clamp=1)
+            for floor in (free["value"] + 20e-12, free["value"] - 20e-12)]
+    high, low = run("settled_clamped", rows)
+    assert high["value"] == pytest.approx(free["value"] + 20e-12) and high["steps"] == 1
+    assert abs(low["value"] - free["value"]) <= 2 * measure.TOLERANCE and low["steps"] > 1
+
+
+def test_two_starts_give_the_larger_in_either_order(monkeypatch):
+    def fake(stage, cell, corner, jobs, tmax, load):
+        out = {}
+        for name, rows in jobs:
+            settled = name.endswith("_settled")
+            out[name] = [dict(value=(20e-12 if settled else 30e-12) if k == 0 else (50e-12 if settled else 40e-12),
+                              steps=3, widened=1, reference=1e-10) for k, _ in enumerate(rows)]
+        return out
+
+    monkeypatch.setattr(measure, "run_searches", fake)
+    args = [dict(vdd=CORNER.vdd, pin="D", kind="setup", edge="rise", levels=STATE, related_slew=30e-12,
+                 constrained_slew=s, seed=0.0, width=1e-12, guess=GUESS) for s in (30e-12, 60e-12)]
+    (found,) = measure.run_histories("test", CELL, CORNER, [("both", args)], STEP, LOAD).values()
+    assert [f["value"] for f in found] == [30e-12, 50e-12]
+    assert [f["steps"] for f in found] == [6, 6]

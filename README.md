@@ -30,7 +30,7 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 |---|---|---|
 | timestep | probe of the first guess, then the halving test of the maximum step of each deck kind with repeated setup searches | decks/timestep.toml, reports/timestep.md |
 | characterise | pre-run of the library's own transitions, delay and transition tables, setup and hold, min_pulse_width, capacitance, leakage and internal power | build/measure/CORNER/ |
-| check | direct runs at 12 unseen points per delay table and 4 points per constraint table | build/check/CORNER/ |
+| check | direct runs at unseen points of every delay table and 4 points per constraint table | build/check/CORNER/ |
 | liberty | one library per variant, with every entry that missed its gate left out, and the left-out list merged by cell so that cells run one at a time keep each other's rows | build/lib/CORNER/ulv_VARIANT.lib, build/lib/CORNER/left_out_ulv.json |
 | judge | the gates again, on the Liberty as written | gate reports |
 | pending | prints signoff/pending and fails on an accuracy row or an unlisted left-out entry | |
@@ -44,6 +44,8 @@ Python renders the deck templates in decks/, runs one ngspice process per run fo
 The definitions are the usual ones. Delay runs from 50% to 50%, transition from 20% to 80%, and every input is a straight ramp across those thresholds. Setup is the least data-to-clock offset at which the new value is stored and CLK-to-Q is at most 10% above its long-offset value. Hold is the least clock-to-data offset at which the later data edge disturbs neither Q nor the stored value, with CLK-to-Q within 10%. min_pulse_width is the narrowest CLK high or low pulse after which the new value is stored and Q settles within 5% of its new rail inside the capture window, which closes twice the long-pulse CLK-to-Q plus the CLK slew after the pulse's closing edge has ended. CLK-to-Q at that width is not held within 10% of its long-pulse value. Setup and hold are searched to 0.25 ps in every side state under which the data edge changes the next state. Setup, hold and min_pulse_width are searched with the middle of the cell's seven loads on Q, 5 fF for both flip-flops and the kit's, since the load moves a constraint through CLK-to-Q. The second line of each Liberty file names that load. A table holds the larger value, or where the larger state changes inside it, one table per side state carries its own (see Constraint tables).
 
 The pre-run measures the lightest and heaviest output transitions of every cell of the library, flip-flops and buffers together, and the slew index spans them geometrically in seven points. Each cell's loads run from 0.5 fF to its own max_capacitance in seven points, so a drive-8 buffer's tables reach 400 fF and a flip-flop's 50 fF.
+
+A delay table runs one row per slew, and a row midway in each slew interval as a probe. Where the mean of the two rows misses the probe by more than half the unseen-point bound at any load, in delay or transition, the probe becomes a row and its two halves are probed in the next round, up to four rounds and 15 rows. A cell's delay, transition and output power tables may so hold more slews than the library's index, and its input power tables stay on the index.
 
 ## Time steps and first guess
 
@@ -113,7 +115,7 @@ The setup and hold median is a figure and no gate, since the kit may define setu
 
 | gate | bound | judged on |
 |---|---|---|
-| unseen points | the larger of 5% and 2 ps | every delay and transition table written, 12 points off the grid in both axes |
+| unseen points | the larger of 5% and 2 ps | every delay and transition table written, 12 points off the grid in both axes and the middle of every slew interval in the lightest and the heaviest load interval |
 | constraints | 3 ps | every setup and hold table written, 2 grid points and 2 off the grid, and the table's own final midpoints |
 | write rule | 1.5 ps | the worst final midpoint of every setup and hold table built, before it is written |
 | arc accounting | written or listed, never both | every setup and hold arc that a cell's function implies, in libs/ and build/lib at every corner |
