@@ -5,10 +5,14 @@ import sys
 from pathlib import Path
 
 from ifclockstudy import cells, corners, measure, runner, study
+from ifclockstudy.growth import MIDPOINT_BOUND
 from ifclockstudy.spiceout import RunError
 from ifclockstudy.tables import interpolate2
 
 NS = 1e-9
+# A clamped search climbs in steps that bisection closes to the 0.25 ps resolution, so a table is short at a
+# point only where the cell needs at least one step more than that.
+SHORT = 1.5 * measure.TOLERANCE
 KINDS = {"setup_rising": "setup", "hold_rising": "hold"}
 
 
@@ -77,8 +81,9 @@ def screen(liberty, corner_name):
             for label, on in (("grid", True), ("centre", False)):
                 chosen = [m for m in misses if m[3] == on]
                 worst = max(chosen)
-                entry[label] = dict(points=len(chosen), short=sum(m[0] > measure.TOLERANCE for m in chosen),
+                entry[label] = dict(points=len(chosen), short=sum(m[0] > SHORT for m in chosen),
                                     worst_ps=worst[0] * 1e12, at_ns=[worst[1] / NS, worst[2] / NS])
+            entry["rebuild"] = entry["grid"]["short"] > 0 or entry["centre"]["worst_ps"] > MIDPOINT_BOUND * 1e12
             outcome.append(entry)
     return outcome
 
@@ -87,12 +92,14 @@ def write_report(rows, path, run_note):
     lines = ["# Setup and hold from the settled start", "",
              "Each committed setup and hold table was searched again at every grid point and cell centre from the "
              "settled start, with the pin at its pre-capture level from the operating point, starting at the "
-             "table's value and taking it where the cell passes there. A table is short where the cell needs more "
-             f"than the table by more than the {measure.TOLERANCE * 1e12:.2f} ps search resolution.", "",
+             "table's value and taking it where the cell passes there. A point is short where the cell needs at least "
+             f"one search step more than the {measure.TOLERANCE * 1e12:.2f} ps resolution above the table. A table is "
+             "grown again where a grid point is short or a centre needs more than the "
+             f"{MIDPOINT_BOUND * 1e12:.1f} ps write rule above the table.", "",
              f"Run: {run_note}", "",
              "| cell | pin | timing type | table | when | side state | grid points short | worst (ps) | at (ns) "
-             "| centres short | worst (ps) | at (ns) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| centres short | worst (ps) | at (ns) | needs growing again |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         state = "&".join(f"{'' if v else '!'}{k}" for k, v in r["levels"].items())
         cells_ = []
@@ -101,7 +108,7 @@ def write_report(rows, path, run_note):
             cells_.append(f"{part['short']} of {part['points']} | {part['worst_ps']:.2f} | "
                           f"{part['at_ns'][0]:.4g}, {part['at_ns'][1]:.4g}")
         lines.append(f"| {r['cell']} | {r['pin']} | {r['timing_type']} | {r['table']} | {r['when'] or '-'} | {state} "
-                     f"| {' | '.join(cells_)} |")
+                     f"| {' | '.join(cells_)} | {'yes' if r['rebuild'] else 'no'} |")
     path.write_text("\n".join(lines) + "\n")
 
 

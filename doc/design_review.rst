@@ -311,6 +311,16 @@ Findings of the probes of the written Liberty
      - Severity
      - Fix
      - Covered by
+   * - 37 Setup searched from one start
+     - sdfxtp_1's SCE setup rise needs 277.7 ps after SCE stood low from the operating point; the table held 274.0 ps.
+     - high
+     - Searches also run from that settled start, keeping the larger.
+     - tests/test_regressions.py, reports/settled_history.md.
+   * - 38 A convex last slew interval went unjudged
+     - ulv_clkbuf_b20_8's 0.6 V rise transition overshot ngspice by 11% inside 155 to 301 ns.
+     - high
+     - Each slew interval's middle is judged at both load ends; rows are added where needed.
+     - tests/test_regressions.py.
    * - 39 The pulse-width rule was unstated
      - A reader could take the 10% CLK-to-Q rule for min_pulse_width, near which CLK-to-Q grows steeply.
      - low

@@ -68,8 +68,9 @@ Each setup and hold table and each side state is one deck, and every search in i
 - The long-offset capture puts the data ramp 8 times the cell's CLK-to-Q plus Q transition (from the pre-run) ahead of the clock. It runs once for each clock slew in a deck, and later searches with that slew take its CLK-to-Q.
 - A search starts from the nearest result already found in its deck, plus the step between the two points that the model predicts. The model is the pre-scan in the first round and the side state's own table in later ones. The first bracket is 1 ps either side, doubled at most 24 times until a pass and a fail are both simulated, and bisection then closes it to 0.25 ps within 24 steps of its own. At 0.6 V a clock slew step in the pre-scan moved setup by 63 ns, which took 6 doublings.
 - The deck runs `destroy all` after reading each transient, so it never resets.
-- Every transient starts from what a real write leaves, since each `tran` computes its own operating point. The pins start at their post-capture levels, with the stored levels that those levels give set in the netlist. A setup row moves the constrained pin to its pre-capture level and then writes with a full clock pulse, a hold row writes and then moves the pin, so Q switches at the capture in both. A pulse-width row writes the old value and then moves the first pin that decides the new one. The write pulse is twice the CLK-to-Q plus Q transition wide.
+- Every transient starts from what a real write leaves, since each `tran` computes its own operating point. From the present start the pins start at their post-capture levels, with the stored levels that those levels give set in the netlist. A setup row moves the constrained pin to its pre-capture level and then writes with a full clock pulse, a hold row writes and then moves the pin, so Q switches at the capture in both. A pulse-width row writes the old value and then moves the first pin that decides the new one. The write pulse is twice the CLK-to-Q plus Q transition wide.
 - The pins rest at their pre-capture levels for one long offset (8 times CLK-to-Q plus Q transition, plus the data slew) before the capture begins. A floating node of ulv_sdff_1's scan mux (muxs_p) leaks from where the last D edge left it, so hold depends on that rest. ulv_sdff_1's D hold fall at (233.7, 83.1) ps at tt_025C_1v80 reads -51.05 ps with no rest, -51.75 ps with ours and -52.45 ps from a DC start, and at 41.2 ns slews at tt_025C_0v60 -6,868 ps with no rest, -8,104 ps after 1 us and -8,243 ps from a DC start. tests/test_real_write.py holds our search within 0.25 ps of a deck written apart from the template, which writes and rests by the same rule.
+- Each search also runs from the settled start, and the table takes the larger result. There CLK is high and every pin at its pre-capture level from the operating point, with the value that Q leaves at the capture stored, so the write is the closing edge of that pulse and every node has settled at the pre-capture levels. A node of sky130_fd_sc_hd__sdfxtp_1's scan mux keeps charge from SCE's level before the write for far longer than the rest, so its SCE setup rise under D&!SCD needs 277.7 ps from the settled start at (0.217, 0.2936) ns, where the present start gives 273.9 ps. The settled search starts at the present result and takes it where the cell passes there, so it costs one transient where the present start needs the more.
 - A write and its rest cost time. One transient of a D hold fall search at the middle slews took 39 to 58 ms before and 115 to 130 ms after at 1.8 V, and 179 to 183 ms before and 895 to 953 ms after at 0.6 V (models' load left out).
 - ngspice 45 takes a pwl whose times run backwards without a warning, so the deck counts every transient whose sources it drew out of order, and a search with one fails.
 - The delay deck still starts from the DC point with its stored levels set. Against a real write with the same rest its CLK-to-Q moved by at most 0.049 ps (0.018%) in all eight side states, so it is left as it is, and tests/test_real_write.py holds that agreement.
