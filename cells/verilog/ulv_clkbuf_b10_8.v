@@ -10,7 +10,7 @@ module ulv_clkbuf_b10_8 (A, X);
 
   // Each figure is the middle entry of its table, min and typ in the tt_025C_1v80 Liberty and max in the tt_025C_0v60 one.
   specify
-    (A => X) = (0.1052:0.1052:61.5471, 0.1387:0.1387:63.9827);
+    (A => X) = (0.1052:0.1052:115.9750, 0.1387:0.1387:113.0320);
   endspecify
 endmodule
 

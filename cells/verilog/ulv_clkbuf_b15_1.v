@@ -10,7 +10,7 @@ module ulv_clkbuf_b15_1 (A, X);
 
   // Each figure is the middle entry of its table, min and typ in the tt_025C_1v80 Liberty and max in the tt_025C_0v60 one.
   specify
-    (A => X) = (0.0960:0.0960:53.9784, 0.0981:0.0981:55.5931);
+    (A => X) = (0.0960:0.0960:81.8622, 0.0981:0.0981:76.5457);
   endspecify
 endmodule
 

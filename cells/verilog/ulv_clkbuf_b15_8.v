@@ -10,7 +10,7 @@ module ulv_clkbuf_b15_8 (A, X);
 
   // Each figure is the middle entry of its table, min and typ in the tt_025C_1v80 Liberty and max in the tt_025C_0v60 one.
   specify
-    (A => X) = (0.1036:0.1036:65.3351, 0.1277:0.1277:66.0375);
+    (A => X) = (0.1036:0.1036:119.7570, 0.1277:0.1277:115.0160);
   endspecify
 endmodule
 

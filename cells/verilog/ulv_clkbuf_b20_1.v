@@ -10,7 +10,7 @@ module ulv_clkbuf_b20_1 (A, X);
 
   // Each figure is the middle entry of its table, min and typ in the tt_025C_1v80 Liberty and max in the tt_025C_0v60 one.
   specify
-    (A => X) = (0.0887:0.0887:54.0665, 0.0942:0.0942:56.1176);
+    (A => X) = (0.0887:0.0887:81.9807, 0.0942:0.0942:77.3308);
   endspecify
 endmodule
 

@@ -10,7 +10,7 @@ module ulv_clkbuf_b20_8 (A, X);
 
   // Each figure is the middle entry of its table, min and typ in the tt_025C_1v80 Liberty and max in the tt_025C_0v60 one.
   specify
-    (A => X) = (0.1051:0.1051:68.9873, 0.1218:0.1218:67.2072);
+    (A => X) = (0.1051:0.1051:123.3860, 0.1218:0.1218:116.0800);
   endspecify
 endmodule
 

@@ -97,7 +97,9 @@ We tried a rule in which each axis closes its own share, each within 0.75 ps whe
 Every cell has Liberty at tt_025C_0v60 in libs/tt_025C_0v60. The flip-flops have delay, transition, min_pulse_width, capacitance, leakage and internal power, and no setup or hold table. The pre-run puts the slew index at 5.63 to 301 ns, and the loads at 0.5 fF to each cell's max_capacitance.
 
 - Every setup and hold table stops after its 3 by 3 round, before its edge searches. The worst centres miss by 0.70 to 17.2 ns against the 1.5 ps write rule, which would need 22 to 108 parts in one interval, more than an axis holds. Each of the 36 arcs (by side state where the larger state of either edge changes) stands on signoff/pending with its miss, from the rebuilds of both flip-flops at commit 738ca99, with ulv_sdff_1's arcs split again at commit 90c6655 (`python -m ifclockstudy all --corner tt_025C_0v60 --cells ulv_sdff_1` and the same for ulv_sdff_iso_1, no random draw).
-- The judge stage prints `constraint arcs at tt_025C_0v60: 0 judged, 36 listed` for the two flip-flops. Every delay and transition table passes its unseen points.
+- The judge stage prints `constraint arcs at tt_025C_0v60: 0 judged, 36 listed` for the two flip-flops. Every delay and transition table passes its unseen points, the middle of every slew interval at both load ends included.
+- The buffers' output transition bends in the upper slew intervals, so the drive-8 buffers' delay tables hold 10 or 11 slews and the drive-1 buffers' 8 or 9. The flip-flops keep the index's seven. With seven, ulv_clkbuf_b20_8's rise transition at 216 ns and 0.87 fF read 11.55 ns where ngspice gives 10.50 ns, and tests/test_regressions.py keeps that point.
+- These come from `python -m ifclockstudy all --corner tt_025C_0v60 --library ulv --constraints-from libs/tt_025C_0v60/ulv_sdff.lib libs/tt_025C_0v60/ulv_sdff_iso.lib` at commit 5cc476a (IFCLOCKSTUDY_JOBS=2, no random draw). The flip-flop libraries came out identical to those committed before.
 - Every 0.6 V constraint figure also carries the 10.1 ps that halving the constraint step still moves setup by (see Time steps and first guess), so a direct 0.6 V setup or hold figure is good to about 10 ps and not to its 0.72 ps repeatability.
 - The Verilog models carry both corners as triplets, so they hold no setup or hold check while the 0.6 V tables are left out.
 
