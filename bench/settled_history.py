@@ -40,6 +40,20 @@ def points_of(table):
     return found
 
 
+def verdict(misses):
+    """Grid and centre figures of one table and state from (miss, related slew, constrained slew, on grid)."""
+    found = {}
+    for label, on in (("grid", True), ("centre", False)):
+        chosen = [m for m in misses if m[3] == on]
+        if not chosen:
+            raise RunError(f"no {label} point was searched")
+        worst = max(chosen, key=lambda m: m[0])
+        found[label] = dict(points=len(chosen), short=sum(m[0] > SHORT for m in chosen), worst_ps=worst[0] * 1e12,
+                            at_ns=[worst[1] / NS, worst[2] / NS])
+    found["rebuild"] = found["grid"]["short"] > 0 or found["centre"]["worst_ps"] > MIDPOINT_BOUND * 1e12
+    return found
+
+
 def screen(liberty, corner_name):
     corner = corners.parse(corner_name)
     tmax = study.steps(corner_name)
@@ -76,15 +90,8 @@ def screen(liberty, corner_name):
         for (deck, rows), (_, key, levels, grid) in zip(jobs, described):
             misses = [(r["value"] - row["xmin"], row["related_slew"], row["constrained_slew"], on_grid)
                       for row, r, on_grid in zip(rows, results[deck], grid)]
-            entry = dict(cell=cell_name, pin=key[1], timing_type=key[3], table=key[4],
-                         when=key[5] if len(key) > 5 else "", levels=levels)
-            for label, on in (("grid", True), ("centre", False)):
-                chosen = [m for m in misses if m[3] == on]
-                worst = max(chosen)
-                entry[label] = dict(points=len(chosen), short=sum(m[0] > SHORT for m in chosen),
-                                    worst_ps=worst[0] * 1e12, at_ns=[worst[1] / NS, worst[2] / NS])
-            entry["rebuild"] = entry["grid"]["short"] > 0 or entry["centre"]["worst_ps"] > MIDPOINT_BOUND * 1e12
-            outcome.append(entry)
+            outcome.append(dict(cell=cell_name, pin=key[1], timing_type=key[3], table=key[4],
+                                when=key[5] if len(key) > 5 else "", levels=levels, **verdict(misses)))
     return outcome
 
 
