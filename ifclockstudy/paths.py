@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, corners, runner, study
+from . import cells, corners, measure, runner, study
 from .spiceout import RunError
 
 STA = runner.ROOT / "sta"
@@ -217,12 +217,14 @@ def library_paths(corner, liberty=None):
 
 
 def clock_transition(buffer_library):
-    """The middle entry of the root buffer's input slew index, in seconds."""
+    """The geometric middle of the root buffer's input slew index, in seconds, which is the middle entry of the
+    library's seven-point index. A drive-8 table may hold slew rows that the library's index lacks, so its own
+    middle entry can lie elsewhere."""
     tables = study.read_liberty(buffer_library)
     for key, table in tables.items():
         if key[0] == ROOT_BUFFER and key[3] == "combinational" and key[4] == "cell_rise":
             index = table["index_1"]
-            return index[len(index) // 2] * 1e-9
+            return measure.rounded(math.sqrt(index[0] * index[-1])) * 1e-9
     raise PathError(f"{runner.shown(buffer_library)} has no cell_rise table of {ROOT_BUFFER}")
 
 
@@ -532,8 +534,8 @@ def report(results, provenance, seconds, path):
     lines += ["", "A clock net's 15 fF is 5 fF of wire and 10 fF for the side branches that it also drives. "
              "Each load pin is joined to its net by a 1 milliohm link in the SPEF, since OpenSTA times a net whose "
              "pins no resistance joins on its wire capacitance alone, and ngspice joins them directly.", "",
-             "The clock port ramps straight across the 20 to 80% thresholds with the middle entry of the slew "
-             "index. SI and SE are tied low. The launching flip-flop holds 0 and D is high at the first edge, "
+             "The clock port ramps straight across the 20 to 80% thresholds with the middle entry of the library's "
+             "slew index. SI and SE are tied low. The launching flip-flop holds 0 and D is high at the first edge, "
              "which launches rising data. D falls with the clock port half a period later, and the next edge "
              "launches falling data.", "",
              "## Measurement", "",
