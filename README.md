@@ -109,7 +109,7 @@ The same engine runs on four kit cells, sky130_fd_sc_hd__dfxtp_1, __sdfxtp_1, __
 
 | corner | median error of delays and transitions | median error of setup and hold | state |
 |---|---|---|---|
-| tt_025C_1v80 | 6.1% | 9.4% | written |
+| tt_025C_1v80 | 6.1% | 9.8% | written |
 | ss_n40C_1v28 | 13.3% | not built | left out, on the pending list |
 
 The setup and hold median is a figure and no gate, since the kit may define setup and hold otherwise. The kit reference report gives both per arc kind and names the run. `make kitref` rebuilds the tt_025C_1v80 library and `python -m ifclockstudy all --library kitref --corner ss_n40C_1v28` the other corner.

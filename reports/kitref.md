@@ -23,13 +23,13 @@ The kit's setup and hold may be defined otherwise than ours (10% CLK-to-Q push-o
 
 | corner | timing_type | table | entries | median error (ps) | median of the absolute error (ps) | median of the absolute error (%) | worst (ps) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | hold_rising | fall_constraint | 234 | 12.06 | 23.59 | 12.4 | 87.19 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 234 | 12.69 | 23.85 | 12.4 | 87.19 |
 | tt_025C_1v80 | hold_rising | rise_constraint | 285 | -12.55 | 13.25 | 11.3 | 72.73 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 221 | 1.70 | 13.88 | 5.0 | 50.03 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 314 | 10.70 | 18.95 | 13.7 | 130.23 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 232 | 3.29 | 13.72 | 5.1 | 50.95 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 314 | 12.98 | 20.21 | 14.2 | 127.36 |
 
-Signoff's figure kit_median_error_tt_025C_1v80_constraints_pct is 9.4.
+Signoff's figure kit_median_error_tt_025C_1v80_constraints_pct is 9.8.
 
 ## Runs
 
-Figures from `signoff run signoff/kitref.toml` at commit 51ee95a, on the Liberty that `python -m ifclockstudy all --corner tt_025C_1v80 --cells sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1` wrote at commit 738ca99 for the two flip-flops, with the tables of arcs split by side state grown again from its run folders at commit 696dc12, and `python -m ifclockstudy all --corner tt_025C_1v80 --library kitref` wrote at commit 6517a33 for the two buffers (no random draw), committed in libs/tt_025C_1v80 and copied to build/lib for the run. sdfxtp_1's SCE setup rise and SCE hold fall are now written per side state, where the run at commit 94dffae had them left out. That run holds no ss_n40C_1v28 Liberty, since the corner is left out; its median of 13.3% comes from the signoff run at commit 958f454 and stands in signoff/pending. We regenerate this file with `python -m ifclockstudy kitref-report --reports reports --note ...` after a signoff run.
+Figures from `signoff run signoff/kitref.toml` in a worktree of commit f23441a, on the Liberty of the two flip-flops that `python -m ifclockstudy all --corner tt_025C_1v80` wrote at commit 738ca99, with the tables of arcs split by side state grown again from its run folders at commit 696dc12 and the tables that the settled-start screen found short grown again at commit f23441a (sdfxtp_1's D setup and hold, SCD setup and SCE setup, dfxtp_1's D hold fall and D setup fall), and the Liberty of the two buffers written at commit f23441a, unchanged from commit 6517a33 (no random draw). The signoff run read the flip-flops' Liberty and both buffers' from build/lib of that run. That run holds no ss_n40C_1v28 Liberty, since the corner is left out; its median of 13.3% comes from the signoff run at commit 958f454 and stands in signoff/pending. We regenerate this file with `python -m ifclockstudy kitref-report --reports reports --note ...` after a signoff run.
