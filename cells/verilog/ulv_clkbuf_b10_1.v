@@ -10,7 +10,7 @@ module ulv_clkbuf_b10_1 (A, X);
 
   // Each figure is the middle entry of its table, min and typ in the tt_025C_1v80 Liberty and max in the tt_025C_0v60 one.
   specify
-    (A => X) = (0.1160:0.1160:75.2312, 0.1066:0.1066:69.5120);
+    (A => X) = (0.1276:0.1276:75.2312, 0.1382:0.1382:69.5120);
   endspecify
 endmodule
 
