@@ -2,7 +2,7 @@
 
 We time one path in OpenSTA with our Liberty and simulate the same path at transistor level in ngspice. The path is a clock tree of ulv_clkbuf_b15_8 into two ulv_sdff_1, with three levels to the launching flip-flop and two to the capturing one, and four ulv_clkbuf_b15_1 between Q and D (sta/timed_path.v). Every net carries the lumped capacitance of sta/timed_path.spef in both tools.
 
-Run `python -m ifclockstudy paths` at commit 54ee719e1891, seed none, no random draw.
+Run `python -m ifclockstudy paths` at commit 1f50b6eeabb3, seed none, no random draw.
 
 ## Design
 
@@ -15,7 +15,7 @@ Run `python -m ifclockstudy paths` at commit 54ee719e1891, seed none, no random 
 
 A clock net's 15 fF is 5 fF of wire and 10 fF for the side branches that it also drives. Each load pin is joined to its net by a 1 milliohm link in the SPEF, since OpenSTA times a net whose pins no resistance joins on its wire capacitance alone, and ngspice joins them directly.
 
-The clock port ramps straight across the 20 to 80% thresholds with the middle entry of the slew index. SI and SE are tied low. The launching flip-flop holds 0 and D is high at the first edge, which launches rising data. D falls with the clock port half a period later, and the next edge launches falling data.
+The clock port ramps straight across the 20 to 80% thresholds with the middle entry of the library's slew index. SI and SE are tied low. The launching flip-flop holds 0 and D is high at the first edge, which launches rising data. D falls with the clock port half a period later, and the next edge launches falling data.
 
 ## Measurement
 
@@ -102,4 +102,4 @@ Halving the step to 27.56 ns moves the simulated figures by at most 0.008% (fall
 
 ## Cost
 
-38.8 core-seconds of ngspice, where a deck reused from an earlier run counts none, 0.2 s of OpenSTA and 21.0 s of wall time.
+0.0 core-seconds of ngspice, where a deck reused from an earlier run counts none, 0.2 s of OpenSTA and 0.4 s of wall time.
