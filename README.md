@@ -70,7 +70,7 @@ Each setup and hold table and each side state is one deck, and every search in i
 - The deck runs `destroy all` after reading each transient, so it never resets.
 - Every transient starts from what a real write leaves, since each `tran` computes its own operating point. From the present start the pins start at their post-capture levels, with the stored levels that those levels give set in the netlist. A setup row moves the constrained pin to its pre-capture level and then writes with a full clock pulse, a hold row writes and then moves the pin, so Q switches at the capture in both. A pulse-width row writes the old value and then moves the first pin that decides the new one. The write pulse is twice the CLK-to-Q plus Q transition wide.
 - The pins rest at their pre-capture levels for one long offset (8 times CLK-to-Q plus Q transition, plus the data slew) before the capture begins. A floating node of ulv_sdff_1's scan mux (muxs_p) leaks from where the last D edge left it, so hold depends on that rest. ulv_sdff_1's D hold fall at (233.7, 83.1) ps at tt_025C_1v80 reads -51.05 ps with no rest, -51.75 ps with ours and -52.45 ps from a DC start, and at 41.2 ns slews at tt_025C_0v60 -6,868 ps with no rest, -8,104 ps after 1 us and -8,243 ps from a DC start. tests/test_real_write.py holds our search within 0.25 ps of a deck written apart from the template, which writes and rests by the same rule.
-- Each search also runs from the settled start, and the table takes the larger result. There CLK is high and every pin at its pre-capture level from the operating point, with the value that Q leaves at the capture stored, so the write is the closing edge of that pulse and every node has settled at the pre-capture levels. A node of sky130_fd_sc_hd__sdfxtp_1's scan mux keeps charge from SCE's level before the write for far longer than the rest, so its SCE setup rise under D&!SCD needs 277.7 ps from the settled start at (0.217, 0.2936) ns, where the present start gives 273.9 ps. The settled search starts at the present result and takes it where the cell passes there, so it costs one transient where the present start needs the more.
+- Each search also runs from the settled start, and the table takes the larger result. There CLK is high and every pin at its pre-capture level from the operating point, with the value that Q leaves at the capture stored, so the write is the closing edge of that pulse and every node has settled at the pre-capture levels. A node of sky130_fd_sc_hd__sdfxtp_1's scan mux keeps charge from SCE's level before the write for far longer than the rest, so its SCE setup rise under D&!SCD at (0.217, 0.2936) ns reads 277.75 ps in the table grown from both starts, where the table grown from the present start alone held 274.0 ps. tests/test_regressions.py keeps a settled search at that point against the committed table. The settled search starts at the present result and takes it where the cell passes there, so it costs one transient where the present start needs the more.
 - A write and its rest cost time. One transient of a D hold fall search at the middle slews took 39 to 58 ms before and 115 to 130 ms after at 1.8 V, and 179 to 183 ms before and 895 to 953 ms after at 0.6 V (models' load left out).
 - ngspice 45 takes a pwl whose times run backwards without a warning, so the deck counts every transient whose sources it drew out of order, and a search with one fails.
 - The delay deck still starts from the DC point with its stored levels set. Against a real write with the same rest its CLK-to-Q moved by at most 0.049 ps (0.018%) in all eight side states, so it is left as it is, and tests/test_real_write.py holds that agreement.
@@ -89,6 +89,8 @@ Each setup and hold table and each side state is one deck, and every search in i
 At commit 738ca99 the rule met its bound on 17 of ulv_sdff_1's 18 arcs and all 19 of ulv_sdff_iso_1's at tt_025C_1v80 (`python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1` from an empty build folder, no random draw). Both D hold fall tables meet it, ulv_sdff_1's at 9 by 10 points and ulv_sdff_iso_1's at 10 by 10, each with its worst midpoint at 1.25 ps. ulv_sdff_1's SE setup rise does not. Its index_1 would need 16 intervals after a split that gained 4.53 on its own line, and its fresh searches miss it by 4.19 ps.
 
 Where one edge of an arc is split by side state, the other edge is split too, in the same round, and each state's table holds that state's own values and is judged on its own midpoints. A Liberty timing group holds both edges under one `when`, and OpenSTA 3.1.0 drops a setup or hold group without a `when` beside conditional groups of the same pin and timing type once the side pins are constant, as tied scan pins are (tests/test_side_state_groups.py). A copy of the whole table under each `when` was tried and dropped, since it gives the other state the leading state's value. Signoff's arcs check found sdfxtp_1's copied SCE setup rise at 210.8 ps under !D&SCD, where the cell works at 147.6 ps. A rebuilt edge whose other edge stands split in the committed Liberty is split with it. Should a table without a `when` still reach the liberty stage beside conditional ones, the stage leaves it out and lists it.
+
+We added the settled start after those builds and screened the four 1.8 V flip-flop libraries from it at every grid point and cell centre, starting each search at the table's value (reports/settled_history.md). The setup tables came out short where the pin's earlier level helps the capture, by up to 8.25 ps for sdfxtp_1's SCE setup rise under D&!SCD and 2.75 ps for ulv_sdff_1's D setup fall. Hold needed at most one search step more, except D hold fall of both kit flip-flops (up to 1.13 ps) and three of ulv_sdff_1's hold tables (up to 0.75 ps). A table that a grid point found short, or a centre by more than the 1.5 ps write rule, was grown again from its 3 by 3 start with both starts. Every arc of sdfxtp_1, dfxtp_1 and ulv_sdff_iso_1 is written after that, and ulv_sdff_1's D hold fall moved by one step at six grid points. ulv_sdff_1's other seven short arcs were not grown again yet and stand on signoff/pending, and its SE setup rise stays left out.
 
 We tried a rule in which each axis closes its own share, each within 0.75 ps where both split, at commit e490216 (`python -m ifclockstudy all --corner tt_025C_1v80` on the eight ulv cells from an empty build folder, no random draw). It wrote ulv_sdff_1's D_setup_fall in SI&!SE and ulv_sdff_iso_1's SI_setup_fall, but left out both SE hold tables of ulv_sdff_1, whose index_1 then needed 16 and 18 intervals, so 11 arcs of the two flip-flops stood out against 10. The hold-fall tables of both flip-flops stopped as before, after a first split that raised their worst midpoint (ulv_sdff_1's D_hold_fall from 5.87 to 10.53 ps). We kept the sum rule.
 
@@ -367,6 +369,8 @@ Setup and hold dominate a flip-flop's cost. With plots destroyed, searches seede
 | sky130_fd_sc_hd__sdfxtp_1 | 12,351 | 11,909 | 16 of 16, 16 |
 
 The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1` with IFCLOCKSTUDY_JOBS=4, and over the same with `--cells sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1` and IFCLOCKSTUDY_JOBS=2, from empty build folders at commit 738ca99 (no random draw), run side by side with the 0.6 V rebuilds on 8 cores. Core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan and every round's grid, centre, edge and repeat searches. An arc counts once per side state where it is written by side state. Characterise took 6,079 s of wall time for the two ulv flip-flops and 6,787 s for the two kit flip-flops. When the other edge of a split arc came to be split too, the tables of those arcs were grown again from the run folders of that rebuild, which added 7,107 core-seconds for the two ulv flip-flops (characterise and check at commit 90c6655, IFCLOCKSTUDY_JOBS=4) and 2,215 for the two kit flip-flops (at commit 696dc12, IFCLOCKSTUDY_JOBS=2, with nothing new at 90c6655). The table above counts the rebuild at 738ca99 alone, and its arcs are those written after the second growth.
+
+The settled-start screen took 11,224 core-seconds for the four flip-flops (IFCLOCKSTUDY_JOBS=6, commit a667689). Growing the short tables again took 26,154 core-seconds for sdfxtp_1's eight arcs (7,240 s of wall time), 2,299 for dfxtp_1's two, 26,444 for ulv_sdff_iso_1's six (7,374 s) and 4,261 for ulv_sdff_1 with its D hold fall (2,388 s), all stages with check, at commits f23441a and f94ba68. These runs shared the 8 cores with each other and with the screen, about 12 ngspice processes at once, so the figures are high. A settled search whose start needs more climbs from the present result and costs about as much as the present search, so a setup table short everywhere costs about twice what it did.
 
 A 1.8 V flip-flop now costs 3.2 to 3.7 core-hours, where the plan expected 1.2 to 2.5. Against the build at commit 6517a33 (2,982 and 2,579 core-seconds of tables) that is 4.3 times for ulv_sdff_1 and 4.2 times for ulv_sdff_iso_1. The write makes each 1.8 V transient two to three times as long (see Constraint tables), and the edge midpoints and their repeats add the rest. ulv_sdff_1's rounds took 5,599 core-seconds of grids and centres, 5,623 of edge midpoints and 1,276 of repeats.
 
