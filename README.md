@@ -90,7 +90,7 @@ At commit 738ca99 the rule met its bound on 17 of ulv_sdff_1's 18 arcs and all 1
 
 Where one edge of an arc is split by side state, the other edge is split too, in the same round, and each state's table holds that state's own values and is judged on its own midpoints. A Liberty timing group holds both edges under one `when`, and OpenSTA 3.1.0 drops a setup or hold group without a `when` beside conditional groups of the same pin and timing type once the side pins are constant, as tied scan pins are (tests/test_side_state_groups.py). A copy of the whole table under each `when` was tried and dropped, since it gives the other state the leading state's value. Signoff's arcs check found sdfxtp_1's copied SCE setup rise at 210.8 ps under !D&SCD, where the cell works at 147.6 ps. A rebuilt edge whose other edge stands split in the committed Liberty is split with it. Should a table without a `when` still reach the liberty stage beside conditional ones, the stage leaves it out and lists it.
 
-We added the settled start after those builds and screened the four 1.8 V flip-flop libraries from it at every grid point and cell centre, starting each search at the table's value (reports/settled_history.md). The setup tables came out short where the pin's earlier level helps the capture, by up to 8.25 ps for sdfxtp_1's SCE setup rise under D&!SCD and 2.75 ps for ulv_sdff_1's D setup fall. Hold needed at most one search step more, except D hold fall of both kit flip-flops (up to 1.13 ps) and three of ulv_sdff_1's hold tables (up to 0.75 ps). A table that a grid point found short, or a centre by more than the 1.5 ps write rule, was grown again from its 3 by 3 start with both starts. Every arc of sdfxtp_1, dfxtp_1 and ulv_sdff_iso_1 is written after that, and ulv_sdff_1's D hold fall moved by one step at six grid points. ulv_sdff_1's other seven short arcs were not grown again yet and stand on signoff/pending, and its SE setup rise stays left out.
+We added the settled start after those builds and screened the four 1.8 V flip-flop libraries from it at every grid point and cell centre, starting each search at the table's value (reports/settled_history.md). The setup tables came out short where the pin's earlier level helps the capture, by up to 8.25 ps for sdfxtp_1's SCE setup rise under D&!SCD and 2.75 ps for ulv_sdff_1's D setup fall. Hold needed at most one search step more, except D hold fall of both kit flip-flops (up to 1.13 ps) and three of ulv_sdff_1's hold tables (up to 0.75 ps). A table that a grid point found short, or a centre by more than the 1.5 ps write rule, was grown again from its 3 by 3 start with both starts. ulv_sdff_1's D hold fall, which CI grows again, was grown with them. Every arc of sdfxtp_1, dfxtp_1 and ulv_sdff_iso_1 is written after that, and ulv_sdff_1's 19 of 20 as before, its SE setup rise staying left out. D hold fall moved by one step at six grid points.
 
 We tried a rule in which each axis closes its own share, each within 0.75 ps where both split, at commit e490216 (`python -m ifclockstudy all --corner tt_025C_1v80` on the eight ulv cells from an empty build folder, no random draw). It wrote ulv_sdff_1's D_setup_fall in SI&!SE and ulv_sdff_iso_1's SI_setup_fall, but left out both SE hold tables of ulv_sdff_1, whose index_1 then needed 16 and 18 intervals, so 11 arcs of the two flip-flops stood out against 10. The hold-fall tables of both flip-flops stopped as before, after a first split that raised their worst midpoint (ulv_sdff_1's D_hold_fall from 5.87 to 10.53 ps). We kept the sum rule.
 
@@ -370,11 +370,11 @@ Setup and hold dominate a flip-flop's cost. With plots destroyed, searches seede
 
 The figures sum build/run/times.tsv (`python -m ifclockstudy times`) over `python -m ifclockstudy all --corner tt_025C_1v80 --cells ulv_sdff_1 ulv_sdff_iso_1` with IFCLOCKSTUDY_JOBS=4, and over the same with `--cells sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__sdfxtp_1` and IFCLOCKSTUDY_JOBS=2, from empty build folders at commit 738ca99 (no random draw), run side by side with the 0.6 V rebuilds on 8 cores. Core-seconds grow when cores are shared, so these figures are high rather than low. The setup and hold tables are the pre-scan and every round's grid, centre, edge and repeat searches. An arc counts once per side state where it is written by side state. Characterise took 6,079 s of wall time for the two ulv flip-flops and 6,787 s for the two kit flip-flops. When the other edge of a split arc came to be split too, the tables of those arcs were grown again from the run folders of that rebuild, which added 7,107 core-seconds for the two ulv flip-flops (characterise and check at commit 90c6655, IFCLOCKSTUDY_JOBS=4) and 2,215 for the two kit flip-flops (at commit 696dc12, IFCLOCKSTUDY_JOBS=2, with nothing new at 90c6655). The table above counts the rebuild at 738ca99 alone, and its arcs are those written after the second growth.
 
-The settled-start screen took 11,224 core-seconds for the four flip-flops (IFCLOCKSTUDY_JOBS=6, commit a667689). Growing the short tables again took 26,154 core-seconds for sdfxtp_1's eight arcs (7,240 s of wall time), 2,299 for dfxtp_1's two, 26,444 for ulv_sdff_iso_1's six (7,374 s) and 4,261 for ulv_sdff_1 with its D hold fall (2,388 s), all stages with check, at commits f23441a and f94ba68. These runs shared the 8 cores with each other and with the screen, about 12 ngspice processes at once, so the figures are high. A settled search whose start needs more climbs from the present result and costs about as much as the present search, so a setup table short everywhere costs about twice what it did.
+The settled-start screen took 11,224 core-seconds for the four flip-flops (IFCLOCKSTUDY_JOBS=6, commit a667689). Growing the short tables again took 26,154 core-seconds for sdfxtp_1's eight arcs (7,240 s of wall time), 2,299 for dfxtp_1's two, 26,444 for ulv_sdff_iso_1's six (7,374 s) and 32,702 for ulv_sdff_1's eight with D hold fall (9,333 s), all stages with check, at commit f23441a. The same D hold fall came out of the CI command at commit f94ba68 (4,261 core-seconds with check). These runs shared the 8 cores with each other and with the screen, about 12 ngspice processes at once, so the figures are high. A settled search whose start needs more climbs from the present result and costs about as much as the present search, so a setup table short everywhere costs about twice what it did.
 
 A 1.8 V flip-flop now costs 3.2 to 3.7 core-hours, where the plan expected 1.2 to 2.5. Against the build at commit 6517a33 (2,982 and 2,579 core-seconds of tables) that is 4.3 times for ulv_sdff_1 and 4.2 times for ulv_sdff_iso_1. The write makes each 1.8 V transient two to three times as long (see Constraint tables), and the edge midpoints and their repeats add the rest. ulv_sdff_1's rounds took 5,599 core-seconds of grids and centres, 5,623 of edge midpoints and 1,276 of repeats.
 
-Each clock buffer costs 52 to 57 core-seconds at tt_025C_1v80 and 53 to 59 at tt_025C_0v60, all stages with check, of which the probe, pre-run and side-state check take 15.
+Each clock buffer cost 52 to 57 core-seconds at tt_025C_1v80 and 53 to 59 at tt_025C_0v60, all stages with check, before its delay tables probed a row in every slew interval. With the probes the buffers took 202 to 271 core-seconds at tt_025C_1v80 (commit f94ba68) and 281 to 414 at tt_025C_0v60 (commit 5cc476a), run beside the flip-flop rebuilds on a loaded machine, so these figures are high.
 
 At tt_025C_0v60, in ngspice core-seconds by stage:
 
@@ -407,6 +407,7 @@ CI rebuilds a fixed sample and reads the rest of the committed Liberty, which si
 - D_hold_fall is split by side state from its first round, since the committed D hold rise is, and each state's table meets its bound. The side-state split on a crossing surface and the write rule on built tables run in the unit tests only (tests/test_write_rule.py, tests/test_accounting.py).
 - The clock-buffer library ulv_clkbuf_b15 is rebuilt in every stage at both corners, and signoff's rebuilt check compares it with libs/. CI builds both of its drives, since the check compares whole libraries and a library of ulv_clkbuf_b15_1 alone would differ from the committed one.
 - The committed ulv_sdff_iso_1, ulv_clkbuf_b10 and ulv_clkbuf_b20 Liberty is read as it is. Signoff simulates it afresh, and the study run whose reports are committed gated it.
+- The unit tests run the standing rows of tests/cases/regressions/ against the committed Liberty, one of them on the kit's extracted sdfxtp_1, so `make test` extracts the kit cells first.
 - The pre-run that sets each corner's slew index runs on every cell of the library, flip-flops and buffers together, so the CI sample and the full study share one index.
 - sky130_fd_sc_hd__dfxtp_1 and __clkbuf_1 are rebuilt at tt_025C_1v80 in delay, transition and power, the tables the reference check judges, and compared with libs/. dfxtp_1's setup and hold tables are read from libs/. The committed sdfxtp_1 and clkbuf_8 Liberty is read as it is.
 - CI prints each stage's wall time and the core-seconds per stage and cell.

@@ -43,7 +43,7 @@ None.
 
 ## Runs
 
-- ulv_sdff_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_sdff_1` at commit f94ba688db0e, seed none, no random draw.
+- ulv_sdff_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_sdff_1` at commit f23441a2d0de, seed none, no random draw.
 - ulv_sdff_iso_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_sdff_iso_1` at commit f23441a2d0de, seed none, no random draw.
 - ulv_clkbuf_b10_1: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_clkbuf_b10_1` at commit f94ba688db0e, seed none, no random draw.
 - ulv_clkbuf_b10_8: `python -m ifclockstudy check --corner tt_025C_1v80 --cells ulv_clkbuf_b10_8` at commit f94ba688db0e, seed none, no random draw.
