@@ -2,7 +2,7 @@
 
 We time one path in OpenSTA with our Liberty and simulate the same path at transistor level in ngspice. The path is a clock tree of ulv_clkbuf_b15_8 into two ulv_sdff_1, with three levels to the launching flip-flop and two to the capturing one, and four ulv_clkbuf_b15_1 between Q and D (sta/timed_path.v). Every net carries the lumped capacitance of sta/timed_path.spef in both tools.
 
-Run `python -m ifclockstudy paths` at commit 1f50b6eeabb3, seed none, no random draw.
+Run `python -m ifclockstudy paths` at commit 75d16e80f365, seed none, no random draw.
 
 ## Design
 
@@ -54,7 +54,7 @@ Maximum time step 75.0 ps, clock period 2,000.0 ps. Pass, worst error -3.10% (ma
 | check | OpenSTA slack | slack on the simulated arrivals | library time |
 |---|---|---|---|
 | setup rise | 1,289.8 ps | 1,281.2 ps | 77.6 ps |
-| setup fall | 1,194.6 ps | 1,187.8 ps | 224.2 ps |
+| setup fall | 1,192.9 ps | 1,186.1 ps | 225.8 ps |
 | hold rise | 625.4 ps | 633.9 ps | 7.3 ps |
 | hold fall | 648.9 ps | 655.7 ps | -67.7 ps |
 
