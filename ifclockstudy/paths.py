@@ -224,7 +224,8 @@ def clock_transition(buffer_library):
     for key, table in tables.items():
         if key[0] == ROOT_BUFFER and key[3] == "combinational" and key[4] == "cell_rise":
             index = table["index_1"]
-            return measure.rounded(math.sqrt(index[0] * index[-1])) * 1e-9
+            middle = measure.geometric(index[0], index[-1], measure.SLEW_POINTS)[measure.SLEW_POINTS // 2]
+            return measure.rounded(middle) * 1e-9
     raise PathError(f"{runner.shown(buffer_library)} has no cell_rise table of {ROOT_BUFFER}")
 
 
